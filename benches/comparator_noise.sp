@@ -1,7 +1,6 @@
 comparator input-referred noise estimated from .noise of the preamplifier and the latch input pair
 
 .param vcm=0.78 vsmall=2m
-.param rload=36k
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -19,25 +18,24 @@ xdut inp cm clk cmp_en dec vbn vdd 0 comparator
 xload decbuf dec vdd 0 sg13g2_buf_1
 
 * LATCH INPUT PAIR AT THE START OF INTEGRATION
-* Same devices as the StrongARM tail and input pair, drains held at VDD, gates at the preamp output
-* common mode. The output is the difference of the drain currents, through noiseless sensing sources.
+* The comparator's own latch input stage with its tail on, drains held at VDD, gates at the preamp
+* output common mode. The output is the difference of the drain currents, through noiseless sensing sources.
 vlatcm latcm 0 0.8
 vlatin latp latcm dc 0 ac 1
-xpairtail pairtail vdd 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpairp drainm latp pairtail 0 sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpairn drainp latcm pairtail 0 sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlatch drainm drainp latp latcm vdd 0 comparator_latch_input
 vsensem vdd drainm 0
 vsensep vdd drainp 0
 hsensem diffm 0 vsensem 1k
 hsensep pairout diffm vsensep -1k
 
 * POLY RESISTOR NOISE CHECK
-* A preamp load resistor against a noiseless resistor of the same value. Both dividers must give the same noise.
+* A poly resistor against a noiseless feed and a plain resistor of the same measured value. Both
+* dividers must give the same noise.
 vpoly polysrc 0 dc 0.3 ac 1
-rfeedpoly polysrc polymid {rload} noisy=0
+rfeedpoly polysrc polymid 36k noisy=0
 xrpoly polymid 0 0 rppd w=0.5u l=8u b=7
-rfeedplain polysrc plainmid {rload} noisy=0
-rplain plainmid 0 {rload}
+rfeedplain polysrc plainmid 36k noisy=0
+rplain plainmid 0 36k
 
 .csparam supply={vdd}
 
@@ -46,6 +44,8 @@ echo "note: noise_uv is an estimate from .noise, because ngspice has no periodic
 
 * PREAMP BIAS AND GAIN
 op
+let poly_ohm = 36k*v(polymid)/(v(polysrc) - v(polymid))
+set poly_ohm_value = "$&poly_ohm"
 let preamp_cm = (v(xdut.outp) + v(xdut.outm))/2
 set preamp_cm_value = "$&preamp_cm"
 alter vlatcm dc = $preamp_cm_value
@@ -83,6 +83,7 @@ let latch_input_rms = inoise_total
 set latch_input_value = "$&latch_input_rms"
 
 * POLY RESISTOR CHECK
+alter rplain = $poly_ohm_value
 noise v(polymid) vpoly dec 10 1meg 10meg
 setplot noise6
 let poly_rms = onoise_total
@@ -106,7 +107,7 @@ echo "latch_noise_uv = $&latch_input_uv"
 echo "poly_noise_ratio = $&poly_noise_ratio"
 if poly_noise_ratio < 0.9
   echo "error: the poly resistor is quieter than a plain resistor in .noise"
-  let noise_uv = 1e6
+  quit 1
 end
 echo "noise_uv = $&noise_uv"
 .endc

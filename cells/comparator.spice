@@ -1,16 +1,28 @@
 .subckt comparator inp inn clk cmp_en dec vbn vdd vss
 
-* PREAMPLIFIER
-xmtail1 tail vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one of four bias-diode units, 20 uA in all
-xmtail2 tail vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one of four bias-diode units, 20 uA in all
-xmtail3 tail vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one of four bias-diode units, 20 uA in all
-xmtail4 tail vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one of four bias-diode units, 20 uA in all
-xminp outm inp tail vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u          ; weak inversion for gm/I, L=1u for output resistance
-xminn outp inn tail vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u          ; weak inversion for gm/I, L=1u for output resistance
-xrloadm vdd outm vss rppd w=0.5u l=8u b=7                                                     ; about 36 kOhm, drop under 0.45 V
-xrloadp vdd outp vss rppd w=0.5u l=8u b=7                                                     ; about 36 kOhm, drop under 0.45 V
-xcoutm outm vss cap_cmim w=4.5u l=4.5u                                                        ; about 50 fF per side with the latch gate
-xcoutp outp vss cap_cmim w=4.5u l=4.5u                                                        ; about 50 fF per side with the latch gate
+* PREAMPLIFIER, FIRST STAGE
+* Two stages with a small load drop each, because one stage of gain 8 needs a drop that leaves the
+* input pair in triode at ff, 85 C, 1.08 V with the 0.78 V input common mode.
+xmtail1a tail1 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of four bias-diode units, 20 uA in all
+xmtail1b tail1 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of four bias-diode units, 20 uA in all
+xmtail1c tail1 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of four bias-diode units, 20 uA in all
+xmtail1d tail1 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of four bias-diode units, 20 uA in all
+xmin1p mid1m inp tail1 vss sg13_lv_nmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u    ; 96 um2 for 0.56 mV sigma, weak inversion
+xmin1n mid1p inn tail1 vss sg13_lv_nmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u    ; 96 um2 for 0.56 mV sigma, weak inversion
+xrload1m vdd mid1m vss rppd w=1u l=8u b=9                                                       ; about 25 kOhm, 0.25 V drop, 1u wide for matching
+xrload1p vdd mid1p vss rppd w=1u l=8u b=9                                                       ; about 25 kOhm, 0.25 V drop, 1u wide for matching
+cwire_mid1m mid1m vss 4f
+cwire_mid1p mid1p vss 4f
+
+* PREAMPLIFIER, SECOND STAGE
+xmtail2a tail2 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of two bias-diode units, 10 uA in all
+xmtail2b tail2 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of two bias-diode units, 10 uA in all
+xmin2p outm mid1p tail2 vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u     ; offset divided by the first stage gain
+xmin2n outp mid1m tail2 vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u     ; offset divided by the first stage gain
+xrloadm vdd outm vss rppd w=0.5u l=8u b=9                                                       ; about 52 kOhm, 0.26 V drop at 5 uA
+xrloadp vdd outp vss rppd w=0.5u l=8u b=9                                                       ; about 52 kOhm, 0.26 V drop at 5 uA
+xcoutm outm vss cap_cmim w=4.5u l=4.5u                                                          ; about 50 fF per side with the latch gate, sets the noise band
+xcoutp outp vss cap_cmim w=4.5u l=4.5u                                                          ; about 50 fF per side with the latch gate, sets the noise band
 cwire_outm outm vss 4f
 cwire_outp outp vss 4f
 
@@ -28,9 +40,7 @@ xmbufbn eval eval_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p p
 cwire_eval eval vss 3f
 
 * STRONGARM LATCH
-xmltail ltail eval vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; strong tail, fast decision
-xmlinp dim outp ltail vss sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; area for offset, divided by the preamp gain
-xmlinn dip outm ltail vss sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; area for offset, divided by the preamp gain
+xlatchin dim dip outp outm eval vss comparator_latch_input
 xmxnm latm latp dim vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; twice minimum L for offset
 xmxnp latp latm dip vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; twice minimum L for offset
 xmxpm latm latp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; twice minimum L for offset
@@ -65,3 +75,10 @@ xmdummyp qdummy q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xmdummyn qdummy q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; loads q as the driver loads qb
 cwire_dec dec vss 5f
 .ends comparator
+
+* The latch input stage is a subcircuit of its own so that the noise bench uses the same devices.
+.subckt comparator_latch_input dim dip outp outm eval vss
+xmltail ltail eval vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; strong tail, fast decision
+xmlinp dim outp ltail vss sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; area for offset, divided by the preamp gain
+xmlinn dip outm ltail vss sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; area for offset, divided by the preamp gain
+.ends comparator_latch_input
