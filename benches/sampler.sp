@@ -2,7 +2,8 @@ sampler and CDAC held values of a -1 dBFS 453.125 kHz sine, 64-point coherent re
 * Both DACs are set at once to each sample's nominal code, so the residue is within about 1 LSB and
 * the preamplifiers are linear when it is read. The held charge does not depend on the order in which
 * the plates move. The comparators stay idle with cmp_en low and load the top plates through their
-* preamplifiers, which keeps the run to three edges per conversion.
+* preamplifiers, which keeps the run to three edges per conversion. Eleven conversions after the
+* record measure the step weights of this run, from which the post-processing builds the code levels.
 .include build/sampler_stimulus.inc
 
 vdd vdd 0 {vdd}
@@ -77,7 +78,7 @@ cload_dec_b dec_b 0 5f
 * Output is interpolated on the 31.25 ns grid, which holds every read point.
 .options interp
 .save v(xcore.top_pa) v(xcore.top_na) v(xcore.top_pb) v(xcore.top_nb)
-.tran 31.25n 65.375u
+.tran 31.25n 75.375u
 
 .control
 run

@@ -36,10 +36,14 @@ STEPS = 11
 # that instant to keep the residue inside the linear range of the preamplifier.
 SAMPLING_DELAY = -2.85e-9
 
-# One more conversion follows the record. Instead of returning, it flips this step at the return
-# cycle and is read again, so that the residue scale (Ct/Cs with every parasitic) is measured.
-SCALE_STEP = 6
-SCALE = LENGTH
+# Conversions after the record measure the step weights, one step each. Each one holds its input while
+# the DAC is set to a code A and then to a code B that differs from A in that step and below it, so that
+# the top plates move by that step against the lower ones. Both codes keep the residue within about
+# 1.5 LSB: a step flipped alone would drive the preamplifier hard, and its drains couple back into the
+# top plates through Cgd. Slots whose input suits no remaining step are left tracking.
+WEIGHT_SLOTS = 24                 # most conversion slots after the record that the plan may use
+FLIP_CYCLE = 8                    # code B is set here; code A is read one half cycle before
+RESIDUE_TARGET = 1.5              # LSB, largest nominal residue of a code read for the weights
 
 
 def sampling_edge(k):
@@ -50,9 +54,9 @@ def read_time(k):
     return sampling_edge(k) + READ_CYCLE * CLOCK + HALF
 
 
-def scale_read_time():
-    """Second read of the scale conversion, one cycle after the first."""
-    return read_time(SCALE) + CLOCK
+def flip_read_time(k):
+    """Read of code A in a weight conversion, at the end of the high half before code B is set."""
+    return sampling_edge(k) + (FLIP_CYCLE - 1) * CLOCK + HALF
 
 
 def ideal_input(k):
@@ -61,12 +65,73 @@ def ideal_input(k):
     return AMPLITUDE * math.sin(2 * math.pi * FREQUENCY * t)
 
 
+def all_codes():
+    """Every code of the eleven steps, first step first, in counting order."""
+    count = 2**STEPS
+    return ((np.arange(count)[:, None] >> np.arange(STEPS - 1, -1, -1)) & 1).astype(np.int8)
+
+
+def flip_pairs(level, step, codes, levels):
+    """The best codes A and B for a held level (LSB) that flip this step (0 is the first) against the
+    steps below it, with the steps above it alike. Returns the larger nominal residue and the pair."""
+    residue = np.abs(levels - level)
+    groups = residue.reshape(2 ** (step + 1), -1)
+    best_in_group = groups.argmin(axis=1)
+    candidates = np.flatnonzero(residue < RESIDUE_TARGET + 2)
+    found = (np.inf, None, None)
+    for first in candidates:
+        group = (first >> (STEPS - 1 - step)) ^ 1
+        second = group * groups.shape[1] + best_in_group[group]
+        worst = max(residue[first], residue[second])
+        if worst < found[0]:
+            found = (worst, first, second)
+    return found
+
+
+def match(costs, limit):
+    """The slot of every step with each cost within the limit, or None (augmenting paths)."""
+    owner = [-1] * costs.shape[1]
+
+    def place(step, seen):
+        for slot in np.flatnonzero(costs[step] <= limit):
+            if slot not in seen:
+                seen.add(slot)
+                if owner[slot] < 0 or place(owner[slot], seen):
+                    owner[slot] = step
+                    return True
+        return False
+
+    if all(place(step, set()) for step in range(costs.shape[0])):
+        return owner
+    return None
+
+
+def weight_plan(nominal):
+    """Conversion, step (0 is the first) and codes A and B of every weight conversion, in time order.
+
+    The plan takes the fewest slots after the record in which every step can be flipped once within
+    the residue target.
+    """
+    steps = np.asarray(nominal["steps"], float)
+    codes = all_codes()
+    levels = (2 * codes.astype(int) - 1) @ steps
+    pairs = [[flip_pairs(ideal_input(LENGTH + n) / LSB, step, codes, levels) for n in range(WEIGHT_SLOTS)]
+             for step in range(STEPS)]
+    costs = np.array([[pair[0] for pair in row] for row in pairs])
+    for slots in range(STEPS, WEIGHT_SLOTS + 1):
+        owner = match(costs[:, :slots], RESIDUE_TARGET)
+        if owner is not None:
+            return [(LENGTH + slot, step, codes[pairs[step][slot][1]], codes[pairs[step][slot][2]])
+                    for slot, step in enumerate(owner) if step >= 0]
+    raise ValueError(f"{WEIGHT_SLOTS} conversions after the record can't flip every step within {RESIDUE_TARGET} LSB")
+
+
 def nominal_codes(nominal):
-    """Decisions of steps 1 to 11 and the DAC level they set (LSB), for the record and the scale conversion."""
+    """Decisions of steps 1 to 11 and the DAC level they set (LSB), for each conversion of the record."""
     spectrum.coherent_bin(FREQUENCY, RATE, LENGTH)
     steps = np.asarray(nominal["steps"], float)
     decisions, levels = [], []
-    for k in range(LENGTH + 1):
+    for k in range(LENGTH):
         bits = reconstruct.search(ideal_input(k) / LSB, nominal)[:STEPS]
         decisions.append(bits)
         levels.append(float((2 * bits.astype(int) - 1) @ steps))
@@ -85,21 +150,22 @@ def pwl(name, node, changes, high_at_start=False):
     return [f"{name} {node} 0 pwl("] + [f"+ {point}" for point in points] + ["+ )"]
 
 
-def line_changes(decisions, step, wanted):
+def line_changes(decisions, plan, step, wanted):
     changes = []
     for k, bits in enumerate(decisions):
         start = sampling_edge(k) + EDGE_DELAY
-        level = bool(bits[step - 1]) == wanted
-        changes.append((start + SET_CYCLE * CLOCK, level))
-        if k < SCALE:
-            changes.append((start + RETURN_CYCLE * CLOCK, False))
-        elif step == SCALE_STEP:
-            changes.append((start + RETURN_CYCLE * CLOCK, not level))
+        changes += [(start + SET_CYCLE * CLOCK, bool(bits[step - 1]) == wanted), (start + RETURN_CYCLE * CLOCK, False)]
+    for k, _, first, second in plan:
+        start = sampling_edge(k) + EDGE_DELAY
+        changes += [(start + SET_CYCLE * CLOCK, bool(first[step - 1]) == wanted),
+                    (start + FLIP_CYCLE * CLOCK, bool(second[step - 1]) == wanted),
+                    (start + RETURN_CYCLE * CLOCK, False)]
     return changes
 
 
 def stimulus(nominal):
     decisions, _ = nominal_codes(nominal)
+    plan = weight_plan(nominal)
     lines = ["* Generated by python3 -m bidbranch.sampler_stimulus from the nominal weights; do not edit."]
 
     # INPUT
@@ -111,7 +177,7 @@ def stimulus(nominal):
     # The run starts tracking, so that the top plates are tied to VREF at the operating point, and
     # then holds long enough to charge the bootstrap capacitor before the first tracking phase.
     sample = [(FIRST_HOLD, False)]
-    for k in range(LENGTH + 1):
+    for k in [*range(LENGTH), *(k for k, _, _, _ in plan)]:
         start = sampling_edge(k) + EDGE_DELAY
         sample += [(start - (CONVERSION_CYCLES - RETURN_CYCLE) * CLOCK, True), (start, False)]
     lines += pwl("vsample", "sample_src", sample, high_at_start=True)
@@ -120,8 +186,8 @@ def stimulus(nominal):
     # Step k drives bus bit 11 - k; both branches get the same code.
     for step in range(1, STEPS + 1):
         bit = 11 - step
-        lines += pwl(f"vhi{bit}", f"hi{bit}_src", line_changes(decisions, step, True))
-        lines += pwl(f"vlo{bit}", f"lo{bit}_src", line_changes(decisions, step, False))
+        lines += pwl(f"vhi{bit}", f"hi{bit}_src", line_changes(decisions, plan, step, True))
+        lines += pwl(f"vlo{bit}", f"lo{bit}_src", line_changes(decisions, plan, step, False))
     return "\n".join(lines) + "\n"
 
 

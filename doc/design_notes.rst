@@ -38,9 +38,17 @@ Sampler
   float, and the slow corner stopped at the operating point with "timestep too small". The SFDR
   stimulus now starts in tracking and holds for 200 ns before the first real tracking phase.
 - **Sign of the residue.** With ``top_p - top_n = (V_dac - V_in) x Cs/Ct``, the held value is the
-  code level minus the residue times Ct/Cs. The SFDR bench measures Ct/Cs in each run from one extra
-  conversion that flips step 6, because the comparator input pair and the junctions add about
-  0.19 pF a side (Ct/Cs of 2.37 to 2.45 where the capacitors alone give 2.22).
+  code level minus the residue times Ct/Cs. The comparator input pair and the junctions add about
+  0.19 pF a side (Ct/Cs of 2.37 to 2.45 where the capacitors alone give 2.22), so Ct/Cs is measured
+  in each run.
+- **Capacitor mismatch in the held values.** Code levels built from nominal weights put each
+  sample's capacitor mismatch, which calibration removes, into the spectrum. The SFDR bench now
+  measures every step weight of both branches in the same run. Eleven conversions after the record
+  each hold an input and switch the DAC between two codes that differ in one step and the steps
+  below it, with both residues within 1.5 LSB. Flipping a large step alone would drive the
+  preamplifier hard, and its drains couple back into the top plates through Cgd. The weights are
+  scaled to the nominal sum, which also gives Ct/Cs, and the run fails unless the held tone is
+  -1 +- 0.1 dBFS.
 
 Whole converter
 ---------------

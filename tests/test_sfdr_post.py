@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,102 +9,183 @@ import numpy as np
 import pytest
 
 from bidbranch import sampler_stimulus as stimulus
-from bidbranch import sfdr_post, weights
-from bidbranch.measure import BenchError
+from bidbranch import sfdr_post, spectrum, weights
+from bidbranch.measure import BenchError, main_guard
 
 ROOT = Path(__file__).resolve().parent.parent
+NOMINAL = weights.load()
+STEPS = np.asarray(NOMINAL["steps"], float)
 LSB = 1.0 / 512
 RATIO = 2.39
 COMMON = 0.78
+# Capacitor mismatch of a few tenths of an LSB, as the kit's law gives the large steps.
+ERROR_A = np.array([1.1, -0.6, 0.4, -0.3, 0.2, 0.1, -0.1, 0.05, 0.0, 0.02, -0.02])
+ERROR_B = np.array([-0.9, 0.7, -0.2, 0.3, -0.1, 0.0, 0.1, -0.05, 0.03, 0.0, 0.01])
 
 
-def held_input(harmonic_dbc):
-    """Sampled differential input in volts with a planted third harmonic, scale conversion included."""
-    third = stimulus.AMPLITUDE * 10 ** (harmonic_dbc / 20)
-    values = []
-    for k in range(stimulus.LENGTH + 1):
-        t = stimulus.sampling_edge(k) + stimulus.EDGE_DELAY + stimulus.SAMPLING_DELAY
-        values.append(stimulus.ideal_input(k) + third * math.sin(3 * 2 * math.pi * stimulus.FREQUENCY * t))
-    return np.array(values)
+def held_input(k, harmonic_dbc):
+    """Sampled differential input of conversion k in LSB, with a planted third harmonic."""
+    t = stimulus.sampling_edge(k) + stimulus.EDGE_DELAY + stimulus.SAMPLING_DELAY
+    third = stimulus.AMPLITUDE * 10 ** (harmonic_dbc / 20) * math.sin(3 * 2 * math.pi * stimulus.FREQUENCY * t)
+    return (stimulus.ideal_input(k) + third) / LSB
 
 
-def branch_tops(levels, held, flip):
-    """top_p and top_n at every read point: top_p - top_n = (V_dac - V_in) Cs/Ct."""
-    difference = (levels * LSB - held) / RATIO
-    difference = np.append(difference, difference[-1] + flip * LSB / RATIO)
+def tops(code, level, steps):
+    """top_p and top_n for a DAC code: top_p - top_n = (V_dac - V_in) Cs/Ct."""
+    difference = (sfdr_post.signs(code) @ steps - level) * LSB / RATIO
     return COMMON + difference / 2, COMMON - difference / 2
 
 
-def write_record(path, branch_a_dbc, branch_b_dbc):
-    nominal = weights.load()
-    decisions, levels = stimulus.nominal_codes(nominal)
-    weight = nominal["steps"][stimulus.SCALE_STEP - 1]
-    flip = -2 * weight if decisions[stimulus.SCALE][stimulus.SCALE_STEP - 1] else 2 * weight
-    times = [stimulus.read_time(k) for k in range(stimulus.LENGTH + 1)] + [stimulus.scale_read_time()]
+def write_record(path, branch_a_dbc=-200, branch_b_dbc=-200, error_a=0, error_b=0):
+    """Every read point of the bench: the record, then codes A and B of each weight conversion."""
+    decisions, _ = stimulus.nominal_codes(NOMINAL)
+    reads = [(stimulus.read_time(k), k, bits) for k, bits in enumerate(decisions)]
+    for k, _, code_a, code_b in stimulus.weight_plan(NOMINAL):
+        reads += [(stimulus.flip_read_time(k), k, code_a), (stimulus.read_time(k), k, code_b)]
+    reads.sort(key=lambda read: read[0])
     columns = []
-    for dbc in (branch_a_dbc, branch_b_dbc):
-        columns += list(branch_tops(levels, held_input(dbc), flip))
-    table = np.column_stack([part for column in columns for part in (times, column)])
-    np.savetxt(path, table)
-    return decisions, levels, nominal
+    for dbc, error in ((branch_a_dbc, error_a), (branch_b_dbc, error_b)):
+        pairs = [tops(code, held_input(k, dbc), STEPS + error) for _, k, code in reads]
+        columns += [np.array([pair[0] for pair in pairs]), np.array([pair[1] for pair in pairs])]
+    times = np.array([read[0] for read in reads])
+    np.savetxt(path, np.column_stack([part for column in columns for part in (times, column)]))
 
 
-def analyse(path, decisions, levels, nominal):
-    data = sfdr_post.read_wrdata(path, sfdr_post.COLUMNS)
-    scales = sfdr_post.residue_scale(data, decisions, nominal, LSB)
-    held, residues = sfdr_post.held_values(data, levels[:stimulus.LENGTH], LSB, scales)
-    return scales, sfdr_post.figures(held, residues, stimulus.AMPLITUDE / LSB)
+def analyse(path):
+    return sfdr_post.analyse(sfdr_post.read_wrdata(path, sfdr_post.COLUMNS), NOMINAL, LSB)
 
 
+# KNOWN ANSWERS
 def test_planted_harmonic_is_measured(tmp_path):
-    record = write_record(tmp_path / "tops.txt", -70, -70)
-    scales, (_, values) = analyse(tmp_path / "tops.txt", *record)
-    assert scales["a"] == pytest.approx(RATIO, rel=1e-6)
-    assert scales["b"] == pytest.approx(RATIO, rel=1e-6)
+    write_record(tmp_path / "tops.txt", -70, -70)
+    _, values, measured = analyse(tmp_path / "tops.txt")
+    assert values["ct_cs_a"] == pytest.approx(RATIO, rel=1e-6)
+    assert values["ct_cs_b"] == pytest.approx(RATIO, rel=1e-6)
     assert values["sfdr_db"] == pytest.approx(70, abs=0.1)
     assert values["worst_spur_bin"] == 23
-    assert values["held_gain"] == pytest.approx(1, abs=1e-6)
+    assert values["held_tone_a_dbfs"] == pytest.approx(-1, abs=0.01)
+    assert values["held_tone_b_dbfs"] == pytest.approx(-1, abs=0.01)
     assert values["residue_max_lsb"] < 1.5
+    assert np.allclose(measured["a"], STEPS, atol=1e-6)
+    assert sfdr_post.tone_fault(values) is None
 
 
 def test_clean_input_gives_a_clean_record(tmp_path):
-    record = write_record(tmp_path / "tops.txt", -200, -200)
-    _, (_, values) = analyse(tmp_path / "tops.txt", *record)
+    write_record(tmp_path / "tops.txt")
+    _, values, _ = analyse(tmp_path / "tops.txt")
     assert values["sfdr_db"] > 120
+
+
+def nominal_level_sfdr(error):
+    """SFDR of a clean input when the levels are built from nominal weights, as a check on the planted error."""
+    decisions, _ = stimulus.nominal_codes(NOMINAL)
+    held = [held_input(k, -200) for k in range(stimulus.LENGTH)]
+    actual = sfdr_post.signs(decisions) @ (STEPS + error)
+    residue = actual - held
+    return spectrum.analyse(sfdr_post.signs(decisions) @ STEPS - residue, 29).sfdr_db
+
+
+def test_weight_error_is_measured_and_leaves_the_sfdr(tmp_path):
+    assert nominal_level_sfdr(ERROR_A) < 66 and nominal_level_sfdr(ERROR_B) < 66
+    write_record(tmp_path / "tops.txt", error_a=ERROR_A, error_b=ERROR_B)
+    _, values, measured = analyse(tmp_path / "tops.txt")
+    assert values["sfdr_db"] > 110
+    for name, error in (("a", ERROR_A), ("b", ERROR_B)):
+        expected = (STEPS + error) * STEPS.sum() / (STEPS + error).sum()
+        assert np.allclose(measured[name], expected, atol=1e-6)
+
+
+def test_weight_error_with_a_planted_harmonic(tmp_path):
+    write_record(tmp_path / "tops.txt", -70, -72, ERROR_A, ERROR_B)
+    branch, values, _ = analyse(tmp_path / "tops.txt")
+    assert branch == "a"
+    assert values["sfdr_db"] == pytest.approx(70, abs=0.1)
+    assert values["sfdr_b_db"] == pytest.approx(72, abs=0.1)
 
 
 @pytest.mark.parametrize("branch_a, branch_b, worst", [(-70, -60, "b"), (-60, -70, "a")])
 def test_worse_branch_sets_the_figure(tmp_path, branch_a, branch_b, worst):
-    record = write_record(tmp_path / "tops.txt", branch_a, branch_b)
-    _, (branch, values) = analyse(tmp_path / "tops.txt", *record)
+    write_record(tmp_path / "tops.txt", branch_a, branch_b)
+    branch, values, _ = analyse(tmp_path / "tops.txt")
     assert branch == worst
     assert values["sfdr_db"] == pytest.approx(60, abs=0.1)
     assert values[f"sfdr_{worst}_db"] == pytest.approx(60, abs=0.1)
 
 
+def test_stimulus_is_a_minus_1_dbfs_sine():
+    text = stimulus.stimulus(NOMINAL)
+    peaks = [float(match) for match in re.findall(r"sin\(\{vref/2\} \{(-?[0-9.]+)\*vref\}", text)]
+    assert len(peaks) == 2
+    assert 20 * math.log10(peaks[0] - peaks[1]) == pytest.approx(-1, abs=0.01)
+
+
+def test_every_step_is_flipped_once_within_the_linear_range():
+    plan = stimulus.weight_plan(NOMINAL)
+    assert sorted(step for _, step, _, _ in plan) == list(range(stimulus.STEPS))
+    for k, step, code_a, code_b in plan:
+        level = stimulus.ideal_input(k) / stimulus.LSB
+        assert code_a[step] != code_b[step] and np.array_equal(code_a[:step], code_b[:step])
+        for code in (code_a, code_b):
+            assert abs(sfdr_post.signs(code) @ STEPS - level) <= stimulus.RESIDUE_TARGET
+
+
+# FAULTS THAT MUST FAIL
+def test_deck_runs_past_the_last_read():
+    stop = re.search(r"(?m)^\.tran \S+ ([0-9.]+)u$", (ROOT / "benches" / "sampler.sp").read_text())
+    last = max(stimulus.read_time(k) for k, _, _, _ in stimulus.weight_plan(NOMINAL))
+    assert last < float(stop[1]) * 1e-6
+
+
+@pytest.mark.parametrize("dbfs", [-7, -1.2])
+def test_stimulus_at_another_level_fails(tmp_path, monkeypatch, capsys, dbfs):
+    monkeypatch.setattr(stimulus, "AMPLITUDE", stimulus.VREF * 10 ** (dbfs / 20))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    try:
+        write_record(tmp_path / sfdr_post.DATA, -70, -70)
+    except ValueError:
+        # No weight plan fits this level, so the post can't rebuild the stimulus either.
+        assert main_guard(sfdr_post.main) == 1
+        assert "sfdr_db" not in capsys.readouterr().out
+        return
+    main_guard(sfdr_post.main)
+    out = capsys.readouterr().out
+    assert f"held a tone of {dbfs:.2f} dBFS" in out
+    assert "sfdr_db = 0\n" in out
+    assert float(re.search(r"held_tone_a_dbfs = (\S+)", out)[1]) == pytest.approx(dbfs, abs=0.01)
+
+
 def test_swapped_top_plates_are_refused(tmp_path):
-    record = write_record(tmp_path / "tops.txt", -70, -70)
+    write_record(tmp_path / "tops.txt", -70, -70)
     table = np.loadtxt(tmp_path / "tops.txt")
     table[:, [1, 3]] = table[:, [3, 1]]
     np.savetxt(tmp_path / "tops.txt", table)
     with pytest.raises(BenchError, match="swapped"):
-        analyse(tmp_path / "tops.txt", *record)
+        analyse(tmp_path / "tops.txt")
+
+
+def test_stuck_step_is_refused(tmp_path):
+    error = np.zeros(stimulus.STEPS)
+    error[4] = -STEPS[4]
+    write_record(tmp_path / "tops.txt", error_b=error)
+    with pytest.raises(BenchError, match="step 5"):
+        analyse(tmp_path / "tops.txt")
 
 
 def test_residue_beyond_the_linear_range_is_refused(tmp_path):
-    record = write_record(tmp_path / "tops.txt", -70, -70)
+    write_record(tmp_path / "tops.txt", -70, -70)
     table = np.loadtxt(tmp_path / "tops.txt")
-    table[:-2, 1] += 4 * LSB / RATIO
+    table[:10, 1] += 4 * LSB / RATIO
     np.savetxt(tmp_path / "tops.txt", table)
     with pytest.raises(BenchError, match="residue"):
-        analyse(tmp_path / "tops.txt", *record)
+        analyse(tmp_path / "tops.txt")
 
 
-def test_record_without_the_scale_step_is_refused(tmp_path):
-    record = write_record(tmp_path / "tops.txt", -70, -70)
-    np.savetxt(tmp_path / "tops.txt", np.loadtxt(tmp_path / "tops.txt")[:40])
-    with pytest.raises(BenchError):
-        analyse(tmp_path / "tops.txt", *record)
+def test_record_without_the_weight_conversions_is_refused(tmp_path):
+    write_record(tmp_path / "tops.txt", -70, -70)
+    np.savetxt(tmp_path / "tops.txt", np.loadtxt(tmp_path / "tops.txt")[:70])
+    with pytest.raises(BenchError, match="misses"):
+        analyse(tmp_path / "tops.txt")
 
 
 def run_post(folder):
@@ -113,7 +195,7 @@ def run_post(folder):
 
 
 def test_post_prints_the_figures(tmp_path):
-    write_record(tmp_path / sfdr_post.DATA, -70, -65)
+    write_record(tmp_path / sfdr_post.DATA, -70, -65, ERROR_A, ERROR_B)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "sfdr_db = 65" in done.stdout
