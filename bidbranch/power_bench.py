@@ -50,6 +50,23 @@ def average_power(time, current, volts, start, stop):
     return -volts * charge / (stop - start)
 
 
+def converter_power(data, vdd, vref):
+    """Window of the converter run, and the mean power of the analog supply and of the reference in it."""
+    start, stop = window(data["time"], data["sample"], vdd)
+    analog = average_power(data["time"], data["i_vdd"], vdd, start, stop)
+    reference = average_power(data["time"], data["i_vref"], vref, start, stop)
+    return start, stop, analog, reference
+
+
+def power_figures(analog, reference, logic):
+    """The printed figures in uW. Each source must deliver power."""
+    for name, value in (("analog", analog), ("reference", reference), ("logic", logic)):
+        if not value > 0:
+            raise BenchError(f"the {name} source delivers {value * 1e6:.3g} uW on average, so it is wired wrongly")
+    return {"total_uw": (analog + reference + logic) * 1e6, "analog_uw": analog * 1e6,
+            "reference_uw": reference * 1e6, "logic_uw": logic * 1e6}
+
+
 def window(time, sample, vdd, conversions=CONVERSIONS):
     """Start and end of the first whole conversions, from falling edges of sample (the sampling edges)."""
     edges = crossings(time, sample, vdd / 2, rising=False)
@@ -226,9 +243,7 @@ def main():
     # CONVERTER RUN
     converter_seconds = simulate(CONVERTER_DECK, folder, values, env)
     data = read_wrdata(folder / "power_converter.txt", CONVERTER_COLUMNS)
-    start, stop = window(data["time"], data["sample"], vdd)
-    analog = average_power(data["time"], data["i_vdd"], vdd, start, stop)
-    reference = average_power(data["time"], data["i_vref"], vref, start, stop)
+    start, stop, analog, reference = converter_power(data, vdd, vref)
     edges = capture_edges(data["time"], data["clk"], data["sample"], vdd)
     recorded = list(zip(read_decisions(data["time"], data["dec_a"], edges, vdd, "dec_a"),
                         read_decisions(data["time"], data["dec_b"], edges, vdd, "dec_b")))
@@ -248,15 +263,12 @@ def main():
     logic = average_power(logic_data["time"], logic_data["i_vdd"], vdd, logic_start, logic_stop)
     check_replay(recorded, converter_codes, read_codes(logic_data, vdd)[:CONVERSIONS])
 
-    for name, value in (("analog", analog), ("reference", reference), ("logic", logic)):
-        if not value > 0:
-            raise BenchError(f"the {name} source delivers {value * 1e6:.3g} uW on average, so it is wired wrongly")
+    figures = power_figures(analog, reference, logic)
     for index, (bits_a, bits_b) in enumerate(converter_codes, 1):
         print(f"conversion {index}: A {bit_text(bits_a)} B {bit_text(bits_b)}, replayed on the synthesised controller with the same codes")
     print(f"analog_uw and reference_uw come from the converter run ({converter_seconds:.0f} s wall time), logic_uw from the synthesised controller run ({logic_seconds:.0f} s wall time), "
           f"each averaged over {CONVERSIONS} conversions from {start * 1e9:.2f} ns")
-    report({"total_uw": (analog + reference + logic) * 1e6, "analog_uw": analog * 1e6,
-            "reference_uw": reference * 1e6, "logic_uw": logic * 1e6})
+    report(figures)
     return 0
 
 

@@ -69,3 +69,30 @@ def test_bit_between_rails_fails(tmp_path, monkeypatch):
     write(tmp_path / "dc_data.txt", time, columns, conversions.COLUMNS)
     with pytest.raises(measure.BenchError):
         conversions.read(measure.read_wrdata(tmp_path / "dc_data.txt", conversions.COLUMNS), VDD, LSB)
+
+
+def test_bench_reads_the_input_in_lsb_of_vref_over_512(tmp_path, monkeypatch, capsys):
+    time, columns = record(LEVELS, NOMINAL)
+    write(tmp_path / "dc_data.txt", time, columns, conversions.COLUMNS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    assert measure.main_guard(dc_post.main) == 0
+    out = capsys.readouterr().out
+    assert "input  -485.30 LSB" in out and "input   484.60 LSB" in out
+    assert float(out.split("max_error_lsb = ")[1].split()[0]) <= NOMINAL["last"]
+
+
+@pytest.mark.parametrize("early, fails", [(100e-9, True), (200e-9, False)])
+def test_input_must_settle_150_ns_before_sampling(tmp_path, early, fails):
+    # The first input arrives this long before its sampling instant at 0.4 us.
+    time, columns = record(LEVELS, NOMINAL)
+    late = time < 0.4e-6 - early
+    columns["srcp"][late] = columns["srcp"][0] + 5 * LSB
+    write(tmp_path / "dc_data.txt", time, columns, conversions.COLUMNS)
+    data = measure.read_wrdata(tmp_path / "dc_data.txt", conversions.COLUMNS)
+    if fails:
+        with pytest.raises(measure.BenchError, match="moved"):
+            conversions.read(data, VDD, LSB)
+    else:
+        assert len(conversions.read(data, VDD, LSB)) == len(LEVELS)

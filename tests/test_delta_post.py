@@ -7,12 +7,15 @@ from converter_record import LSB, PERIOD, VDD, record, write
 NOMINAL = weights.load()
 
 
-def modes_record(delta_on, level=0.3):
-    """Two conversions at the same input: the first with delta forced off, the second as delta_on says."""
+def modes_record(delta_on, level=0.3, offset_b=-4.0):
+    """Two conversions at the same input: the first with delta forced off, the second as delta_on says.
+
+    B converts with an offset of its own, so that its code differs from A's with delta off.
+    """
     def corrupt(k, bits_a, bits_b):
         if k == 0 or not delta_on:
             bits_a = reconstruct.search(level, NOMINAL)
-        return bits_a, bits_b
+        return bits_a, reconstruct.search(level + offset_b, NOMINAL)
     return record([level, level], NOMINAL, corrupt)
 
 
@@ -20,6 +23,7 @@ def test_step_is_delta_with_its_sign(tmp_path):
     time, columns = modes_record(True)
     write(tmp_path / "d.txt", time, columns, conversions.COLUMNS)
     found = conversions.read(measure.read_wrdata(tmp_path / "d.txt", conversions.COLUMNS), VDD, LSB)
+    assert not np.array_equal(found[0].bits_a, found[0].bits_b)
     step = delta_post.step_lsb(found, [True, False], NOMINAL)
     assert step == pytest.approx(NOMINAL["delta"], abs=2 * NOMINAL["last"])
 

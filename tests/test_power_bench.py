@@ -185,3 +185,35 @@ def test_bench_without_a_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert main_guard(power_bench.main) == 1
     assert capsys.readouterr().out.startswith("Error:")
+
+
+# POWER FIGURES
+def converter_record(vdd_ua, vref_ua):
+    time, clk, sample, _, falls = record()
+    data = {"time": time, "clk": clk, "sample": sample,
+            "i_vdd": np.full_like(time, -vdd_ua * 1e-6), "i_vref": np.full_like(time, -vref_ua * 1e-6)}
+    return data, falls
+
+
+def test_supply_and_reference_use_their_own_voltages():
+    data, falls = converter_record(50.0, 8.0)
+    start, stop, analog, reference = power_bench.converter_power(data, VDD, 1.0)
+    assert (start, stop) == (pytest.approx(falls[0], abs=0.1e-9), pytest.approx(falls[2], abs=0.1e-9))
+    assert analog == pytest.approx(60e-6, rel=1e-6)
+    assert reference == pytest.approx(8e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("analog, reference, logic", [(60e-6, 8e-6, 50e-6), (8e-6, 60e-6, 3e-6)])
+def test_total_counts_every_source_once(analog, reference, logic):
+    figures = power_bench.power_figures(analog, reference, logic)
+    assert figures["total_uw"] == pytest.approx((analog + reference + logic) * 1e6, rel=1e-9)
+    assert (figures["analog_uw"], figures["reference_uw"], figures["logic_uw"]) == pytest.approx(
+        (analog * 1e6, reference * 1e6, logic * 1e6), rel=1e-9)
+
+
+@pytest.mark.parametrize("which", range(3))
+def test_a_source_that_delivers_no_power_fails(which):
+    values = [60e-6, 8e-6, 50e-6]
+    values[which] = -values[which]
+    with pytest.raises(BenchError):
+        power_bench.power_figures(*values)
