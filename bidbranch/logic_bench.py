@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .measure import COSIM_FAULT, BenchError, link_cosim
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 RTL = [ROOT / "rtl" / "adc_ctrl.sv"]
@@ -26,10 +28,6 @@ CORNERS = {
     "slow": ("ss", "wcs", 1.08, -40),
     "fast": ("ff", "bcs", 1.32, 85),
 }
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def run(command, log, cwd=ROOT, env=None, minutes=10):
@@ -113,11 +111,10 @@ def smoke(deck, corner, minutes=10):
     lines = expand(deck).split("\n")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     text = f"* {lines[0]} at {corner}\n{header(corner)}\n" + "\n".join(body) + "\n.end\n"
-    (folder / "run.sp").write_text(text)
+    (folder / "run.sp").write_text(link_cosim(text, folder))
     log = run(["ngspice", "-b", "run.sp"], folder / "run.log", cwd=folder, env=spice_environment(folder), minutes=minutes)
-    # A d_cosim that cannot load its .vvp only warns and leaves its outputs at zero.
-    if re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|mismatched XSPICE", log):
-        raise BenchError(f"ngspice reported an error, see {folder / 'run.log'}")
+    if re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log) or COSIM_FAULT.search(log):
+        raise BenchError(f"ngspice reported an error or loaded no controller, see {folder / 'run.log'}")
     measured = re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)
     return {name.lower(): float(value) for name, value in measured if name.lower() not in ("stack",)}
 

@@ -1,5 +1,6 @@
 """Small helpers shared by the bench scripts: reading ngspice wrdata files and printing figures."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -71,3 +72,25 @@ def corner_value(name):
         return float(text)
     except ValueError:
         raise BenchError(f"SIGNOFF_{name} is {text!r}, not a number") from None
+
+
+# d_cosim loads nothing and only warns when its object is not found.
+COSIM_FAULT = re.compile(r"mismatched XSPICE|cannot open|unable to open|no such file", re.I)
+
+
+def link_cosim(text, folder):
+    """The deck with every d_cosim object linked into the run folder and named by a relative path.
+
+    ngspice lowers the case of a path in sim_args, so a clone under a folder such as /tmp/Clone
+    would hand Icarus a path that does not exist. The run must start in the folder.
+    """
+    def link(match):
+        target = Path(match[2])
+        if not target.is_file():
+            raise BenchError(f"{target} is missing: run make cosim first")
+        place = Path(folder) / f"cosim_{target.name.lower()}"
+        place.unlink(missing_ok=True)
+        place.symlink_to(target.resolve())
+        return f"{match[1]}./{place.name}"
+
+    return re.sub(r'(?im)^(\.model\s.*\bsim_args\s*=\s*\[\s*")([^"]+)', link, text)

@@ -7,7 +7,7 @@ from time import monotonic
 
 import numpy as np
 
-from .measure import BenchError, crossings, main_guard, read_wrdata, report, run_folder
+from .measure import COSIM_FAULT, BenchError, crossings, link_cosim, main_guard, read_wrdata, report, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 CONVERTER_DECK = ROOT / "benches" / "power_converter.sp"
@@ -207,7 +207,7 @@ def render(template, values):
 def simulate(template, folder, values, env):
     """Run one deck in the folder and return its wall time. A non-zero exit or an error in the log fails."""
     deck = folder / template.name
-    deck.write_text(render(template, values))
+    deck.write_text(link_cosim(render(template, values), folder))
     log = deck.with_suffix(".log")
     started = monotonic()
     try:
@@ -218,7 +218,7 @@ def simulate(template, folder, values, env):
         raise BenchError(f"{deck.name} ran longer than {MINUTES} minutes, see {log}") from None
     seconds = monotonic() - started
     text = log.read_text(errors="replace")
-    faults = [line.strip() for line in text.split("\n") if FAULTS.search(line)]
+    faults = [line.strip() for line in text.split("\n") if FAULTS.search(line) or COSIM_FAULT.search(line)]
     if done.returncode != 0 or faults:
         cause = faults[0][:160] if faults else f"ngspice exited with {done.returncode}"
         raise BenchError(f"{deck.name}: {cause}, see {log}")

@@ -1,6 +1,11 @@
+import os
+import shutil
+import subprocess
+import sys
+
 import pytest
 
-from bidbranch import logic_bench
+from bidbranch import logic_bench, measure
 
 
 def test_rtl_passes_both_benches(tmp_path):
@@ -36,3 +41,50 @@ def test_cosim_harness_returns_the_planted_codes():
     # sampling edge at 343.75 ns, through bridge and kit buffer
     assert 343.75e-9 < figures["sample_fall"] < 344.75e-9
     assert figures["valid_rise"] == pytest.approx(1156.25e-9, abs=1e-9)
+
+
+# OBJECT PATH OF THE COSIMULATION
+def test_cosim_object_is_linked_into_the_run_folder(tmp_path):
+    target = tmp_path / "Clone" / "build" / "adc_ctrl.vvp"
+    target.parent.mkdir(parents=True)
+    target.write_text("#! vvp\n")
+    deck = f'title\n.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{target}"] delay=1p\n.end\n'
+    linked = measure.link_cosim(deck, tmp_path)
+    assert 'sim_args=["./cosim_adc_ctrl.vvp"] delay=1p' in linked
+    assert linked.lower() == linked.replace(str(target), "./cosim_adc_ctrl.vvp").lower()
+    assert (tmp_path / "cosim_adc_ctrl.vvp").resolve() == target
+
+
+def test_missing_cosim_object_fails(tmp_path):
+    deck = f'.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{tmp_path}/Clone/adc_ctrl.vvp"]\n'
+    with pytest.raises(measure.BenchError, match="missing"):
+        measure.link_cosim(deck, tmp_path)
+
+
+def test_smoke_run_without_a_controller_fails(tmp_path, monkeypatch):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    script = binary / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Warning: mismatched XSPICE/co-simulator input counts: 7/0.'\n"
+                      "echo 'data_a_code = 0'\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    with pytest.raises(measure.BenchError, match="no controller"):
+        logic_bench.smoke(logic_bench.ROOT / "tests" / "cases" / "cosim_smoke.sp", "typ")
+
+
+def test_cosim_smoke_runs_in_a_clone_under_capitals(tmp_path):
+    clone = tmp_path / "Projects" / "BidBranch"
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=logic_bench.ROOT, capture_output=True, check=True).stdout
+    for name in filter(None, files.decode().split("\0")):
+        source = logic_bench.ROOT / name
+        if source.is_file():
+            (clone / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, clone / name)
+    subprocess.run(["make", "-s", "cosim"], cwd=clone, check=True, capture_output=True)
+    done = subprocess.run([sys.executable, "-m", "bidbranch.logic_bench", "smoke"], cwd=clone,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    assert "data_a_code = 2730" in done.stdout and "data_b_code = 3276" in done.stdout
+    deck = (clone / "build" / "cosim_smoke" / "typ" / "run.sp").read_text()
+    assert 'sim_args=["./cosim_adc_ctrl.vvp"]' in deck

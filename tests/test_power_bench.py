@@ -152,6 +152,7 @@ def fake_ngspice(folder, log, status=0):
     ("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted", 0),
     ("Error on line 12 :\n  xcore vinp vinn ...", 0),
     ("No. of Data Rows : 1000", 1),
+    ("Warning: mismatched XSPICE/co-simulator input counts: 7/0.\nNo. of Data Rows : 1000", 0),
 ])
 def test_a_failed_simulation_fails(tmp_path, log, status):
     template = tmp_path / "deck.sp"
@@ -166,6 +167,18 @@ def test_icarus_time_reversal_fails(tmp_path):
     log = "Error: time reversal (1.87646e-07->1.876375221e-07) in Icarus Shim VPI!\nNo. of Data Rows : 1000"
     with pytest.raises(BenchError):
         power_bench.simulate(template, tmp_path, {}, fake_ngspice(tmp_path, log))
+
+
+def test_controller_object_is_linked_into_the_run_folder(tmp_path):
+    assert (power_bench.ROOT / "build" / "adc_ctrl.vvp").is_file(), "build/adc_ctrl.vvp is missing: run make cosim first"
+    template, run = tmp_path / "Source" / "deck.sp", tmp_path / "run"
+    template.parent.mkdir()
+    run.mkdir()
+    template.write_text(f"title\n.include {power_bench.ROOT}/benches/ctrl_cosim.inc\n.end\n")
+    power_bench.simulate(template, run, {"ROOT": str(power_bench.ROOT)}, fake_ngspice(tmp_path, "No. of Data Rows : 1000"))
+    deck = (run / "deck.sp").read_text()
+    assert 'sim_args=["./cosim_adc_ctrl.vvp"]' in deck and str(power_bench.ROOT) not in deck
+    assert (run / "cosim_adc_ctrl.vvp").resolve() == (power_bench.ROOT / "build" / "adc_ctrl.vvp").resolve()
 
 
 def test_unknown_deck_name_fails(tmp_path):
