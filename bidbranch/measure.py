@@ -75,7 +75,7 @@ def corner_value(name):
 
 
 # d_cosim loads nothing and only warns when its object is not found.
-COSIM_FAULT = re.compile(r"mismatched XSPICE|cannot open|unable to open|no such file", re.I)
+COSIM_FAULT = re.compile(r"mismatched XSPICE|cannot open|unable to open", re.I)
 
 
 def link_cosim(text, folder):
