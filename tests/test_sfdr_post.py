@@ -155,6 +155,12 @@ def test_stimulus_at_another_level_fails(tmp_path, monkeypatch, capsys, dbfs):
     assert float(re.search(r"held_tone_a_dbfs = (\S+)", out)[1]) == pytest.approx(dbfs, abs=0.01)
 
 
+@pytest.mark.parametrize("tone_a, tone_b, branch", [(-1.0, -1.15, "B"), (-0.85, -1.0, "A"), (-1.09, -0.91, None)])
+def test_held_tone_of_either_branch_is_bounded(tone_a, tone_b, branch):
+    fault = sfdr_post.tone_fault({"held_tone_a_dbfs": tone_a, "held_tone_b_dbfs": tone_b})
+    assert (fault is None) if branch is None else fault.startswith(f"branch {branch} held a tone")
+
+
 def test_swapped_top_plates_are_refused(tmp_path):
     write_record(tmp_path / "tops.txt", -70, -70)
     table = np.loadtxt(tmp_path / "tops.txt")
