@@ -68,6 +68,13 @@ Whole converter
   time unit. The cosimulation wrapper now uses a 100 ps time unit. The controller has no delays of its
   own, and an output still leaves no earlier than the input event that caused it.
 
+- **Clone under a folder with capitals.** ngspice lowers the case of the path in d_cosim's
+  ``sim_args``, so a clone under ``/tmp/Clone/`` handed Icarus a path that did not exist. The log
+  only warned "mismatched XSPICE/co-simulator input counts: 7/0" and no controller was loaded. The
+  project's own runners (the smoke deck and the power bench) now link the object into each run
+  folder and name it by a relative path, as signoff does, and fail a run whose log shows that
+  warning or an unopened object.
+
 Power bench
 -----------
 
