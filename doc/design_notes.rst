@@ -38,9 +38,17 @@ Sampler
   float, and the slow corner stopped at the operating point with "timestep too small". The SFDR
   stimulus now starts in tracking and holds for 200 ns before the first real tracking phase.
 - **Sign of the residue.** With ``top_p - top_n = (V_dac - V_in) x Cs/Ct``, the held value is the
-  code level minus the residue times Ct/Cs. The SFDR bench measures Ct/Cs in each run from one extra
-  conversion that flips step 6, because the comparator input pair and the junctions add about
-  0.19 pF a side (Ct/Cs of 2.37 to 2.45 where the capacitors alone give 2.22).
+  code level minus the residue times Ct/Cs. The comparator input pair and the junctions add about
+  0.19 pF a side (Ct/Cs of 2.37 to 2.45 where the capacitors alone give 2.22), so Ct/Cs is measured
+  in each run.
+- **Capacitor mismatch in the held values.** Code levels built from nominal weights put each
+  sample's capacitor mismatch, which calibration removes, into the spectrum. The SFDR bench now
+  measures every step weight of both branches in the same run. Eleven conversions after the record
+  each hold an input and switch the DAC between two codes that differ in one step and the steps
+  below it, with both residues within 1.5 LSB. Flipping a large step alone would drive the
+  preamplifier hard, and its drains couple back into the top plates through Cgd. The weights are
+  scaled to the nominal sum, which also gives Ct/Cs, and the run fails unless the held tone is
+  -1 +- 0.1 dBFS.
 
 Whole converter
 ---------------
@@ -59,6 +67,13 @@ Whole converter
   to 8.5 ps after the controller's outputs switch, and the shim reports every back-up longer than one
   time unit. The cosimulation wrapper now uses a 100 ps time unit. The controller has no delays of its
   own, and an output still leaves no earlier than the input event that caused it.
+
+- **Clone under a folder with capitals.** ngspice lowers the case of the path in d_cosim's
+  ``sim_args``, so a clone under ``/tmp/Clone/`` handed Icarus a path that did not exist. The log
+  only warned "mismatched XSPICE/co-simulator input counts: 7/0" and no controller was loaded. The
+  project's own runners (the smoke deck and the power bench) now link the object into each run
+  folder and name it by a relative path, as signoff does, and fail a run whose log shows that
+  warning or an unopened object.
 
 Power bench
 -----------

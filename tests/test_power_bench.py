@@ -152,6 +152,7 @@ def fake_ngspice(folder, log, status=0):
     ("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted", 0),
     ("Error on line 12 :\n  xcore vinp vinn ...", 0),
     ("No. of Data Rows : 1000", 1),
+    ("Warning: mismatched XSPICE/co-simulator input counts: 7/0.\nNo. of Data Rows : 1000", 0),
 ])
 def test_a_failed_simulation_fails(tmp_path, log, status):
     template = tmp_path / "deck.sp"
@@ -166,6 +167,18 @@ def test_icarus_time_reversal_fails(tmp_path):
     log = "Error: time reversal (1.87646e-07->1.876375221e-07) in Icarus Shim VPI!\nNo. of Data Rows : 1000"
     with pytest.raises(BenchError):
         power_bench.simulate(template, tmp_path, {}, fake_ngspice(tmp_path, log))
+
+
+def test_controller_object_is_linked_into_the_run_folder(tmp_path):
+    assert (power_bench.ROOT / "build" / "adc_ctrl.vvp").is_file(), "build/adc_ctrl.vvp is missing: run make cosim first"
+    template, run = tmp_path / "Source" / "deck.sp", tmp_path / "run"
+    template.parent.mkdir()
+    run.mkdir()
+    template.write_text(f"title\n.include {power_bench.ROOT}/benches/ctrl_cosim.inc\n.end\n")
+    power_bench.simulate(template, run, {"ROOT": str(power_bench.ROOT)}, fake_ngspice(tmp_path, "No. of Data Rows : 1000"))
+    deck = (run / "deck.sp").read_text()
+    assert 'sim_args=["./cosim_adc_ctrl.vvp"]' in deck and str(power_bench.ROOT) not in deck
+    assert (run / "cosim_adc_ctrl.vvp").resolve() == (power_bench.ROOT / "build" / "adc_ctrl.vvp").resolve()
 
 
 def test_unknown_deck_name_fails(tmp_path):
@@ -185,3 +198,35 @@ def test_bench_without_a_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert main_guard(power_bench.main) == 1
     assert capsys.readouterr().out.startswith("Error:")
+
+
+# POWER FIGURES
+def converter_record(vdd_ua, vref_ua):
+    time, clk, sample, _, falls = record()
+    data = {"time": time, "clk": clk, "sample": sample,
+            "i_vdd": np.full_like(time, -vdd_ua * 1e-6), "i_vref": np.full_like(time, -vref_ua * 1e-6)}
+    return data, falls
+
+
+def test_supply_and_reference_use_their_own_voltages():
+    data, falls = converter_record(50.0, 8.0)
+    start, stop, analog, reference = power_bench.converter_power(data, VDD, 1.0)
+    assert (start, stop) == (pytest.approx(falls[0], abs=0.1e-9), pytest.approx(falls[2], abs=0.1e-9))
+    assert analog == pytest.approx(60e-6, rel=1e-6)
+    assert reference == pytest.approx(8e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("analog, reference, logic", [(60e-6, 8e-6, 50e-6), (8e-6, 60e-6, 3e-6)])
+def test_total_counts_every_source_once(analog, reference, logic):
+    figures = power_bench.power_figures(analog, reference, logic)
+    assert figures["total_uw"] == pytest.approx((analog + reference + logic) * 1e6, rel=1e-9)
+    assert (figures["analog_uw"], figures["reference_uw"], figures["logic_uw"]) == pytest.approx(
+        (analog * 1e6, reference * 1e6, logic * 1e6), rel=1e-9)
+
+
+@pytest.mark.parametrize("which", range(3))
+def test_a_source_that_delivers_no_power_fails(which):
+    values = [60e-6, 8e-6, 50e-6]
+    values[which] = -values[which]
+    with pytest.raises(BenchError):
+        power_bench.power_figures(*values)
