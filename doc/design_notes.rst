@@ -12,8 +12,68 @@ Comparator
   32 uA for 20 uA. The tail is now four separate 2u/2u copies of the bias diode, in strong inversion.
 - **Preamp gain capped at about 6.** A 10u/0.5u pair loaded its 40 kOhm resistors with about 77 kOhm
   of its own output resistance. A 20u/1u pair helps, but loads of 40 kOhm or more pushed the pair into
-  triode at fast, 85 C and 1.08 V (gain 0.5). The load drop is kept under about 0.45 V, so the gain
-  is 6.2 at typ, 7.2 at slow and 5.6 at fast, against the 8 of the budget.
+  triode at fast, 85 C and 1.08 V (gain 0.5). The first cut kept the load drop under about 0.45 V,
+  which gave a gain of 6.2 at typ, 7.2 at slow and 5.6 at fast, against the 8 of the budget.
+- **Single preamp stage out of saturation at ff, 85 C, 1.08 V.** The load drop of the first cut was
+  set by VREF and a resistor ratio, so it did not follow VDD, and with the 0.78 V input common mode
+  the input pair kept only 0.08 to 0.10 V of V_DS at that crossing. Its gain fell to 3.0 (bcs) and
+  2.2 (wcs), and the offset sigma rose to 6.5 mV. The weak-inversion gain of one resistively loaded
+  stage is about its load drop over n times kT/q, so a gain of 8 needs a drop that the crossing
+  cannot give. The preamp is now two stages with a drop of about 0.25 V each, and the second stage
+  sits at the first one's output common mode, so its pair keeps about its own V_GS of V_DS.
+- **Offset of 2.78 mV sigma.** The output code carries the mean of both comparators' offsets, which
+  calibration does not remove, so each comparator is held to about 1.15 mV sigma. The latch's own
+  offset divided by the preamp gain was most of the first cut's figure. With the gain at 17 to 37
+  the latch adds about 0.4 mV, and the first pair is 48u/2u (96 um2, about 0.56 mV sigma of
+  threshold mismatch for the pair) with 1 um wide loads. Runs on the schematic, 10 mismatch samples
+  each (``signoff sim benches/crossings.toml comparator_offset --samples 10``), split the typ figure
+  of a 40u/1.5u pair with 0.5 um loads, 1.02 mV, into 0.39 mV with mismatch on the latch alone and
+  0.30 mV with mismatch on the resistors alone.
+
+The table compares the first cut with the two-stage comparator at the worst crossing and at typ. The
+"before" figures are those of the review of the first landing; the "after" figures are from
+``make crossings`` and ``signoff sim benches/crossings.toml comparator_offset --corner ... --samples 10``
+on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - first cut, typ
+     - first cut, ff 85 C 1.08 V
+     - two stages, typ
+     - two stages, ff 85 C 1.08 V (bcs / wcs)
+   * - preamp gain
+     - 6.2
+     - 3.0 / 2.2
+     - 24.7
+     - 18.2 / 20.3
+   * - smaller input-pair V_DS
+     - 
+     - 0.08 to 0.10 V
+     - 0.29 V
+     - 0.22 / 0.21 V
+   * - offset sigma, 10 samples
+     - 2.78 mV
+     - 6.5 mV
+     - 0.80 mV
+     - 0.90 / 0.85 mV
+   * - noise, estimate from .noise
+     - 146 uV
+     - 337 uV
+     - 79 uV
+     - 99 / 91 uV
+   * - delay at 1 mV
+     - 0.68 ns
+     - 
+     - 0.63 ns
+     - 0.65 / 0.64 ns
+   * - comparator supply power
+     - 
+     - 
+     - 44 uW
+     - 47 / 40 uW
+
 - **Decision memory.** A NAND SR latch hung directly on the StrongARM outputs loaded them by its held
   state, and -1 mV right after a positive full-scale decision still decided 1. Inverters now isolate
   the latch outputs, and the SR latch is a NOR pair.
