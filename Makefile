@@ -1,18 +1,28 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
+CORNER ?= typ
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build setup weights stimulus test unit signoff pending clean
+.PHONY: all help build setup weights stimulus test unit signoff bench pending clean
 
 all: signoff
+
+help:
+	@echo "make setup       install the Python packages"
+	@echo "make build       nominal weights, cosimulation object, controller harness, synthesised controller, SFDR stimulus"
+	@echo "make unit        unit tests (pytest), after the builds that they need"
+	@echo "make bench BENCH=dc [CORNER=typ] [SAMPLES=N]   one bench of signoff/adc.toml at one corner"
+	@echo "make signoff     whole sign-off run, then the pending list"
+	@echo "make test        set-up, build, unit tests and sign-off, as CI runs them"
+	@echo "make clean       remove build/"
 
 # SET-UP
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # BUILD
-build: weights cosim synth stimulus
+build: weights cosim harness synth stimulus
 
 weights:
 	$(PYTHON) -m bidbranch.weights
@@ -29,12 +39,16 @@ include mk/logic.mk
 signoff: setup build
 	$(SIGNOFF) run -j $(JOBS) signoff/adc.toml; status=$$?; $(MAKE) -s pending; exit $$status
 
+$(if $(filter bench,$(MAKECMDGOALS)),$(if $(BENCH),,$(error make bench needs BENCH=NAME, a [[bench]] name of signoff/adc.toml)))
+bench: build
+	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER)$(if $(SAMPLES), --samples $(SAMPLES))
+
 pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
 # TESTS
-unit:
+unit: cosim harness
 	$(PYTHON) -m pytest -q tests
 
 test: setup build unit signoff

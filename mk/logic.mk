@@ -5,7 +5,7 @@ LOGIC_BENCHES := $(wildcard tests/logic/*.sv)
 LIBERTY_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: cosim synth logic-bench logic-gates cosim-smoke
+.PHONY: cosim harness synth logic-bench logic-gates cosim-smoke
 
 cosim: build/adc_ctrl.vvp
 
@@ -13,6 +13,12 @@ cosim: build/adc_ctrl.vvp
 build/adc_ctrl.vvp: rtl/adc_ctrl_cosim.sv $(LOGIC_RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/adc_ctrl_cosim.sv $(LOGIC_RTL)
+
+harness: build/ctrl_harness.inc
+
+build/ctrl_harness.inc: flow/ctrl_harness.py rtl/adc_ctrl_cosim.sv
+	@mkdir -p build
+	python3 flow/ctrl_harness.py rtl/adc_ctrl_cosim.sv $@
 
 synth: build/adc_ctrl_synth.v build/adc_ctrl_synth.spice
 
@@ -26,7 +32,7 @@ build/adc_ctrl_synth.spice: build/adc_ctrl_synth.json flow/synth_spice.py
 logic-bench: $(LOGIC_RTL) $(LOGIC_BENCHES)
 	python3 -m bidbranch.logic_bench logic
 
-cosim-smoke: build/adc_ctrl.vvp
+cosim-smoke: build/adc_ctrl.vvp build/ctrl_harness.inc
 	python3 -m bidbranch.logic_bench smoke
 
 # The same benches on the synthesised netlist, with the kit's cell models and no delays.

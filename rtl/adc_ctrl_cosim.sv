@@ -3,8 +3,8 @@
 // back-up longer than one time unit as a time reversal, so the unit is 100 ps.
 `timescale 100ps / 100ps
 
-// The Icarus shim carries at most 32 bits a port, so the 74 outputs leave in three words. Their
-// bits follow the node order of the instance line in ctrl_cosim.inc.
+// The Icarus shim carries at most 32 bits a port, so the 74 outputs leave in three words.
+// flow/ctrl_harness.py writes the SPICE harness from the port map below, highest bit first.
 module adc_ctrl_cosim (
     input  wire [6:0]  pins_in,        // clk rst_n en test test_scan dec_a dec_b
     output wire [31:0] pins_out_high,  // bits 73 to 42
