@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from bidbranch import logic_bench
@@ -7,25 +9,52 @@ def test_rtl_passes_both_benches(tmp_path):
     assert logic_bench.logic_bench(folder=tmp_path) == {"failures": 0, "reset_unknown_outputs": 0}
 
 
-# Each change is a plausible slip in the controller that the benches must catch.
+# Each change is a plausible slip in the controller that the benches must catch. The text to change is
+# matched token by token, so that alignment, indentation and line breaks in the RTL do not matter.
 MUTANTS = {
     "delta_never_forced_off": ("delta_a <= !delta_off;", "delta_a <= 1'b1;", "failures"),
-    "two_tracking_cycles": ("cycle_next  = TRACK;", "cycle_next  = 4'd14;", "failures"),
-    "last_decision_from_b": ("data_a     <= {a_hi, dec_a};", "data_a     <= {a_hi, dec_b};", "failures"),
+    "two_tracking_cycles": ("cycle_next = TRACK;", "cycle_next = 4'd14;", "failures"),
+    "last_decision_from_b": ("data_a <= {a_hi, dec_a};", "data_a <= {a_hi, dec_b};", "failures"),
     "step_one_bit_low": ("a_hi[LAST_STEP - cycle] <= dec_a;", "a_hi[4'd10 - cycle] <= dec_a;", "failures"),
-    "data_valid_held": ("            data_valid <= 1'b0;\n            if", "            if", "failures"),
-    "data_not_reset": ("            data_a     <= '0;\n", "", "reset_unknown_outputs"),
+    "data_valid_held": ("data_valid <= 1'b0; if (active", "if (active", "failures"),
+    "data_not_reset": ("data_a <= '0;", "", "reset_unknown_outputs"),
 }
+
+
+def loose(text):
+    """A pattern for text in which any whitespace may stand between tokens."""
+    tokens = re.findall(r"\w+|[^\w\s]", text)
+    pattern = r"\s*".join(re.escape(token) for token in tokens)
+    return (r"\b" if tokens[0][0].isalnum() or tokens[0][0] == "_" else "") + pattern
+
+
+def mutate(source, name):
+    old, new, _ = MUTANTS[name]
+    mutant, count = re.subn(loose(old), lambda match: new, source)
+    assert count == 1, f"{name}: {count} matches of {old!r} in the controller, not one"
+    return mutant
 
 
 @pytest.mark.parametrize("name", sorted(MUTANTS))
 def test_benches_catch_a_wrong_controller(tmp_path, name):
-    old, new, figure = MUTANTS[name]
-    source = logic_bench.RTL[0].read_text()
-    assert old in source
     mutant = tmp_path / "adc_ctrl.sv"
-    mutant.write_text(source.replace(old, new, 1))
-    assert logic_bench.logic_bench(rtl=[mutant], folder=tmp_path)[figure] > 0
+    mutant.write_text(mutate(logic_bench.RTL[0].read_text(), name))
+    assert logic_bench.logic_bench(rtl=[mutant], folder=tmp_path)[MUTANTS[name][2]] > 0
+
+
+REFORMATS = {
+    "single_spaces": lambda text: re.sub(r"[ \t]+", " ", text),
+    "no_indentation": lambda text: re.sub(r"(?m)^[ \t]+", "", text),
+    "spaced_punctuation": lambda text: re.sub(r"\s*([{}()\[\],;])\s*", r" \1 ", text),
+    "one_statement_a_line": lambda text: re.sub(r";[ \t]*", ";\n", text),
+}
+
+
+@pytest.mark.parametrize("layout", sorted(REFORMATS))
+def test_mutants_find_their_text_in_a_reformatted_controller(layout):
+    source = REFORMATS[layout](logic_bench.RTL[0].read_text())
+    for name in MUTANTS:
+        assert mutate(source, name) != source
 
 
 def test_cosim_harness_returns_the_planted_codes():
