@@ -63,8 +63,11 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the nominal weights, the cosimulation object, the synthesised controller and the SFDR stimulus from source, runs `signoff run signoff/adc.toml` whole and prints the pending list |
+| `make signoff` | installs the Python packages, builds the nominal weights, the cosimulation object, the controller harness, the synthesised controller and the SFDR stimulus from source, runs `signoff run signoff/adc.toml` whole and prints the pending list |
 | `make test` | the same, with the unit tests (pytest) run before sign-off; `.ci/run` calls it |
+| `make unit` | builds the cosimulation object and the controller harness, then runs the unit tests |
+| `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`); `SAMPLES=N` sets the mismatch samples |
+| `make help` | lists the targets |
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/adc.toml BENCH --corner typ`.
@@ -73,11 +76,11 @@ While designing, one bench at one corner is run with
 
 | folder | contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit per block: `sampler`, `cdac`, `cdac_driver`, `comparator`, `bias`, and `adc_core`, which only instantiates them |
+| `cells/` | one hand-written SPICE subcircuit per block: `sampler`, `cdac`, `cdac_driver`, `comparator`, `bias`, and `adc_core`, which only instantiates them through its branch and step subcircuits |
 | `rtl/` | `adc_ctrl`, the conversion control, and its wrapper for d_cosim |
-| `benches/` | ngspice decks of the benches and the controller harness `ctrl_cosim.inc` |
+| `benches/` | ngspice decks of the benches, and `converter.inc`, the converter with its controller harness and clock buffer, which every deck with the RTL controller includes |
 | `bidbranch/` | measurement and reconstruction code, the nominal-weight generator and its output |
-| `flow/`, `mk/` | synthesis of the controller onto kit cells and its make rules |
+| `flow/`, `mk/` | synthesis of the controller onto kit cells, the generator of the controller harness for d_cosim, and their make rules |
 | `signoff/` | `adc.toml`, the locked limits and the pending list |
 | `tests/` | pytest tests, logic testbenches, and our own test inputs in `tests/cases/` |
 | `doc/` | the design review table and the design notes |
