@@ -189,7 +189,7 @@ def environment(folder):
 
 def render(template, values):
     """The deck with every $NAME filled in. Included project .inc files are written out in place,
-    because ctrl_cosim.inc names its Icarus image by $ROOT."""
+    because converter.inc names its Icarus image by $ROOT."""
     def fill(text):
         return re.sub(r"\$([A-Z_]+)", lambda match: values.get(match[1], match[0]), text)
 

@@ -109,7 +109,7 @@ def test_cosim_smoke_runs_in_a_clone_under_capitals(tmp_path):
         if source.is_file():
             (clone / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(source, clone / name)
-    subprocess.run(["make", "-s", "cosim"], cwd=clone, check=True, capture_output=True)
+    subprocess.run(["make", "-s", "cosim", "harness"], cwd=clone, check=True, capture_output=True)
     done = subprocess.run([sys.executable, "-m", "bidbranch.logic_bench", "smoke"], cwd=clone,
                           capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stderr

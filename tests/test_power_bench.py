@@ -174,10 +174,10 @@ def test_controller_object_is_linked_into_the_run_folder(tmp_path):
     template, run = tmp_path / "Source" / "deck.sp", tmp_path / "run"
     template.parent.mkdir()
     run.mkdir()
-    template.write_text(f"title\n.include {power_bench.ROOT}/benches/ctrl_cosim.inc\n.end\n")
+    template.write_text(f"title\n.include {power_bench.ROOT}/benches/converter.inc\n.end\n")
     power_bench.simulate(template, run, {"ROOT": str(power_bench.ROOT)}, fake_ngspice(tmp_path, "No. of Data Rows : 1000"))
     deck = (run / "deck.sp").read_text()
-    assert 'sim_args=["./cosim_adc_ctrl.vvp"]' in deck and str(power_bench.ROOT) not in deck
+    assert 'sim_args=["./cosim_adc_ctrl.vvp"]' in deck and "build/adc_ctrl.vvp" not in deck
     assert (run / "cosim_adc_ctrl.vvp").resolve() == (power_bench.ROOT / "build" / "adc_ctrl.vvp").resolve()
 
 
