@@ -15,6 +15,9 @@ help:
 	@echo "make bench BENCH=dc [CORNER=typ] [SAMPLES=N]   one bench of signoff/adc.toml at one corner"
 	@echo "make signoff     whole sign-off run, then the pending list"
 	@echo "make test        set-up, build, unit tests and sign-off, as CI runs them"
+	@echo "make dc-mismatch dc bench with 5 mismatch samples at typ, slow and fast (outside CI)"
+	@echo "make crossings   comparator, sampler and delta benches at the range crossings (outside CI)"
+	@echo "make vref-wire   dc bench with VREF fed through 10 Ohm and 2 nH (outside CI)"
 	@echo "make clean       remove build/"
 
 # SET-UP
@@ -34,6 +37,7 @@ build/sampler_stimulus.inc: bidbranch/sampler_stimulus.py bidbranch/nominal_weig
 	$(PYTHON) -m bidbranch.sampler_stimulus $@
 
 include mk/logic.mk
+include mk/characterise.mk
 
 # SIGN-OFF
 signoff: setup build

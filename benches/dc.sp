@@ -2,8 +2,13 @@ bidbranch ADC: whole converter at eight DC inputs
 .include $ROOT/benches/converter.inc
 
 * SUPPLIES AND REFERENCE
+* The reference is fed through vref_ohm and vref_henry. Their defaults are negligible, and make
+* vref-wire sets them to a bench reference's bond wire.
+.param vref_ohm=1m vref_henry=1p
 vdd vdd 0 {vdd}
-vref vref 0 {vref}
+vref vref_source 0 {vref}
+rvref vref_source vref_wire {vref_ohm}
+lvref vref_wire vref {vref_henry}
 
 * CLOCK, RESET AND MODE
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)

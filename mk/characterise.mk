@@ -15,4 +15,4 @@ crossings: build
 	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml sampler delta --corner $(CROSSINGS) --samples 1 --out build/characterise/converter
 
 vref-wire: build
-	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml dc_vref_wire --corner typ --out build/characterise/vref_wire
+	$(SIGNOFF) sim benches/crossings.toml dc --corner typ --samples 0 --at vref_ohm=10 --at vref_henry=2n --out build/characterise/vref_wire
