@@ -146,3 +146,99 @@ Second review
        otherwise.
      - model test that calibrates, dwells on DC with the loop enabled, then requires 56 dB
      - no (model not built; listed in signoff/pending)
+
+Review of the first landing
+---------------------------
+
+The landed schematic, benches and tests were read against the specification. Circuit findings were
+confirmed by comparator runs at added corners, bench findings by mutating the measurement code and
+rerunning the unit tests. The figures of the fixes are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 24 20 10
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - exists
+   * - L1
+     - serious
+     - The preamp load drop followed VREF, not VDD. At ff, 85 C, 1.08 V the input pair had 0.08 to
+       0.10 V of V_DS, the gain fell to 2.2 to 3.0, the offset sigma rose to 6.5 mV and the noise to
+       337 uV.
+     - Two preamp stages with a drop of about 0.25 V each. The smaller input-pair V_DS is now at least
+       0.20 V at every corner and crossing.
+     - ``comparator_headroom``, ``comparator_delay_crossings`` and ``comparator_noise_crossings`` at
+       1.08 V and 1.32 V of every corner; ``make crossings``
+     - yes
+   * - L2
+     - serious
+     - An offset sigma of 2.78 mV a comparator is 2.4 LSB at the output, which calibration never
+       removes, so about one converter in five missed the 3 LSB DC row with mismatch.
+     - Preamp gain of 17 to 37 ahead of the latch and a 96 um2 first pair, for 0.74 to 0.90 mV sigma
+       at every corner and crossing.
+     - ``comparator_offset`` (10 samples); ``make dc-mismatch`` (5 samples at each corner, outside CI)
+     - yes
+   * - L3
+     - serious
+     - The SFDR bench built held values from nominal code levels, so capacitor mismatch landed in the
+       spectrum and a perfect switch reached only 66.2 dB in the worst of 300 draws.
+     - Code levels from step weights measured in the same run, by conversions after the record that
+       switch the DAC between two codes differing in one step. The held tone must be -1 +- 0.1 dBFS.
+     - ``sfdr``; ``tests/test_sfdr_post.py`` with a planted weight error and a planted third harmonic
+     - yes
+   * - L4
+     - serious
+     - Six mutations of the measurement code passed the unit tests (power without the reference term or
+       with VDD for VREF, LSB as VREF/256, delta step from B's code, settle check off, stimulus at
+       -7 dBFS).
+     - Known-answer tests for each, and known-answer decks for the comparator decks' arithmetic.
+     - ``tests/test_power_bench.py``, ``tests/test_dc_post.py``, ``tests/test_delta_post.py``,
+       ``tests/test_sfdr_post.py``, ``tests/test_comparator_decks.py``
+     - yes
+   * - L5
+     - serious
+     - CI took 2,641 s and 1,882 s against the 30-minute aim.
+     - The power bench is listed first and the delta deck runs one forced-off conversion less.
+     - CI wall time in the README
+     - yes
+   * - L6
+     - minor
+     - Comparator figures ran on the schematic under rows that name the extracted comparator.
+     - The comparator is drawn, and its rows run on the extracted netlist.
+     - ``signoff/comparator.toml``; the comparator's layout key in ``signoff/adc.toml``
+     - yes
+   * - L7
+     - minor
+     - The noise deck copied the StrongARM pair and the load sizes, so a resize left the estimate on old
+       devices.
+     - The latch input stage is the subcircuit ``comparator_latch_input``, used by the comparator and
+       by the noise deck. The poly noise check measures its own resistor and stops the run on a fail.
+     - ``comparator_noise``
+     - yes
+   * - L8
+     - minor
+     - VREF was an ideal source in every deck.
+     - The dc deck feeds VREF through a resistor and an inductor, set to 10 Ohm and 2 nH by
+       ``make vref-wire``.
+     - ``make vref-wire`` (outside CI)
+     - yes
+   * - L9
+     - minor
+     - ``adc_core`` was 150 flat lines with repeated reasons, the controller harness 47 hand-written
+       buffers, the converter instance pasted into four decks, and ``make unit`` failed on a fresh
+       clone.
+     - Step and branch subcircuits, a harness generated from the RTL port list, one converter include,
+       make prerequisites, ``make bench`` and ``make help``.
+     - CI
+     - yes
+   * - L10
+     - serious
+     - A clone under a folder with a capital letter failed ``make test``, because ngspice lowercased the
+       cosimulation path that the project's own runner wrote, and no controller was loaded.
+     - The runner links the object into each run folder, and a run that loads no controller fails.
+     - ``tests/test_logic.py`` runs the smoke deck from a copy under a folder with capitals
+     - yes

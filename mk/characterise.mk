@@ -12,7 +12,7 @@ dc-mismatch: build
 crossings: build
 	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml comparator comparator_noise --corner $(CROSSINGS) --out build/characterise/comparator
 	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml comparator_offset --corner $(CROSSINGS) --samples 10 --out build/characterise/comparator_offset
-	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml sampler delta --corner $(CROSSINGS) --samples 1 --out build/characterise/converter
+	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml sampler delta --corner $(CROSSINGS) --samples 0 --out build/characterise/converter
 
 vref-wire: build
 	$(SIGNOFF) sim benches/crossings.toml dc --corner typ --samples 0 --at vref_ohm=10 --at vref_henry=2n --out build/characterise/vref_wire
