@@ -1,0 +1,608 @@
+import argparse
+import os
+import re
+import sys
+
+KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+NWELL = (31, 0)
+
+# RULES AND PITCHES (um)
+VIA = 0.19
+PAD = 0.29            # via landing, 0.05 around the cut
+STACK_PAD = 0.40      # lone M3 and M4 landings, for the minimum area
+STUB = 0.20
+TRACK = 0.30
+TRACK_PITCH = 0.80
+TRUNK = 0.30
+TRUNK_PITCH = 0.80
+CHANNEL_MARGIN = 0.70
+DEVICE_GAP = 0.60
+TAP_GAP = 1.00
+GATE_BAR_LOW = 0.25   # above the active top
+GATE_BAR_HIGH = 0.55
+
+NETLIST = "cells/comparator.spice"
+
+
+# SIZES FROM THE NETLIST
+def read_sizes(path):
+    sizes = {}
+    for line in open(path):
+        line = line.split(";")[0]
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        params = dict(re.findall(r"(\w+)=([^\s]+)", line))
+        sizes[fields[0].lower()] = params
+    return sizes
+
+
+def um(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
+
+
+def fmt(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+# DEVICES
+class Mos:
+    """One PCell instance; strips left to right alternate source and drain."""
+
+    def __init__(self, kind, w, l, ng, gate, source, drain, flip=False):
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        self.finger = w / ng
+        self.gate = gate
+        nets = [source if k % 2 == 0 else drain for k in range(ng + 1)]
+        self.strips = nets[::-1] if flip else nets
+
+
+class Tap:
+    def __init__(self, kind, net):
+        self.kind, self.net = kind, net
+
+
+class Resistor:
+    def __init__(self, w, l, b, left, right):
+        self.w, self.l, self.b = w, l, b
+        self.nets = (left, right)
+
+
+class Capacitor:
+    def __init__(self, w, l, top, bottom):
+        self.w, self.l = w, l
+        self.top, self.bottom = top, bottom
+
+
+def dummy(kind, w, l, ng=1):
+    rail = "vss" if kind == "nmos" else "vdd"
+    return Mos(kind, w, l, ng, rail, rail, rail)
+
+
+def split(sizes, name, parts):
+    """Width, length and fingers of one of `parts` equal instances of a schematic device."""
+    size = sizes[name]
+    ng = int(size.get("ng", "1"))
+    if ng % parts and ng != 1:
+        raise SystemExit(f"{name}: {ng} fingers do not split into {parts}")
+    return um(size["w"]) / parts, um(size["l"]), max(1, ng // parts)
+
+
+def build_rows(sizes):
+    def mos(kind, name, gate, source, drain, parts=1, flip=False):
+        w, l, ng = split(sizes, name, parts)
+        return Mos(kind, w, l, ng, gate, source, drain, flip)
+
+    rows = []
+
+    # Bias tails: four units for stage 1, two for stage 2
+    w, l, _ = split(sizes, "xmtail1a", 1)
+    tail = lambda drain, flip: Mos("nmos", w, l, 1, "vbn", "vss", drain, flip)
+    rows.append(("tails", [Tap("ptap", "vss"), dummy("nmos", w, l),
+                           tail("tail1", False), tail("tail1", False), tail("tail2", False),
+                           Tap("ptap", "vss"),
+                           tail("tail2", True), tail("tail1", True), tail("tail1", True),
+                           dummy("nmos", w, l), Tap("ptap", "vss")]))
+
+    # Stage 1 input pair, ABBA with dummies
+    a = lambda flip: mos("nmos", "xmin1p", "inp", "tail1", "mid1m", 2, flip)
+    b = lambda flip: mos("nmos", "xmin1n", "inn", "tail1", "mid1p", 2, flip)
+    w, l, ng = split(sizes, "xmin1p", 2)
+    rows.append(("stage1", [Tap("ptap", "vss"), dummy("nmos", w / ng, l), a(False), b(False),
+                            Tap("ptap", "vss"), b(True), a(True), dummy("nmos", w / ng, l),
+                            Tap("ptap", "vss")]))
+
+    # Loads, each pair centred on the axis, dummies outside
+    def load(name, left, right):
+        size = sizes[name]
+        return Resistor(um(size["w"]), um(size["l"]), int(size["b"]), left, right)
+    rows.append(("loads", [load("xrload1m", "vss", "vss"),
+                           load("xrload1m", "vdd", "mid1m"), load("xrloadm", "vdd", "outm"),
+                           load("xrloadp", "outp", "vdd"), load("xrload1p", "mid1p", "vdd"),
+                           load("xrload1p", "vss", "vss")]))
+
+    # Stage 2 input pair, ABBA with dummies, output capacitors outside
+    cap = sizes["xcoutm"]
+    a = lambda flip: mos("nmos", "xmin2p", "mid1p", "tail2", "outm", 2, flip)
+    b = lambda flip: mos("nmos", "xmin2n", "mid1m", "tail2", "outp", 2, flip)
+    w, l, ng = split(sizes, "xmin2p", 2)
+    rows.append(("stage2", [Capacitor(um(cap["w"]), um(cap["l"]), "outm", "vss"),
+                            Tap("ptap", "vss"), dummy("nmos", w / ng, l), a(False), b(False),
+                            b(True), a(True), dummy("nmos", w / ng, l), Tap("ptap", "vss"),
+                            Capacitor(um(cap["w"]), um(cap["l"]), "outp", "vss")]))
+
+    # StrongARM input pair around its tail
+    a = lambda flip: mos("nmos", "xmlinp", "outp", "ltail", "dim", 2, flip)
+    b = lambda flip: mos("nmos", "xmlinn", "outm", "ltail", "dip", 2, flip)
+    w, l, ng = split(sizes, "xmlinp", 2)
+    rows.append(("latch_input", [Tap("ptap", "vss"), dummy("nmos", w / ng, l), a(False), b(False),
+                                 mos("nmos", "xmltail", "eval", "vss", "ltail"),
+                                 b(True), a(True), dummy("nmos", w / ng, l), Tap("ptap", "vss")]))
+
+    # StrongARM cross-coupled NMOS
+    a = lambda flip: mos("nmos", "xmxnm", "latp", "dim", "latm", 2, flip)
+    b = lambda flip: mos("nmos", "xmxnp", "latm", "dip", "latp", 2, flip)
+    w, l, ng = split(sizes, "xmxnm", 2)
+    rows.append(("latch_nmos", [Tap("ptap", "vss"), dummy("nmos", w / ng, l), a(False), b(False),
+                                b(True), a(True), dummy("nmos", w / ng, l), Tap("ptap", "vss")]))
+
+    # StrongARM cross-coupled PMOS and resets
+    a = lambda flip: mos("pmos", "xmxpm", "latp", "vdd", "latm", 2, flip)
+    b = lambda flip: mos("pmos", "xmxpp", "latm", "vdd", "latp", 2, flip)
+    w, l, ng = split(sizes, "xmxpm", 2)
+    rows.append(("latch_pmos", [Tap("ntap", "vdd"),
+                                mos("pmos", "xmrstdm", "eval", "vdd", "dim"),
+                                mos("pmos", "xmrstm", "eval", "vdd", "latm"),
+                                dummy("pmos", w / ng, l), a(False), b(False), b(True), a(True),
+                                dummy("pmos", w / ng, l),
+                                mos("pmos", "xmrstp", "eval", "vdd", "latp", flip=True),
+                                mos("pmos", "xmrstdp", "eval", "vdd", "dip", flip=True),
+                                Tap("ntap", "vdd")]))
+
+    # Logic PMOS: SR latch halves outside, clock gate in the middle
+    p = lambda name, gate, source, drain, flip=False: mos("pmos", name, gate, source, drain, flip=flip)
+    rows.append(("logic_pmos", [Tap("ntap", "vdd"),
+                                p("xmoutp", "qb", "vdd", "dec"), p("xmqbpb", "q", "qbs", "qb"),
+                                p("xmqbpa", "setm", "vdd", "qbs"), p("xmsetmp", "latm", "vdd", "setm"),
+                                p("xmenp", "cmp_en", "vdd", "en_b"), p("xmnorpa", "clk", "vdd", "norpa"),
+                                p("xmnorpb", "en_b", "norpa", "eval_raw"),
+                                p("xmbufap", "eval_raw", "vdd", "eval_b"), p("xmbufbp", "eval_b", "vdd", "eval"),
+                                p("xmsetpp", "latp", "vdd", "setp", True), p("xmqpa", "setp", "vdd", "qs", True),
+                                p("xmqpb", "qb", "qs", "q", True), p("xmdummyp", "q", "vdd", "qdummy", True),
+                                Tap("ntap", "vdd")]))
+
+    # Logic NMOS, in the same order
+    n = lambda name, gate, drain, flip=False: mos("nmos", name, gate, "vss", drain, flip=flip)
+    rows.append(("logic_nmos", [Tap("ptap", "vss"),
+                                n("xmoutn", "qb", "dec"), n("xmqbnb", "q", "qb"),
+                                n("xmqbna", "setm", "qb"), n("xmsetmn", "latm", "setm"),
+                                n("xmenn", "cmp_en", "en_b"), n("xmnorna", "clk", "eval_raw"),
+                                n("xmnornb", "en_b", "eval_raw"),
+                                n("xmbufan", "eval_raw", "eval_b"), n("xmbufbn", "eval_b", "eval"),
+                                n("xmsetpn", "latp", "setp", True), n("xmqna", "setp", "q", True),
+                                n("xmqnb", "qb", "q", True), n("xmdummyn", "q", "qdummy", True),
+                                Tap("ptap", "vss")]))
+    return rows
+
+
+# Differential partners share mirrored trunk columns
+PARTNERS = {"mid1m": "mid1p", "outm": "outp", "dim": "dip", "latm": "latp", "setm": "setp",
+            "qb": "q", "qbs": "qs", "inp": "inn", "dec": "qdummy"}
+SYMMETRIC = {"vss", "vdd", "vbn", "tail1", "tail2", "ltail", "eval"}
+PORTS = ["inp", "inn", "clk", "cmp_en", "dec", "vbn", "vdd", "vss"]
+
+
+class Channel:
+    def __init__(self, name):
+        self.name = name
+        self.stubs = []         # (net, x)
+        self.nets = []
+        self.y0 = 0.0
+
+    def add(self, net, x):
+        self.stubs.append((net, x))
+        if net not in self.nets:
+            self.nets.append(net)
+
+    def order(self):
+        ranked = []
+        for net in self.nets:
+            if net in ranked:
+                continue
+            ranked.append(net)
+            partner = PARTNERS.get(net) or next((m for m, p in PARTNERS.items() if p == net), None)
+            if partner in self.nets and partner not in ranked:
+                ranked.append(partner)
+        self.nets = ranked
+
+    def height(self):
+        return 2 * CHANNEL_MARGIN + len(self.nets) * TRACK_PITCH
+
+    def track(self, net):
+        return self.y0 + CHANNEL_MARGIN + (self.nets.index(net) + 0.5) * TRACK_PITCH
+
+
+class Comparator:
+    def __init__(self, sizes):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("comparator")
+        self.cells = {}
+        self.rows = build_rows(sizes)
+        self.m4 = []            # (x0, x1, y0, y1) occupied on Metal4
+
+    # DRAWING PRIMITIVES
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layout.layer(*layer)).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, cut, below, above, x, y, pad_below=PAD, pad_above=PAD):
+        self.square(cut, x, y, VIA)
+        self.square(below, x, y, pad_below)
+        self.square(above, x, y, pad_above)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise SystemExit(f"PCell {name} did not load from SG13_dev")
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    def shapes(self, cell, layer):
+        boxes = [s.dbbox() for s in cell.shapes(self.layout.layer(*layer)).each()]
+        return sorted({(b.left, b.bottom, b.right, b.top) for b in boxes})
+
+    # ROW GEOMETRY, FIRST PASS
+    def cell_of(self, device):
+        if isinstance(device, Mos):
+            return self.pcell(device.kind, {"w": fmt(device.w), "l": fmt(device.l), "ng": str(device.ng)})
+        if isinstance(device, Tap):
+            return self.pcell(device.kind + "1", {"w": "1u", "l": "1u"})
+        if isinstance(device, Resistor):
+            return self.pcell("rppd", {"w": fmt(device.w), "l": fmt(device.l), "b": str(device.b)})
+        return self.pcell("cmim", {"w": fmt(device.w), "l": fmt(device.l)})
+
+    def extent(self, device):
+        """Left and right edge of the part that sets the spacing to the neighbours."""
+        cell = self.cell_of(device)
+        if isinstance(device, (Mos, Tap)):
+            active = self.shapes(cell, ACTIV)
+            return min(b[0] for b in active), max(b[2] for b in active)
+        if isinstance(device, Capacitor):
+            plate = self.shapes(cell, METAL5)[0]
+            return plate[0], plate[2] + 0.2
+        bbox = cell.dbbox()
+        return bbox.left, bbox.right
+
+    def gap(self, left, right):
+        if isinstance(left, Resistor) or isinstance(right, Resistor):
+            return 1.2
+        if isinstance(left, Capacitor) or isinstance(right, Capacitor):
+            return 1.5
+        if isinstance(left, Tap) or isinstance(right, Tap):
+            return TAP_GAP
+        return DEVICE_GAP
+
+    def arrange(self, devices):
+        """Origins along x, centred on the axis."""
+        spans = [self.extent(d) for d in devices]
+        origins, cursor = [], 0.0
+        for k, (device, (left, right)) in enumerate(zip(devices, spans)):
+            if k:
+                cursor += self.gap(devices[k - 1], device)
+            origins.append(cursor - left)
+            cursor += right - left
+        shift = -cursor / 2
+        return [round((o + shift) / 0.005) * 0.005 for o in origins]
+
+    def plan(self):
+        """Collects the stubs of every row into its channels."""
+        self.stack = []
+        for name, devices in self.rows:
+            below = Channel(name + "_below")
+            above = Channel(name + "_above")
+            origins = self.arrange(devices)
+            height = 0.0
+            for device, x in zip(devices, origins):
+                cell = self.cell_of(device)
+                if isinstance(device, Mos):
+                    for (x0, _, x1, _), net in zip(self.strip_boxes(cell), device.strips):
+                        below.add(net, x + (x0 + x1) / 2)
+                    below_gate = self.gate_x(cell)
+                    above.add(device.gate, x + below_gate)
+                    height = max(height, device.finger + GATE_BAR_HIGH)
+                elif isinstance(device, Tap):
+                    below.add(device.net, x + 0.5)
+                    height = max(height, 1.0)
+                elif isinstance(device, Resistor):
+                    for (x0, _, x1, _), net in zip(self.shapes(cell, (8, 2)), device.nets):
+                        below.add(net, x + (x0 + x1) / 2)
+                    height = max(height, cell.dbbox().top)
+                else:
+                    plate, island = self.capacitor_points(cell, x)
+                    below.add(device.bottom, plate)
+                    below.add(device.top, island)
+                    height = max(height, self.capacitor_height(cell))
+            below.order()
+            above.order()
+            self.stack.append((below, (name, devices, origins, height), above if above.nets else None))
+
+    def strip_boxes(self, cell):
+        return [b for b in self.shapes(cell, METAL1) if b[1] == 0.0 or abs(b[1]) < 1e-6]
+
+    def gate_boxes(self, cell):
+        return self.shapes(cell, GATPOLY)
+
+    def gate_x(self, cell):
+        gates = self.gate_boxes(cell)
+        return (gates[0][0] + gates[-1][2]) / 2
+
+    # CAPACITOR: plate below, island for the top plate under it
+    def capacitor_points(self, cell, x):
+        plate = self.shapes(cell, METAL5)[0]
+        return x + plate[0] + 0.6, x + (plate[0] + plate[2]) / 2 + 1.2
+
+    def capacitor_height(self, cell):
+        plate = self.shapes(cell, METAL5)[0]
+        return 2.6 + plate[3] - plate[1]
+
+    # SECOND PASS: heights
+    def stack_up(self):
+        y = 0.0
+        self.row_y = {}
+        for below, row, above in self.stack:
+            below.y0 = y
+            y += below.height() + 0.4
+            self.row_y[row[0]] = y
+            y += row[3] + 0.6
+            if above:
+                above.y0 = y
+                y += above.height() + 0.4
+        self.height = y
+
+    # THIRD PASS: devices and their stubs
+    def draw_rows(self):
+        for below, (name, devices, origins, height), above in self.stack:
+            y = self.row_y[name]
+            for device, x in zip(devices, origins):
+                cell = self.cell_of(device)
+                if isinstance(device, Capacitor):
+                    self.draw_capacitor(device, cell, x, y, below)
+                    continue
+                self.place(cell, x, y)
+                if isinstance(device, Mos):
+                    self.draw_mos(device, cell, x, y, below, above)
+                elif isinstance(device, Tap):
+                    self.via(VIA1, METAL1, METAL2, x + 0.5, y + 0.5)
+                    self.down(x + 0.5, y + 0.5, below.track(device.net))
+                else:
+                    for (x0, y0, x1, y1), net in zip(self.shapes(cell, (8, 2)), device.nets):
+                        xc, yc = x + (x0 + x1) / 2, y + (y0 + y1) / 2
+                        self.via(VIA1, METAL1, METAL2, xc, yc)
+                        self.down(xc, yc, below.track(net))
+            if any(isinstance(d, Mos) and d.kind == "pmos" or isinstance(d, Tap) and d.kind == "ntap"
+                   for d in devices):
+                left = origins[0] + self.extent(devices[0])[0]
+                right = origins[-1] + self.extent(devices[-1])[1]
+                top = max(d.finger for d in devices if isinstance(d, Mos))
+                self.box(NWELL, left - 0.31, y - 0.31, right + 0.31, y + max(top, 1.0) + 0.31)
+
+    def down(self, x, y_from, y_track):
+        self.box(METAL2, x - STUB / 2, y_track, x + STUB / 2, y_from)
+        self.via(VIA2, METAL2, METAL3, x, y_track)
+
+    def up(self, x, y_from, y_track):
+        self.box(METAL2, x - STUB / 2, y_from, x + STUB / 2, y_track)
+        self.via(VIA2, METAL2, METAL3, x, y_track)
+
+    def draw_mos(self, device, cell, x, y, below, above):
+        w = device.finger
+
+        # Source and drain strips down to the channel below
+        for (x0, _, x1, _), net in zip(self.strip_boxes(cell), device.strips):
+            xc = x + (x0 + x1) / 2
+            count = max(1, int((w - PAD) / 0.8) + 1)
+            step = (w - PAD) / (count - 1) if count > 1 else 0.0
+            for k in range(count):
+                self.via(VIA1, METAL1, METAL2, xc, y + PAD / 2 + k * step)
+            self.box(METAL2, xc - STUB / 2, y + PAD / 2, xc + STUB / 2, y + w)
+            self.down(xc, y + PAD / 2, below.track(net))
+
+        # Gate fingers tied by a poly bar, contacted at every finger
+        gates = self.gate_boxes(cell)
+        centres = [x + (g[0] + g[2]) / 2 for g in gates]
+        bar_low, bar_high = y + w + GATE_BAR_LOW, y + w + GATE_BAR_HIGH
+        bar_mid = (bar_low + bar_high) / 2
+        for g in gates:
+            self.box(GATPOLY, x + g[0], y + w, x + g[2], bar_low)
+        self.box(GATPOLY, min(x + gates[0][0], centres[0] - 0.17), bar_low,
+                 max(x + gates[-1][2], centres[-1] + 0.17), bar_high)
+        self.box(METAL1, centres[0] - 0.17, bar_low, centres[-1] + 0.17, bar_high)
+        for xc in centres:
+            self.square(CONT, xc, bar_mid, 0.16)
+        xg = x + self.gate_x(cell)
+        self.via(VIA1, METAL1, METAL2, xg, bar_mid)
+        self.up(xg, bar_mid, above.track(device.gate))
+
+    def draw_capacitor(self, device, cell, x, y, below):
+        plate = self.shapes(cell, METAL5)[0]
+        lift = 2.6 - plate[1]
+        self.place(cell, x, y + lift)
+        plate_x, island_x = self.capacitor_points(cell, x)
+
+        # Bottom plate down to the channel
+        plate_y = y + 2.6 + 0.6
+        self.stack_down(plate_x, plate_y)
+        self.down(plate_x, plate_y, below.track(device.bottom))
+
+        # Top plate over a TopMetal1 strap to a Metal5 island
+        island_y = y + 0.82
+        self.square(METAL5, island_x, island_y, 1.64)
+        self.square(TOPVIA1, island_x, island_y, 0.42)
+        top_plate = self.shapes(cell, TOPMETAL1)[0]
+        self.box(TOPMETAL1, island_x - 0.82, y, island_x + 0.82, y + lift + top_plate[1] + 1.0)
+        self.stack_down(island_x, island_y)
+        self.down(island_x, island_y, below.track(device.top))
+
+    def stack_down(self, x, y):
+        """Metal5 down to Metal2 at one point."""
+        self.square(VIA4, x, y, VIA)
+        self.square(METAL4, x, y, STACK_PAD)
+        self.square(VIA3, x, y, VIA)
+        self.square(METAL3, x, y, STACK_PAD)
+        self.square(VIA2, x, y, VIA)
+        self.square(METAL2, x, y, PAD)
+        self.m4.append((x - STACK_PAD / 2, x + STACK_PAD / 2, y - STACK_PAD / 2, y + STACK_PAD / 2))
+
+    # TRUNKS: Metal4 columns join the tracks of one net in different channels
+    def channels(self):
+        for below, _, above in self.stack:
+            yield below
+            if above:
+                yield above
+
+    def free(self, x, y0, y1):
+        for a0, a1, b0, b1 in self.m4:
+            if x + TRUNK_PITCH / 2 > a0 and x - TRUNK_PITCH / 2 < a1 and y1 + 0.5 > b0 and y0 - 0.5 < b1:
+                return False
+        return True
+
+    def column(self, start, spans, mirrored):
+        """First free column at or beside `start`; `mirrored` also needs -x."""
+        for k in range(400):
+            step = (k + 1) // 2 * (1 if k % 2 else -1)
+            x = round((start + step * TRUNK_PITCH) / 0.05) * 0.05
+            if mirrored and abs(x) < TRUNK_PITCH / 2:
+                continue
+            if all(self.free(sx * x, y0, y1) for sx, (y0, y1) in spans):
+                return x
+        raise SystemExit("no free Metal4 column")
+
+    def route_trunks(self):
+        where = {}
+        for channel in self.channels():
+            for net in channel.nets:
+                where.setdefault(net, []).append(channel)
+        self.trunks = {}
+        done = set()
+        for net in sorted(where, key=lambda n: -len(where[n])):
+            if net in done or len(where[net]) < 2:
+                continue
+            tracks = [c.track(net) for c in where[net]]
+            span = (min(tracks), max(tracks))
+            xs = [x for c in where[net] for n, x in c.stubs if n == net]
+            mean = sum(xs) / len(xs)
+            partner = PARTNERS.get(net)
+            if partner and partner in where and len(where[partner]) > 1:
+                other = [c.track(partner) for c in where[partner]]
+                x = self.column(mean, [(1, span), (-1, (min(other), max(other)))], True)
+                self.add_trunk(net, x, span, where[net])
+                self.add_trunk(partner, -x, (min(other), max(other)), where[partner])
+                done.update({net, partner})
+            elif net in SYMMETRIC:
+                x = self.column(abs(mean) + TRUNK_PITCH, [(1, span), (-1, span)], True)
+                self.add_trunk(net, x, span, where[net])
+                self.add_trunk(net, -x, span, where[net])
+                done.add(net)
+            else:
+                x = self.column(mean, [(1, span)], False)
+                self.add_trunk(net, x, span, where[net])
+                done.add(net)
+
+    def add_trunk(self, net, x, span, channels):
+        self.trunks.setdefault(net, []).append((x, span))
+        self.box(METAL4, x - TRUNK / 2, span[0] - PAD / 2, x + TRUNK / 2, span[1] + PAD / 2)
+        self.m4.append((x - TRUNK / 2, x + TRUNK / 2, span[0], span[1]))
+        for channel in channels:
+            self.via(VIA3, METAL3, METAL4, x, channel.track(net))
+            channel.stubs.append((net, x))
+
+    # TRACKS AND PORTS
+    def draw_tracks(self):
+        labelled = set()
+        for channel in self.channels():
+            for net in channel.nets:
+                xs = [x for n, x in channel.stubs if n == net]
+                y = channel.track(net)
+                left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
+                if right - left < 1.0:
+                    middle = (left + right) / 2
+                    left, right = middle - 0.5, middle + 0.5
+                self.box(METAL3, left, y - TRACK / 2, right, y + TRACK / 2)
+                if net in PORTS and net not in labelled:
+                    labelled.add(net)
+                    self.box(METAL3_PIN, left, y - TRACK / 2, left + 1.0, y + TRACK / 2)
+                    self.top.shapes(self.layout.layer(*METAL3_PIN)).insert(
+                        db.DText(net, db.DTrans(left + 0.5, y)))
+        missing = set(PORTS) - labelled
+        if missing:
+            raise SystemExit("ports without a track: " + " ".join(sorted(missing)))
+
+    def build(self):
+        self.plan()
+        self.stack_up()
+        self.draw_rows()
+        self.route_trunks()
+        self.draw_tracks()
+        return self.layout
+
+
+def snapshot(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 700, 900)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--png")
+    args = parser.parse_args()
+
+    layout = Comparator(read_sizes(args.netlist)).build()
+    os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
+    layout.write(args.gds)
+    if args.png:
+        snapshot(args.gds, args.png)
+
+
+if __name__ == "__main__":
+    main()
