@@ -12,7 +12,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # BUILD
-build: weights cosim synth stimulus
+build: weights cosim synth stimulus build/layout/comparator.gds
 
 weights:
 	$(PYTHON) -m bidbranch.weights
@@ -24,6 +24,7 @@ build/sampler_stimulus.inc: bidbranch/sampler_stimulus.py bidbranch/nominal_weig
 	$(PYTHON) -m bidbranch.sampler_stimulus $@
 
 include mk/logic.mk
+include mk/layout.mk
 
 # SIGN-OFF
 signoff: setup build

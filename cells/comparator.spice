@@ -11,8 +11,6 @@ xmin1p mid1m inp tail1 vss sg13_lv_nmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74
 xmin1n mid1p inn tail1 vss sg13_lv_nmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u    ; 96 um2 for 0.56 mV sigma, weak inversion
 xrload1m vdd mid1m vss rppd w=1u l=8u b=9                                                       ; about 25 kOhm, 0.25 V drop, 1u wide for matching
 xrload1p vdd mid1p vss rppd w=1u l=8u b=9                                                       ; about 25 kOhm, 0.25 V drop, 1u wide for matching
-cwire_mid1m mid1m vss 4f
-cwire_mid1p mid1p vss 4f
 
 * PREAMPLIFIER, SECOND STAGE
 xmtail2a tail2 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of two bias-diode units, 10 uA in all
@@ -23,8 +21,6 @@ xrloadm vdd outm vss rppd w=0.5u l=8u b=9                                       
 xrloadp vdd outp vss rppd w=0.5u l=8u b=9                                                       ; about 52 kOhm, 0.26 V drop at 5 uA
 xcoutm outm vss cap_cmim w=4.5u l=4.5u                                                          ; about 50 fF per side with the latch gate, sets the noise band
 xcoutp outp vss cap_cmim w=4.5u l=4.5u                                                          ; about 50 fF per side with the latch gate, sets the noise band
-cwire_outm outm vss 4f
-cwire_outp outp vss 4f
 
 * CLOCK GATE
 xmenp en_b cmp_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; small, enable is static during a conversion
@@ -37,7 +33,6 @@ xmbufap eval_b eval_raw vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 xmbufan eval_b eval_raw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; taper into the last stage
 xmbufbp eval eval_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u      ; drives the latch tail and four resets
 xmbufbn eval eval_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    ; drives the latch tail and four resets
-cwire_eval eval vss 3f
 
 * STRONGARM LATCH
 xlatchin dim dip outp outm eval vss comparator_latch_input
@@ -49,8 +44,6 @@ xmrstm latm eval vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xmrstp latp eval vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; resets within the 31 ns high phase
 xmrstdm dim eval vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; inner node reset, avoids memory
 xmrstdp dip eval vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; inner node reset, avoids memory
-cwire_latm latm vss 2f
-cwire_latp latp vss 2f
 
 * SR LATCH
 * Inverters isolate the StrongARM outputs from the NOR pair. The NOR input load depends on the held
@@ -73,7 +66,6 @@ xmoutp dec qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmoutn dec qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; drives one kit cell input and its wire
 xmdummyp qdummy q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; loads q as the driver loads qb
 xmdummyn qdummy q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; loads q as the driver loads qb
-cwire_dec dec vss 5f
 .ends comparator
 
 * The latch input stage is a subcircuit of its own so that the noise bench uses the same devices.
