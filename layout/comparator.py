@@ -26,6 +26,7 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
+PSD = (14, 0)
 
 # RULES AND PITCHES (um)
 VIA = 0.19
@@ -43,6 +44,11 @@ GATE_BAR_LOW = 0.25   # above the active top
 GATE_BAR_HIGH = 0.55
 
 NETLIST = "cells/comparator.spice"
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
 
 
 # SIZES FROM THE NETLIST
@@ -256,10 +262,12 @@ class Comparator:
 
     # DRAWING PRIMITIVES
     def box(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
         self.top.shapes(self.layout.layer(*layer)).insert(
             db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def via(self, cut, below, above, x, y, pad_below=PAD, pad_above=PAD):
@@ -382,12 +390,12 @@ class Comparator:
         y = 0.0
         self.row_y = {}
         for below, row, above in self.stack:
-            below.y0 = y
+            below.y0 = snap(y)
             y += below.height() + 0.4
-            self.row_y[row[0]] = y
+            self.row_y[row[0]] = snap(y)
             y += row[3] + 0.6
             if above:
-                above.y0 = y
+                above.y0 = snap(y)
                 y += above.height() + 0.4
         self.height = y
 
@@ -411,12 +419,23 @@ class Comparator:
                         xc, yc = x + (x0 + x1) / 2, y + (y0 + y1) / 2
                         self.via(VIA1, METAL1, METAL2, xc, yc)
                         self.down(xc, yc, below.track(net))
-            if any(isinstance(d, Mos) and d.kind == "pmos" or isinstance(d, Tap) and d.kind == "ntap"
-                   for d in devices):
-                left = origins[0] + self.extent(devices[0])[0]
-                right = origins[-1] + self.extent(devices[-1])[1]
-                top = max(d.finger for d in devices if isinstance(d, Mos))
-                self.box(NWELL, left - 0.31, y - 0.31, right + 0.31, y + max(top, 1.0) + 0.31)
+            pmos = [(d, x) for d, x in zip(devices, origins) if isinstance(d, Mos) and d.kind == "pmos"]
+            if pmos:
+                self.draw_well(devices, origins, pmos, y)
+
+    def draw_well(self, devices, origins, pmos, y):
+        """One NWell and one pSD over a PMOS row.
+
+        The well reaches 1.5 um past the taps, so that the buried layer which the deck
+        derives from a wide well covers the taps' own nBuLay and leaves no narrow tab (NBL.a).
+        """
+        left = origins[0] + self.extent(devices[0])[0]
+        right = origins[-1] + self.extent(devices[-1])[1]
+        top = max(d.finger for d, _ in pmos)
+        self.box(NWELL, left - 1.5, y - 1.5, right + 1.5, y + max(top, 1.0) + 0.31)
+        first, last = pmos[0], pmos[-1]
+        self.box(PSD, first[1] + self.extent(first[0])[0] - 0.18, y - 0.3,
+                 last[1] + self.extent(last[0])[1] + 0.18, y + top + 0.3)
 
     def down(self, x, y_from, y_track):
         self.box(METAL2, x - STUB / 2, y_track, x + STUB / 2, y_from)
@@ -432,6 +451,7 @@ class Comparator:
         # Source and drain strips down to the channel below
         for (x0, _, x1, _), net in zip(self.strip_boxes(cell), device.strips):
             xc = x + (x0 + x1) / 2
+            self.box(METAL1, xc - PAD / 2, y - 0.05, xc + PAD / 2, y + w)
             count = max(1, int((w - PAD) / 0.8) + 1)
             step = (w - PAD) / (count - 1) if count > 1 else 0.0
             for k in range(count):
