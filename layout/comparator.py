@@ -108,12 +108,19 @@ def dummy(kind, w, l, ng=1):
 
 
 def split(sizes, name, parts):
-    """Width, length and fingers of one of `parts` equal instances of a schematic device."""
+    """Width, length and fingers of one of `parts` equal instances of a schematic device.
+
+    A split device gets at least two fingers per instance, so that each drain lies between
+    two sources of its own and both sides of a pair see the same neighbours.
+    """
     size = sizes[name]
     ng = int(size.get("ng", "1"))
     if ng % parts and ng != 1:
         raise SystemExit(f"{name}: {ng} fingers do not split into {parts}")
-    return um(size["w"]) / parts, um(size["l"]), max(1, ng // parts)
+    fingers = max(1, ng // parts)
+    if parts > 1:
+        fingers = max(2, fingers)
+    return um(size["w"]) / parts, um(size["l"]), fingers
 
 
 def build_rows(sizes):
@@ -171,31 +178,36 @@ def build_rows(sizes):
     a = lambda flip: mos("nmos", "xmxnm", "latp", "dim", "latm", 2, flip)
     b = lambda flip: mos("nmos", "xmxnp", "latm", "dip", "latp", 2, flip)
     w, l, ng = split(sizes, "xmxnm", 2)
-    rows.append(("latch_nmos", [Tap("ptap", "vss"), dummy("nmos", w / ng, l), a(False), b(False),
-                                b(True), a(True), dummy("nmos", w / ng, l), Tap("ptap", "vss")]))
+    # The SR latch's input inverters sit at the row ends, so that latm and latp stay in the latch
+    rows.append(("latch_nmos", [Tap("ptap", "vss"), mos("nmos", "xmsetmn", "latm", "vss", "setm"),
+                                dummy("nmos", w / ng, l), a(False), b(False), b(True), a(True),
+                                dummy("nmos", w / ng, l),
+                                mos("nmos", "xmsetpn", "latp", "vss", "setp", flip=True),
+                                Tap("ptap", "vss")]))
 
     # StrongARM cross-coupled PMOS and resets
     a = lambda flip: mos("pmos", "xmxpm", "latp", "vdd", "latm", 2, flip)
     b = lambda flip: mos("pmos", "xmxpp", "latm", "vdd", "latp", 2, flip)
     w, l, ng = split(sizes, "xmxpm", 2)
-    rows.append(("latch_pmos", [Tap("ntap", "vdd"),
+    rows.append(("latch_pmos", [Tap("ntap", "vdd"), mos("pmos", "xmsetmp", "latm", "vdd", "setm"),
                                 mos("pmos", "xmrstdm", "eval", "vdd", "dim"),
                                 mos("pmos", "xmrstm", "eval", "vdd", "latm"),
                                 dummy("pmos", w / ng, l), a(False), b(False), b(True), a(True),
                                 dummy("pmos", w / ng, l),
                                 mos("pmos", "xmrstp", "eval", "vdd", "latp", flip=True),
                                 mos("pmos", "xmrstdp", "eval", "vdd", "dip", flip=True),
+                                mos("pmos", "xmsetpp", "latp", "vdd", "setp", flip=True),
                                 Tap("ntap", "vdd")]))
 
     # Logic PMOS: SR latch halves outside, clock gate in the middle
     p = lambda name, gate, source, drain, flip=False: mos("pmos", name, gate, source, drain, flip=flip)
     rows.append(("logic_pmos", [Tap("ntap", "vdd"),
                                 p("xmoutp", "qb", "vdd", "dec"), p("xmqbpb", "q", "qbs", "qb"),
-                                p("xmqbpa", "setm", "vdd", "qbs"), p("xmsetmp", "latm", "vdd", "setm"),
+                                p("xmqbpa", "setm", "vdd", "qbs"),
                                 p("xmenp", "cmp_en", "vdd", "en_b"), p("xmnorpa", "clk", "vdd", "norpa"),
                                 p("xmnorpb", "en_b", "norpa", "eval_raw"),
                                 p("xmbufap", "eval_raw", "vdd", "eval_b"), p("xmbufbp", "eval_b", "vdd", "eval"),
-                                p("xmsetpp", "latp", "vdd", "setp", True), p("xmqpa", "setp", "vdd", "qs", True),
+                                p("xmqpa", "setp", "vdd", "qs", True),
                                 p("xmqpb", "qb", "qs", "q", True), p("xmdummyp", "q", "vdd", "qdummy", True),
                                 Tap("ntap", "vdd")]))
 
@@ -203,11 +215,11 @@ def build_rows(sizes):
     n = lambda name, gate, drain, flip=False: mos("nmos", name, gate, "vss", drain, flip=flip)
     rows.append(("logic_nmos", [Tap("ptap", "vss"),
                                 n("xmoutn", "qb", "dec"), n("xmqbnb", "q", "qb"),
-                                n("xmqbna", "setm", "qb"), n("xmsetmn", "latm", "setm"),
+                                n("xmqbna", "setm", "qb"),
                                 n("xmenn", "cmp_en", "en_b"), n("xmnorna", "clk", "eval_raw"),
                                 n("xmnornb", "en_b", "eval_raw"),
                                 n("xmbufan", "eval_raw", "eval_b"), n("xmbufbn", "eval_b", "eval"),
-                                n("xmsetpn", "latp", "setp", True), n("xmqna", "setp", "q", True),
+                                n("xmqna", "setp", "q", True),
                                 n("xmqnb", "qb", "q", True), n("xmdummyn", "q", "qdummy", True),
                                 Tap("ptap", "vss")]))
     return rows
@@ -216,6 +228,8 @@ def build_rows(sizes):
 # Differential partners share mirrored trunk columns
 PARTNERS = {"mid1m": "mid1p", "outm": "outp", "dim": "dip", "latm": "latp", "setm": "setp",
             "qb": "q", "qbs": "qs", "inp": "inn", "dec": "qdummy"}
+PAIRED_WITH = {p: m for m, p in PARTNERS.items()}
+SHIELDED = {"mid1m", "outm", "dim", "latm", "inp"}
 SYMMETRIC = {"vss", "vdd", "vbn", "tail1", "tail2", "ltail", "eval"}
 PORTS = ["inp", "inn", "clk", "cmp_en", "dec", "vbn", "vdd", "vss"]
 
@@ -233,21 +247,32 @@ class Channel:
             self.nets.append(net)
 
     def order(self):
-        ranked = []
-        for net in self.nets:
-            if net in ranked:
-                continue
-            ranked.append(net)
-            partner = PARTNERS.get(net) or next((m for m, p in PARTNERS.items() if p == net), None)
-            if partner in self.nets and partner not in ranked:
-                ranked.append(partner)
-        self.nets = ranked
+        """Tracks bottom up: single nets, then each analog pair between two rail tracks."""
+        pairs = [(m, p) for m, p in PARTNERS.items() if m in self.nets and p in self.nets]
+        paired = {net for pair in pairs for net in pair}
+        shielded = [pair for pair in pairs if pair[0] in SHIELDED]
+        self.rail = "vdd" if "vdd" in self.nets and "vss" not in self.nets else "vss"
+        tracks = [net for net in self.nets if net not in paired and net != self.rail]
+        if shielded or self.rail in self.nets:
+            tracks.append(self.rail)
+        for m, p in shielded:
+            tracks += [m, p, self.rail]
+        for m, p in pairs:
+            if (m, p) not in shielded:
+                tracks += [m, p]
+        if self.rail in tracks and self.rail not in self.nets:
+            self.nets.append(self.rail)
+        self.tracks = tracks
 
     def height(self):
-        return 2 * CHANNEL_MARGIN + len(self.nets) * TRACK_PITCH
+        return 2 * CHANNEL_MARGIN + len(self.tracks) * TRACK_PITCH
+
+    def ys(self, net):
+        return [self.y0 + CHANNEL_MARGIN + (k + 0.5) * TRACK_PITCH
+                for k, name in enumerate(self.tracks) if name == net]
 
     def track(self, net):
-        return self.y0 + CHANNEL_MARGIN + (self.nets.index(net) + 0.5) * TRACK_PITCH
+        return self.ys(net)[0]
 
 
 class Comparator:
@@ -539,13 +564,13 @@ class Comparator:
         for net in sorted(where, key=lambda n: -len(where[n])):
             if net in done or len(where[net]) < 2:
                 continue
-            tracks = [c.track(net) for c in where[net]]
+            tracks = [y for c in where[net] for y in c.ys(net)]
             span = (min(tracks), max(tracks))
             xs = [x for c in where[net] for n, x in c.stubs if n == net]
             mean = sum(xs) / len(xs)
             partner = PARTNERS.get(net)
             if partner and partner in where and len(where[partner]) > 1:
-                other = [c.track(partner) for c in where[partner]]
+                other = [y for c in where[partner] for y in c.ys(partner)]
                 x = self.column(mean, [(1, span), (-1, (min(other), max(other)))], True)
                 self.add_trunk(net, x, span, where[net])
                 self.add_trunk(partner, -x, (min(other), max(other)), where[partner])
@@ -565,16 +590,25 @@ class Comparator:
         self.box(METAL4, x - TRUNK / 2, span[0] - PAD / 2, x + TRUNK / 2, span[1] + PAD / 2)
         self.m4.append((x - TRUNK / 2, x + TRUNK / 2, span[0], span[1]))
         for channel in channels:
-            self.via(VIA3, METAL3, METAL4, x, channel.track(net))
+            for y in channel.ys(net):
+                self.via(VIA3, METAL3, METAL4, x, y)
             channel.stubs.append((net, x))
 
     # TRACKS AND PORTS
     def draw_tracks(self):
         labelled = set()
         for channel in self.channels():
-            for net in channel.nets:
+            every = [x for _, x in channel.stubs]
+            for k, net in enumerate(channel.tracks):
                 xs = [x for n, x in channel.stubs if n == net]
-                y = channel.track(net)
+                if net == channel.rail and len(channel.tracks) > 1:
+                    xs = every
+                partner = PARTNERS.get(net) or PAIRED_WITH.get(net)
+                if partner in channel.tracks:
+                    # Both tracks of a pair get the same, symmetric extent
+                    xs = [x for n, x in channel.stubs if n in (net, partner)]
+                    xs += [-x for x in xs]
+                y = channel.y0 + CHANNEL_MARGIN + (k + 0.5) * TRACK_PITCH
                 left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
                 if right - left < 1.0:
                     middle = (left + right) / 2
