@@ -91,9 +91,12 @@ class Tap:
 
 
 class Resistor:
-    def __init__(self, w, l, b, left, right):
+    """Nets of the two ends as placed, left first."""
+
+    def __init__(self, w, l, b, left, right, mirror=False):
         self.w, self.l, self.b = w, l, b
         self.nets = (left, right)
+        self.mirror = mirror
 
 
 class Capacitor:
@@ -147,14 +150,30 @@ def build_rows(sizes):
                             Tap("ptap", "vss"), b(True), a(True), dummy("nmos", w / ng, l),
                             Tap("ptap", "vss")]))
 
-    # Loads, each pair centred on the axis, dummies outside
-    def load(name, left, right):
-        size = sizes[name]
-        return Resistor(um(size["w"]), um(size["l"]), int(size["b"]), left, right)
-    rows.append(("loads", [load("xrload1m", "vss", "vss"),
-                           load("xrload1m", "vdd", "mid1m"), load("xrloadm", "vdd", "outm"),
-                           load("xrloadp", "outp", "vdd"), load("xrload1p", "mid1p", "vdd"),
-                           load("xrload1p", "vss", "vss")]))
+    # Loads interdigitated, 1m 1p 2m 2p on the left and mirrored on the right, dummies outside
+    legs = int(sizes["xrload1m"]["b"]) + 1
+    if legs % 2 == 0 and legs == int(sizes["xrloadm"]["b"]) + 1:
+        def half(name, left, right, mirror=False):
+            size = sizes[name]
+            w, l = um(size["w"]), um(size["l"])
+            # The halves have one bend fewer than the whole; longer legs make up for it
+            bend = 2 / 1.85 * (w + 0.006) + 0.18
+            l = round((l + bend / legs) / 0.01) * 0.01
+            return Resistor(w, l, legs // 2 - 1, left, right, mirror)
+        rows.append(("loads", [half("xrload1m", "vss", "vss"),
+                               half("xrload1m", "vdd", "r1m"), half("xrload1p", "vdd", "r1p"),
+                               half("xrloadm", "vdd", "r2m"), half("xrloadp", "vdd", "r2p"),
+                               half("xrloadp", "r2p", "outp", True), half("xrloadm", "r2m", "outm", True),
+                               half("xrload1p", "r1p", "mid1p", True), half("xrload1m", "r1m", "mid1m", True),
+                               half("xrload1m", "vss", "vss", True)]))
+    else:
+        def load(name, left, right):
+            size = sizes[name]
+            return Resistor(um(size["w"]), um(size["l"]), int(size["b"]), left, right)
+        rows.append(("loads", [load("xrload1m", "vss", "vss"),
+                               load("xrload1m", "vdd", "mid1m"), load("xrloadm", "vdd", "outm"),
+                               load("xrloadp", "outp", "vdd"), load("xrload1p", "mid1p", "vdd"),
+                               load("xrload1p", "vss", "vss")]))
 
     # Stage 2 input pair, ABBA with dummies, output capacitors outside
     cap = sizes["xcoutm"]
@@ -226,7 +245,7 @@ def build_rows(sizes):
 
 
 # Differential partners share mirrored trunk columns
-PARTNERS = {"mid1m": "mid1p", "outm": "outp", "dim": "dip", "latm": "latp", "setm": "setp",
+PARTNERS = {"r1m": "r1p", "r2m": "r2p", "mid1m": "mid1p", "outm": "outp", "dim": "dip", "latm": "latp", "setm": "setp",
             "qb": "q", "qbs": "qs", "inp": "inn", "dec": "qdummy"}
 PAIRED_WITH = {p: m for m, p in PARTNERS.items()}
 SHIELDED = {"mid1m", "outm", "dim", "latm", "inp"}
@@ -309,8 +328,15 @@ class Comparator:
             self.cells[key] = cell
         return self.cells[key]
 
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    def place(self, cell, x, y, mirror=False):
+        code = db.DTrans.M90 if mirror else db.DTrans.R0
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(code, x, y)))
+
+    def resistor_pins(self, device, cell, x):
+        """Pin centres as placed, left first, relative to the row."""
+        sign = -1 if device.mirror else 1
+        pins = [(x + sign * (b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in self.shapes(cell, (8, 2))]
+        return sorted(pins)
 
     def shapes(self, cell, layer):
         boxes = [s.dbbox() for s in cell.shapes(self.layout.layer(*layer)).each()]
@@ -336,6 +362,8 @@ class Comparator:
             plate = self.shapes(cell, METAL5)[0]
             return plate[0], plate[2] + 0.2
         bbox = cell.dbbox()
+        if device.mirror:
+            return -bbox.right, -bbox.left
         return bbox.left, bbox.right
 
     def gap(self, left, right):
@@ -379,8 +407,8 @@ class Comparator:
                     below.add(device.net, x + 0.5)
                     height = max(height, 1.0)
                 elif isinstance(device, Resistor):
-                    for (x0, _, x1, _), net in zip(self.shapes(cell, (8, 2)), device.nets):
-                        below.add(net, x + (x0 + x1) / 2)
+                    for (xc, yc), net in zip(self.resistor_pins(device, cell, x), device.nets):
+                        (above if yc > 0 else below).add(net, xc)
                     height = max(height, cell.dbbox().top)
                 else:
                     plate, island = self.capacitor_points(cell, x)
@@ -433,17 +461,19 @@ class Comparator:
                 if isinstance(device, Capacitor):
                     self.draw_capacitor(device, cell, x, y, below)
                     continue
-                self.place(cell, x, y)
+                self.place(cell, x, y, isinstance(device, Resistor) and device.mirror)
                 if isinstance(device, Mos):
                     self.draw_mos(device, cell, x, y, below, above)
                 elif isinstance(device, Tap):
                     self.via(VIA1, METAL1, METAL2, x + 0.5, y + 0.5)
                     self.down(x + 0.5, y + 0.5, below.track(device.net))
                 else:
-                    for (x0, y0, x1, y1), net in zip(self.shapes(cell, (8, 2)), device.nets):
-                        xc, yc = x + (x0 + x1) / 2, y + (y0 + y1) / 2
-                        self.via(VIA1, METAL1, METAL2, xc, yc)
-                        self.down(xc, yc, below.track(net))
+                    for (xc, yc), net in zip(self.resistor_pins(device, cell, x), device.nets):
+                        self.via(VIA1, METAL1, METAL2, xc, y + yc)
+                        if yc > 0:
+                            self.up(xc, y + yc, above.track(net))
+                        else:
+                            self.down(xc, y + yc, below.track(net))
             pmos = [(d, x) for d, x in zip(devices, origins) if isinstance(d, Mos) and d.kind == "pmos"]
             if pmos:
                 self.draw_well(devices, origins, pmos, y)
