@@ -218,37 +218,37 @@ def build_rows(sizes):
                                 mos("pmos", "xmsetpp", "latp", "vdd", "setp", flip=True),
                                 Tap("ntap", "vdd")]))
 
-    # Logic PMOS: SR latch halves outside, clock gate in the middle
+    # Logic PMOS: SR latch halves back to back in the middle, clock gate on the right
     p = lambda name, gate, source, drain, flip=False: mos("pmos", name, gate, source, drain, flip=flip)
     rows.append(("logic_pmos", [Tap("ntap", "vdd"),
-                                p("xmoutp", "qb", "vdd", "dec"), p("xmqbpb", "q", "qbs", "qb"),
-                                p("xmqbpa", "setm", "vdd", "qbs"),
+                                p("xmoutp", "qb", "vdd", "dec"), p("xmqbpa", "setm", "vdd", "qbs"),
+                                p("xmqbpb", "q", "qbs", "qb"),
+                                p("xmqpb", "qb", "qs", "q", True), p("xmqpa", "setp", "vdd", "qs", True),
+                                p("xmdummyp", "q", "vdd", "qdummy", True),
                                 p("xmenp", "cmp_en", "vdd", "en_b"), p("xmnorpa", "clk", "vdd", "norpa"),
                                 p("xmnorpb", "en_b", "norpa", "eval_raw"),
                                 p("xmbufap", "eval_raw", "vdd", "eval_b"), p("xmbufbp", "eval_b", "vdd", "eval"),
-                                p("xmqpa", "setp", "vdd", "qs", True),
-                                p("xmqpb", "qb", "qs", "q", True), p("xmdummyp", "q", "vdd", "qdummy", True),
                                 Tap("ntap", "vdd")]))
 
     # Logic NMOS, in the same order
     n = lambda name, gate, drain, flip=False: mos("nmos", name, gate, "vss", drain, flip=flip)
     rows.append(("logic_nmos", [Tap("ptap", "vss"),
-                                n("xmoutn", "qb", "dec"), n("xmqbnb", "q", "qb"),
-                                n("xmqbna", "setm", "qb"),
+                                n("xmoutn", "qb", "dec"), n("xmqbna", "setm", "qb"), n("xmqbnb", "q", "qb"),
+                                n("xmqnb", "qb", "q", True), n("xmqna", "setp", "q", True),
+                                n("xmdummyn", "q", "qdummy", True),
                                 n("xmenn", "cmp_en", "en_b"), n("xmnorna", "clk", "eval_raw"),
                                 n("xmnornb", "en_b", "eval_raw"),
                                 n("xmbufan", "eval_raw", "eval_b"), n("xmbufbn", "eval_b", "eval"),
-                                n("xmqna", "setp", "q", True),
-                                n("xmqnb", "qb", "q", True), n("xmdummyn", "q", "qdummy", True),
                                 Tap("ptap", "vss")]))
     return rows
 
 
 # Differential partners share mirrored trunk columns
-PARTNERS = {"r1m": "r1p", "r2m": "r2p", "mid1m": "mid1p", "outm": "outp", "dim": "dip", "latm": "latp", "setm": "setp",
-            "qb": "q", "qbs": "qs", "inp": "inn", "dec": "qdummy"}
+PARTNERS = {"r1m": "r1p", "r2m": "r2p", "mid1m": "mid1p", "outm": "outp", "dim": "dip", "latm": "latp",
+            "setm": "setp", "inp": "inn"}
 PAIRED_WITH = {p: m for m, p in PARTNERS.items()}
 SHIELDED = {"mid1m", "outm", "dim", "latm", "inp"}
+EQUALISED = SHIELDED | {"r1m", "r2m"}
 SYMMETRIC = {"vss", "vdd", "vbn", "tail1", "tail2", "ltail", "eval"}
 PORTS = ["inp", "inn", "clk", "cmp_en", "dec", "vbn", "vdd", "vss"]
 
@@ -598,7 +598,7 @@ class Comparator:
             span = (min(tracks), max(tracks))
             xs = [x for c in where[net] for n, x in c.stubs if n == net]
             mean = sum(xs) / len(xs)
-            partner = PARTNERS.get(net)
+            partner = PARTNERS.get(net) or PAIRED_WITH.get(net)
             if partner and partner in where and len(where[partner]) > 1:
                 other = [y for c in where[partner] for y in c.ys(partner)]
                 x = self.column(mean, [(1, span), (-1, (min(other), max(other)))], True)
@@ -634,7 +634,7 @@ class Comparator:
                 if net == channel.rail and len(channel.tracks) > 1:
                     xs = every
                 partner = PARTNERS.get(net) or PAIRED_WITH.get(net)
-                if partner in channel.tracks:
+                if partner in channel.tracks and (net in EQUALISED or partner in EQUALISED):
                     # Both tracks of a pair get the same, symmetric extent
                     xs = [x for n, x in channel.stubs if n in (net, partner)]
                     xs += [-x for x in xs]
