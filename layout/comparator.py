@@ -249,6 +249,7 @@ PARTNERS = {"r1m": "r1p", "r2m": "r2p", "mid1m": "mid1p", "outm": "outp", "dim":
 PAIRED_WITH = {p: m for m, p in PARTNERS.items()}
 SHIELDED = {"mid1m", "outm", "dim", "latm", "inp"}
 EQUALISED = SHIELDED | {"r1m", "r2m"}
+FLIPPED = {"logic_nmos"}
 SYMMETRIC = {"vss", "vdd", "vbn", "tail1", "tail2", "ltail", "eval"}
 PORTS = ["inp", "inn", "clk", "cmp_en", "dec", "vbn", "vdd", "vss"]
 
@@ -328,8 +329,8 @@ class Comparator:
             self.cells[key] = cell
         return self.cells[key]
 
-    def place(self, cell, x, y, mirror=False):
-        code = db.DTrans.M90 if mirror else db.DTrans.R0
+    def place(self, cell, x, y, mirror=False, flip=False):
+        code = db.DTrans.M90 if mirror else db.DTrans.M0 if flip else db.DTrans.R0
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(code, x, y)))
 
     def resistor_pins(self, device, cell, x):
@@ -388,23 +389,28 @@ class Comparator:
         return [round((o + shift) / 0.005) * 0.005 for o in origins]
 
     def plan(self):
-        """Collects the stubs of every row into its channels."""
+        """Collects the stubs of every row into its channels.
+
+        A flipped row has its gates below and shares the gate channel of the row under it,
+        whose devices have their gates on the same nets at the same places.
+        """
         self.stack = []
         for name, devices in self.rows:
-            below = Channel(name + "_below")
+            flipped = name in FLIPPED
+            below = None if flipped else Channel(name + "_below")
             above = Channel(name + "_above")
+            sources, gates = (above, self.stack[-1][2]) if flipped else (below, above)
             origins = self.arrange(devices)
             height = 0.0
             for device, x in zip(devices, origins):
                 cell = self.cell_of(device)
                 if isinstance(device, Mos):
                     for (x0, _, x1, _), net in zip(self.strip_boxes(cell), device.strips):
-                        below.add(net, x + (x0 + x1) / 2)
-                    below_gate = self.gate_x(cell)
-                    above.add(device.gate, x + below_gate)
+                        sources.add(net, x + (x0 + x1) / 2)
+                    gates.add(device.gate, x + self.gate_x(cell))
                     height = max(height, device.finger + GATE_BAR_HIGH)
                 elif isinstance(device, Tap):
-                    below.add(device.net, x + 0.5)
+                    sources.add(device.net, x + 0.5)
                     height = max(height, 1.0)
                 elif isinstance(device, Resistor):
                     for (xc, yc), net in zip(self.resistor_pins(device, cell, x), device.nets):
@@ -415,9 +421,10 @@ class Comparator:
                     below.add(device.bottom, plate)
                     below.add(device.top, island)
                     height = max(height, self.capacitor_height(cell))
-            below.order()
-            above.order()
-            self.stack.append((below, (name, devices, origins, height), above if above.nets else None))
+            self.stack.append((below, (name, devices, origins, height), above))
+        for channel in self.channels():
+            channel.order()
+        self.stack = [(below, row, above if above.nets else None) for below, row, above in self.stack]
 
     def strip_boxes(self, cell):
         return [b for b in self.shapes(cell, METAL1) if b[1] == 0.0 or abs(b[1]) < 1e-6]
@@ -443,8 +450,9 @@ class Comparator:
         y = 0.0
         self.row_y = {}
         for below, row, above in self.stack:
-            below.y0 = snap(y)
-            y += below.height() + 0.4
+            if below:
+                below.y0 = snap(y)
+                y += below.height() + 0.4
             self.row_y[row[0]] = snap(y)
             y += row[3] + 0.6
             if above:
@@ -454,8 +462,11 @@ class Comparator:
 
     # THIRD PASS: devices and their stubs
     def draw_rows(self):
-        for below, (name, devices, origins, height), above in self.stack:
+        for k, (below, (name, devices, origins, height), above) in enumerate(self.stack):
             y = self.row_y[name]
+            if name in FLIPPED:
+                self.draw_flipped(devices, origins, y + height, above, self.stack[k - 1][2])
+                continue
             for device, x in zip(devices, origins):
                 cell = self.cell_of(device)
                 if isinstance(device, Capacitor):
@@ -463,17 +474,14 @@ class Comparator:
                     continue
                 self.place(cell, x, y, isinstance(device, Resistor) and device.mirror)
                 if isinstance(device, Mos):
-                    self.draw_mos(device, cell, x, y, below, above)
+                    self.draw_mos(device, cell, x, lambda v, y=y: y + v, below, above)
                 elif isinstance(device, Tap):
                     self.via(VIA1, METAL1, METAL2, x + 0.5, y + 0.5)
-                    self.down(x + 0.5, y + 0.5, below.track(device.net))
+                    self.stub(x + 0.5, y + 0.5, below.track(device.net))
                 else:
                     for (xc, yc), net in zip(self.resistor_pins(device, cell, x), device.nets):
                         self.via(VIA1, METAL1, METAL2, xc, y + yc)
-                        if yc > 0:
-                            self.up(xc, y + yc, above.track(net))
-                        else:
-                            self.down(xc, y + yc, below.track(net))
+                        self.stub(xc, y + yc, (above if yc > 0 else below).track(net))
             pmos = [(d, x) for d, x in zip(devices, origins) if isinstance(d, Mos) and d.kind == "pmos"]
             if pmos:
                 self.draw_well(devices, origins, pmos, y)
@@ -492,43 +500,51 @@ class Comparator:
         self.box(PSD, first[1] + self.extent(first[0])[0] - 0.18, y - 0.3,
                  last[1] + self.extent(last[0])[1] + 0.18, y + top + 0.3)
 
-    def down(self, x, y_from, y_track):
+    def draw_flipped(self, devices, origins, top, sources, gates):
+        """A row mirrored about its top edge: taps and actives hang from `top`."""
+        for device, x in zip(devices, origins):
+            cell = self.cell_of(device)
+            self.place(cell, x, top, flip=True)
+            if isinstance(device, Mos):
+                self.draw_mos(device, cell, x, lambda v: top - v, sources, gates)
+            else:
+                self.via(VIA1, METAL1, METAL2, x + 0.5, top - 0.5)
+                self.stub(x + 0.5, top - 0.5, sources.track(device.net))
+
+    def stub(self, x, y_from, y_track):
         self.box(METAL2, x - STUB / 2, y_track, x + STUB / 2, y_from)
         self.via(VIA2, METAL2, METAL3, x, y_track)
 
-    def up(self, x, y_from, y_track):
-        self.box(METAL2, x - STUB / 2, y_from, x + STUB / 2, y_track)
-        self.via(VIA2, METAL2, METAL3, x, y_track)
-
-    def draw_mos(self, device, cell, x, y, below, above):
+    def draw_mos(self, device, cell, x, at, sources, gates):
+        """`at` maps a height in the cell to the layout, so one drawing serves both row senses."""
         w = device.finger
 
-        # Source and drain strips down to the channel below
+        # Source and drain strips out to their channel
         for (x0, _, x1, _), net in zip(self.strip_boxes(cell), device.strips):
             xc = x + (x0 + x1) / 2
-            self.box(METAL1, xc - PAD / 2, y - 0.05, xc + PAD / 2, y + w)
+            self.box(METAL1, xc - PAD / 2, at(-0.05), xc + PAD / 2, at(w))
             count = max(1, int((w - PAD) / 0.8) + 1)
             step = (w - PAD) / (count - 1) if count > 1 else 0.0
             for k in range(count):
-                self.via(VIA1, METAL1, METAL2, xc, y + PAD / 2 + k * step)
-            self.box(METAL2, xc - STUB / 2, y + PAD / 2, xc + STUB / 2, y + w)
-            self.down(xc, y + PAD / 2, below.track(net))
+                self.via(VIA1, METAL1, METAL2, xc, at(PAD / 2 + k * step))
+            self.box(METAL2, xc - STUB / 2, at(PAD / 2), xc + STUB / 2, at(w))
+            self.stub(xc, at(PAD / 2), sources.track(net))
 
         # Gate fingers tied by a poly bar, contacted at every finger
-        gates = self.gate_boxes(cell)
-        centres = [x + (g[0] + g[2]) / 2 for g in gates]
-        bar_low, bar_high = y + w + GATE_BAR_LOW, y + w + GATE_BAR_HIGH
-        bar_mid = (bar_low + bar_high) / 2
-        for g in gates:
-            self.box(GATPOLY, x + g[0], y + w, x + g[2], bar_low)
-        self.box(GATPOLY, min(x + gates[0][0], centres[0] - 0.17), bar_low,
-                 max(x + gates[-1][2], centres[-1] + 0.17), bar_high)
-        self.box(METAL1, centres[0] - 0.17, bar_low, centres[-1] + 0.17, bar_high)
+        gate_boxes = self.gate_boxes(cell)
+        centres = [x + (g[0] + g[2]) / 2 for g in gate_boxes]
+        bar_low, bar_high = w + GATE_BAR_LOW, w + GATE_BAR_HIGH
+        bar_mid = at((bar_low + bar_high) / 2)
+        for g in gate_boxes:
+            self.box(GATPOLY, x + g[0], at(w), x + g[2], at(bar_low))
+        self.box(GATPOLY, min(x + gate_boxes[0][0], centres[0] - 0.17), at(bar_low),
+                 max(x + gate_boxes[-1][2], centres[-1] + 0.17), at(bar_high))
+        self.box(METAL1, centres[0] - 0.17, at(bar_low), centres[-1] + 0.17, at(bar_high))
         for xc in centres:
             self.square(CONT, xc, bar_mid, 0.16)
         xg = x + self.gate_x(cell)
         self.via(VIA1, METAL1, METAL2, xg, bar_mid)
-        self.up(xg, bar_mid, above.track(device.gate))
+        self.stub(xg, bar_mid, gates.track(device.gate))
 
     def draw_capacitor(self, device, cell, x, y, below):
         plate = self.shapes(cell, METAL5)[0]
@@ -539,7 +555,7 @@ class Comparator:
         # Bottom plate down to the channel
         plate_y = y + 2.6 + 0.6
         self.stack_down(plate_x, plate_y)
-        self.down(plate_x, plate_y, below.track(device.bottom))
+        self.stub(plate_x, plate_y, below.track(device.bottom))
 
         # Top plate over a TopMetal1 strap to a Metal5 island
         island_y = y + 0.82
@@ -548,7 +564,7 @@ class Comparator:
         top_plate = self.shapes(cell, TOPMETAL1)[0]
         self.box(TOPMETAL1, island_x - 0.82, y, island_x + 0.82, y + lift + top_plate[1] + 1.0)
         self.stack_down(island_x, island_y)
-        self.down(island_x, island_y, below.track(device.top))
+        self.stub(island_x, island_y, below.track(device.top))
 
     def stack_down(self, x, y):
         """Metal5 down to Metal2 at one point."""
@@ -563,7 +579,8 @@ class Comparator:
     # TRUNKS: Metal4 columns join the tracks of one net in different channels
     def channels(self):
         for below, _, above in self.stack:
-            yield below
+            if below:
+                yield below
             if above:
                 yield above
 
