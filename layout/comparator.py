@@ -197,10 +197,12 @@ def build_rows(sizes):
     a = lambda flip: mos("nmos", "xmxnm", "latp", "dim", "latm", 2, flip)
     b = lambda flip: mos("nmos", "xmxnp", "latm", "dip", "latp", 2, flip)
     w, l, ng = split(sizes, "xmxnm", 2)
-    # The SR latch's input inverters sit at the row ends, so that latm and latp stay in the latch
+    # The SR latch's input inverters sit at the row ends, so that latm and latp stay in the latch.
+    # The sources face the neighbours here, so a dummy between the two inner halves gives dip
+    # the same grounded neighbour that dim has at the outer dummies.
     rows.append(("latch_nmos", [Tap("ptap", "vss"), mos("nmos", "xmsetmn", "latm", "vss", "setm"),
-                                dummy("nmos", w / ng, l), a(False), b(False), b(True), a(True),
-                                dummy("nmos", w / ng, l),
+                                dummy("nmos", w / ng, l), a(False), b(False), dummy("nmos", w / ng, l),
+                                b(True), a(True), dummy("nmos", w / ng, l),
                                 mos("nmos", "xmsetpn", "latp", "vss", "setp", flip=True),
                                 Tap("ptap", "vss")]))
 
@@ -290,9 +292,6 @@ class Channel:
     def ys(self, net):
         return [self.y0 + CHANNEL_MARGIN + (k + 0.5) * TRACK_PITCH
                 for k, name in enumerate(self.tracks) if name == net]
-
-    def track(self, net):
-        return self.ys(net)[0]
 
 
 class Comparator:
@@ -477,11 +476,11 @@ class Comparator:
                     self.draw_mos(device, cell, x, lambda v, y=y: y + v, below, above)
                 elif isinstance(device, Tap):
                     self.via(VIA1, METAL1, METAL2, x + 0.5, y + 0.5)
-                    self.stub(x + 0.5, y + 0.5, below.track(device.net))
+                    self.stub(x + 0.5, y + 0.5, below, device.net)
                 else:
                     for (xc, yc), net in zip(self.resistor_pins(device, cell, x), device.nets):
                         self.via(VIA1, METAL1, METAL2, xc, y + yc)
-                        self.stub(xc, y + yc, (above if yc > 0 else below).track(net))
+                        self.stub(xc, y + yc, (above if yc > 0 else below), net)
             pmos = [(d, x) for d, x in zip(devices, origins) if isinstance(d, Mos) and d.kind == "pmos"]
             if pmos:
                 self.draw_well(devices, origins, pmos, y)
@@ -509,9 +508,11 @@ class Comparator:
                 self.draw_mos(device, cell, x, lambda v: top - v, sources, gates)
             else:
                 self.via(VIA1, METAL1, METAL2, x + 0.5, top - 0.5)
-                self.stub(x + 0.5, top - 0.5, sources.track(device.net))
+                self.stub(x + 0.5, top - 0.5, sources, device.net)
 
-    def stub(self, x, y_from, y_track):
+    def stub(self, x, y_from, channel, net):
+        """Metal2 from a terminal to the nearest track of its net."""
+        y_track = min(channel.ys(net), key=lambda y: abs(y - y_from))
         self.box(METAL2, x - STUB / 2, y_track, x + STUB / 2, y_from)
         self.via(VIA2, METAL2, METAL3, x, y_track)
 
@@ -528,7 +529,7 @@ class Comparator:
             for k in range(count):
                 self.via(VIA1, METAL1, METAL2, xc, at(PAD / 2 + k * step))
             self.box(METAL2, xc - STUB / 2, at(PAD / 2), xc + STUB / 2, at(w))
-            self.stub(xc, at(PAD / 2), sources.track(net))
+            self.stub(xc, at(PAD / 2), sources, net)
 
         # Gate fingers tied by a poly bar, contacted at every finger
         gate_boxes = self.gate_boxes(cell)
@@ -544,7 +545,7 @@ class Comparator:
             self.square(CONT, xc, bar_mid, 0.16)
         xg = x + self.gate_x(cell)
         self.via(VIA1, METAL1, METAL2, xg, bar_mid)
-        self.stub(xg, bar_mid, gates.track(device.gate))
+        self.stub(xg, bar_mid, gates, device.gate)
 
     def draw_capacitor(self, device, cell, x, y, below):
         plate = self.shapes(cell, METAL5)[0]
@@ -555,7 +556,7 @@ class Comparator:
         # Bottom plate down to the channel
         plate_y = y + 2.6 + 0.6
         self.stack_down(plate_x, plate_y)
-        self.stub(plate_x, plate_y, below.track(device.bottom))
+        self.stub(plate_x, plate_y, below, device.bottom)
 
         # Top plate over a TopMetal1 strap to a Metal5 island
         island_y = y + 0.82
@@ -564,7 +565,7 @@ class Comparator:
         top_plate = self.shapes(cell, TOPMETAL1)[0]
         self.box(TOPMETAL1, island_x - 0.82, y, island_x + 0.82, y + lift + top_plate[1] + 1.0)
         self.stack_down(island_x, island_y)
-        self.stub(island_x, island_y, below.track(device.top))
+        self.stub(island_x, island_y, below, device.top)
 
     def stack_down(self, x, y):
         """Metal5 down to Metal2 at one point."""
