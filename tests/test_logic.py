@@ -1,31 +1,64 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
 import pytest
 
-from bidbranch import logic_bench
+from bidbranch import logic_bench, measure
 
 
 def test_rtl_passes_both_benches(tmp_path):
     assert logic_bench.logic_bench(folder=tmp_path) == {"failures": 0, "reset_unknown_outputs": 0}
 
 
-# Each change is a plausible slip in the controller that the benches must catch.
+# Each change is a plausible slip in the controller that the benches must catch. The text to change is
+# matched token by token, so that alignment, indentation and line breaks in the RTL do not matter.
 MUTANTS = {
     "delta_never_forced_off": ("delta_a <= !delta_off;", "delta_a <= 1'b1;", "failures"),
-    "two_tracking_cycles": ("cycle_next  = TRACK;", "cycle_next  = 4'd14;", "failures"),
-    "last_decision_from_b": ("data_a     <= {a_hi, dec_a};", "data_a     <= {a_hi, dec_b};", "failures"),
+    "two_tracking_cycles": ("cycle_next = TRACK;", "cycle_next = 4'd14;", "failures"),
+    "last_decision_from_b": ("data_a <= {a_hi, dec_a};", "data_a <= {a_hi, dec_b};", "failures"),
     "step_one_bit_low": ("a_hi[LAST_STEP - cycle] <= dec_a;", "a_hi[4'd10 - cycle] <= dec_a;", "failures"),
-    "data_valid_held": ("            data_valid <= 1'b0;\n            if", "            if", "failures"),
-    "data_not_reset": ("            data_a     <= '0;\n", "", "reset_unknown_outputs"),
+    "data_valid_held": ("data_valid <= 1'b0; if (active", "if (active", "failures"),
+    "data_not_reset": ("data_a <= '0;", "", "reset_unknown_outputs"),
 }
+
+
+def loose(text):
+    """A pattern for text in which any whitespace may stand between tokens."""
+    tokens = re.findall(r"\w+|[^\w\s]", text)
+    pattern = r"\s*".join(re.escape(token) for token in tokens)
+    return (r"\b" if tokens[0][0].isalnum() or tokens[0][0] == "_" else "") + pattern
+
+
+def mutate(source, name):
+    old, new, _ = MUTANTS[name]
+    mutant, count = re.subn(loose(old), lambda match: new, source)
+    assert count == 1, f"{name}: {count} matches of {old!r} in the controller, not one"
+    return mutant
 
 
 @pytest.mark.parametrize("name", sorted(MUTANTS))
 def test_benches_catch_a_wrong_controller(tmp_path, name):
-    old, new, figure = MUTANTS[name]
-    source = logic_bench.RTL[0].read_text()
-    assert old in source
     mutant = tmp_path / "adc_ctrl.sv"
-    mutant.write_text(source.replace(old, new, 1))
-    assert logic_bench.logic_bench(rtl=[mutant], folder=tmp_path)[figure] > 0
+    mutant.write_text(mutate(logic_bench.RTL[0].read_text(), name))
+    assert logic_bench.logic_bench(rtl=[mutant], folder=tmp_path)[MUTANTS[name][2]] > 0
+
+
+REFORMATS = {
+    "single_spaces": lambda text: re.sub(r"[ \t]+", " ", text),
+    "no_indentation": lambda text: re.sub(r"(?m)^[ \t]+", "", text),
+    "spaced_punctuation": lambda text: re.sub(r"\s*([{}()\[\],;])\s*", r" \1 ", text),
+    "one_statement_a_line": lambda text: re.sub(r";[ \t]*", ";\n", text),
+}
+
+
+@pytest.mark.parametrize("layout", sorted(REFORMATS))
+def test_mutants_find_their_text_in_a_reformatted_controller(layout):
+    source = REFORMATS[layout](logic_bench.RTL[0].read_text())
+    for name in MUTANTS:
+        assert mutate(source, name) != source
 
 
 def test_cosim_harness_returns_the_planted_codes():
@@ -36,3 +69,50 @@ def test_cosim_harness_returns_the_planted_codes():
     # sampling edge at 343.75 ns, through bridge and kit buffer
     assert 343.75e-9 < figures["sample_fall"] < 344.75e-9
     assert figures["valid_rise"] == pytest.approx(1156.25e-9, abs=1e-9)
+
+
+# OBJECT PATH OF THE COSIMULATION
+def test_cosim_object_is_linked_into_the_run_folder(tmp_path):
+    target = tmp_path / "Clone" / "build" / "adc_ctrl.vvp"
+    target.parent.mkdir(parents=True)
+    target.write_text("#! vvp\n")
+    deck = f'title\n.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{target}"] delay=1p\n.end\n'
+    linked = measure.link_cosim(deck, tmp_path)
+    assert 'sim_args=["./cosim_adc_ctrl.vvp"] delay=1p' in linked
+    assert linked.lower() == linked.replace(str(target), "./cosim_adc_ctrl.vvp").lower()
+    assert (tmp_path / "cosim_adc_ctrl.vvp").resolve() == target
+
+
+def test_missing_cosim_object_fails(tmp_path):
+    deck = f'.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{tmp_path}/Clone/adc_ctrl.vvp"]\n'
+    with pytest.raises(measure.BenchError, match="missing"):
+        measure.link_cosim(deck, tmp_path)
+
+
+def test_smoke_run_without_a_controller_fails(tmp_path, monkeypatch):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    script = binary / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Warning: mismatched XSPICE/co-simulator input counts: 7/0.'\n"
+                      "echo 'data_a_code = 0'\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    with pytest.raises(measure.BenchError, match="no controller"):
+        logic_bench.smoke(logic_bench.ROOT / "tests" / "cases" / "cosim_smoke.sp", "typ")
+
+
+def test_cosim_smoke_runs_in_a_clone_under_capitals(tmp_path):
+    clone = tmp_path / "Projects" / "BidBranch"
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=logic_bench.ROOT, capture_output=True, check=True).stdout
+    for name in filter(None, files.decode().split("\0")):
+        source = logic_bench.ROOT / name
+        if source.is_file():
+            (clone / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, clone / name)
+    subprocess.run(["make", "-s", "cosim", "harness"], cwd=clone, check=True, capture_output=True)
+    done = subprocess.run([sys.executable, "-m", "bidbranch.logic_bench", "smoke"], cwd=clone,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    assert "data_a_code = 2730" in done.stdout and "data_b_code = 3276" in done.stdout
+    deck = (clone / "build" / "cosim_smoke" / "typ" / "run.sp").read_text()
+    assert 'sim_args=["./cosim_adc_ctrl.vvp"]' in deck
