@@ -83,6 +83,118 @@ on the schematic.
   ``.csparam``. A restrictive ``.save`` makes ``.noise`` abort with no data. Twenty points a decade
   moved the noise band edge in 12% steps, so the noise deck uses 100.
 
+Comparator layout
+-----------------
+
+The comparator is drawn by ``layout/comparator.py``, a klayout.db script that places the kit's
+PCells one at a time and writes ``build/layout/comparator.gds`` from ``make build``. It takes the
+device sizes from ``cells/comparator.spice``, so a resize needs no edit of the script as long as
+every split device still splits into two equal instances. ``make layout-png`` redraws
+``doc/comparator_layout.png``. The estimated wire capacitors have left the schematic, because the
+extraction now gives the wiring.
+
+The devices sit in rows, each centred on the vertical axis of the block, from the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - tails
+     - the six bias-tail units, those of stage 1 outside, with a substrate tap on the axis
+   * - stage1
+     - first input pair as A B B A, instances of 24u/2u in two fingers, dummies and taps outside
+   * - loads
+     - the four loads interdigitated as 1m 1p 2m 2p and mirrored about the axis, dummies outside
+   * - stage2
+     - second input pair as A B B A, instances of 10u/1u in two fingers, the two MIM capacitors outside
+   * - latch_input
+     - StrongARM input pair as A B B A around the latch tail
+   * - latch_nmos
+     - cross-coupled NMOS as A B B A with a dummy between the inner halves, set inverters at the ends
+   * - latch_pmos
+     - cross-coupled PMOS as A B B A, then the resets and the set inverters, mirrored
+   * - logic_pmos, logic_nmos
+     - SR latch halves back to back, the output driver and its dummy load outside, the clock gate
+       on the right
+
+Each row has a channel below it for sources and drains and one above it for gates. The logic NMOS
+row is flipped, so that it shares the gate channel of the logic PMOS row, whose gates carry the same
+nets at the same places. A terminal reaches the nearest Metal3 track of its net in the channel by a
+Metal2 stub, and Metal4 columns join the tracks of a net in different channels. The two nets of a
+pair take columns at mirrored places, and the supplies, tails and ``eval`` take one column on each
+side of the axis. In the analog channels each pair runs between two rail tracks, and both tracks of
+a pair are drawn over the same extent, mirrored about the axis. Every NMOS row has substrate taps at
+both ends, and each PMOS row has one NWell and one pSD with a well tap at each end.
+
+We made these matching choices:
+
+- Every split device has two fingers per instance, so each drain lies between two sources of its
+  own and both halves of a pair see the same neighbours.
+- Each load is two series halves of five legs. A half has one bend fewer than the whole, so its legs
+  are longer by a tenth of a bend (8.13 um for the 1 um loads, 8.07 um for the 0.5 um loads). The
+  PCell then gives 2 x 11.89 kOhm against 23.69 kOhm for the whole, and the two extra contact
+  heads make most of the difference.
+- The SR latch's input inverters sit in the latch rows, so ``latm`` and ``latp`` stay within the
+  latch rows and never run beside the clock gate's nets.
+
+The sign-off run ``signoff run signoff/comparator.toml`` passes with zero DRC errors, an LVS match
+and the planted layout fault caught by LVS. Its figures and those of the schematic without wire
+loads (``signoff sim signoff/comparator.toml comparator --schematic``) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - delay, extracted (ns)
+     - 1.47
+     - 2.32
+     - 1.06
+   * - delay, schematic (ns)
+     - 0.59
+     - 0.91
+     - 0.43
+
+The block is 62 um by 160 um (9,947 um2 of drawn area) and carries 437 fF of wiring capacitance.
+The converter configuration gives the same 1.47 ns at typ from ``signoff sim signoff/adc.toml
+comparator --corner typ``, and 1.82 ns at typ and 1.08 V.
+
+Failures met while the layout was brought up:
+
+- **Fingers drawn at the total width.** The first layouts drew strips and gate bars at the
+  instance's total width, not its finger width, so every two-finger instance had floating gates and
+  LVS found six extra devices. The script now works from ``w / ng``.
+- **Port label off its metal.** ``dec`` had a track only 0.3 um long and its label fell beside it.
+  Every track is now at least 1 um long, and the label sits in the middle of its pin box.
+- **NBL.a at the well taps.** The deck derives a buried layer from NWell wider than 3 um. In the
+  logic PMOS row, with its 3 um buffer, that layer left a 0.93 um tab of the tap's own nBuLay. The
+  NWell of a PMOS row now reaches 1.5 um past the taps, so the derived layer covers them.
+- **pSD.b, M1.d and grid errors.** PMOS implants 0.24 um apart, 0.3 um strips under the Metal1
+  area, and centres off the 5 nm grid. Each PMOS row now has one pSD, strips are 0.29 um wide and
+  reach 0.05 um below the active, and every coordinate is snapped.
+- **Wrong decision on the extracted layout.** The first LVS-clean layout decided 0 for +1 mV after
+  the negative full-scale input at typ. The ``eval_b`` column ran beside ``latp`` for 40 um
+  (6.6 fF between the two), and the nets of a pair differed by up to 3.4 fF. The set
+  inverters moved into the latch rows, pair instances got two fingers, and pair tracks got rails
+  around them and equal extents.
+- **Slow decision.** The next layout took 3.45 ns at slow. ngspice runs of its extracted slow deck,
+  each with the wiring capacitors of one group of nets removed, showed that the SR latch nets cost
+  most (1.7 ns) and the clock gate's nets next (1 ns). The SR latch halves now sit back to back with
+  the clock gate beside them (2.50 ns at slow), and the two logic rows share one gate channel.
+- **Offset from the dummies at fast.** A run at fast decided 0 for +1 mV. Stubs of a rail went to
+  its farthest track and ran beside ``dim`` from the outer cross-coupled halves, which face the
+  dummies with their sources, so ``dim`` carried 1.9 fF more than ``dip``. Stubs now end at the
+  nearest track of their net, and a dummy between the inner halves gives ``dip`` the same grounded
+  neighbour. The difference is 0.8 fF and fast decides within 1.06 ns.
+
+The noise bench instantiates ``comparator_latch_input``, which lives only inside the comparator's
+schematic. Once the comparator is simulated from its extraction, which is flat, that subcircuit is
+no longer supplied, and ``signoff sim signoff/adc.toml comparator_noise --corner typ`` stops with
+"unknown subckt".
+
 Sampler
 -------
 
