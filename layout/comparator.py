@@ -80,6 +80,9 @@ class Mos:
     def __init__(self, kind, w, l, ng, gate, source, drain, flip=False):
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.finger = w / ng
+        # The kit's PCell drops the contacts of such a finger without a word
+        if self.finger < 0.3 and abs(self.finger * 100 - round(self.finger * 100)) > 1e-6:
+            raise SystemExit(f"{kind} finger of {self.finger:.4f} um is under 0.3 um and off the 10 nm step")
         self.gate = gate
         nets = [source if k % 2 == 0 else drain for k in range(ng + 1)]
         self.strips = nets[::-1] if flip else nets
@@ -133,14 +136,14 @@ def build_rows(sizes):
 
     rows = []
 
-    # Bias tails: four units for stage 1, two for stage 2
+    # Bias tails: four units for stage 1 outside, two for stage 2 inside
+    tail = lambda name, drain, flip=False: mos("nmos", name, "vbn", "vss", drain, flip=flip)
     w, l, _ = split(sizes, "xmtail1a", 1)
-    tail = lambda drain, flip: Mos("nmos", w, l, 1, "vbn", "vss", drain, flip)
     rows.append(("tails", [Tap("ptap", "vss"), dummy("nmos", w, l),
-                           tail("tail1", False), tail("tail1", False), tail("tail2", False),
+                           tail("xmtail1a", "tail1"), tail("xmtail1b", "tail1"), tail("xmtail2a", "tail2"),
                            Tap("ptap", "vss"),
-                           tail("tail2", True), tail("tail1", True), tail("tail1", True),
-                           dummy("nmos", w, l), Tap("ptap", "vss")]))
+                           tail("xmtail2b", "tail2", True), tail("xmtail1c", "tail1", True),
+                           tail("xmtail1d", "tail1", True), dummy("nmos", w, l), Tap("ptap", "vss")]))
 
     # Stage 1 input pair, ABBA with dummies
     a = lambda flip: mos("nmos", "xmin1p", "inp", "tail1", "mid1m", 2, flip)
@@ -156,7 +159,7 @@ def build_rows(sizes):
         def half(name, left, right, mirror=False):
             size = sizes[name]
             w, l = um(size["w"]), um(size["l"])
-            # The halves have one bend fewer than the whole; longer legs make up for it
+            # A half has one bend fewer than the whole, so its legs are longer by a tenth of a bend
             bend = 2 / 1.85 * (w + 0.006) + 0.18
             l = round((l + bend / legs) / 0.01) * 0.01
             return Resistor(w, l, legs // 2 - 1, left, right, mirror)
@@ -457,7 +460,6 @@ class Comparator:
             if above:
                 above.y0 = snap(y)
                 y += above.height() + 0.4
-        self.height = y
 
     # THIRD PASS: devices and their stubs
     def draw_rows(self):
