@@ -25,7 +25,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # BUILD
-build: weights cosim harness synth stimulus
+build: weights cosim harness synth stimulus build/layout/comparator.gds
 
 weights:
 	$(PYTHON) -m bidbranch.weights
@@ -38,6 +38,7 @@ build/sampler_stimulus.inc: bidbranch/sampler_stimulus.py bidbranch/nominal_weig
 
 include mk/logic.mk
 include mk/characterise.mk
+include mk/layout.mk
 
 # SIGN-OFF
 signoff: setup build
