@@ -25,7 +25,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # BUILD
-build: weights cosim harness synth stimulus build/layout/comparator.gds
+build: weights cosim harness synth stimulus build/layout/comparator.gds build/comparator_latch_input.spice
 
 weights:
 	$(PYTHON) -m bidbranch.weights

@@ -11,3 +11,11 @@ build/layout/comparator.gds: layout/comparator.py cells/comparator.spice
 
 layout-png: layout/comparator.py cells/comparator.spice
 	$(PYTHON_EXE) layout/comparator.py build/layout/comparator.gds --png doc/comparator_layout.png
+
+# LATCH INPUT STAGE FOR THE NOISE BENCH
+# The extracted comparator is flat, so the noise bench takes the schematic's latch input stage from
+# this copy, cut out of the cell file.
+build/comparator_latch_input.spice: cells/comparator.spice
+	@mkdir -p build
+	sed -n '/^\.subckt comparator_latch_input /,/^\.ends comparator_latch_input/p' $< > $@
+	grep -q '^\.ends comparator_latch_input' $@
