@@ -13,7 +13,7 @@ help:
 	@echo "make build       nominal weights, cosimulation object, controller harness, synthesised controller, SFDR stimulus"
 	@echo "make unit        unit tests (pytest), after the builds that they need"
 	@echo "make bench BENCH=dc [CORNER=typ] [SAMPLES=N]   one bench of signoff/adc.toml at one corner"
-	@echo "make signoff     whole sign-off run, then the pending list"
+	@echo "make signoff     whole sign-off runs of signoff/adc.toml and signoff/comparator.toml, then the pending list"
 	@echo "make test        set-up, build, unit tests and sign-off, as CI runs them"
 	@echo "make dc-mismatch dc bench with 5 mismatch samples at typ, slow and fast (outside CI)"
 	@echo "make crossings   comparator, sampler and delta benches at the range crossings (outside CI)"
@@ -41,8 +41,15 @@ include mk/characterise.mk
 include mk/layout.mk
 
 # SIGN-OFF
+# The drawn comparator's configuration is short, so it runs on two cores beside the converter's and
+# its report is printed after it.
 signoff: setup build
-	$(SIGNOFF) run -j $(JOBS) signoff/adc.toml; status=$$?; $(MAKE) -s pending; exit $$status
+	@status=0; \
+	$(SIGNOFF) run -j 2 signoff/comparator.toml > build/signoff_comparator.log 2>&1 & comparator=$$!; \
+	$(SIGNOFF) run -j $(JOBS) signoff/adc.toml || status=1; \
+	wait $$comparator || status=1; \
+	cat build/signoff_comparator.log; \
+	$(MAKE) -s pending; exit $$status
 
 $(if $(filter bench,$(MAKECMDGOALS)),$(if $(BENCH),,$(error make bench needs BENCH=NAME, a [[bench]] name of signoff/adc.toml)))
 bench: build
