@@ -15,12 +15,10 @@ xrload1p vdd mid1p vss rppd w=1u l=8u b=9                                       
 * PREAMPLIFIER, SECOND STAGE
 xmtail2a tail2 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of two bias-diode units, 10 uA in all
 xmtail2b tail2 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of two bias-diode units, 10 uA in all
-xmin2p outm mid1p tail2 vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u     ; offset divided by the first stage gain
-xmin2n outp mid1m tail2 vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u     ; offset divided by the first stage gain
+xmin2p outm mid1p tail2 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u      ; offset divided by the first stage gain, small to load mid1 lightly
+xmin2n outp mid1m tail2 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u      ; offset divided by the first stage gain, small to load mid1 lightly
 xrloadm vdd outm vss rppd w=0.5u l=8u b=9                                                       ; about 52 kOhm, 0.26 V drop at 5 uA
 xrloadp vdd outp vss rppd w=0.5u l=8u b=9                                                       ; about 52 kOhm, 0.26 V drop at 5 uA
-xcoutm outm vss cap_cmim w=4.5u l=4.5u                                                          ; about 50 fF per side with the latch gate, sets the noise band
-xcoutp outp vss cap_cmim w=4.5u l=4.5u                                                          ; about 50 fF per side with the latch gate, sets the noise band
 
 * CLOCK GATE
 xmenp en_b cmp_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; small, enable is static during a conversion

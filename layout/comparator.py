@@ -178,15 +178,17 @@ def build_rows(sizes):
                                load("xrloadp", "outp", "vdd"), load("xrload1p", "mid1p", "vdd"),
                                load("xrload1p", "vss", "vss")]))
 
-    # Stage 2 input pair, ABBA with dummies, output capacitors outside
-    cap = sizes["xcoutm"]
+    # Stage 2 input pair, ABBA with dummies, output capacitors outside where the netlist has them
     a = lambda flip: mos("nmos", "xmin2p", "mid1p", "tail2", "outm", 2, flip)
     b = lambda flip: mos("nmos", "xmin2n", "mid1m", "tail2", "outp", 2, flip)
     w, l, ng = split(sizes, "xmin2p", 2)
-    rows.append(("stage2", [Capacitor(um(cap["w"]), um(cap["l"]), "outm", "vss"),
-                            Tap("ptap", "vss"), dummy("nmos", w / ng, l), a(False), b(False),
-                            b(True), a(True), dummy("nmos", w / ng, l), Tap("ptap", "vss"),
-                            Capacitor(um(cap["w"]), um(cap["l"]), "outp", "vss")]))
+    stage2 = [Tap("ptap", "vss"), dummy("nmos", w / ng, l), a(False), b(False),
+              b(True), a(True), dummy("nmos", w / ng, l), Tap("ptap", "vss")]
+    if "xcoutm" in sizes:
+        cap = sizes["xcoutm"]
+        stage2 = ([Capacitor(um(cap["w"]), um(cap["l"]), "outm", "vss")] + stage2
+                  + [Capacitor(um(cap["w"]), um(cap["l"]), "outp", "vss")])
+    rows.append(("stage2", stage2))
 
     # StrongARM input pair around its tail
     a = lambda flip: mos("nmos", "xmlinp", "outp", "ltail", "dim", 2, flip)
