@@ -107,7 +107,7 @@ The devices sit in rows, each centred on the vertical axis of the block, from th
    * - loads
      - the four loads interdigitated as 1m 1p 2m 2p and mirrored about the axis, dummies outside
    * - stage2
-     - second input pair as A B B A, instances of 10u/1u in two fingers, the two MIM capacitors outside
+     - second input pair as A B B A, instances of 5u/1u in two fingers
    * - latch_input
      - StrongARM input pair as A B B A around the latch tail
    * - latch_nmos
@@ -190,10 +190,22 @@ Failures met while the layout was brought up:
   nearest track of their net, and a dummy between the inner halves gives ``dip`` the same grounded
   neighbour. The difference is 0.8 fF and fast decides within 1.06 ns.
 
-The noise bench instantiates ``comparator_latch_input``, which lives only inside the comparator's
-schematic. Once the comparator is simulated from its extraction, which is flat, that subcircuit is
-no longer supplied, and ``signoff sim signoff/adc.toml comparator_noise --corner typ`` stops with
-"unknown subckt".
+- **Noise bench without its latch stage.** The noise bench instantiates ``comparator_latch_input``,
+  which lived only inside the comparator's schematic. Once the comparator was simulated from its
+  extraction, which is flat, signoff no longer supplied that subcircuit and the bench stopped with
+  "unknown subckt". ``make build`` now cuts the subcircuit out of ``cells/comparator.spice`` into
+  ``build/comparator_latch_input.spice``, which ``signoff/adc.toml`` includes in every simulation.
+- **Preamp memory on the extracted layout.** At ff, 85 C, 1.32 V with wcs passives the extracted
+  comparator decided 1 for -1 mV after the positive full-scale input and 0 for +1 mV after the
+  negative one, and at fast the margin was thin. One ns before the decision the preamp output still
+  read +11 mV where -17 mV was due (-8 mV at fast), because the first stage's output settled with a
+  time constant of about 5 ns. Its load was the 20u/1u second pair with its Miller capacitance and
+  34 fF of wiring, and the second stage carried the two 50 fF output MIM capacitors besides its
+  25 fF of wiring. The second pair is now 10u/1u and the MIM capacitors are gone, and the same
+  crossing reads -17.3 mV (-16.6 mV at fast, -28.5 mV at slow) in ``signoff sim`` runs of a copy of
+  the delay deck that prints the preamp output. The wider band leaves the noise estimate at 109 uV
+  at fast (``signoff sim signoff/adc.toml comparator_noise --corner fast``), against the 250 uV of
+  the stretch row.
 
 Sampler
 -------
