@@ -127,8 +127,10 @@ Second review
        with no DRC or LVS.
      - A comparator configuration of kind analog that runs the drawn layout through DRC, LVS and
        extraction and holds the comparator benches to the same limits.
-     - ``signoff/comparator.toml`` once the layout exists
-     - no (layout not drawn; the comparator rows stay pending)
+     - ``signoff/comparator.toml`` (DRC, LVS, extraction and ``comparator_delay_drawn`` at three
+       corners, with a planted layout fault that LVS catches); the comparator rows of
+       ``signoff/adc.toml`` run on the extracted comparator
+     - yes
    * - 3
      - serious
      - With sample tracking while en is low, the boosted gate of the input switch droops during a long
