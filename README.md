@@ -63,10 +63,11 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the nominal weights, the cosimulation object, the controller harness, the synthesised controller and the SFDR stimulus from source, runs `signoff run signoff/adc.toml` whole and prints the pending list |
+| `make signoff` | installs the Python packages, builds the nominal weights, the cosimulation object, the controller harness, the synthesised controller, the SFDR stimulus and the comparator's GDS from source, runs `signoff run` whole on `signoff/adc.toml` and `signoff/comparator.toml` and prints the pending list |
 | `make test` | the same, with the unit tests (pytest) run before sign-off; `.ci/run` calls it |
 | `make unit` | builds the cosimulation object and the controller harness, then runs the unit tests |
 | `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`); `SAMPLES=N` sets the mismatch samples |
+| `make dc-mismatch`, `make crossings`, `make vref-wire` | runs outside CI: the dc bench with 5 mismatch samples at each corner, the comparator, sampler and delta benches at the crossings of the ranges, and the dc bench with VREF fed through 10 Ohm and 2 nH |
 | `make help` | lists the targets |
 
 While designing, one bench at one corner is run with
@@ -78,12 +79,13 @@ While designing, one bench at one corner is run with
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block: `sampler`, `cdac`, `cdac_driver`, `comparator`, `bias`, and `adc_core`, which only instantiates them through its branch and step subcircuits |
 | `rtl/` | `adc_ctrl`, the conversion control, and its wrapper for d_cosim |
-| `benches/` | ngspice decks of the benches, and `converter.inc`, the converter with its controller harness and clock buffer, which every deck with the RTL controller includes |
+| `benches/` | ngspice decks of the benches, `converter.inc`, the converter with its controller harness and clock buffer, which every deck with the RTL controller includes, and `crossings.toml`, the configuration of the runs outside CI |
+| `layout/` | `comparator.py`, the klayout.db script that draws the comparator from the kit's PCells into `build/layout/comparator.gds` |
 | `bidbranch/` | measurement and reconstruction code, the nominal-weight generator and its output |
-| `flow/`, `mk/` | synthesis of the controller onto kit cells, the generator of the controller harness for d_cosim, and their make rules |
-| `signoff/` | `adc.toml`, the locked limits and the pending list |
+| `flow/`, `mk/` | synthesis of the controller onto kit cells, the generator of the controller harness for d_cosim, and the make rules of the logic, the layout and the runs outside CI |
+| `signoff/` | `adc.toml` (the converter, kind models), `comparator.toml` (the drawn comparator, kind analog), the locked limits and the pending list |
 | `tests/` | pytest tests, logic testbenches, and our own test inputs in `tests/cases/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the layout plot of the comparator |
 
 ## Interface
 
