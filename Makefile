@@ -16,7 +16,7 @@ help:
 	@echo "make signoff     whole sign-off runs of signoff/adc.toml and signoff/comparator.toml, then the pending list"
 	@echo "make test        set-up, build, unit tests and sign-off, as CI runs them"
 	@echo "make dc-mismatch dc bench with 5 mismatch samples at typ, slow and fast (outside CI)"
-	@echo "make crossings   comparator, sampler and delta benches at the range crossings (outside CI)"
+	@echo "make crossings   comparator, sampler and delta benches at the range crossings, and the comparator offset at slow and fast (outside CI)"
 	@echo "make vref-wire   dc bench with VREF fed through 10 Ohm and 2 nH (outside CI)"
 	@echo "make clean       remove build/"
 

@@ -11,7 +11,7 @@ dc-mismatch: build
 
 crossings: build
 	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml comparator comparator_noise --corner $(CROSSINGS) --out build/characterise/comparator
-	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml comparator_offset --corner $(CROSSINGS) --samples 10 --out build/characterise/comparator_offset
+	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml comparator_offset --corner slow,fast,$(CROSSINGS) --samples 10 --out build/characterise/comparator_offset
 	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml sampler delta --corner $(CROSSINGS) --samples 0 --out build/characterise/converter
 
 vref-wire: build
