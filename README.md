@@ -27,34 +27,47 @@ from a 1.0 V bench reference (1 LSB = 1.953 mV).
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by ngspice with the
-kit's models, with the RTL controller in d_cosim where the whole converter runs. "typ", "slow" and
-"fast" are the corners of `signoff/adc.limits.toml`. Unless a row says otherwise, the figures come
-from the `signoff run` of `.ci/run` on commit `f29e90d` (a fresh clone, 8 cores).
+The comparator is drawn and simulated from its extracted layout (capacitance only) wherever it
+appears, in its own configuration and in the converter's. Every other block is simulated from its
+schematic, with the RTL controller in d_cosim where the whole converter runs. "typ", "slow" and
+"fast" are the corners of `signoff/adc.limits.toml`. The figures come from `signoff run -j 4
+signoff/adc.toml` and `signoff run -j 1 signoff/comparator.toml` on commit `3dd456e`, run in the
+working tree while other simulations shared the machine, not from CI.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
-| dc_typical, dc_corners: largest DC error of 9 conversions, nominal weights | 3 LSB at typ, 6 LSB | 0.20 LSB | 0.36 LSB | 0.39 LSB |
-| delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 31.9 to 32.9 LSB | 32.2 to 33.0 LSB | 32.9 to 33.3 LSB |
-| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples | at least 66 dB | 69.4 to 74.0 dB | 68.2 to 70.0 dB | 67.9 to 71.4 dB |
-| power at 1 MS/s: supply, reference and logic | at most 400 uW | 119.7 uW (59.9 analog supply, 7.9 reference, 52.0 logic) | | |
-| comparator_delay at 1 mV | at most 4 ns | 0.68 ns | 1.12 ns | 0.50 ns |
-| comparator_noise, estimate from .noise | at most 400 uV rms (stretch 250) | 146 uV | 109 uV | 184 uV |
-| comparator_offset, 10 mismatch samples | reported | 2.8 mV sigma | | |
+| dc_typical, dc_corners: largest DC error of 9 conversions, nominal weights | 3 LSB at typ, 6 LSB | 0.50 LSB | 0.60 LSB | 0.75 LSB |
+| delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 31.9 to 33.0 LSB | 31.8 to 31.9 LSB | 32.9 to 33.3 LSB |
+| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 80.2 to 84.6 dB | refused, see below | 87.0 to 88.7 dB |
+| power at 1 MS/s: supply, reference and logic | at most 400 uW | 151.8 uW (92.4 analog supply, 7.9 reference, 51.5 logic) | | |
+| comparator_delay at 1 mV, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
+| comparator_delay_drawn, `signoff/comparator.toml`, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
+| comparator_noise, extracted, estimate from .noise | at most 400 uV rms (stretch 250) | 88 uV | 67 uV | 109 uV |
+| comparator_offset, extracted, 10 mismatch samples | reported | 0.94 mV sigma | | |
 | logic_bench, logic_reset (RTL in Icarus) | 0 | 0 and 0 | | |
 | sndr_calibrated, model_agreement | 56 dB, 2 LSB | not measured, the model is not built yet | | |
 | logic slack, route violations, derate | | not measured, the flow script is not built yet | | |
 
-The comparator rows of the specification name the extracted comparator. Its layout is not drawn yet,
-so these figures are the schematic's and the rows stay open in `signoff/pending`. The noise figure is
-an estimate from `.noise`, because ngspice has no periodic noise analysis. The power figure adds the
-supply and reference power of the converter run with the RTL controller to the supply power of the
-synthesised controller, simulated alone on the kit's transistors with the recorded decisions.
+The project's own rows hold the comparator at both supply ends of every corner, which includes
+ff, 85 C, 1.08 V, where the first comparator lost its gain: the smaller V_DS of the preamp input
+pairs is at least 0.22 V (limit 0.15 V), the delay at most 2.29 ns and the noise at most 110 uV.
+
+The drawn comparator passes DRC and LVS, and its planted layout fault is caught, with the verdict
+SIGNOFF PASS. In `signoff/adc.toml` the row lines still say "on the schematic", although each run's
+`cells.spice` holds the comparator "extracted by Magic"; the bias block and the kit cells around it
+are schematics there. At slow the SFDR post refuses all three samples, because the largest residue
+read (3.16 to 3.27 LSB) exceeds the 3.0 LSB that keeps the preamp linear while it is read, so the
+row stands in `signoff/pending`. The noise figure is an estimate from `.noise`, because ngspice has
+no periodic noise analysis. The power figure adds the supply and reference power of the converter
+run with the RTL controller to the supply power of the synthesised controller, simulated alone on
+the kit's transistors with the recorded decisions. Mismatch runs of the dc bench and runs at the
+crossings of the ranges are in `doc/design_notes.rst`.
 
 ## Set-up and use
 
 The project needs, on the machine: ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog,
-Yosys, Python 3 with numpy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
+Yosys, Python 3 with numpy, KLayout with its Python module (found through `$PYTHON_EXE`), Magic and
+Netgen (which signoff runs for LVS and extraction), GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
 and `signoff`, the sign-off command of the project. The last line of `signoff run` is its verdict,
 and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`.
