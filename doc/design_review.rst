@@ -180,7 +180,7 @@ rerunning the unit tests. The figures of the fixes are in the design notes.
      - serious
      - An offset sigma of 2.78 mV a comparator is 2.4 LSB at the output, which calibration never
        removes, so about one converter in five missed the 3 LSB DC row with mismatch.
-     - Preamp gain of 17 to 37 ahead of the latch and a 96 um2 first pair, for 0.74 to 0.90 mV sigma
+     - Preamp gain of 16 to 32 ahead of the latch and a 96 um2 first pair, for 0.79 to 1.11 mV sigma
        at every corner and crossing.
      - ``comparator_offset`` (10 samples); ``make dc-mismatch`` (5 samples at each corner, outside CI)
      - yes
