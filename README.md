@@ -120,9 +120,11 @@ by `bidbranch/nominal_weights.json` (generated from the capacitor sizes in `cell
 
 ## CI
 
-`.ci/run` installs what it uses and runs `make test`. Its wall time is printed at the end of the run.
-On commit `f29e90d`, in a fresh clone on this machine's 8 cores, it took 2,641 s (44 minutes), of which
-`signoff run` took about 43 minutes. The longest single run is the power bench (about 23 minutes), and
-the SFDR bench is the largest share of the total (nine runs of 5 to 11 minutes). That run ended in
-SIGNOFF FAIL only because one pending row (the stretch row `sndr_calibrated_50k`) covered no failure,
-and that row was then taken out of `signoff/pending`. Every other failure was an open item of the list.
+`.ci/run` installs what it uses and runs `make test`, which runs `signoff run` on both
+configurations (the comparator's on two cores beside the converter's). Its wall time is printed at
+the end of the run. On commit `b983fa7`, in a fresh clone on this machine's 8 cores with an empty
+HOME, it took 2,526 s (42 minutes), against the 30-minute aim. 112 unit tests passed,
+`signoff/comparator.toml` ended SIGNOFF PASS and `signoff/adc.toml` SIGNOFF OPEN, with every failure
+an open item of `signoff/pending`, and all three planted faults were caught. The figures of that run
+equal those of the results table. The power bench is listed first, but its synthesised-controller
+run (about 25 minutes) still ends last, so it sets the wall time.
