@@ -204,7 +204,8 @@ rerunning the unit tests. The figures of the fixes are in the design notes.
    * - L5
      - serious
      - CI took 2,641 s and 1,882 s against the 30-minute aim.
-     - The power bench is listed first and the delta deck runs one forced-off conversion less.
+     - The power bench is listed first and the delta deck runs one forced-off conversion less. The
+       clean-clone run still took 2,526 s, which stands in ``signoff/pending``.
      - CI wall time in the README
      - yes
    * - L6
