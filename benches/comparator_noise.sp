@@ -48,16 +48,9 @@ let poly_ohm = 36k*v(polymid)/(v(polysrc) - v(polymid))
 set poly_ohm_value = "$&poly_ohm"
 
 * INPUT PAIR HEADROOM
-* The smaller drain-source voltage of the two stages' input pairs, with the inputs balanced.
 let vds_first = v(xdut.mid1p) - v(xdut.tail1)
 let vds_second = v(xdut.outp) - v(xdut.tail2)
-let preamp_vds_min = vds_first
-if vds_second < vds_first
-  let preamp_vds_min = vds_second
-end
-echo "preamp_vds_first_v = $&vds_first"
-echo "preamp_vds_second_v = $&vds_second"
-echo "preamp_vds_min_v = $&preamp_vds_min"
+.include $ROOT/benches/comparator_headroom.inc
 let preamp_cm = (v(xdut.outp) + v(xdut.outm))/2
 set preamp_cm_value = "$&preamp_cm"
 alter vlatcm dc = $preamp_cm_value

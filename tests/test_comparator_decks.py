@@ -57,3 +57,11 @@ def test_offset_without_a_falling_crossing_fails(tmp_path):
     log = failed_log(tmp_path, "comparator_offset_known", "down=0.5m", "down=-30m")
     assert "dec never fell on the downward ramp" in log
     assert "offset_mv =" not in log
+
+
+@pytest.mark.parametrize("first, second", [(0.25, 0.21), (0.21, 0.25)])
+def test_headroom_is_the_smaller_pair_vds(tmp_path, first, second):
+    figures = run_case(tmp_path, "comparator_headroom_known", "first=0.25 second=0.21", f"first={first} second={second}")
+    assert figures["preamp_vds_first_v"] == pytest.approx(first, abs=1e-6)
+    assert figures["preamp_vds_second_v"] == pytest.approx(second, abs=1e-6)
+    assert figures["preamp_vds_min_v"] == pytest.approx(0.21, abs=1e-6)
