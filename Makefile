@@ -32,7 +32,7 @@ weights:
 
 stimulus: build/sampler_stimulus.inc
 
-build/sampler_stimulus.inc: bidbranch/sampler_stimulus.py bidbranch/nominal_weights.json bidbranch/reconstruct.py bidbranch/spectrum.py
+build/sampler_stimulus.inc: bidbranch/sampler_stimulus.py bidbranch/nominal_weights.json bidbranch/spectrum.py
 	@mkdir -p build
 	$(PYTHON) -m bidbranch.sampler_stimulus $@
 
@@ -61,7 +61,7 @@ pending:
 
 # TESTS
 unit: cosim harness
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 test: setup build unit signoff
 

@@ -1,9 +1,9 @@
 sampler and CDAC held values of a -1 dBFS 453.125 kHz sine, 64-point coherent record
-* Both DACs are set at once to each sample's nominal code, so the residue stays within a few LSB and
-* the preamplifiers are linear when it is read. The post-processing refuses a run whose residue exceeds
-* 3 LSB. The held charge does not depend on the order in which the plates move. The comparators stay
-* idle with cmp_en low and load the top plates through their preamplifiers, which keeps the run to
-* three edges per conversion. Eleven conversions after the
+* Both DACs are set at once to the code whose nominal level is nearest each sample's input, so the
+* residue stays within a few LSB and the preamplifiers are linear when it is read. The post-processing
+* refuses a run whose residue exceeds 3 LSB. The held charge does not depend on the order in which
+* the plates move. The comparators stay idle with cmp_en low and load the top plates through their
+* preamplifiers, which keeps the run to three edges per conversion. Eleven conversions after the
 * record measure the step weights of this run, from which the post-processing builds the code levels.
 .include build/sampler_stimulus.inc
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import reconstruct, spectrum, weights
+from . import spectrum, weights
 
 VREF = 1.0
 LSB = VREF / 512
@@ -32,18 +32,23 @@ EDGE = 100e-12
 STEPS = 11
 
 # The source, the switch and the top-plate reset in series with Cs delay the tracked input, so the
-# held value is the input of about 2.9 ns before the sampling edge at typical. Codes are picked for
-# that instant to keep the residue inside the linear range of the preamplifier.
-SAMPLING_DELAY = -2.85e-9
+# held value is the input of some time before the sampling edge: 3.6 to 3.8 ns at typical, 4.4 to
+# 4.6 ns at slow and 2.7 to 2.9 ns at fast (clean-clone CI run of commit abadbed, three mismatch
+# samples a corner). The record's codes are picked for 3.6 ns, the middle of that span, and the weight
+# conversions' codes for every instant from 2.9 to 4.3 ns, to keep the residue inside the linear range
+# of the preamplifier at every corner.
+SAMPLING_DELAY = -3.6e-9
+SAMPLING_SPREAD = 0.7e-9          # either side of SAMPLING_DELAY
 
 # Conversions after the record measure the step weights, one step each. Each one holds its input while
 # the DAC is set to a code A and then to a code B that differs from A in that step and below it, so that
-# the top plates move by that step against the lower ones. Both codes keep the residue within about
-# 1.5 LSB: a step flipped alone would drive the preamplifier hard, and its drains couple back into the
-# top plates through Cgd. Slots whose input suits no remaining step are left tracking.
+# the top plates move by that step against the lower ones. Both codes keep the nominal residue within
+# 1.8 LSB over the span of sampling instants: a step flipped alone would drive the preamplifier hard,
+# and its drains couple back into the top plates through Cgd. Slots whose input suits no remaining step
+# are left tracking.
 WEIGHT_SLOTS = 24                 # most conversion slots after the record that the plan may use
 FLIP_CYCLE = 8                    # code B is set here; code A is read one half cycle before
-RESIDUE_TARGET = 1.5              # LSB, largest nominal residue of a code read for the weights
+RESIDUE_TARGET = 1.8              # LSB, largest nominal residue of a code read for the weights
 
 
 def sampling_edge(k):
@@ -59,9 +64,9 @@ def flip_read_time(k):
     return sampling_edge(k) + (FLIP_CYCLE - 1) * CLOCK + HALF
 
 
-def ideal_input(k):
-    """Differential input in volts at the sampling instant of conversion k."""
-    t = sampling_edge(k) + EDGE_DELAY + SAMPLING_DELAY
+def ideal_input(k, shift=0.0):
+    """Differential input in volts at the sampling instant of conversion k, or this shift (s) after it."""
+    t = sampling_edge(k) + EDGE_DELAY + SAMPLING_DELAY + shift
     return AMPLITUDE * math.sin(2 * math.pi * FREQUENCY * t)
 
 
@@ -71,10 +76,16 @@ def all_codes():
     return ((np.arange(count)[:, None] >> np.arange(STEPS - 1, -1, -1)) & 1).astype(np.int8)
 
 
-def flip_pairs(level, step, codes, levels):
-    """The best codes A and B for a held level (LSB) that flip this step (0 is the first) against the
-    steps below it, with the steps above it alike. Returns the larger nominal residue and the pair."""
-    residue = np.abs(levels - level)
+def input_span(k):
+    """The input (LSB) at the earliest and the latest sampling instant of conversion k."""
+    return np.array([ideal_input(k, shift) for shift in (-SAMPLING_SPREAD, SAMPLING_SPREAD)]) / LSB
+
+
+def flip_pairs(span, step, codes, levels):
+    """The best codes A and B for a held level anywhere in the span (LSB) that flip this step (0 is the
+    first) against the steps below it, with the steps above it alike. Returns the larger nominal residue
+    at the worse end of the span, and the pair."""
+    residue = np.abs(levels[:, None] - np.asarray(span)[None, :]).max(axis=1)
     groups = residue.reshape(2 ** (step + 1), -1)
     best_in_group = groups.argmin(axis=1)
     candidates = np.flatnonzero(residue < RESIDUE_TARGET + 2)
@@ -110,12 +121,12 @@ def weight_plan(nominal):
     """Conversion, step (0 is the first) and codes A and B of every weight conversion, in time order.
 
     The plan takes the fewest slots after the record in which every step can be flipped once within
-    the residue target.
+    the residue target over the span of sampling instants.
     """
     steps = np.asarray(nominal["steps"], float)
     codes = all_codes()
     levels = (2 * codes.astype(int) - 1) @ steps
-    pairs = [[flip_pairs(ideal_input(LENGTH + n) / LSB, step, codes, levels) for n in range(WEIGHT_SLOTS)]
+    pairs = [[flip_pairs(input_span(LENGTH + n), step, codes, levels) for n in range(WEIGHT_SLOTS)]
              for step in range(STEPS)]
     costs = np.array([[pair[0] for pair in row] for row in pairs])
     for slots in range(STEPS, WEIGHT_SLOTS + 1):
@@ -127,15 +138,13 @@ def weight_plan(nominal):
 
 
 def nominal_codes(nominal):
-    """Decisions of steps 1 to 11 and the DAC level they set (LSB), for each conversion of the record."""
+    """The code of steps 1 to 11 whose nominal level is nearest each conversion's input, and that level
+    (LSB), for each conversion of the record. Every step is set at once, so any code can be set."""
     spectrum.coherent_bin(FREQUENCY, RATE, LENGTH)
-    steps = np.asarray(nominal["steps"], float)
-    decisions, levels = [], []
-    for k in range(LENGTH):
-        bits = reconstruct.search(ideal_input(k) / LSB, nominal)[:STEPS]
-        decisions.append(bits)
-        levels.append(float((2 * bits.astype(int) - 1) @ steps))
-    return np.array(decisions, dtype=np.int8), np.array(levels)
+    codes = all_codes()
+    levels = (2 * codes.astype(int) - 1) @ np.asarray(nominal["steps"], float)
+    nearest = [int(np.abs(levels - ideal_input(k) / LSB).argmin()) for k in range(LENGTH)]
+    return codes[nearest], levels[nearest]
 
 
 def pwl(name, node, changes, high_at_start=False):
