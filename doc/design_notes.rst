@@ -158,9 +158,12 @@ clock cycle, so each sample's offset is read to that step.
 comparator extracted. The sampler (SFDR deck) and the whole converter (delta deck) ran without
 mismatch on commit ``1da5af9``, whose comparator still had the 20u/1u second pair and the output
 MIM capacitors and was simulated as a schematic; the delta deck ran again at ff, 85 C, 1.08 V on
-``3dd456e``. Every row is met at every crossing except the SFDR at ss, -40 C, 1.32 V, where the post
-refused the run with a residue of 3.02 LSB read, over its 3.0 LSB guard. The step-1 common-mode
-shift of the delta deck is the project's own check, under 1 mV expected.
+``3dd456e``. On ``1da5af9`` the SFDR at ss, -40 C, 1.32 V was refused, with a residue of 3.02 LSB read over
+the post's 3.0 LSB guard. After the stimulus fix described under Sampler, the SFDR deck ran again at
+the four crossings without mismatch on commit ``aec40a2`` with the final comparator extracted
+(``signoff sim -j 4 benches/crossings.toml sampler --samples 0``, the sampler line of ``make
+crossings``). Every row is met at every crossing. The step-1 common-mode shift of the delta deck is
+the project's own check, under 1 mV expected.
 
 .. list-table::
    :header-rows: 1
@@ -190,11 +193,16 @@ shift of the delta deck is the project's own check, under 1 mV expected.
      - 16.0
      - 18.0
      - 26.3
-   * - SFDR, nominal (``1da5af9``)
-     - refused, residue 3.02 LSB
-     - 80.6 dB
-     - 79.5 dB
-     - 71.9 dB
+   * - SFDR, nominal (``aec40a2``)
+     - 78.1 dB
+     - 78.8 dB
+     - 73.2 dB
+     - 72.9 dB
+   * - largest residue read, nominal (``aec40a2``)
+     - 1.81 LSB
+     - 1.86 LSB
+     - 1.20 LSB
+     - 1.44 LSB
    * - delta step, nominal
      - 31.8 LSB (``1da5af9``)
      - 33.0 LSB (``3dd456e``)
@@ -342,9 +350,26 @@ Sampler
 - **Grounding switch closed 10 ps after the input switch opened.** The two delay inverters of the
   non-overlap now have L = 0.5 um, which gives 0.2 ns.
 - **Held value leads the sampling edge.** The top-plate reset in series with Cs delays tracking, so
-  the held value is the input of 2.4 to 3.9 ns before the sampling edge (3.2 ns at typ). The stimulus
-  generator of the SFDR bench samples its ideal codes 2.85 ns early, which keeps the residue within
-  about 2.3 LSB at every corner.
+  the held value is the input of some time before the sampling edge. With the first comparator that
+  was 2.4 to 3.9 ns (3.2 ns at typ), and the stimulus generator of the SFDR bench picked its codes for
+  2.85 ns, which kept the residue within about 2.3 LSB at every corner.
+- **SFDR refused at slow after the comparator grew.** With the 48u/2u first pair the held value is the
+  input of 3.6 to 3.8 ns before the edge at typ, 4.4 to 4.6 ns at slow and 2.7 to 2.9 ns at fast
+  (a fit of the held values of the clean-clone CI run of commit ``abadbed``, three mismatch samples a
+  corner; what is left after the fit is 0.05 to 0.45 LSB rms). Codes picked for 2.85 ns missed the
+  slow input by 1.5 to 1.7 ns, about 2 LSB at the steepest point of the sine, so the post read
+  residues of 3.03 to 3.27 LSB at slow and refused every sample under its 3.0 LSB guard. Three
+  attempts are recorded: (1) codes for 3.3 ns alone, tried on the unit tests' records only, which
+  raised their residue over the guard, dropped; (2) the fix below; a third was not needed. The fix
+  picks each record code as the one of the 2,048 whose nominal level is nearest the input at 3.6 ns,
+  the middle of the span, and picks the weight conversions' codes to stay within 1.8 LSB of the input
+  at every instant from 2.9 to 4.3 ns. A prediction from the held values and measured weights of the
+  CI run gave at most 2.3 LSB at any corner. ``signoff sim signoff/adc.toml sampler`` with 3 mismatch
+  samples a corner on commit ``aec40a2`` then read at most 1.99 LSB at typ, 2.07 LSB at slow and
+  2.46 LSB at fast, and the SFDR is 78.3 to 79.6 dB at typ, 74.4 to 83.6 dB at slow and 83.0 to
+  85.5 dB at fast (schematic sampler and CDAC, extracted comparator). The planted weight errors of
+  ``tests/test_sfdr_post.py`` (1.1 LSB on step 1, 3.0 LSB summed) now read a residue of 3.10 LSB and
+  are refused; they stay as listed misses, and the same tests pass with 0.6 and 0.5 LSB on step 1.
 - **Operating point with floating top plates.** With ``sample`` low at time zero the top plates
   float, and the slow corner stopped at the operating point with "timestep too small". The SFDR
   stimulus now starts in tracking and holds for 200 ns before the first real tracking phase.

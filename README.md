@@ -31,14 +31,14 @@ The comparator is drawn and simulated from its extracted layout (capacitance onl
 appears, in its own configuration and in the converter's. Every other block is simulated from its
 schematic, with the RTL controller in d_cosim where the whole converter runs. "typ", "slow" and
 "fast" are the corners of `signoff/adc.limits.toml`. The figures come from `signoff run -j 4
-signoff/adc.toml` and `signoff run -j 1 signoff/comparator.toml` on commit `3dd456e`, run in the
+signoff/adc.toml` and `signoff run -j 1 signoff/comparator.toml` on commit `3dd456e` (the SFDR row from a later run, named in it), run in the
 working tree while other simulations shared the machine, not from CI.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
 | dc_typical, dc_corners: largest DC error of 9 conversions, nominal weights | 3 LSB at typ, 6 LSB | 0.50 LSB | 0.60 LSB | 0.75 LSB |
 | delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 31.9 to 33.0 LSB | 31.8 to 31.9 LSB | 32.9 to 33.3 LSB |
-| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 80.2 to 84.6 dB | refused, see below | 87.0 to 88.7 dB |
+| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights (`signoff sim`, commit `aec40a2`) | at least 66 dB | 78.3 to 79.6 dB | 74.4 to 83.6 dB | 83.0 to 85.5 dB |
 | power at 1 MS/s: supply, reference and logic | at most 400 uW | 151.8 uW (92.4 analog supply, 7.9 reference, 51.5 logic) | | |
 | comparator_delay at 1 mV, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
 | comparator_delay_drawn, `signoff/comparator.toml`, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
@@ -55,9 +55,9 @@ pairs is at least 0.22 V (limit 0.15 V), the delay at most 2.29 ns and the noise
 The drawn comparator passes DRC and LVS, and its planted layout fault is caught, with the verdict
 SIGNOFF PASS. In `signoff/adc.toml` the row lines still say "on the schematic", although each run's
 `cells.spice` holds the comparator "extracted by Magic"; the bias block and the kit cells around it
-are schematics there. At slow the SFDR post refuses all three samples, because the largest residue
-read (3.16 to 3.27 LSB) exceeds the 3.0 LSB that keeps the preamp linear while it is read, so the
-row stands in `signoff/pending`. The noise figure is an estimate from `.noise`, because ngspice has
+are schematics there. The SFDR figures come from `signoff sim signoff/adc.toml sampler` with 3
+mismatch samples a corner on commit `aec40a2`, after the stimulus was changed so that the residue
+read stays under the post's 3.0 LSB guard at slow (at most 2.46 LSB at any corner). The noise figure is an estimate from `.noise`, because ngspice has
 no periodic noise analysis. The power figure adds the supply and reference power of the converter
 run with the RTL controller to the supply power of the synthesised controller, simulated alone on
 the kit's transistors with the recorded decisions. Mismatch runs of the dc bench and runs at the
