@@ -31,8 +31,9 @@ The comparator is drawn and simulated from its extracted layout (capacitance onl
 appears, in its own configuration and in the converter's. Every other block is simulated from its
 schematic, with the RTL controller in d_cosim where the whole converter runs. "typ", "slow" and
 "fast" are the corners of `signoff/adc.limits.toml`. The figures come from `signoff run -j 4
-signoff/adc.toml` and `signoff run -j 1 signoff/comparator.toml` on commit `3dd456e` (the SFDR row from a later run, named in it), run in the
-working tree while other simulations shared the machine, not from CI.
+signoff/adc.toml` and `signoff run -j 1 signoff/comparator.toml` on commit `3dd456e` (the SFDR row
+from a later run, named in it), run in the working tree while other simulations shared the machine,
+not from CI.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
