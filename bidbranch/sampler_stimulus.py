@@ -33,10 +33,10 @@ STEPS = 11
 
 # The source, the switch and the top-plate reset in series with Cs delay the tracked input, so the
 # held value is the input of some time before the sampling edge: 3.6 to 3.8 ns at typical, 4.4 to
-# 4.6 ns at slow and 2.7 to 2.9 ns at fast (clean-clone CI run of commit abadbed, three mismatch
-# samples a corner). The record's codes are picked for 3.6 ns, the middle of that span, and the weight
-# conversions' codes for every instant from 2.9 to 4.3 ns, to keep the residue inside the linear range
-# of the preamplifier at every corner.
+# 4.6 ns at slow and 2.7 to 2.9 ns at fast (sampler runs of a clean-clone .ci/run of commit abadbed,
+# three mismatch samples a corner). The record's codes are picked for 3.6 ns, the middle of that span,
+# and the weight conversions' codes for every instant from 2.9 to 4.3 ns, to keep the residue inside
+# the linear range of the preamplifier at every corner.
 SAMPLING_DELAY = -3.6e-9
 SAMPLING_SPREAD = 0.7e-9          # either side of SAMPLING_DELAY
 

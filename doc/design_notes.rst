@@ -158,11 +158,11 @@ clock cycle, so each sample's offset is read to that step.
 comparator extracted. The sampler (SFDR deck) and the whole converter (delta deck) ran without
 mismatch on commit ``1da5af9``, whose comparator still had the 20u/1u second pair and the output
 MIM capacitors and was simulated as a schematic; the delta deck ran again at ff, 85 C, 1.08 V on
-``3dd456e``. On ``1da5af9`` the SFDR at ss, -40 C, 1.32 V was refused, with a residue of 3.02 LSB read over
-the post's 3.0 LSB guard. After the stimulus fix described under Sampler, the SFDR deck ran again at
-the four crossings without mismatch on commit ``aec40a2`` with the final comparator extracted
-(``signoff sim -j 4 benches/crossings.toml sampler --samples 0``, the sampler line of ``make
-crossings``). Every row is met at every crossing. The step-1 common-mode shift of the delta deck is
+``3dd456e``. On ``1da5af9`` the SFDR at ss, -40 C, 1.32 V was refused, with a residue of 3.02 LSB
+read over the post's 3.0 LSB guard. After the stimulus fix described under Sampler, the SFDR deck
+ran again at the four crossings without mismatch on commit ``aec40a2`` with the final comparator
+extracted (``signoff sim -j 4 benches/crossings.toml sampler --samples 0``, the sampler part of
+``make crossings``). Every row is met at every crossing. The step-1 common-mode shift of the delta deck is
 the project's own check, under 1 mV expected.
 
 .. list-table::
@@ -355,12 +355,12 @@ Sampler
   2.85 ns, which kept the residue within about 2.3 LSB at every corner.
 - **SFDR refused at slow after the comparator grew.** With the 48u/2u first pair the held value is the
   input of 3.6 to 3.8 ns before the edge at typ, 4.4 to 4.6 ns at slow and 2.7 to 2.9 ns at fast
-  (a fit of the held values of the clean-clone CI run of commit ``abadbed``, three mismatch samples a
-  corner; what is left after the fit is 0.05 to 0.45 LSB rms). Codes picked for 2.85 ns missed the
+  (a fit of the held values of the sampler runs of a clean-clone ``.ci/run`` of commit ``abadbed``,
+  three mismatch samples a corner; what is left after the fit is 0.05 to 0.45 LSB rms). Codes picked for 2.85 ns missed the
   slow input by 1.5 to 1.7 ns, about 2 LSB at the steepest point of the sine, so the post read
-  residues of 3.03 to 3.27 LSB at slow and refused every sample under its 3.0 LSB guard. Three
+  residues of 3.03 to 3.27 LSB at slow and refused every sample under its 3.0 LSB guard. Two
   attempts are recorded: (1) codes for 3.3 ns alone, tried on the unit tests' records only, which
-  raised their residue over the guard, dropped; (2) the fix below; a third was not needed. The fix
+  raised their residue over the guard, dropped; (2) the fix below, which met the row. The fix
   picks each record code as the one of the 2,048 whose nominal level is nearest the input at 3.6 ns,
   the middle of the span, and picks the weight conversions' codes to stay within 1.8 LSB of the input
   at every instant from 2.9 to 4.3 ns. A prediction from the held values and measured weights of the

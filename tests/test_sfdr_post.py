@@ -18,15 +18,15 @@ STEPS = np.asarray(NOMINAL["steps"], float)
 LSB = 1.0 / 512
 RATIO = 2.39
 COMMON = 0.78
-# Heavy weight errors, 1.1 LSB on step 1 and 3.0 LSB summed over the steps. In some codes they move the
-# level by as much as the 3 LSB residue guard allows, so the post refuses the record: listed in
-# signoff/pending as sfdr_post_heavy_weight_error.
+# Heavy weight errors, 1.1 LSB on step 1 and 3.0 LSB summed over the steps. Added to the distance of
+# each code from its input, they take the residue of one code to 3.10 LSB, over the 3 LSB guard, so the
+# post refuses the record: listed in signoff/pending as sfdr_post_heavy_weight_error.
 ERROR_A = np.array([1.1, -0.6, 0.4, -0.3, 0.2, 0.1, -0.1, 0.05, 0.0, 0.02, -0.02])
 ERROR_B = np.array([-0.9, 0.7, -0.2, 0.3, -0.1, 0.0, 0.1, -0.05, 0.03, 0.0, 0.01])
 HEAVY_MISS = "listed miss sfdr_post_heavy_weight_error: the planted error pushes the residue over the guard"
-# Weight errors of about twice the largest deviation that the sampler bench measured from nominal
-# (0.28 LSB on step 1, clean-clone CI run of commit abadbed): they take the SFDR built from nominal
-# levels to about 57 dB and keep the residue under 2 LSB.
+# Weight errors of about twice the largest deviation from nominal that the sampler bench measured
+# (0.28 LSB on step 1, sampler runs of a clean-clone .ci/run of commit abadbed): they take the SFDR
+# built from nominal levels to about 57 dB and keep the residue under 2 LSB.
 LARGE_A = np.array([0.6, -0.4, 0.2, -0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
 LARGE_B = np.array([-0.5, 0.5, -0.2, 0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
 
