@@ -168,7 +168,11 @@ cwire_scan_frame scan_frame 0 3f
 + v(data_b11) v(data_b10) v(data_b9) v(data_b8) v(data_b7) v(data_b6) v(data_b5) v(data_b4) v(data_b3) v(data_b2) v(data_b1) v(data_b0)
 
 * A 10 ns step limit makes this run faster. Between clock edges every gate is static, so the longer
-* steps lose no charge.
+* steps lose no charge. The KLU solver takes 31% less analysis time here than the default sparse
+* solver, with the same mean supply current to nine digits over the first 0.5 us (scratch runs of
+* this deck at typ with each solver). The converter decks gain only 1 to 4% from it (sampler and
+* delta decks at typ), so they keep the default.
+.options klu
 
 .control
 tran 1n 2.26u 0 10n
