@@ -154,7 +154,9 @@ Review of the first landing
 
 The landed schematic, benches and tests were read against the specification. Circuit findings were
 confirmed by comparator runs at added corners, bench findings by mutating the measurement code and
-rerunning the unit tests. The figures of the fixes are in the design notes.
+rerunning the unit tests. The figures of the fixes are in the design notes. L11 came later, from the
+sampler runs of a clean-clone ``.ci/run`` of commit ``abadbed``, and L12 from a reading of the noise
+deck after that landing.
 
 .. list-table::
    :header-rows: 1
@@ -244,4 +246,24 @@ rerunning the unit tests. The figures of the fixes are in the design notes.
        cosimulation path that the project's own runner wrote, and no controller was loaded.
      - The runner links the object into each run folder, and a run that loads no controller fails.
      - ``tests/test_logic.py`` runs the smoke deck from a copy under a folder with capitals
+     - yes
+   * - L11
+     - serious
+     - After the comparator was redesigned, the SFDR post refused all three mismatch samples at slow
+       (residue read 3.03 to 3.27 LSB, over its 3.0 LSB guard): the stimulus picked its codes for the
+       input 2.85 ns before the sampling edge, while the held value is the input of 4.4 to 4.6 ns
+       before it at slow.
+     - Each record code is the nearest nominal level to the input at 3.6 ns, the middle of the span of
+       corners, and the weight conversions' codes stay within 1.8 LSB over 2.9 to 4.3 ns. The residue
+       read is at most 2.46 LSB at any corner. The heavy planted weight error of the post's unit
+       tests is now refused and stays as a listed miss.
+     - ``sfdr`` at the three corners with 3 mismatch samples; ``tests/test_sfdr_post.py`` (nearest
+       codes, weight codes over the span)
+     - yes
+   * - L12
+     - minor
+     - The pick of the smaller preamp input-pair V_DS in the noise deck had no known-answer check.
+     - The pick is ``benches/comparator_headroom.inc``, included by the noise deck and by a
+       known-answer deck.
+     - ``tests/test_comparator_decks.py`` with the two values in both orders
      - yes

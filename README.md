@@ -30,16 +30,15 @@ from a 1.0 V bench reference (1 LSB = 1.953 mV).
 The comparator is drawn and simulated from its extracted layout (capacitance only) wherever it
 appears, in its own configuration and in the converter's. Every other block is simulated from its
 schematic, with the RTL controller in d_cosim where the whole converter runs. "typ", "slow" and
-"fast" are the corners of `signoff/adc.limits.toml`. The figures come from `signoff run -j 4
-signoff/adc.toml` and `signoff run -j 1 signoff/comparator.toml` on commit `3dd456e` (the SFDR row
-from a later run, named in it), run in the working tree while other simulations shared the machine,
-not from CI.
+"fast" are the corners of `signoff/adc.limits.toml`. The figures come from the clean-clone CI run of
+commit `fa6bdb6` described under CI. Apart from the SFDR row, whose stimulus changed in between,
+`signoff run` on commit `3dd456e` gave the same figures.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
 | dc_typical, dc_corners: largest DC error of 9 conversions, nominal weights | 3 LSB at typ, 6 LSB | 0.50 LSB | 0.60 LSB | 0.75 LSB |
 | delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 31.9 to 33.0 LSB | 31.8 to 31.9 LSB | 32.9 to 33.3 LSB |
-| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights (`signoff sim`, commit `aec40a2`) | at least 66 dB | 78.3 to 79.6 dB | 74.4 to 83.6 dB | 83.0 to 85.5 dB |
+| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 78.3 to 79.6 dB | 74.4 to 83.6 dB | 83.0 to 85.5 dB |
 | power at 1 MS/s: supply, reference and logic | at most 400 uW | 151.8 uW (92.4 analog supply, 7.9 reference, 51.5 logic) | | |
 | comparator_delay at 1 mV, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
 | comparator_delay_drawn, `signoff/comparator.toml`, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
@@ -56,10 +55,9 @@ pairs is at least 0.22 V (limit 0.15 V), the delay at most 2.29 ns and the noise
 The drawn comparator passes DRC and LVS, and its planted layout fault is caught, with the verdict
 SIGNOFF PASS. In `signoff/adc.toml` the row lines still say "on the schematic", although each run's
 `cells.spice` holds the comparator "extracted by Magic"; the bias block and the kit cells around it
-are schematics there. The SFDR figures come from `signoff sim signoff/adc.toml sampler` with 3
-mismatch samples a corner on commit `aec40a2`, after the stimulus was changed so that the residue
-read stays under the post's 3.0 LSB guard at slow (at most 2.46 LSB at any corner). The noise figure is an estimate from `.noise`, because ngspice has
-no periodic noise analysis. The power figure adds the supply and reference power of the converter
+are schematics there. The SFDR stimulus was changed on commit `aec40a2` so that the residue read
+stays under the post's 3.0 LSB guard at slow (at most 2.46 LSB at any corner). The noise figure is
+an estimate from `.noise`, because ngspice has no periodic noise analysis. The power figure adds the supply and reference power of the converter
 run with the RTL controller to the supply power of the synthesised controller, simulated alone on
 the kit's transistors with the recorded decisions. Mismatch runs of the dc bench and runs at the
 crossings of the ranges are in `doc/design_notes.rst`.
@@ -123,9 +121,11 @@ by `bidbranch/nominal_weights.json` (generated from the capacitor sizes in `cell
 
 `.ci/run` installs what it uses and runs `make test`, which runs `signoff run` on both
 configurations (the comparator's on two cores beside the converter's). Its wall time is printed at
-the end of the run. On commit `b983fa7`, in a fresh clone on this machine's 8 cores with an empty
-HOME, it took 2,526 s (42 minutes), against the 30-minute aim. 112 unit tests passed,
-`signoff/comparator.toml` ended SIGNOFF PASS and `signoff/adc.toml` SIGNOFF OPEN, with every failure
-an open item of `signoff/pending`, and all three planted faults were caught. The figures of that run
-equal those of the results table. The power bench is listed first, but its synthesised-controller
-run (about 25 minutes) still ends last, so it sets the wall time.
+the end of the run. On commit `fa6bdb6`, in a fresh clone on this machine's 8 cores with an empty
+HOME, it took 2,599 s (43 minutes), against the 30-minute aim. 115 unit tests passed and the 3
+listed misses failed as listed, `signoff/comparator.toml` ended SIGNOFF PASS and `signoff/adc.toml`
+SIGNOFF OPEN, with every failure an open item of `signoff/pending`, all three planted faults were
+caught, and make reported no error. The figures of that run equal those of the results table.
+signoff starts its runs in the order of the specification's rows, so the power bench starts about
+20 minutes in, and its synthesised-controller run (about 16 minutes) ends last and sets the wall
+time.
