@@ -358,7 +358,7 @@ Sampler
   (a fit of the held values of the sampler runs of a clean-clone ``.ci/run`` of commit ``abadbed``,
   three mismatch samples a corner; what is left after the fit is 0.05 to 0.45 LSB rms). Codes picked for 2.85 ns missed the
   slow input by 1.5 to 1.7 ns, about 2 LSB at the steepest point of the sine, so the post read
-  residues of 3.03 to 3.27 LSB at slow and refused every sample under its 3.0 LSB guard. Two
+  residues of 3.16 to 3.27 LSB at slow and refused every sample under its 3.0 LSB guard. Two
   attempts are recorded: (1) codes for 3.3 ns alone, tried on the unit tests' records only, which
   raised their residue over the guard, dropped; (2) the fix below, which met the row. The fix
   picks each record code as the one of the 2,048 whose nominal level is nearest the input at 3.6 ns,

@@ -250,7 +250,7 @@ deck after that landing.
    * - L11
      - serious
      - After the comparator was redesigned, the SFDR post refused all three mismatch samples at slow
-       (residue read 3.03 to 3.27 LSB, over its 3.0 LSB guard): the stimulus picked its codes for the
+       (residue read 3.16 to 3.27 LSB, over its 3.0 LSB guard): the stimulus picked its codes for the
        input 2.85 ns before the sampling edge, while the held value is the input of 4.4 to 4.6 ns
        before it at slow.
      - Each record code is the nearest nominal level to the input at 3.6 ns, the middle of the span of

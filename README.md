@@ -57,10 +57,10 @@ SIGNOFF PASS. In `signoff/adc.toml` the row lines still say "on the schematic", 
 `cells.spice` holds the comparator "extracted by Magic"; the bias block and the kit cells around it
 are schematics there. The SFDR stimulus was changed on commit `aec40a2` so that the residue read
 stays under the post's 3.0 LSB guard at slow (at most 2.46 LSB at any corner). The noise figure is
-an estimate from `.noise`, because ngspice has no periodic noise analysis. The power figure adds the supply and reference power of the converter
-run with the RTL controller to the supply power of the synthesised controller, simulated alone on
-the kit's transistors with the recorded decisions. Mismatch runs of the dc bench and runs at the
-crossings of the ranges are in `doc/design_notes.rst`.
+an estimate from `.noise`, because ngspice has no periodic noise analysis. The power figure adds the
+supply and reference power of the converter run with the RTL controller to the supply power of the
+synthesised controller, simulated alone on the kit's transistors with the recorded decisions.
+Mismatch runs of the dc bench and runs at the crossings of the ranges are in `doc/design_notes.rst`.
 
 ## Set-up and use
 
