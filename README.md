@@ -122,9 +122,9 @@ by `bidbranch/nominal_weights.json` (generated from the capacitor sizes in `cell
 `.ci/run` installs what it uses and runs `make test`, which runs `signoff run` on both
 configurations (the comparator's on two cores beside the converter's). Its wall time is printed at
 the end of the run. On commit `5995af9`, in a fresh clone on this machine's 8 cores with an empty
-HOME, it took 2,370 s (40 minutes), against the 30-minute aim, and exited with status 0. 115 unit tests passed and the 3
-listed misses failed as listed, `signoff/comparator.toml` ended SIGNOFF PASS and `signoff/adc.toml`
-SIGNOFF OPEN, with every failure an open item of `signoff/pending`, all three planted faults were
-caught. The figures of that run equal those of the results table. signoff starts its runs in the
-order of the specification's rows, so the power bench starts about 18 minutes in, and its
-synthesised-controller run (15 minutes) ends last and sets the wall time.
+HOME, it took 2,370 s (40 minutes), against the 30-minute aim, and exited with status 0. 115 unit
+tests passed and the 3 listed misses failed as listed, `signoff/comparator.toml` ended SIGNOFF PASS
+and `signoff/adc.toml` SIGNOFF OPEN, with every failure an open item of `signoff/pending`, and all
+three planted faults were caught. The figures of that run equal those of the results table. signoff
+starts its runs in the order of the specification's rows, so the power bench starts about 18
+minutes in, and its synthesised-controller run (15 minutes) ends last and sets the wall time.
