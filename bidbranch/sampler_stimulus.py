@@ -48,7 +48,9 @@ SAMPLING_SPREAD = 0.7e-9          # either side of SAMPLING_DELAY
 # are left tracking.
 WEIGHT_SLOTS = 24                 # most conversion slots after the record that the plan may use
 FLIP_CYCLE = 8                    # code B is set here; code A is read one half cycle before
-RESIDUE_TARGET = 1.8              # LSB, largest nominal residue of a code read for the weights
+RESIDUE_TARGET = 1.8              # LSB, largest nominal residue of a code read for the weights; the
+                                  # smallest, in steps of 0.05 LSB, for which 24 slots flip every step
+                                  # over the span (the earlier 1.5 LSB held at one instant)
 
 
 def sampling_edge(k):
@@ -74,6 +76,12 @@ def all_codes():
     """Every code of the eleven steps, first step first, in counting order."""
     count = 2**STEPS
     return ((np.arange(count)[:, None] >> np.arange(STEPS - 1, -1, -1)) & 1).astype(np.int8)
+
+
+def code_levels(nominal):
+    """Every code of the eleven steps (all_codes order) and its nominal level in LSB."""
+    codes = all_codes()
+    return codes, (2 * codes.astype(int) - 1) @ np.asarray(nominal["steps"], float)
 
 
 def input_span(k):
@@ -123,9 +131,7 @@ def weight_plan(nominal):
     The plan takes the fewest slots after the record in which every step can be flipped once within
     the residue target over the span of sampling instants.
     """
-    steps = np.asarray(nominal["steps"], float)
-    codes = all_codes()
-    levels = (2 * codes.astype(int) - 1) @ steps
+    codes, levels = code_levels(nominal)
     pairs = [[flip_pairs(input_span(LENGTH + n), step, codes, levels) for n in range(WEIGHT_SLOTS)]
              for step in range(STEPS)]
     costs = np.array([[pair[0] for pair in row] for row in pairs])
@@ -141,8 +147,7 @@ def nominal_codes(nominal):
     """The code of steps 1 to 11 whose nominal level is nearest each conversion's input, and that level
     (LSB), for each conversion of the record. Every step is set at once, so any code can be set."""
     spectrum.coherent_bin(FREQUENCY, RATE, LENGTH)
-    codes = all_codes()
-    levels = (2 * codes.astype(int) - 1) @ np.asarray(nominal["steps"], float)
+    codes, levels = code_levels(nominal)
     nearest = [int(np.abs(levels - ideal_input(k) / LSB).argmin()) for k in range(LENGTH)]
     return codes[nearest], levels[nearest]
 

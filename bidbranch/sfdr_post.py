@@ -78,16 +78,33 @@ def held_values(data, decisions, measured, ratios, lsb):
     return held, residues
 
 
+def held_delay(record):
+    """How long before its sampling edge (s) the held values were the input, from the held tone's phase.
+
+    Conversion k samples at t_k, the edge of the sample line, where the input is A sin(w t_k). Held
+    values C sin(w t_k + p) are the input at t_k + p/w. The record is coherent, so the harmonics do not
+    move the fitted phase.
+    """
+    times = np.array([stimulus.sampling_edge(k) + stimulus.EDGE_DELAY for k in range(len(record))])
+    angle = 2 * math.pi * stimulus.FREQUENCY * times
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (in_phase, quadrature, _), *_ = np.linalg.lstsq(basis, record, rcond=None)
+    return -math.atan2(quadrature, in_phase) / (2 * math.pi * stimulus.FREQUENCY)
+
+
 def worst(results):
     """The branch with the lower SFDR, and its result."""
     return min(results.items(), key=lambda item: item[1].sfdr_db)
 
 
 def figures(held, residues):
+    delays = {name: held_delay(record) for name, record in held.items()}
     largest = max(float(np.max(np.abs(residue))) for residue in residues.values())
     if largest > RESIDUE_LIMIT:
         raise BenchError(f"a residue of {largest:.2f} LSB was read, over {RESIDUE_LIMIT} LSB: "
-                         "the stimulus does not match this circuit or its weights")
+                         "the stimulus does not match this circuit or its weights. The held values are the input of "
+                         + " and ".join(f"{delay * 1e9:.2f} ns ({name.upper()})" for name, delay in delays.items())
+                         + f" before the sampling edge, and the codes assume {-stimulus.SAMPLING_DELAY * 1e9:.2f} ns")
     signal_bin = spectrum.coherent_bin(stimulus.FREQUENCY, stimulus.RATE, stimulus.LENGTH)
     results = {branch: spectrum.analyse(record, signal_bin) for branch, record in held.items()}
     branch, low = worst(results)
@@ -96,6 +113,8 @@ def figures(held, residues):
     values |= {f"sfdr_{name}_db": result.sfdr_db for name, result in results.items()}
     values |= {f"held_tone_{name}_dbfs": tone for name, tone in tones.items()}
     values |= {"worst_spur_bin": low.spur_bin, "residue_max_lsb": largest}
+    values |= {f"held_delay_{name}_ns": delay * 1e9 for name, delay in delays.items()}
+    values["branch_skew_ps"] = (delays["a"] - delays["b"]) * 1e12
     return branch, values
 
 

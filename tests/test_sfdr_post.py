@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from bidbranch import sampler_stimulus as stimulus
-from bidbranch import reconstruct, sfdr_post, spectrum, weights
+from bidbranch import sfdr_post, spectrum, weights
 from bidbranch.measure import BenchError, main_guard
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,11 +31,13 @@ LARGE_A = np.array([0.6, -0.4, 0.2, -0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
 LARGE_B = np.array([-0.5, 0.5, -0.2, 0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
 
 
-def held_input(k, harmonic_dbc):
-    """Sampled differential input of conversion k in LSB, with a planted third harmonic."""
-    t = stimulus.sampling_edge(k) + stimulus.EDGE_DELAY + stimulus.SAMPLING_DELAY
-    third = stimulus.AMPLITUDE * 10 ** (harmonic_dbc / 20) * math.sin(3 * 2 * math.pi * stimulus.FREQUENCY * t)
-    return (stimulus.ideal_input(k) + third) / LSB
+def held_input(k, harmonic_dbc, later=0.0):
+    """Sampled differential input of conversion k in LSB, with a planted third harmonic. The held value
+    is the input of -SAMPLING_DELAY + later (s) before the sampling edge."""
+    t = stimulus.sampling_edge(k) + stimulus.EDGE_DELAY + stimulus.SAMPLING_DELAY - later
+    angle = 2 * math.pi * stimulus.FREQUENCY * t
+    third = stimulus.AMPLITUDE * 10 ** (harmonic_dbc / 20) * math.sin(3 * angle)
+    return (stimulus.AMPLITUDE * math.sin(angle) + third) / LSB
 
 
 def tops(code, level, steps):
@@ -44,7 +46,7 @@ def tops(code, level, steps):
     return COMMON + difference / 2, COMMON - difference / 2
 
 
-def write_record(path, branch_a_dbc=-200, branch_b_dbc=-200, error_a=0, error_b=0):
+def write_record(path, branch_a_dbc=-200, branch_b_dbc=-200, error_a=0, error_b=0, later_a=0.0, later_b=0.0):
     """Every read point of the bench: the record, then codes A and B of each weight conversion."""
     decisions, _ = stimulus.nominal_codes(NOMINAL)
     reads = [(stimulus.read_time(k), k, bits) for k, bits in enumerate(decisions)]
@@ -52,8 +54,8 @@ def write_record(path, branch_a_dbc=-200, branch_b_dbc=-200, error_a=0, error_b=
         reads += [(stimulus.flip_read_time(k), k, code_a), (stimulus.read_time(k), k, code_b)]
     reads.sort(key=lambda read: read[0])
     columns = []
-    for dbc, error in ((branch_a_dbc, error_a), (branch_b_dbc, error_b)):
-        pairs = [tops(code, held_input(k, dbc), STEPS + error) for _, k, code in reads]
+    for dbc, error, later in ((branch_a_dbc, error_a, later_a), (branch_b_dbc, error_b, later_b)):
+        pairs = [tops(code, held_input(k, dbc, later), STEPS + error) for _, k, code in reads]
         columns += [np.array([pair[0] for pair in pairs]), np.array([pair[1] for pair in pairs])]
     times = np.array([read[0] for read in reads])
     np.savetxt(path, np.column_stack([part for column in columns for part in (times, column)]))
@@ -150,8 +152,22 @@ def test_record_codes_are_the_nearest_levels():
         target = stimulus.ideal_input(k) / stimulus.LSB
         assert sfdr_post.signs(code) @ STEPS == pytest.approx(level)
         assert abs(level - target) == pytest.approx(np.abs(every - target).min())
-        searched = sfdr_post.signs(reconstruct.search(target, NOMINAL)[:stimulus.STEPS]) @ STEPS
-        assert abs(level - target) <= abs(searched - target) + 1e-9
+
+
+def test_held_delay_and_branch_skew_come_from_the_tone_phase(tmp_path):
+    write_record(tmp_path / "tops.txt", -70, -70, later_b=0.4e-9)
+    _, values, _ = analyse(tmp_path / "tops.txt")
+    assert values["held_delay_a_ns"] == pytest.approx(-stimulus.SAMPLING_DELAY * 1e9, abs=1e-3)
+    assert values["held_delay_b_ns"] == pytest.approx(-stimulus.SAMPLING_DELAY * 1e9 + 0.4, abs=1e-3)
+    assert values["branch_skew_ps"] == pytest.approx(-400, abs=1)
+    assert values["sfdr_db"] == pytest.approx(70, abs=0.1)
+
+
+def test_refused_residue_names_the_held_delay(tmp_path):
+    write_record(tmp_path / "tops.txt", later_a=2.5e-9)
+    with pytest.raises(BenchError, match=r"input of 6\.10 ns \(A\) and 3\.60 ns \(B\) before the sampling edge, "
+                                         r"and the codes assume 3\.60 ns"):
+        analyse(tmp_path / "tops.txt")
 
 
 # FAULTS THAT MUST FAIL
