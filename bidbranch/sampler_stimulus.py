@@ -36,7 +36,8 @@ STEPS = 11
 # 4.6 ns at slow and 2.7 to 2.9 ns at fast (sampler runs of a clean-clone .ci/run of commit abadbed,
 # three mismatch samples a corner). The record's codes are picked for 3.6 ns, the middle of that span,
 # and the weight conversions' codes for every instant from 2.9 to 4.3 ns, to keep the residue inside
-# the linear range of the preamplifier at every corner.
+# the linear range of the preamplifier at every corner. The post prints the delay of each run as
+# held_delay_a_ns and held_delay_b_ns.
 SAMPLING_DELAY = -3.6e-9
 SAMPLING_SPREAD = 0.7e-9          # either side of SAMPLING_DELAY
 

@@ -353,23 +353,37 @@ Sampler
   the held value is the input of some time before the sampling edge. With the first comparator that
   was 2.4 to 3.9 ns (3.2 ns at typ), and the stimulus generator of the SFDR bench picked its codes for
   2.85 ns, which kept the residue within about 2.3 LSB at every corner.
-- **SFDR refused at slow after the comparator grew.** With the 48u/2u first pair the held value is the
-  input of 3.6 to 3.8 ns before the edge at typ, 4.4 to 4.6 ns at slow and 2.7 to 2.9 ns at fast
+- **SFDR refused at slow after the comparator grew.** With the 48u/2u first pair the held value is
+  the input of 3.6 to 3.8 ns before the edge at typ, 4.4 to 4.6 ns at slow and 2.7 to 2.9 ns at fast
   (a fit of the held values of the sampler runs of a clean-clone ``.ci/run`` of commit ``abadbed``,
-  three mismatch samples a corner; what is left after the fit is 0.05 to 0.45 LSB rms). Codes picked for 2.85 ns missed the
-  slow input by 1.5 to 1.7 ns, about 2 LSB at the steepest point of the sine, so the post read
-  residues of 3.16 to 3.27 LSB at slow and refused every sample under its 3.0 LSB guard. Two
-  attempts are recorded: (1) codes for 3.3 ns alone, tried on the unit tests' records only, which
-  raised their residue over the guard, dropped; (2) the fix below, which met the row. The fix
-  picks each record code as the one of the 2,048 whose nominal level is nearest the input at 3.6 ns,
-  the middle of the span, and picks the weight conversions' codes to stay within 1.8 LSB of the input
-  at every instant from 2.9 to 4.3 ns. A prediction from the held values and measured weights of the
-  CI run gave at most 2.3 LSB at any corner. ``signoff sim signoff/adc.toml sampler`` with 3 mismatch
-  samples a corner on commit ``aec40a2`` then read at most 1.99 LSB at typ, 2.07 LSB at slow and
-  2.46 LSB at fast, and the SFDR is 78.3 to 79.6 dB at typ, 74.4 to 83.6 dB at slow and 83.0 to
-  85.5 dB at fast (schematic sampler and CDAC, extracted comparator). The planted weight errors of
+  three mismatch samples a corner; what is left after the fit is 0.05 to 0.45 LSB rms). Since commit
+  ``0307084`` the post prints these delays as ``held_delay_a_ns`` and ``held_delay_b_ns``, from the
+  phase of the held tone, and names them when it refuses a residue; on the sampler runs of the
+  clean-clone CI run of ``5995af9`` it reads 3.6 to 3.8, 4.4 to 4.5 and 2.7 to 2.9 ns. Codes picked
+  for 2.85 ns missed the slow input by 1.5 to 1.7 ns, about 2 LSB at the steepest point of the sine,
+  so the post read residues of 3.16 to 3.27 LSB at slow and refused every sample under its 3.0 LSB
+  guard. Two attempts are recorded: (1) codes for 3.3 ns alone, tried on the unit tests' records
+  only, which raised their residue over the guard, dropped; (2) the fix below, which met the row.
+  The fix picks each record code as the one of the 2,048 whose nominal level is nearest the input at
+  3.6 ns, the middle of the span, and picks the weight conversions' codes to stay within 1.8 LSB of
+  the input at every instant from 2.9 to 4.3 ns (1.8 LSB is the smallest target, in steps of 0.05
+  LSB, that 24 slots meet over that span; the earlier 1.5 LSB held at one instant only). A
+  prediction from the held values and measured weights of the ``abadbed`` runs gave at most 2.3 LSB
+  at any corner. ``signoff sim signoff/adc.toml sampler`` with 3 mismatch samples a corner on commit
+  ``aec40a2`` then read at most 1.99 LSB at typ, 2.07 LSB at slow and 2.46 LSB at fast, and the SFDR
+  is 78.3 to 79.6 dB at typ, 74.4 to 83.6 dB at slow and 83.0 to 85.5 dB at fast (schematic sampler
+  and CDAC, extracted comparator). At the two crossings with the longest and the shortest held delay
+  without mismatch (4.40 ns at ss, -40 C, 1.32 V, wcs and 3.08 ns at ff, 85 C, 1.08 V, bcs), three
+  mismatch samples each (``signoff sim -j 6 benches/crossings.toml sampler --samples 3`` on commit
+  ``0307084``) give 75.2 to 79.4 dB with at most 2.18 LSB read. The planted weight errors of
   ``tests/test_sfdr_post.py`` (1.1 LSB on step 1, 3.0 LSB summed) now read a residue of 3.10 LSB and
   are refused; they stay as listed misses, and the same tests pass with 0.6 and 0.5 LSB on step 1.
+- **Sampling skew between the branches.** Without mismatch both branches hold the input of the same
+  instant (skew under 0.01 ps). With mismatch their held delays differ by up to 185 ps (-185 to +127
+  ps over the nine CI samples of ``5995af9``, read back with the post of ``0307084``; -181 to +139 ps over the six crossing samples above),
+  which the SFDR rows do not see, because each branch is judged alone. In A - B it leaves a term of
+  the input's slope, 90 degrees from the input, of about 0.2 LSB peak for the row's 453 kHz sine at
+  -1 dBFS. The calibration model must carry it; it is added to the model's pending row.
 - **Operating point with floating top plates.** With ``sample`` low at time zero the top plates
   float, and the slow corner stopped at the operating point with "timestep too small". The SFDR
   stimulus now starts in tracking and holds for 200 ns before the first real tracking phase.

@@ -155,8 +155,8 @@ Review of the first landing
 The landed schematic, benches and tests were read against the specification. Circuit findings were
 confirmed by comparator runs at added corners, bench findings by mutating the measurement code and
 rerunning the unit tests. The figures of the fixes are in the design notes. L11 came later, from the
-sampler runs of a clean-clone ``.ci/run`` of commit ``abadbed``, and L12 from a reading of the noise
-deck after that landing.
+sampler runs of a clean-clone ``.ci/run`` of commit ``abadbed``, L12 from a reading of the noise
+deck after that landing, and L13 from the held delays that the SFDR post prints since ``0307084``.
 
 .. list-table::
    :header-rows: 1
@@ -257,8 +257,9 @@ deck after that landing.
        corners, and the weight conversions' codes stay within 1.8 LSB over 2.9 to 4.3 ns. The residue
        read is at most 2.46 LSB at any corner. The heavy planted weight error of the post's unit
        tests is now refused and stays as a listed miss.
-     - ``sfdr`` at the three corners with 3 mismatch samples; ``tests/test_sfdr_post.py`` (nearest
-       codes, weight codes over the span)
+     - ``sfdr`` at the three corners with 3 mismatch samples, which prints each branch's held delay;
+       ``tests/test_sfdr_post.py`` (nearest codes, weight codes over the span, held delay and skew
+       from the tone phase)
      - yes
    * - L12
      - minor
@@ -267,3 +268,11 @@ deck after that landing.
        known-answer deck.
      - ``tests/test_comparator_decks.py`` with the two values in both orders
      - yes
+   * - L13
+     - minor
+     - With mismatch the two branches hold the input of instants up to 185 ps apart, which no row
+       judges; in A - B it is a term of about 0.2 LSB peak at 90 degrees from a -1 dBFS 453 kHz input.
+     - Measured by the SFDR post (``held_delay_a_ns``, ``held_delay_b_ns``, ``branch_skew_ps``) and
+       listed for the calibration model.
+     - the model, not built yet
+     - no (listed in signoff/pending)
