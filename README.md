@@ -31,7 +31,7 @@ The comparator is drawn and simulated from its extracted layout (capacitance onl
 appears, in its own configuration and in the converter's. Every other block is simulated from its
 schematic, with the RTL controller in d_cosim where the whole converter runs. "typ", "slow" and
 "fast" are the corners of `signoff/adc.limits.toml`. The figures come from the clean-clone CI run of
-commit `5995af9` described under CI. Apart from the SFDR row, whose stimulus changed in between,
+commit `3db3ccf` described under CI. Apart from the SFDR row, whose stimulus changed in between,
 `signoff run` on commit `3dd456e` gave the same figures.
 
 | row | limit | typ | slow | fast |
@@ -121,10 +121,10 @@ by `bidbranch/nominal_weights.json` (generated from the capacitor sizes in `cell
 
 `.ci/run` installs what it uses and runs `make test`, which runs `signoff run` on both
 configurations (the comparator's on two cores beside the converter's). Its wall time is printed at
-the end of the run. On commit `5995af9`, in a fresh clone on this machine's 8 cores with an empty
-HOME, it took 2,370 s (40 minutes), against the 30-minute aim, and exited with status 0. 115 unit
+the end of the run. On commit `3db3ccf`, in a fresh clone on this machine's 8 cores with an empty
+HOME, it took 2,133 s (36 minutes), against the 30-minute aim, and exited with status 0. 117 unit
 tests passed and the 3 listed misses failed as listed, `signoff/comparator.toml` ended SIGNOFF PASS
 and `signoff/adc.toml` SIGNOFF OPEN, with every failure an open item of `signoff/pending`, and all
 three planted faults were caught. The figures of that run equal those of the results table. signoff
 starts its runs in the order of the specification's rows, so the power bench starts about 18
-minutes in, and its synthesised-controller run (15 minutes) ends last and sets the wall time.
+minutes in, and its synthesised-controller run (12 to 16 minutes) ends last and sets the wall time.
