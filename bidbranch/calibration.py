@@ -70,6 +70,13 @@ def at_range_end(signs_branch):
     return np.abs(signs_branch.sum(axis=-1, dtype=np.int16)) == DECISIONS
 
 
+def anchor(weights, delta, gain):
+    """Scale the weights (parts x 24) and delta in place so that each part's weights sum to gain."""
+    factor = gain / weights.sum(axis=1)
+    weights *= factor[:, None]
+    delta *= factor
+
+
 def calibrate(signs_a, signs_b, estimate, gain=None, mu_weight=MU_WEIGHT, mu_delta=MU_DELTA,
               record=RECORD, min_span=MIN_SPAN_LSB):
     """Run the updates over the conversions (parts x conversions x 12 signs) in place, and count them.
@@ -86,33 +93,37 @@ def calibrate(signs_a, signs_b, estimate, gain=None, mu_weight=MU_WEIGHT, mu_del
         raise ValueError("decisions must be parts x conversions x 12 for both branches and match the estimate")
     if gain is None:
         gain = estimate.weights_a.sum(axis=1) + estimate.weights_b.sum(axis=1)
-    gain = np.broadcast_to(np.asarray(gain, float), (estimate.parts,))
+    gain = np.broadcast_to(np.asarray(gain, float), (estimate.parts,)).copy()
     applied = np.zeros(estimate.parts, dtype=np.int64)
-    weights_a, weights_b, delta = estimate.weights_a, estimate.weights_b, estimate.delta
+
+    # Both branches in one row of 24, B's signs negated, so that eqs. 14 and 15 are one update.
+    weights = np.hstack([estimate.weights_a, estimate.weights_b])
+    delta = estimate.delta.copy()
 
     for first in range(0, signs_a.shape[1], record):
-        block_a = signs_a[:, first:first + record].astype(float)
-        block_b = signs_b[:, first:first + record].astype(float)
-        levels = codes(block_b, weights_b)
+        part_a = signs_a[:, first:first + record]
+        part_b = signs_b[:, first:first + record]
+        levels = codes(part_b, weights[:, DECISIONS:])
         busy = levels.max(axis=1) - levels.min(axis=1) >= min_span
-        allowed = busy[:, None] & ~at_range_end(signs_a[:, first:first + record]) & ~at_range_end(signs_b[:, first:first + record])
+        allowed = busy[:, None] & ~at_range_end(part_a) & ~at_range_end(part_b)
         applied += allowed.sum(axis=1)
         if not allowed.any():
             continue
+        rows = np.ascontiguousarray(np.concatenate([part_a, -part_b], axis=2).transpose(1, 0, 2), dtype=float)
+        enabled = np.ascontiguousarray(allowed.T, dtype=float)
 
-        for index in np.flatnonzero(allowed.any(axis=0)):
-            a, b = block_a[:, index], block_b[:, index]
-            error = (a * weights_a).sum(axis=1) - (b * weights_b).sum(axis=1) - delta
-            error *= allowed[:, index]
+        for index in np.flatnonzero(enabled.any(axis=1)):
+            signs = rows[index]
+            error = np.einsum("pk,pk->p", signs, weights) - delta
+            error *= enabled[index]
 
             # eqs. 14 and 15, and 16 with the gradient's sign
-            weights_a -= mu_weight * error[:, None] * a
-            weights_b += mu_weight * error[:, None] * b
+            weights -= mu_weight * error[:, None] * signs
             delta += mu_delta * error
 
-            # gain anchor
-            factor = gain / (weights_a.sum(axis=1) + weights_b.sum(axis=1))
-            weights_a *= factor[:, None]
-            weights_b *= factor[:, None]
-            delta *= factor
+            anchor(weights, delta, gain)
+
+    estimate.weights_a[:] = weights[:, :DECISIONS]
+    estimate.weights_b[:] = weights[:, DECISIONS:]
+    estimate.delta[:] = delta
     return applied

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bidbranch import conversions, dc_post, measure, weights
+from bidbranch import conversions, dc_post, measure, model, model_bench, weights
 from converter_record import LSB, VDD, record, write
 
 NOMINAL = weights.load()
@@ -77,10 +77,33 @@ def test_bench_reads_the_input_in_lsb_of_vref_over_512(tmp_path, monkeypatch, ca
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    monkeypatch.setattr(model_bench, "block_parameters", lambda folder, full: (model.Parameters.typical(), 0.0))
     assert measure.main_guard(dc_post.main) == 0
     out = capsys.readouterr().out
     assert "input  -485.30 LSB" in out and "input   484.60 LSB" in out
     assert float(out.split("max_error_lsb = ")[1].split()[0]) <= NOMINAL["last"]
+
+    # The record is an ideal search with the nominal weights, as the typical model part is.
+    assert float(out.split("model_agreement_lsb = ")[1].split()[0]) < 1e-6
+
+
+def test_model_agreement_is_the_largest_difference_in_both_orders():
+    assert dc_post.agreement([1.0, -2.0, 3.0], [1.5, 1.0, 3.0]) == 3.0
+    assert dc_post.agreement([1.5, 1.0, 3.0], [1.0, -2.0, 3.0]) == 3.0
+
+
+def test_model_agreement_needs_one_model_output_for_each_conversion():
+    with pytest.raises(measure.BenchError):
+        dc_post.agreement([1.0, 2.0], [1.0])
+    with pytest.raises(measure.BenchError):
+        dc_post.agreement([], [])
+
+
+def test_model_part_without_mismatch_converts_the_dc_inputs_as_the_ideal_search():
+    outputs = dc_post.model_outputs(model.Parameters.typical(), LEVELS, NOMINAL)
+    assert np.max(np.abs(outputs - np.array(LEVELS))) <= NOMINAL["last"]
+    shifted = dc_post.model_outputs(model.Parameters.typical(), np.array(LEVELS) + 3.0, NOMINAL)
+    assert np.allclose(shifted - outputs, 3.0, atol=2 * NOMINAL["last"])
 
 
 @pytest.mark.parametrize("early, fails", [(100e-9, True), (200e-9, False)])

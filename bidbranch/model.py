@@ -1,0 +1,248 @@
+"""Behavioural model of both branches, after the model of "Split-delta background calibration for SAR
+ADCs" (Sections II and III), with its settling term (Section IV, eq. 17).
+
+Voltages are those at the comparator inputs. Every figure is turned into LSB of the input by one
+nominal gain, Cs/Ct times VREF/512, so a weight in LSB is the input step that a DAC step matches.
+"""
+import dataclasses
+import math
+
+import numpy as np
+
+from . import calibration, spectrum, weights
+
+STEPS = 11
+DECISIONS = 12
+RATE = 1e6
+PERIOD = 62.5e-9                  # controller clock
+SETTLE = PERIOD / 2 - 1e-9        # high half less clock-to-output and driver delay
+BOLTZMANN = 1.380649e-23
+FULL_SCALE_LSB = 512.0            # peak of the differential input
+COMMON_MODE = 0.5                 # input common mode, VREF / 2 at the bench reference
+TEST_LENGTH = 8192
+TEST_BIN = 3711                   # 453.0 kHz, odd so every phase is distinct
+CHUNK = 16 * calibration.RECORD
+
+# The kit's area law for cap_cmim: relative sigma of 1% over the square root of the area in um2.
+CAP_MISMATCH = 0.01
+
+# The sampler bench's held delays differed between the branches by up to 185 ps over its mismatch
+# samples at the three corners (CI run of commit 3db3ccf). Every modelled part gets that skew, with a
+# random sign, because no block simulation of the model measures it.
+BRANCH_SKEW = 185e-12
+
+
+@dataclasses.dataclass
+class Parameters:
+    """Block figures at one corner. capacitors maps a bottom-plate net (vs_p, p_h1, ...) to its nominal
+    capacitance in F and its area in um2; parasitic is what else loads each top plate."""
+    capacitors: dict
+    parasitic_p: float
+    parasitic_n: float
+    tau: float
+    noise_v: float
+    offset_sigma_v: float
+    vref: float = 1.0
+    temperature: float = 27.0
+    skew: float = BRANCH_SKEW
+
+    @classmethod
+    def typical(cls):
+        """Figures of a typical part without simulation, for tests: capacitors from cells/cdac.spice with
+        the kit's typical terms, and the block benches' figures at typ (extracted comparator)."""
+        area, perimeter = weights.kit_terms()
+        found = weights.capacitors(weights.NETLIST.read_text())
+        capacitors = {bottom.lower(): (area * w * l + perimeter * 2 * (w + l), w * l) for _, bottom, w, l in found.values()}
+        return cls(capacitors, parasitic_p=0.16e-12, parasitic_n=0.16e-12, tau=0.3e-9, noise_v=88e-6, offset_sigma_v=0.94e-3)
+
+    def top_capacitance(self, side):
+        own = sum(value for net, (value, _) in self.capacitors.items() if side_of(net) == side)
+        return own + (self.parasitic_p if side == "p" else self.parasitic_n)
+
+    def input_gain(self):
+        """Nominal Cs/Ct, the mean of the two sides."""
+        return (self.capacitors["vs_p"][0] / self.top_capacitance("p") + self.capacitors["vs_n"][0] / self.top_capacitance("n")) / 2
+
+    def lsb_volts(self):
+        """One LSB of the input, seen at the comparator."""
+        return self.input_gain() * self.vref / FULL_SCALE_LSB
+
+
+def side_of(net):
+    return "p" if net in ("vs_p", "p_dh") or net.startswith("p_") else "n"
+
+
+@dataclasses.dataclass
+class Parts:
+    """Drawn parts, every array with one row a part. Weights and levels are in LSB."""
+    weights_a: np.ndarray         # analog step weights, parts x 11
+    weights_b: np.ndarray
+    constant_a: np.ndarray        # level shift of each step whatever its decision, parts x 11
+    constant_b: np.ndarray
+    delta: np.ndarray             # A only
+    gain_a: np.ndarray            # input gain against the nominal one
+    gain_b: np.ndarray
+    shift_a: np.ndarray           # input common mode through unequal sides, plus the comparator offset
+    shift_b: np.ndarray
+    sampling_noise_a: np.ndarray  # kT/C of the top-plate reset, rms
+    sampling_noise_b: np.ndarray
+    skew: np.ndarray              # A samples this much later than B, s
+    settled: np.ndarray           # 12 x 11: share of step j settled at decision k
+    noise: float                  # comparator noise, rms, each decision
+
+    @property
+    def count(self):
+        return len(self.delta)
+
+
+def settled_share(tau):
+    """Share of each step's move that has settled at each decision (eq. 17 with the settled part)."""
+    share = np.zeros((DECISIONS, STEPS))
+    for decision in range(DECISIONS):
+        for step in range(decision):
+            elapsed = (decision - step - 1) * PERIOD + SETTLE
+            share[decision, step] = 1.0 - math.exp(-elapsed / tau)
+    return share
+
+
+def _branch(parameters, capacitors, delta_switched):
+    """Step weights, step constants and delta of one branch in volts at the comparator, its input gain
+    and its top-plate totals, from its drawn capacitors (dict of net: parts array)."""
+    total = {side: sum(value for net, value in capacitors.items() if side_of(net) == side)
+             + (parameters.parasitic_p if side == "p" else parameters.parasitic_n) for side in "pn"}
+    vref = parameters.vref
+
+    def plate(net, side):
+        return capacitors[net] / total[side] if net in capacitors else 0.0
+
+    weights_v, constants_v = [], []
+    for step in range(1, STEPS + 1):
+        # after a 1 the P_L and N_H plates move, after a 0 the P_H and N_L plates
+        up = plate(f"p_l{step}", "p") + plate(f"n_h{step}", "n")
+        down = plate(f"p_h{step}", "p") + plate(f"n_l{step}", "n")
+        weights_v.append(vref * (up + down) / 2)
+        constants_v.append(vref * (up - down) / 2)
+    gain_p, gain_n = plate("vs_p", "p"), plate("vs_n", "n")
+    delta_v = vref * (plate("p_dh", "p") + plate("n_dl", "n")) if delta_switched else 0.0 * gain_p
+    return np.stack(weights_v, axis=1), np.stack(constants_v, axis=1), delta_v, (gain_p + gain_n) / 2, total
+
+
+def draw(parameters, parts, seed, weight_errors_a=None, weight_errors_b=None, mismatch=True):
+    """Parts with every capacitor drawn from the kit's area law and an offset for each comparator.
+    Planted weight errors (LSB, one per step or per decision) are added to the analog weights."""
+    rng = np.random.default_rng(seed)
+    lsb = parameters.lsb_volts()
+    gain = parameters.input_gain()
+    found = []
+    for branch in "ab":
+        capacitors = {}
+        for net, (value, area) in parameters.capacitors.items():
+            spread = CAP_MISMATCH / math.sqrt(area) if mismatch else 0.0
+            capacitors[net] = value * (1 + spread * rng.standard_normal(parts))
+        weights_v, constants_v, delta_v, branch_gain, total = _branch(parameters, capacitors, branch == "a")
+        common = (capacitors["vs_p"] / total["p"] - capacitors["vs_n"] / total["n"]) * COMMON_MODE * parameters.vref
+        offset = parameters.offset_sigma_v * rng.standard_normal(parts) if mismatch else np.zeros(parts)
+        sampling = np.sqrt(2 * BOLTZMANN * (parameters.temperature + 273.15) / ((total["p"] + total["n"]) / 2))
+        found.append(dict(weights=weights_v / lsb, constant=constants_v / lsb, delta=delta_v / lsb,
+                          gain=branch_gain / gain, shift=(common + offset) / lsb, sampling=sampling / lsb))
+    a, b = found
+    for planted, branch in ((weight_errors_a, a), (weight_errors_b, b)):
+        if planted is not None:
+            branch["weights"] = branch["weights"] + np.asarray(planted, float)[:STEPS]
+    skew = parameters.skew * rng.choice([-1.0, 1.0], parts)
+    return Parts(a["weights"], b["weights"], a["constant"], b["constant"], np.asarray(a["delta"]) * np.ones(parts),
+                 a["gain"], b["gain"], a["shift"], b["shift"], a["sampling"], b["sampling"], skew,
+                 settled_share(parameters.tau), parameters.noise_v / lsb)
+
+
+def _search(level, weights_lsb, constants, settled, noise, rng):
+    """The twelve decisions of one branch, as signs, for levels of parts x conversions in LSB.
+
+    The DAC level is kept as a running sum of the steps' moves, less what each step has still to settle.
+    """
+    level = np.asarray(level, dtype=np.float32)
+    signs = np.empty((DECISIONS, *level.shape), dtype=np.int8)
+    moves = np.zeros((STEPS, *level.shape), dtype=np.float32)
+    dac = np.zeros(level.shape, dtype=np.float32)
+    weights_lsb = weights_lsb.astype(np.float32)
+    constants = constants.astype(np.float32)
+    unsettled = 1.0 - settled
+    for decision in range(DECISIONS):
+        level_now = level - dac
+        for step in np.flatnonzero(unsettled[decision, :decision]):
+            level_now += np.float32(unsettled[decision, step]) * moves[step]
+        if noise:
+            level_now += np.float32(noise) * rng.standard_normal(level.shape, dtype=np.float32)
+        signs[decision] = 2 * (level_now > 0).view(np.int8) - 1
+        if decision < STEPS:
+            moves[decision] = signs[decision] * weights_lsb[:, decision, None] + constants[:, decision, None]
+            dac += moves[decision]
+    return np.ascontiguousarray(np.moveaxis(signs, 0, -1))
+
+
+def convert_signs(parts, inputs, seed, slope=None, noise=True):
+    """Signs of both branches for inputs in LSB (conversions, or parts x conversions). slope (LSB/s, same
+    shape) moves A's input by the branch skew."""
+    rng = np.random.default_rng(seed)
+    inputs = np.broadcast_to(np.asarray(inputs, float), (parts.count, np.shape(inputs)[-1]))
+    later = inputs if slope is None else inputs + np.broadcast_to(slope, inputs.shape) * parts.skew[:, None]
+    scale = 1.0 if noise else 0.0
+    shape = inputs.shape
+    level_a = (parts.gain_a[:, None] * later + parts.shift_a[:, None] + parts.delta[:, None]
+               + scale * parts.sampling_noise_a[:, None] * rng.standard_normal(shape))
+    level_b = (parts.gain_b[:, None] * inputs + parts.shift_b[:, None]
+               + scale * parts.sampling_noise_b[:, None] * rng.standard_normal(shape))
+    signs_a = _search(level_a, parts.weights_a, parts.constant_a, parts.settled, scale * parts.noise, rng)
+    signs_b = _search(level_b, parts.weights_b, parts.constant_b, parts.settled, scale * parts.noise, rng)
+    return signs_a, signs_b
+
+
+def convert(parts, inputs_lsb, seed, slope=None, noise=True):
+    """Raw bits (1 = input above the DAC level) of both branches, int8, parts x conversions x 12."""
+    signs_a, signs_b = convert_signs(parts, inputs_lsb, seed, slope, noise)
+    return ((signs_a + 1) // 2).astype(np.int8), ((signs_b + 1) // 2).astype(np.int8)
+
+
+# SINE
+def sine_amplitude(dbfs):
+    return FULL_SCALE_LSB * 10 ** (dbfs / 20)
+
+
+def sine(conversions, amplitude_dbfs=-1.0, cycles=TEST_BIN, length=TEST_LENGTH, first=0, phase=0.3):
+    """Input in LSB at conversions first.. of a sine of cycles per length conversions, and its slope in
+    LSB/s."""
+    instant = (first + np.arange(conversions)) / RATE
+    omega = 2 * math.pi * cycles / length * RATE
+    amplitude = sine_amplitude(amplitude_dbfs)
+    return amplitude * np.sin(omega * instant + phase), amplitude * omega * np.cos(omega * instant + phase)
+
+
+# CALIBRATION RECORDS
+def sndr(parts, estimate, first, seed):
+    """SNDR (dB) of each part over a coherent record of TEST_LENGTH conversions with frozen weights."""
+    level, slope = sine(TEST_LENGTH, first=first)
+    signs_a, signs_b = convert_signs(parts, level, seed, slope)
+    outputs = calibration.output(signs_a, signs_b, estimate)
+    return np.array([spectrum.analyse(row, TEST_BIN).sndr_db for row in outputs])
+
+
+def calibrate_on_sine(parameters, parts=100, seed=1, conversions=200_000, snapshots=(50_000,), checkpoints=(),
+                      amplitude_dbfs=-1.0, population=None):
+    """Calibrate every part on a -1 dBFS sine, and return the SNDR of each after the given numbers of
+    conversions, as {conversions: array}, with 0 for the nominal weights before calibration."""
+    nominal = weights.load()
+    population = population or draw(parameters, parts, seed)
+    estimate = calibration.start(nominal, population.count)
+    gain = 2 * calibration.nominal_scale(nominal).sum()
+    wanted = sorted({0, conversions, *snapshots, *checkpoints})
+    results = {}
+    done = 0
+    for stop in wanted:
+        while done < stop:
+            size = min(CHUNK, stop - done)
+            level, slope = sine(size, amplitude_dbfs, first=done)
+            signs_a, signs_b = convert_signs(population, level, seed * 7919 + done, slope)
+            calibration.calibrate(signs_a, signs_b, estimate, gain)
+            done += size
+        results[stop] = sndr(population, estimate, done, seed * 7919 + 1 + done)
+    return results, estimate, population

@@ -1,0 +1,206 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from bidbranch import calibration, model, weights
+
+NOMINAL = weights.load()
+TYPICAL = model.Parameters.typical()
+GAIN = 2 * calibration.nominal_scale(NOMINAL).sum()
+
+
+def calibrate_on(estimate, parts, conversions, first=0, seed=1, amplitude_dbfs=-1.0, level=None, **options):
+    """Run the loop over a sine (or a steady level) in chunks, as the model bench does."""
+    done = 0
+    while done < conversions:
+        size = min(model.CHUNK, conversions - done)
+        if level is None:
+            inputs, slope = model.sine(size, amplitude_dbfs, first=first + done)
+        else:
+            inputs, slope = np.full(size, level), None
+        signs_a, signs_b = model.convert_signs(parts, inputs, seed + done, slope)
+        calibration.calibrate(signs_a, signs_b, estimate, GAIN, **options)
+        done += size
+
+
+def calibrated(parameters=TYPICAL, count=8, seed=3, conversions=50_000, **draw_options):
+    parts = model.draw(parameters, count, seed, **draw_options)
+    estimate = calibration.start(NOMINAL, count)
+    calibrate_on(estimate, parts, conversions)
+    return parts, estimate
+
+
+def decision_threshold(level, decision):
+    """The input at which the given decision (1 to 12) of branch B balances, on the nominal search that
+    the level takes."""
+    scale = calibration.nominal_scale(NOMINAL)
+    dac = 0.0
+    for step in range(decision - 1):
+        dac += scale[step] if level > dac else -scale[step]
+    return dac
+
+
+# PARTS
+def test_typical_part_without_mismatch_has_the_nominal_weights():
+    part = model.draw(TYPICAL, 1, seed=1, mismatch=False)
+    assert np.allclose(part.weights_a[0], NOMINAL["steps"], rtol=1e-9)
+    assert np.allclose(part.weights_b[0], NOMINAL["steps"], rtol=1e-9)
+    assert part.delta[0] == pytest.approx(NOMINAL["delta"], rel=1e-9)
+    assert np.allclose(part.constant_a, 0) and part.gain_a[0] == pytest.approx(1.0)
+
+
+def test_weight_spread_follows_the_kit_area_law():
+    # Step 9 has four unit plates of 1.3225 um2 and 1% / sqrt(area) each, so its weight, their mean,
+    # spreads by half of one plate's sigma.
+    parts = model.draw(TYPICAL, 4000, seed=2)
+    unit = model.CAP_MISMATCH / math.sqrt(1.15 * 1.15)
+    spread = np.std(parts.weights_a[:, 8]) / NOMINAL["steps"][8]
+    assert spread == pytest.approx(unit / 2, rel=0.15)
+
+
+def test_offsets_and_skew_follow_their_parameters():
+    parts = model.draw(dataclasses.replace(TYPICAL, offset_sigma_v=2e-3), 4000, seed=4)
+    lsb = TYPICAL.lsb_volts()
+    assert np.std(parts.shift_a) * lsb == pytest.approx(2e-3, rel=0.1)
+    assert set(np.round(np.abs(parts.skew) * 1e12)) == {185.0}
+    assert 0.4 < np.mean(parts.skew > 0) < 0.6
+
+
+def test_settled_share_of_eq_17():
+    share = model.settled_share(model.PERIOD)
+    assert share[0].sum() == 0
+    assert share[1, 0] == pytest.approx(1 - math.exp(-model.SETTLE / model.PERIOD))
+    assert share[3, 0] == pytest.approx(1 - math.exp(-(2 * model.PERIOD + model.SETTLE) / model.PERIOD))
+    assert share[3, 3] == 0
+
+
+def test_slow_settling_moves_the_codes():
+    quick = model.draw(TYPICAL, 1, seed=1, mismatch=False)
+    slow = model.draw(dataclasses.replace(TYPICAL, tau=model.SETTLE / 2), 1, seed=1, mismatch=False)
+    levels = np.linspace(-480, 480, 97)
+    bits_quick = model.convert(quick, levels, seed=1, noise=False)[1][0]
+    bits_slow = model.convert(slow, levels, seed=1, noise=False)[1][0]
+    assert not np.array_equal(bits_quick, bits_slow)
+
+
+# CONVERSION
+def test_a_raw_one_means_the_input_is_above_the_dac_level():
+    part = model.draw(TYPICAL, 1, seed=1, mismatch=False)
+    bits_a, bits_b = model.convert(part, np.array([100.3, -100.3]), seed=1, noise=False)
+    assert bits_b[0, 0, 0] == 1 and bits_b[0, 1, 0] == 0
+    codes = [calibration.codes(calibration.signs(bits), calibration.start(NOMINAL).weights_a) for bits in (bits_a, bits_b)]
+    assert codes[1][0] == pytest.approx([100.3, -100.3], abs=NOMINAL["last"])
+    assert (codes[0] - codes[1])[0] == pytest.approx([NOMINAL["delta"]] * 2, abs=2 * NOMINAL["last"] + 0.1)
+
+
+def test_bits_are_int8():
+    part = model.draw(TYPICAL, 3, seed=1)
+    bits_a, bits_b = model.convert(part, np.zeros(10), seed=1)
+    assert bits_a.dtype == np.int8 and bits_a.shape == (3, 10, 12) and set(np.unique(bits_b)) <= {0, 1}
+
+
+def test_comparator_noise_toggles_a_balanced_decision():
+    part = model.draw(dataclasses.replace(TYPICAL, noise_v=200e-6), 1, seed=1, mismatch=False)
+    level = decision_threshold(100.0, 10)
+    bits = model.convert(part, np.full(4000, level), seed=5)[1][0]
+    assert 0.3 < bits[:, 9].mean() < 0.7
+    assert np.all(bits[:, 0] == 1)
+
+
+def test_sine_is_minus_one_dbfs():
+    level, slope = model.sine(model.TEST_LENGTH)
+    assert np.max(np.abs(level)) == pytest.approx(512 * 10 ** (-1 / 20), rel=1e-4)
+    assert np.max(np.abs(slope)) == pytest.approx(512 * 10 ** (-1 / 20) * 2 * math.pi * model.TEST_BIN / model.TEST_LENGTH * 1e6, rel=1e-3)
+
+
+# CALIBRATION LOOP
+def test_calibration_does_not_lose_sndr_on_a_typical_population():
+    parts = model.draw(TYPICAL, 8, seed=3)
+    estimate = calibration.start(NOMINAL, 8)
+    before = model.sndr(parts, estimate, 0, seed=9)
+    calibrate_on(estimate, parts, 50_000)
+    after = model.sndr(parts, estimate, 0, seed=9)
+    assert after.min() >= 56 and np.all(after > before - 0.3)
+
+
+def test_planted_weight_errors_are_recovered():
+    planted_a = np.zeros(11)
+    planted_a[2] = 3.0
+    planted_b = np.zeros(11)
+    planted_b[4] = -1.5
+    parts, estimate = calibrated(count=4, conversions=100_000, mismatch=False,
+                                 weight_errors_a=planted_a, weight_errors_b=planted_b)
+    found_a = estimate.weights_a[:, 2] - NOMINAL["steps"][2]
+    found_b = estimate.weights_b[:, 4] - NOMINAL["steps"][4]
+    assert np.allclose(found_a, 3.0, atol=0.3) and np.allclose(found_b, -1.5, atol=0.3)
+    assert model.sndr(parts, estimate, 0, seed=9).min() >= 56
+
+
+@pytest.mark.parametrize("first", [28.0, 36.0])
+def test_delta_converges_from_either_side(first):
+    parts = model.draw(TYPICAL, 4, seed=3)
+    reference = calibration.start(NOMINAL, 4)
+    calibrate_on(reference, parts, 60_000)
+    started = calibration.start(NOMINAL, 4, delta=first)
+    calibrate_on(started, parts, 60_000)
+    assert np.allclose(started.delta, reference.delta, atol=0.2)
+    assert np.all(np.abs(reference.delta - first) > 1)
+
+
+def test_overdriven_stretch_is_skipped():
+    # 110% of full scale saturates A while B still converts. Without the skip the loop loses about
+    # 10 dB here.
+    parts, estimate = calibrated(count=8, conversions=50_000)
+    calibrate_on(estimate, parts, 100_000, first=50_000, amplitude_dbfs=20 * math.log10(1.10))
+    assert model.sndr(parts, estimate, 0, seed=9).min() >= 56
+
+
+def test_a_saturated_branch_is_not_an_update():
+    parts = model.draw(TYPICAL, 2, seed=3)
+    estimate = calibration.start(NOMINAL, 2)
+    inputs, slope = model.sine(4096, 20 * math.log10(1.10))
+    signs_a, signs_b = model.convert_signs(parts, inputs, 1, slope)
+    applied = calibration.calibrate(signs_a, signs_b, estimate, GAIN)
+    saturated = calibration.at_range_end(signs_a) | calibration.at_range_end(signs_b)
+    assert saturated.any(axis=1).all()
+    assert np.array_equal(applied, (~saturated).sum(axis=1))
+
+
+def test_dwell_on_a_decision_threshold_keeps_the_weights():
+    # At the design target of 200 uV of comparator noise a steady input on a decision-10 threshold
+    # toggles the last decisions. Without the record rule the loop learns a false step there and the
+    # next sine loses about 9 dB.
+    noisy = dataclasses.replace(TYPICAL, noise_v=200e-6)
+    parts, estimate = calibrated(noisy, count=8, conversions=50_000)
+    before = model.sndr(parts, estimate, 0, seed=9)
+    kept = estimate.copy()
+    calibrate_on(estimate, parts, 200_000, first=50_000, level=decision_threshold(100.0, 10))
+    after = model.sndr(parts, estimate, 0, seed=9)
+    assert after.min() >= 56 and np.all(after > before - 0.5)
+    assert np.array_equal(estimate.weights_a, kept.weights_a) and np.array_equal(estimate.delta, kept.delta)
+
+
+def test_gain_holds_over_a_run_long_enough_to_show_drift(monkeypatch):
+    # Loud noise and a large step make the loop's drift toward zero gain show within 150k updates:
+    # without the anchor a 486 LSB input then reads over 1 LSB low.
+    noisy = dataclasses.replace(TYPICAL, noise_v=1e-3)
+
+    def reading_change():
+        parts = model.draw(noisy, 2, seed=3)
+        estimate = calibration.start(NOMINAL, 2)
+        options = dict(mu_weight=2.0**-8, mu_delta=2.0**-10)
+        calibrate_on(estimate, parts, 50_000, **options)
+
+        def reading():
+            signs_a, signs_b = model.convert_signs(parts, np.full(8192, 486.0), 99)
+            return calibration.output(signs_a, signs_b, estimate).mean(axis=1)
+
+        first = reading()
+        calibrate_on(estimate, parts, 150_000, first=50_000, **options)
+        return reading() - first
+
+    assert np.all(np.abs(reading_change()) < 0.3)
+    monkeypatch.setattr(calibration, "anchor", lambda weights, delta, gain: None)
+    assert np.all(reading_change() < -1.0)

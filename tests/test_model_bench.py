@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+
+from bidbranch import model_bench, weights
+from bidbranch.measure import BenchError
+
+NETLIST = weights.NETLIST.read_text()
+PLATES = sorted({bottom.lower() for _, bottom, _, _ in weights.capacitors(NETLIST).values()})
+
+
+def capacitance_text(share=0.01, totals=(2.5e-12, 2.4e-12), skip=None):
+    lines = [f"total top_p = {totals[0]:.6g}", f"total top_n = {totals[1]:.6g}"]
+    lines += [f"share {net} = {share:.6g}" for net in PLATES if net != skip]
+    return "\n".join(lines) + "\n"
+
+
+# CAPACITANCES
+def test_capacitances_from_shares_and_totals():
+    found, parasitic = model_bench.capacitances(capacitance_text(), NETLIST)
+    assert found["p_h1"][0] == pytest.approx(0.01 * 2.5e-12)
+    assert found["n_h1"][0] == pytest.approx(0.01 * 2.4e-12)
+    assert found["p_h1"][1] == pytest.approx(13.41 * 13.41)
+    plates_p = sum(1 for net in PLATES if net.startswith("p_") or net == "vs_p")
+    assert parasitic["p"] == pytest.approx(2.5e-12 * (1 - 0.01 * plates_p))
+
+
+def test_a_missing_plate_fails():
+    with pytest.raises(BenchError, match="plates"):
+        model_bench.capacitances(capacitance_text(skip="n_l3"), NETLIST)
+
+
+def test_plates_over_the_total_fail():
+    with pytest.raises(BenchError, match="negative"):
+        model_bench.capacitances(capacitance_text(share=0.2), NETLIST)
+
+
+# SETTLING, NOISE
+def test_settling_reads_tau():
+    assert model_bench.settling("tau_s = 8.46501E-11\n") == pytest.approx(8.46501e-11)
+
+
+@pytest.mark.parametrize("text", ["", "tau_s = 2e-8\n", "tau_s = 0\n"])
+def test_settling_missing_or_out_of_range_fails(text):
+    with pytest.raises(BenchError):
+        model_bench.settling(text)
+
+
+def test_noise_reads_microvolts():
+    assert model_bench.noise("preamp_noise_uv = 87.5\nnoise_uv = 88.1833\n") == pytest.approx(88.1833e-6)
+    with pytest.raises(BenchError):
+        model_bench.noise("preamp_noise_uv = 87.5\n")
+
+
+# OFFSET
+def offset_text(preamp, latch, gain=20.0):
+    lines = [f"preamp {index} = {value:.6g} {gain:.6g}" for index, value in enumerate(preamp, 1)]
+    lines += [f"latch {index} = {value:.6g}" for index, value in enumerate(latch, 1)]
+    return "\n".join(lines) + "\n"
+
+
+def test_offset_sigma_adds_the_latch_pair_over_the_preamp_gain():
+    preamp = np.linspace(-1.5e-3, 1.5e-3, model_bench.OFFSET_COPIES)
+    sigma, offsets = model_bench.offset_sigma(offset_text(preamp, np.zeros_like(preamp)))
+    assert sigma == pytest.approx(np.std(preamp, ddof=1))
+    latch = np.full_like(preamp, 10e-3)
+    _, shifted = model_bench.offset_sigma(offset_text(preamp, latch))
+    assert np.allclose(np.array(shifted) - offsets, 10e-3 / 20.0)
+
+
+def test_an_unbalanced_copy_fails():
+    preamp = np.zeros(model_bench.OFFSET_COPIES)
+    preamp[3] = -1
+    with pytest.raises(BenchError, match="copy 4"):
+        model_bench.offset_sigma(offset_text(preamp, np.zeros_like(preamp)))
+
+
+def test_a_missing_copy_fails():
+    preamp = np.zeros(model_bench.OFFSET_COPIES - 1)
+    with pytest.raises(BenchError):
+        model_bench.offset_sigma(offset_text(preamp, preamp))
+
+
+# MISMATCH HEADER
+HEADER = """* typ
+.lib /kit/cornerMOSlv.lib mos_tt
+.lib /kit/cornerMOShv.lib mos_tt
+.lib /kit/cornerRES.lib res_typ
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_typ
+.lib /kit/cornerDIO.lib dio_tt
+.option seed=1
+"""
+
+
+def test_mismatch_header_switches_mos_resistor_and_capacitor_libraries(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(HEADER)
+    text = model_bench.mismatch_header(path)
+    assert ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n" in text
+    assert "res_typ_mismatch" in text and "cap_wcs_mismatch" in text
+    assert "hbt_typ\n" in text and "dio_tt\n" in text and ".option seed=1" in text
+
+
+def test_mismatch_header_without_libraries_fails(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* empty\n.option seed=1\n")
+    with pytest.raises(BenchError):
+        model_bench.mismatch_header(path)
+
+
+def test_plain_deck_gets_models_after_its_title():
+    text = model_bench.deck_with_models("comparator_noise.sp")
+    title, first, *_ = text.split("\n")
+    assert title.startswith("comparator input-referred noise") and first == ".include $SIGNOFF_HEADER"
