@@ -425,6 +425,32 @@ Whole converter
   folder and name it by a relative path, as signoff does, and fail a run whose log shows that
   warning or an unopened object.
 
+Conversion control
+------------------
+
+The logic bench (``make logic-bench``) checks the controller against a cycle model and a behavioural
+SAR, and also reads its ports as a production tester would. From every cycle of a scan frame and of
+the conversion after it, in normal, delta-off and scan mode, it changes EN, TEST, TEST_SCAN or TEST
+with TEST_SCAN for 1, 11 or 21 cycles. A run reads about 480 frames and 1,440 conversions during
+which a pin changed, and it fails if either count falls below 200. Where the architecture is silent
+we chose these rules, which the bench checks:
+
+- A conversion takes its mode from TEST and TEST_SCAN at its sampling edge and keeps it to the end,
+  for delta and for scanning alike.
+- Once past its sampling edge a conversion always delivers 12 decisions and its data_valid pulse.
+  Only reset cuts it short.
+- A conversion sampled in scan mode is scanned unless a frame is still running when it ends. A frame
+  runs all 24 bits whatever EN, TEST and TEST_SCAN do, and scan_out is low between frames.
+- After EN has been low for 16 cycles, the controller tracks for three cycles and flags its first
+  conversion 17 cycles after EN rises.
+
+**Mode read after the sampling edge.** The first controller read TEST and TEST_SCAN at the edge that
+starts cycle 1 for delta, and at decision 12 for scanning. A mode change in cycle 0 then reached a
+conversion that was already sampled, and the first frame after TEST_SCAN rose could hold a conversion
+made with delta forced off. Two flip-flops now take the mode at the sampling edge, which brings the
+synthesised controller from 107 to 109 flip-flops. The delta bench is not affected, because its mode
+change falls in the middle of a conversion.
+
 Power bench
 -----------
 

@@ -38,7 +38,8 @@ module adc_ctrl (
     logic       active_next;
     logic       deciding;
     logic       stepping;
-    logic       delta_off;
+    logic       delta_off; // mode of the running conversion
+    logic       scan_mode;
 
     logic [SCAN_BITS-2:0]         scan_shift;
     logic [$clog2(SCAN_BITS)-1:0] scan_left; // bits still to shift after scan_out
@@ -68,7 +69,6 @@ module adc_ctrl (
 
     assign deciding  = active && cycle >= FIRST && cycle <= LAST;
     assign stepping  = active && cycle >= FIRST && cycle <= LAST_STEP;
-    assign delta_off = test && !test_scan;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -80,10 +80,22 @@ module adc_ctrl (
         end
     end
 
+    // MODE
+    // test and test_scan are taken at the sampling edge and hold to the end of the conversion, so
+    // that a change takes effect from the next sampling edge, for delta and for scanning alike.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            delta_off <= 1'b0;
+            scan_mode <= 1'b0;
+        end else if (active_next && cycle_next == SAMPLING) begin
+            delta_off <= test && !test_scan;
+            scan_mode <= test && test_scan;
+        end
+    end
+
     // PHASE OUTPUTS
-    // sample stays low while idle so that the bootstrap capacitor keeps its charge. delta_a is
-    // decided once, at the edge that starts cycle 1, so a mode change during a conversion takes
-    // effect at the next one.
+    // sample stays low while idle so that the bootstrap capacitor keeps its charge. delta_a
+    // switches at the edge that starts cycle 1, one cycle after the mode is taken.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sample  <= 1'b0;
@@ -142,8 +154,8 @@ module adc_ctrl (
     // SCAN
     // A frame takes 24 cycles, longer than a conversion, so a conversion that ends while a
     // frame is still running is not scanned. Running continuously, every second one is. A frame
-    // once started always completes, whatever test and test_scan do meanwhile.
-    assign scan_start = active && cycle == LAST && test && test_scan && scan_left == '0;
+    // once started always completes, whatever en, test and test_scan do meanwhile.
+    assign scan_start = active && cycle == LAST && scan_mode && scan_left == '0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -9,6 +9,7 @@ module tb_adc_ctrl;
     localparam real OFFSET_B = 5.3;  // decide differently even with delta off
     localparam int MIN_CONVERSIONS = 200;
     localparam int MIN_FRAMES = 20;
+    localparam int MIN_DISTURBED = 200; // frames and conversions with a pin changing while they run
     localparam int SHOWN = 20; // mismatches printed in full
 
     // DUT
@@ -85,6 +86,7 @@ module tb_adc_ctrl;
     // REFERENCE MODEL
     int          position = -1; // cycle of the conversion frame, -1 while idle
     logic        model_sample = 0, model_cmp_en = 0, model_delta = 0;
+    logic        model_delta_off = 0, model_scan_mode = 0; // taken at the sampling edge
     logic [10:0] model_a_hi = 0, model_a_lo = 0, model_b_hi = 0, model_b_lo = 0;
     logic [11:0] model_data_a = 0, model_data_b = 0;
     logic        model_valid = 0, model_scan_out = 0, model_scan_frame = 0;
@@ -95,6 +97,7 @@ module tb_adc_ctrl;
     task automatic model_reset();
         position = -1;
         {model_sample, model_cmp_en, model_delta, model_valid, model_scan_out, model_scan_frame} = '0;
+        {model_delta_off, model_scan_mode} = '0;
         {model_a_hi, model_a_lo, model_b_hi, model_b_lo} = '0;
         {model_data_a, model_data_b} = '0;
         scan_queue.delete();
@@ -142,9 +145,11 @@ module tb_adc_ctrl;
             model_input = input_now;
             level_a = 0.0;
             level_b = 0.0;
+            model_delta_off = test && !test_scan;
+            model_scan_mode = test && test_scan;
         end
         if (position == 1)
-            model_delta = !(test && !test_scan);
+            model_delta = !model_delta_off;
         if (position < 1 || position > 12)
             model_delta = 0;
         model_sample = position >= 13;
@@ -157,7 +162,7 @@ module tb_adc_ctrl;
         end else begin
             model_scan_out = 0;
         end
-        if (model_valid && test && test_scan && scan_free) begin
+        if (model_valid && model_scan_mode && scan_free) begin
             for (int bit_index = 11; bit_index >= 0; bit_index--)
                 scan_queue.push_back(bits_a[bit_index]);
             for (int bit_index = 11; bit_index >= 0; bit_index--)
@@ -225,6 +230,104 @@ module tb_adc_ctrl;
             frames++;
     end
 
+    // TESTER VIEW
+    // Where the architecture is silent, a user can expect these rules, checked here from the ports
+    // alone. A conversion takes its mode from test and test_scan at its sampling edge and keeps it,
+    // for delta and for scanning alike. Once past that edge it always delivers its 12 decisions, and
+    // only reset cuts it short. A conversion sampled in scan mode is scanned unless a frame is still
+    // running when it ends. A frame runs all 24 bits whatever en, test and test_scan do meanwhile,
+    // only reset drops it, and scan_out is low between frames.
+    logic        sampled_delta_off = 0;
+    logic        sampled_scan = 0;
+    logic [2:0]  sampled_pins;
+    int          since_sampling = -1; // cycles since the sampling edge, -1 if no conversion is due
+    logic        conversion_disturbed = 0;
+    logic [23:0] frame_bits;
+    int          frame_bit = -1; // bit of the running frame shown now, -1 between frames
+    logic [2:0]  frame_pins;
+    logic        frame_disturbed = 0;
+    int          frames_read = 0;
+    int          disturbed_frames = 0;
+    int          disturbed_conversions = 0;
+
+    // sampling edge
+    always @(negedge sample) begin
+        if (rst_n === 1'b1) begin
+            sampled_delta_off = test && !test_scan;
+            sampled_scan = test && test_scan;
+            sampled_pins = {en, test, test_scan};
+            since_sampling = en ? 0 : -1;
+            conversion_disturbed = 0;
+        end
+    end
+
+    always @(negedge rst_n) begin
+        since_sampling = -1;
+        frame_bit = -1;
+    end
+
+    always @(negedge clk) begin
+        if (rst_n === 1'b1) begin
+
+            // delta
+            if (delta_a !== (cmp_en && !sampled_delta_off))
+                fail($sformatf("delta_a is %b with cmp_en %b, sampled with test %b test_scan %b",
+                               delta_a, cmp_en, sampled_pins[1], sampled_pins[0]));
+
+            // whole conversions only
+            if (since_sampling >= 0) begin
+                since_sampling++;
+                if ({en, test, test_scan} != sampled_pins)
+                    conversion_disturbed = 1;
+            end
+            if (cmp_en !== (since_sampling >= 2 && since_sampling <= 13))
+                fail($sformatf("cmp_en is %b in cycle %0d of a conversion (-1 outside)", cmp_en,
+                               since_sampling - 1));
+            if (data_valid !== (since_sampling == 14))
+                fail($sformatf("data_valid is %b in cycle %0d of a conversion (-1 outside)", data_valid,
+                               since_sampling - 1));
+            if (since_sampling == 14) begin
+                if (conversion_disturbed)
+                    disturbed_conversions++;
+                since_sampling = -1;
+            end
+
+            // scan frames
+            if (frame_bit >= 0 && frame_bit < 23) begin
+                frame_bit++;
+                if ({en, test, test_scan} != frame_pins)
+                    frame_disturbed = 1;
+                if (scan_frame)
+                    fail($sformatf("scan_frame in bit %0d of a running frame", frame_bit + 1));
+                if (scan_out !== frame_bits[23 - frame_bit])
+                    fail($sformatf("bit %0d of the frame is %b, its conversion %b", frame_bit + 1, scan_out,
+                                   frame_bits[23 - frame_bit]));
+                if (frame_bit == 23) begin
+                    frames_read++;
+                    if (frame_disturbed)
+                        disturbed_frames++;
+                end
+            end else if (scan_frame) begin
+                if (!data_valid)
+                    fail("scan_frame without a finished conversion");
+                else if (!sampled_scan)
+                    fail($sformatf("frame of a conversion sampled with test %b test_scan %b",
+                                   sampled_pins[1], sampled_pins[0]));
+                frame_bits = {data_a, data_b};
+                frame_bit = 0;
+                frame_pins = {en, test, test_scan};
+                frame_disturbed = 0;
+                if (scan_out !== frame_bits[23])
+                    fail($sformatf("bit 1 of the frame is %b, its conversion %b", scan_out, frame_bits[23]));
+            end else begin
+                if (data_valid && sampled_scan)
+                    fail("a conversion sampled in scan mode is not scanned, and no frame is running");
+                if (scan_out !== 1'b0)
+                    fail("scan_out is not low between frames");
+            end
+        end
+    end
+
     // STIMULUS
     task automatic cycles(int count);
         repeat (count) @(negedge clk);
@@ -235,6 +338,52 @@ module tb_adc_ctrl;
         test_scan = scan_level;
         en = 1;
         cycles(16 * count);
+    endtask
+
+    task automatic flip(int pin);
+        case (pin)
+            0: en = !en;
+            1: test = !test;
+            2: test_scan = !test_scan;
+            default: {test, test_scan} = ~{test, test_scan};
+        endcase
+    endtask
+
+    // Once en has been low for 16 cycles the controller is idle whatever it was doing, so it must
+    // track for three cycles and flag its first conversion 17 cycles after en rises.
+    task automatic resume();
+        en = 1;
+        for (int count = 1; count <= 33; count++) begin
+            cycles(1);
+            if (count <= 4 && sample !== (count <= 3))
+                fail($sformatf("sample is %b %0d cycles after en rose from idle", sample, count));
+            if (data_valid !== (count == 17 || count == 33))
+                fail($sformatf("data_valid is %b %0d cycles after en rose from idle", data_valid, count));
+        end
+    endtask
+
+    // Change one pin (or test and test_scan together) a given number of cycles after a frame starts,
+    // or after a conversion ends outside scan mode, and change it back after hold cycles.
+    task automatic disturb(logic test_level, logic scan_level, int pin, int offset, int hold);
+        int waited = 0;
+
+        test = test_level;
+        test_scan = scan_level;
+        en = 1;
+        do begin
+            cycles(1);
+            waited++;
+        end while (!(test_level && scan_level ? scan_frame : data_valid) && waited < 64);
+        if (waited == 64)
+            fail("no frame or conversion end to start from");
+
+        cycles(offset);
+        flip(pin);
+        cycles(hold);
+        if (pin == 0 && hold >= 16)
+            resume();
+        else
+            flip(pin);
     endtask
 
     always @(negedge clk) begin
@@ -265,6 +414,13 @@ module tb_adc_ctrl;
         conversions_in_mode(60, 1, 0);
         conversions_in_mode(60, 1, 1);
         conversions_in_mode(20, 0, 1);
+
+        // en, test and test_scan changed in every cycle of a frame and of the conversion after it
+        for (int mode = 0; mode < 3; mode++)
+            for (int pin = 0; pin < 4; pin++)
+                for (int offset = 0; offset < 32; offset++)
+                    for (int hold = 1; hold <= 21; hold += 10)
+                        disturb(mode >= 1, mode == 2, pin, offset, hold);
 
         // en toggling, mode changes at any cycle
         repeat (2000) begin
@@ -304,7 +460,11 @@ module tb_adc_ctrl;
             fail($sformatf("only %0d conversions checked", conversions));
         if (frames < MIN_FRAMES)
             fail($sformatf("only %0d scan frames checked", frames));
-        $display("conversions checked: %0d, scan frames: %0d", conversions, frames);
+        if (disturbed_frames < MIN_DISTURBED || disturbed_conversions < MIN_DISTURBED)
+            fail($sformatf("only %0d frames and %0d conversions read with a pin changing", disturbed_frames,
+                           disturbed_conversions));
+        $display("conversions checked: %0d, scan frames: %0d, read whole: %0d", conversions, frames, frames_read);
+        $display("read with a pin changing: %0d frames, %0d conversions", disturbed_frames, disturbed_conversions);
         $display("failures = %0d", failures);
         $finish;
     end
