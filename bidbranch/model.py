@@ -5,7 +5,9 @@ Voltages are those at the comparator inputs. Every figure is turned into LSB of 
 nominal gain, Cs/Ct times VREF/512, so a weight in LSB is the input step that a DAC step matches.
 """
 import dataclasses
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -55,6 +57,15 @@ class Parameters:
         capacitors = {bottom.lower(): (area * w * l + perimeter * 2 * (w + l), w * l) for _, bottom, w, l in found.values()}
         return cls(capacitors, parasitic_p=0.16e-12, parasitic_n=0.16e-12, tau=0.3e-9, noise_v=88e-6, offset_sigma_v=0.94e-3)
 
+    def save(self, path):
+        Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        data = json.loads(Path(path).read_text())
+        data["capacitors"] = {net: tuple(value) for net, value in data["capacitors"].items()}
+        return cls(**data)
+
     def top_capacitance(self, side):
         own = sum(value for net, (value, _) in self.capacitors.items() if side_of(net) == side)
         return own + (self.parasitic_p if side == "p" else self.parasitic_n)
@@ -93,6 +104,12 @@ class Parts:
     @property
     def count(self):
         return len(self.delta)
+
+    def select(self, index):
+        """The one part of that index, as a population of one."""
+        shared = ("settled", "noise")
+        return Parts(**{field.name: getattr(self, field.name) if field.name in shared else getattr(self, field.name)[index:index + 1]
+                        for field in dataclasses.fields(self)})
 
 
 def settled_share(tau):

@@ -138,6 +138,7 @@ def describe(parameters):
 def main():
     folder = run_folder()
     parameters, block_seconds = block_parameters(folder)
+    parameters.save(folder / "model_parameters.json")
     print(f"block simulations ({block_seconds:.0f} s): {describe(parameters)}, comparator noise "
           f"{parameters.noise_v * 1e6:.1f} uV rms (estimate from .noise), offset sigma "
           f"{parameters.offset_sigma_v * 1e3:.3f} mV over {OFFSET_COPIES} copies at DC")

@@ -51,6 +51,11 @@ def test_typical_part_without_mismatch_has_the_nominal_weights():
     assert np.allclose(part.constant_a, 0) and part.gain_a[0] == pytest.approx(1.0)
 
 
+def test_parameters_are_saved_and_read_back(tmp_path):
+    TYPICAL.save(tmp_path / "parameters.json")
+    assert model.Parameters.load(tmp_path / "parameters.json") == TYPICAL
+
+
 def test_weight_spread_follows_the_kit_area_law():
     # Step 9 has four unit plates of 1.3225 um2 and 1% / sqrt(area) each, so its weight, their mean,
     # spreads by half of one plate's sigma.

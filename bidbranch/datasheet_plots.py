@@ -1,0 +1,126 @@
+"""Datasheet curves from the run folders of a signoff run of signoff/adc.toml.
+
+Run as `make plots RUN=build/signoff/adc` (the default). It reads the model bench's block parameters
+and the dc bench's post logs at typ, slow and fast, reruns the model from those parameters, and writes
+doc/model_spectrum.png, doc/model_convergence.png and doc/dc_error.png.
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import calibration, model, spectrum, weights  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("typ", "slow", "fast")
+CHECKPOINTS = (1_000, 2_000, 5_000, 10_000, 20_000, 50_000, 100_000, 200_000)
+CONVERSION = re.compile(r"^conversion at .*?input\s+(\S+) LSB.*?error\s+(\S+) LSB, model\s+(\S+) LSB", re.M)
+SIZE = (6.4, 3.6)
+
+
+def parameters(run, corner):
+    path = Path(run) / "spec" / "model" / corner / "model_parameters.json"
+    if not path.is_file():
+        sys.exit(f"error: {path} is missing: run the model bench at {corner} first")
+    return model.Parameters.load(path)
+
+
+def dc_rows(run, corner):
+    """(input, transistor error, model output) of each conversion of the dc bench's post log."""
+    path = Path(run) / "spec" / "dc" / corner / "post.log"
+    if not path.is_file():
+        sys.exit(f"error: {path} is missing: run the dc bench at {corner} first")
+    rows = [(float(level), float(error), float(modelled)) for level, error, modelled in CONVERSION.findall(path.read_text())]
+    if len(rows) < 8:
+        sys.exit(f"error: {path} holds {len(rows)} conversions with a model output, not 8 or more")
+    return np.array(rows)
+
+
+def convergence(run, label):
+    figure, axes = plt.subplots(figsize=SIZE)
+    worst_corner = None
+    for corner in CORNERS:
+        results, _, _ = model.calibrate_on_sine(parameters(run, corner), checkpoints=CHECKPOINTS)
+        counts = sorted(results)
+        worst = [results[count].min() for count in counts]
+        median = [np.median(results[count]) for count in counts]
+        shown = [max(count, 300) for count in counts]
+        line, = axes.semilogx(shown, worst, marker="o", label=f"{corner}, worst of 100")
+        axes.semilogx(shown, median, linestyle="--", color=line.get_color(), label=f"{corner}, median")
+        if worst_corner is None or worst[-1] < worst_corner[1]:
+            worst_corner = (corner, worst[-1])
+    axes.axhline(56, color="black", linewidth=0.8)
+    axes.set_xlabel("calibration conversions (0 drawn at 300)")
+    axes.set_ylabel("SNDR, dB")
+    axes.set_title(f"Model: SNDR of 8192 conversions with frozen weights ({label})", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "model_convergence.png", dpi=90)
+    return worst_corner[0]
+
+
+def spectra(run, corner, label):
+    nominal = weights.load()
+    chosen = parameters(run, corner)
+    results, estimate, population = model.calibrate_on_sine(chosen)
+    worst = int(np.argmin(results[max(results)]))
+    part = population.select(worst)
+    level, slope = model.sine(model.TEST_LENGTH, first=200_000)
+    signs_a, signs_b = model.convert_signs(part, level, 11, slope)
+    before = calibration.output(signs_a, signs_b, calibration.start(nominal, 1))[0]
+    fitted = calibration.Estimate(estimate.weights_a[worst:worst + 1], estimate.weights_b[worst:worst + 1], estimate.delta[worst:worst + 1])
+    after = calibration.output(signs_a, signs_b, fitted)[0]
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    frequency = np.arange(model.TEST_LENGTH // 2 + 1) / model.TEST_LENGTH * model.RATE / 1e3
+    full_scale = model.FULL_SCALE_LSB ** 2 / 2
+    for record, name in ((before, "nominal weights"), (after, "after 200k conversions")):
+        power = spectrum.power_bins(record)
+        result = spectrum.analyse(record, model.TEST_BIN)
+        axes.plot(frequency, 10 * np.log10(np.maximum(power, 1e-20) / full_scale), linewidth=0.5,
+                  label=f"{name}: SNDR {result.sndr_db:.1f} dB, SFDR {result.sfdr_db:.1f} dB")
+    axes.set_ylim(-130, 5)
+    axes.set_xlabel("frequency, kHz")
+    axes.set_ylabel("dBFS")
+    axes.set_title(f"Model at {corner}, worst of 100 draws, 8192 points ({label})", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "model_spectrum.png", dpi=90)
+
+
+def dc_error(run, label):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        rows = dc_rows(run, corner)
+        line, = axes.plot(rows[:, 0], rows[:, 1], marker="o", linestyle="none", label=f"{corner}, transistors")
+        axes.plot(rows[:, 0], rows[:, 2] - rows[:, 0], marker="x", linestyle="none", color=line.get_color(), label=f"{corner}, model")
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlabel("input, LSB")
+    axes.set_ylabel("output - input, LSB")
+    axes.set_title(f"DC error with nominal weights, eight inputs ({label})", fontsize=9)
+    axes.legend(fontsize=7, ncol=3)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "dc_error.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "adc"))
+    parser.add_argument("--label", required=True, help="the run that made the folders, named in each title")
+    options = parser.parse_args()
+    dc_error(options.run, options.label)
+    worst = convergence(options.run, options.label)
+    spectra(options.run, worst, options.label)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
