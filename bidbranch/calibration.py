@@ -14,8 +14,8 @@ MU_WEIGHT = 2.0**-10
 MU_DELTA = 2.0**-12
 
 # A record is the block of conversions that the firmware buffers before it updates. Only records whose
-# branch B codes span at least half of full scale teach the loop: on a steady input the same few
-# decisions toggle and the loop would learn a false step (second design review, case 4).
+# branch B codes span at least half of full scale teach the loop, because on a steady input the same
+# few decisions toggle and the loop would learn a false step.
 RECORD = 1024
 MIN_SPAN_LSB = 512.0
 

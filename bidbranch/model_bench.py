@@ -110,10 +110,29 @@ def deck_with_models(name):
             f".include $SIGNOFF_NETLIST\n{body}")
 
 
+def deck_header(folder):
+    """The models and options that signoff put at the top of the deck that it ran in the folder.
+
+    A deck's post gets SIGNOFF_HEADER, but signoff writes that file only for a command bench, so the
+    header is taken from the deck itself: every line before it includes the cells."""
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise BenchError(f"{deck} is missing, so the models of the run are not known")
+    lines = deck.read_text().split("\n")
+    cells = [index for index, line in enumerate(lines) if re.fullmatch(r"(?i)\.include\s+\"?cells\.spice\"?\s*", line)]
+    if not cells or not any(line.lower().startswith(".lib") for line in lines[:cells[0]]):
+        raise BenchError(f"{deck} has no model libraries ahead of its cells")
+    header = Path(folder) / "header.spice"
+    header.write_text("\n".join(lines[:cells[0]]) + "\n")
+    return header
+
+
 def block_parameters(folder, full=True):
     """Model parameters from the block simulations at the corner. Without full, only what a part with no
     mismatch and no noise needs: capacitances and settling."""
     values, env = environment(folder)
+    if not Path(values["SIGNOFF_HEADER"]).is_file():
+        values["SIGNOFF_HEADER"] = str(deck_header(folder))
     netlist_text = Path(values["SIGNOFF_NETLIST"]).read_text()
     started = monotonic()
     capacitors, parasitic = capacitances(run_deck("model_capacitance.sp", folder, values, env), netlist_text)

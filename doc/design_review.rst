@@ -42,16 +42,17 @@ First review
      - Eq. 16 of the split-delta paper as printed moves the delta estimate away from the error. With
        decisions of +1 and -1 the estimate runs away within 50k samples.
      - Gradient sign for delta (estimate plus mu times epsilon), decisions as +1 and -1.
-     - model test of delta converging from 28 and from 36 LSB; tester tests on planted errors and a
-       swapped dump
-     - no (model and tester not built)
+     - ``tests/test_model.py::test_delta_converges_from_either_side`` (28 and 36 LSB); tester tests on
+       planted errors and a swapped dump
+     - model yes; tester see below
    * - 4
      - serious
      - An input beyond about 106% of full scale saturates A while B still converts, so the LMS loop
        drags every weight (54.1 dB after calibrating on a 110% sine).
      - Skip the update when either branch's code is at the end of its range.
-     - model test that calibrates through an overdriven stretch and still meets 56 dB
-     - no (model not built)
+     - ``tests/test_model.py::test_overdriven_stretch_is_skipped`` (110% of full scale, then at least
+       56 dB; about 10 dB is lost without the skip) and ``test_a_saturated_branch_is_not_an_update``
+     - yes
    * - 5
      - serious
      - Reading the held top voltage before decision 1, while the preamp is overdriven, couples its
@@ -95,8 +96,9 @@ First review
      - Looping the model over 100 mismatch draws takes about 3.7 minutes a corner and float64 bits
        take 4 GB.
      - LMS vectorised over the draws, bits stored as int8.
-     - model bench time in CI
-     - no (model not built)
+     - ``model`` bench: LMS over the 100 draws in one loop, bits as int8; about 45 s of model time a
+       corner, printed by the bench
+     - yes
 
 Second review
 -------------
@@ -118,8 +120,9 @@ Second review
        low after about 20 s), while every row still passes.
      - After each update, rescale all weights and delta by one factor that holds the sum of both
        branches' weights at nominal.
-     - model test of gain over a run long enough to show drift
-     - no (model not built; listed in signoff/pending)
+     - ``tests/test_model.py::test_gain_holds_over_a_run_long_enough_to_show_drift`` (a 486 LSB input
+       moves under 0.3 LSB over 150k updates; with the anchor taken out it reads over 1 LSB low)
+     - yes
    * - 2
      - serious
      - The extracted-comparator rows are judged in a configuration of kind models, so a drawn
@@ -146,8 +149,10 @@ Second review
        step, and the next sine reaches only 55.8 dB.
      - Apply updates only from records whose codes span most of the range, and hold the weights
        otherwise.
-     - model test that calibrates, dwells on DC with the loop enabled, then requires 56 dB
-     - no (model not built; listed in signoff/pending)
+     - ``tests/test_model.py::test_dwell_on_a_decision_threshold_keeps_the_weights`` (200k conversions on
+       a decision-10 threshold at 200 uV of noise, then at least 56 dB and no loss over 0.5 dB; without
+       the record rule the same case falls to about 53 dB)
+     - yes
 
 Review of the first landing
 ---------------------------

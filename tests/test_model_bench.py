@@ -112,3 +112,19 @@ def test_plain_deck_gets_models_after_its_title():
     text = model_bench.deck_with_models("comparator_noise.sp")
     title, first, *_ = text.split("\n")
     assert title.startswith("comparator input-referred noise") and first == ".include $SIGNOFF_HEADER"
+
+
+# HEADER OF A DECK'S RUN
+def test_header_is_taken_from_the_deck_that_signoff_ran(tmp_path):
+    (tmp_path / "run.sp").write_text(HEADER + '.include "/project/build/extra.spice"\n.include cells.spice\nvdd vdd 0 1.2\n')
+    text = model_bench.deck_header(tmp_path).read_text()
+    assert text.startswith("* typ\n.lib") and "extra.spice" in text
+    assert "cells.spice" not in text and "vdd vdd" not in text
+
+
+@pytest.mark.parametrize("deck", [None, "* no models\n.include cells.spice\n", HEADER])
+def test_header_without_a_deck_models_or_cells_fails(tmp_path, deck):
+    if deck is not None:
+        (tmp_path / "run.sp").write_text(deck)
+    with pytest.raises(BenchError):
+        model_bench.deck_header(tmp_path)
