@@ -425,6 +425,108 @@ Whole converter
   folder and name it by a relative path, as signoff does, and fail a run whose log shows that
   warning or an unopened object.
 
+Model and calibration
+---------------------
+
+The model (``bidbranch/model.py``) follows Sections II to IV of "Split-delta background calibration
+for SAR ADCs". Each of the 44 capacitors of a branch gets its own draw from the kit's area law for
+cap_cmim (1% over the square root of the area in um2), so every step weight, the delta and the input
+gain of each side follow from charge sharing on its own top plate. Each step then moves the level by
+its weight times the decision, plus a constant where the up and down halves differ. The step moves
+settle with the time constant of the largest step (eq. 17, with the settled share). Each decision
+gets comparator noise and each comparator an offset, each conversion the kT/C of the top-plate
+reset, and A samples 185 ps earlier or later than B. The firmware's loop (``bidbranch/calibration.py``)
+runs eqs. 14 to 16 on decisions of +1 and -1, with delta moving by plus mu times epsilon, on every
+draw at once.
+
+The ``model`` bench takes its figures from block simulations at the corner, through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - deck
+     - typ
+     - slow
+     - fast
+   * - top-plate total, pF (P / N)
+     - ``model_capacitance.sp``, .ac of one branch with its comparator
+     - 2.593 / 2.592
+     - 2.814 / 2.814
+     - 2.379 / 2.378
+   * - load beyond the listed capacitors, fF
+     - same
+     - 382
+     - 386
+     - 387
+   * - Cs/Ct
+     - same
+     - 0.393
+     - 0.398
+     - 0.386
+   * - tau of step 1 with its driver, ps
+     - ``model_settling.sp``
+     - 85
+     - 113
+     - 76
+   * - comparator noise, uV rms (estimate from .noise)
+     - ``comparator_noise.sp``
+     - 88
+     - 67
+     - 109
+   * - comparator offset sigma, mV
+     - ``model_offset.sp``, 16 mismatch copies at DC
+     - 0.64
+     - 0.59
+     - 0.70
+
+These come from ``signoff sim signoff/adc.toml model`` at each corner on the code of commit
+``022ba69`` (schematic CDAC and drivers, extracted comparator). Worst of 100 draws after 200k
+conversions on the -1 dBFS sine, the SNDR of 8192 conversions with frozen weights was 63.15 dB at
+typ, 63.23 dB at slow and 62.90 dB at fast, against 61.1, 61.4 and 60.5 dB with the nominal
+weights. After 50k conversions it was already 63.07, 63.31 and 62.93 dB. Each corner took about 45
+s of model time and 70 s of block simulations.
+
+- **The top plates carry 380 fF more than the capacitors.** The architecture counted 50 fF of
+  wiring. The rest is the comparator's input pair (four 12 um by 2 um fingers a side) and the reset
+  switch, so Cs/Ct is 0.39 and not 0.45, and one LSB is 0.77 mV at the comparator at typ. The weights
+  and delta are ratios of the array's own capacitors, so the parasitic changes neither, only the
+  input gain and what the comparator sees.
+- **Offset from DC copies reads low.** The DC balance of the preamp and the latch input pair gives
+  0.59 to 0.70 mV sigma, against 0.94 mV from the clocked ramp of the offset bench, because the
+  cross-coupled pair and the regeneration are left out. A clocked ramp takes about 75 s a sample, so
+  the model bench uses the DC copies. The common offset shifts every code and the difference folds
+  into delta, so neither bears on the SNDR: at fast, 1.5 mV of sigma gave 62.81 dB after 50k
+  conversions against 62.92 dB at 0.70 mV.
+- **The branch skew is typed in.** No block simulation of the model measures when each branch
+  samples. The sampler bench's held delays differed by up to 185 ps between the branches over its
+  mismatch samples (CI run of commit ``3db3ccf``), so every modelled part gets 185 ps with a random
+  sign.
+- **A deck's post has no header file.** signoff sets ``SIGNOFF_HEADER`` for the dc bench's post but
+  writes the file only for command benches, so the first dc run with the model agreement stopped
+  with "Could not find include file". The post now takes the model libraries from the top of the deck
+  that signoff ran (``run.sp``, every line before it includes the cells).
+- **ngspice notes break echo lines.** The capacitance deck's shares came back with a line cut by a
+  gmin-stepping note from stderr. The model decks write their results to a file of their own.
+
+The dc bench runs a model part with no mismatch and no noise on its eight inputs at the same corner.
+At typ the outputs agreed with the transistors' within 0.54 LSB (``model_agreement_lsb``); six of the
+nine conversions gave the same output to 0.01 LSB.
+
+The loop keeps three rules that the firmware must keep as well. Each has a model test in
+``tests/test_model.py``, and the figures below are from scratch runs of the same cases with the
+typical figures of ``Parameters.typical()``:
+
+- An update is skipped where either branch decided the same way twelve times. Calibrating through a
+  110% sine, which saturates A, then keeps 63 dB; without the skip the same case fell to 53.0 dB.
+- Only records of 1024 conversions whose B codes span at least 512 LSB update the weights. 200k
+  conversions on a decision-10 threshold at 200 uV of noise leave the weights untouched; without the
+  rule the next sine fell from 62.4 to 53.3 dB.
+- After each update every weight and delta are scaled so that the weights of both branches sum to
+  their nominal total. At 1 mV of noise and mu = 2^-8 a 486 LSB input then moves under 0.3 LSB over
+  150k updates, and over 2 LSB low without the anchor.
+
 Conversion control
 ------------------
 
