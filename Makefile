@@ -15,6 +15,7 @@ help:
 	@echo "make bench BENCH=dc [CORNER=typ] [SAMPLES=N]   one bench of signoff/adc.toml at one corner"
 	@echo "make signoff     whole sign-off runs of signoff/adc.toml and signoff/comparator.toml, then the pending list"
 	@echo "make test        set-up, build, unit tests and sign-off, as CI runs them"
+	@echo "make flow        stock OpenROAD flow of the controller to a routed layout, with its slack and route violations"
 	@echo "make dc-mismatch dc bench with 5 mismatch samples at typ, slow and fast (outside CI)"
 	@echo "make crossings   comparator, sampler and delta benches at the range crossings, and the comparator offset at slow and fast (outside CI)"
 	@echo "make vref-wire   dc bench with VREF fed through 10 Ohm and 2 nH (outside CI)"
@@ -39,6 +40,7 @@ build/sampler_stimulus.inc: bidbranch/sampler_stimulus.py bidbranch/nominal_weig
 include mk/logic.mk
 include mk/characterise.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # SIGN-OFF
 # The drawn comparator's configuration is short, so it runs on two cores beside the converter's and

@@ -433,3 +433,114 @@ Power bench
   edges (0.44 to 1.94 us) with the default and the KLU solver, with damped trapezoidal integration
   and with a 1 ns step limit. An sg13g2_buf_16 drives the clock now, and the 2.26 us run completes
   in about 20 minutes at typ.
+
+Controller flow
+---------------
+
+The conversion control goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, from
+``rtl/adc_ctrl.sv`` to a routed and filled layout. ``python3 -m bidbranch.flow`` (``make flow``, and
+the ``flow`` bench of ``signoff/adc.toml``) empties ``build/flow``, runs the flow's ``finish``
+target on two cores with ``flow/config.mk``, and prints the four figures of the logic rows from the
+flow's reports. A failed step, a missing report or a line it cannot read ends the bench with an
+error. The flow's own ``make lvs`` is not used, and nothing of the layout is committed.
+
+Synthesis reads the RTL with the ``read_slang`` command built into Yosys. ORFS calls it itself when
+``SYNTH_HDL_FRONTEND = slang``, so no plugin is loaded and the stock synthesis script needed no
+change.
+
+The settings beyond the platform defaults are these:
+
+- ``CORNERS = slow fast`` with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty,
+  so that repair sees both corners, and ``HOLD_SLACK_MARGIN = 0.1``.
+- ``CTS_CLUSTER_SIZE = 8`` and ``CTS_BUF_DISTANCE = 100``, because the kit's Liberty limits every
+  fanout to 8, the clock tree's included.
+- ``SKIP_CTS_REPAIR_TIMING = 1`` and ``flow/post_cts.tcl``, which reads the SDC again with the tree
+  built (propagated clock) before repair and detailed placement. ``SDC_FILE`` is erased by then, so
+  the path comes as ``ADC_CTRL_SDC``.
+- Tracks on Metal1 to Metal5 at 0.48 um in x and 0.42 um in y (``flow/tracks.tcl``), and a global
+  routing layer adjustment of 0.3 (``flow/fastroute.tcl``).
+- Fill with ``sg13g2_fill_1`` and ``sg13g2_fill_2`` only, without the decap cells.
+- 35% core utilization and a placement density of 0.60.
+
+The figures are read after detailed routing. ``flow/final_report.tcl`` runs at the end of the flow's
+final report, on the layout extracted by OpenRCX with the platform's rules, reads the SDC again and
+writes ``report_checks`` for setup and hold at each corner and the constraints as timed. The setup
+and hold figures are the worse of the two corners. Note that one extraction serves both corners,
+because the platform has one set of rules.
+
+**Constraints.** The clock is 62.5 ns with 0.2 ns of setup and 0.05 ns of hold uncertainty, and
+every delay is derated by 0.95 early and 1.05 late. Every input is driven by an ``sg13g2_buf_4``.
+The comparators resolve while CLK is low and their SR latches hold the decision past the next rising
+edge, so the decisions are timed from the falling edge. The analog controls must settle in the DAC
+before the comparators evaluate, so they are also timed against the falling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ports
+     - edge
+     - max
+     - min
+     - load
+   * - ``dec_a``, ``dec_b`` (in)
+     - falling
+     - 25.0 ns
+     - 0
+     -
+   * - ``rst_n``, ``en``, ``test``, ``test_scan`` (in)
+     - rising
+     - 25.0 ns
+     - 0
+     -
+   * - ``sample``, ``cmp_en``, ``delta_a``, ``a_hi``, ``a_lo``, ``b_hi``, ``b_lo`` (out)
+     - falling
+     - 28.25 ns
+     - 0
+     - 5 fF
+   * - ``data_a``, ``data_b``, ``data_valid``, ``scan_out``, ``scan_frame`` (out)
+     - rising
+     - 25.0 ns
+     - 0
+     - 10 fF
+
+A decision may thus arrive 25 ns after CLK falls (the comparator row allows 4 ns at 1 mV, and
+smaller inputs take longer), which leaves the controller 6.25 ns. The analog controls must reach
+their buffers 3 ns after the rising edge. ``rst_n`` is released on a clock edge by the
+microcontroller, so it keeps its recovery and removal checks.
+
+**Results.** From ``signoff sim signoff/adc.toml flow`` in the working tree of the flow branch, one
+run of the whole flow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - printed
+   * - setup slack
+     - 1.7047 ns
+     - 2.3508 ns
+     - 1.7047 ns
+   * - hold slack
+     - 0.3641 ns
+     - 0.1205 ns
+     - 0.1205 ns
+   * - route violations
+     -
+     -
+     - 0
+   * - derate
+     -
+     -
+     - 5%
+
+The worst setup path is an analog control output (``a_hi[9]``, 1.10 ns from the rising edge at
+slow). The worst hold path runs between two stages of the scan shift register at fast. The layout
+holds 565 cells (107 flip-flops, 25 clock buffers) on 10,066 um2, 41% of the core, in a die of about
+193 um by 193 um. The run took 3 minutes 29 seconds of wall time on two cores, of which detailed
+routing took 115 s and converged to no violation in its fourth pass.
+
+``signoff sim`` needs ``build/comparator_latch_input.spice``, which every simulation of
+``signoff/adc.toml`` includes, and without it the flow bench stopped before it ran. It comes from
+``make build``, or alone from ``make build/comparator_latch_input.spice``.

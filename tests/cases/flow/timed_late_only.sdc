@@ -1,0 +1,3 @@
+current_design adc_ctrl
+create_clock -name clk -period 62.5000 [get_ports {clk}]
+set_timing_derate -late 1.0500
