@@ -5,7 +5,7 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# The flow sources this file again once the tree is built, and the timing from then on sees the tree.
+# The flow reads this file again once the tree is built, and the tree is timed from then on.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
@@ -29,14 +29,16 @@ set_load 0.010 $data_outputs
 # COMPARATOR DECISIONS
 # The comparators evaluate while clk is low, and their SR latches hold each decision until after the
 # next rising edge, so the inputs are timed from the falling edge. A decision may take 25 ns (the
-# comparator limit is 4 ns at 1 mV, and smaller inputs take longer), which leaves the controller 6.25 ns.
+# comparator row allows 4 ns at 1 mV, and smaller inputs take longer), which leaves the controller
+# 6.25 ns.
 set_input_delay -clock clk -clock_fall -max 25.0 $decisions
 set_input_delay -clock clk -clock_fall -min 0.0 $decisions
 
 # CONTROL INPUTS
 # rst_n, en, test and test_scan come from registers of the microcontroller on the rising edge of
-# the same clock. rst_n asserts asynchronously but is released on a clock edge, so it keeps its
-# recovery and removal checks. A minimum of zero makes hold repair cover a source with no clock-to-output delay.
+# the same clock, and their paths outside are given 40% of the period. rst_n asserts asynchronously
+# but is released on a clock edge, so it keeps its recovery and removal checks. A minimum of zero
+# makes hold repair cover a source with no clock-to-output delay.
 set_input_delay -clock clk -max [expr {0.4 * $clk_period}] $controls
 set_input_delay -clock clk -min 0.0 $controls
 
@@ -48,6 +50,6 @@ set_output_delay -clock clk -clock_fall -max [expr {$clk_period / 2 - 3.0}] $ana
 set_output_delay -clock clk -clock_fall -min 0.0 $analog_outputs
 
 # DATA OUTPUTS
-# Captured by the microcontroller on the next rising edge.
+# Captured by the microcontroller on the next rising edge, with 40% of the period for its side.
 set_output_delay -clock clk -max [expr {0.4 * $clk_period}] $data_outputs
 set_output_delay -clock clk -min 0.0 $data_outputs
