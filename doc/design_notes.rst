@@ -508,8 +508,9 @@ smaller inputs take longer), which leaves the controller 6.25 ns. The analog con
 their buffers 3 ns after the rising edge. ``rst_n`` is released on a clock edge by the
 microcontroller, so it keeps its recovery and removal checks.
 
-**Results.** From ``signoff sim signoff/adc.toml flow`` on commit ``f939b26``, one run of the whole
-flow. An earlier run of the same flow settings gave the same layout and figures.
+**Results.** From ``signoff sim signoff/adc.toml flow`` on commit ``08ab2fb``, one run of the whole
+flow. Five earlier runs of the same settings (on ``f939b26`` and before it) gave the same layout
+and figures.
 
 .. list-table::
    :header-rows: 1
@@ -538,13 +539,14 @@ flow. An earlier run of the same flow settings gave the same layout and figures.
 The worst setup path is an analog control output (``a_hi[9]``, 1.10 ns from the rising edge at
 slow). The worst hold path runs between two stages of the scan shift register at fast. The layout
 holds 565 cells (107 flip-flops, 25 clock buffers) on 10,066 um2, 41% of the core, in a die of about
-193 um by 193 um. The run took 3 minutes 51 seconds of wall time on two cores (3 minutes 29 seconds
-in the earlier run). Detailed routing took 116 s of it and reached no violation in its fourth pass.
+193 um by 193 um. The run took 3 minutes 39 seconds of wall time on two cores (3 minutes 12 seconds
+to 3 minutes 51 seconds in the earlier runs). Detailed routing took 108 to 116 s of it and reached
+no violation in its fourth pass.
 
 **Tracks.** With the platform's own tracks and layer adjustment of 0.05 in place of ours (the flow's
 ``make finish`` with ``MAKE_TRACKS`` and ``FASTROUTE_TCL`` set to the platform's files), and every
 other setting the same, the flow took 8 minutes 18 seconds. Pin access in global routing took 145 s
-where it takes 19 s, and detailed routing 257 s where it takes 116 s. That run also ended with no
+where it takes 19 s, and detailed routing 257 s where it takes 108 to 116 s. That run also ended with no
 violation, 1.6983 ns of setup and 0.1236 ns of hold slack.
 
 ``signoff sim`` needs ``build/comparator_latch_input.spice``, which every simulation of
