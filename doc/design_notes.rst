@@ -546,8 +546,8 @@ no violation in its fourth pass.
 **Tracks.** With the platform's own tracks and layer adjustment of 0.05 in place of ours (the flow's
 ``make finish`` with ``MAKE_TRACKS`` and ``FASTROUTE_TCL`` set to the platform's files), and every
 other setting the same, the flow took 8 minutes 18 seconds. Pin access in global routing took 145 s
-where it takes 19 s, and detailed routing 257 s where it takes 108 to 116 s. That run also ended with no
-violation, 1.6983 ns of setup and 0.1236 ns of hold slack.
+where it takes 19 s, and detailed routing 257 s where it takes 108 to 116 s. That run also ended
+with no violation, 1.6983 ns of setup and 0.1236 ns of hold slack.
 
 ``signoff sim`` needs ``build/comparator_latch_input.spice``, which every simulation of
 ``signoff/adc.toml`` includes, and without it the flow bench stopped before it ran. It comes from
