@@ -68,23 +68,33 @@ def commit():
     return head + (" with uncommitted changes" if changed else "")
 
 
+def write(target, pairs, corner, run_commit):
+    """The frames as a tester dump, with data_a and data_b of each conversion as comment lines."""
+    comments = [f"python3 -m bidbranch.scan_dump, run {RUN}, corner {corner}, commit {run_commit}"]
+    for one, bits in pairs:
+        comments.append(f"conversion sampled at {one.sampled_at * 1e6:.4f} us, input {one.input_lsb:.2f} LSB: "
+                        f"data_a {conversions.bit_text(one.bits_a)} data_b {conversions.bit_text(one.bits_b)}")
+    frames_a = np.array([bits[:tester.DECISIONS] for _, bits in pairs])
+    frames_b = np.array([bits[tester.DECISIONS:] for _, bits in pairs])
+    tester.write_dump(target, frames_a, frames_b, comments)
+
+
+def decode(data, vdd, lsb):
+    """(conversion, 24 frame bits) of every frame in the record."""
+    pairs = match(frames(*cycle_values(data, vdd)), conversions.read(data, vdd, lsb))
+    if not pairs:
+        raise BenchError("no scan frame was shifted out")
+    return pairs
+
+
 def main():
     vref, vdd = corner_value("VREF"), corner_value("VDD")
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise BenchError("SIGNOFF_CORNER is not set")
-    data = read_wrdata(run_folder() / "scan_data.txt", COLUMNS)
-    pairs = match(frames(*cycle_values(data, vdd)), conversions.read(data, vdd, vref / 512))
-    if not pairs:
-        raise BenchError("no scan frame was shifted out")
-
-    comments = [f"python3 -m bidbranch.scan_dump, run {RUN}, corner {corner}, commit {commit()}"]
-    for one, bits in pairs:
-        comments.append(f"conversion sampled at {one.sampled_at * 1e6:.4f} us, input {one.input_lsb:.2f} LSB: "
-                        f"data_a {conversions.bit_text(one.bits_a)} data_b {conversions.bit_text(one.bits_b)}")
+    pairs = decode(read_wrdata(run_folder() / "scan_data.txt", COLUMNS), vdd, vref / 512)
     target = ROOT / "tests" / "cases" / f"scan_dump_{corner}.txt"
-    tester.write_dump(target, np.array([bits[:tester.DECISIONS] for _, bits in pairs]),
-                      np.array([bits[tester.DECISIONS:] for _, bits in pairs]), comments)
+    write(target, pairs, corner, commit())
 
     for one, bits in pairs:
         print(f"frame of the conversion at {one.sampled_at * 1e6:.3f} us: {conversions.bit_text(bits)}, "

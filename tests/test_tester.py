@@ -1,0 +1,306 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bidbranch import calibration, conversions, measure, reconstruct, scan_dump, tester, weights
+from converter_record import LSB, VDD, record, write
+
+ROOT = Path(__file__).resolve().parent.parent
+SCAN_DUMP = ROOT / "tests" / "cases" / "scan_dump_typ.txt"
+NOMINAL = weights.load()
+SCALE = calibration.nominal_scale(NOMINAL)
+CONVERSIONS = 24_000
+
+
+def searched_part(conversions=CONVERSIONS, errors_a=None, errors_b=None, noise=0.25, seed=3):
+    """Bits of an ideal search of a -1 dBFS sine with planted analog weight errors (LSB per decision)."""
+    rng = np.random.default_rng(seed)
+    levels = 512 * 10 ** (-1 / 20) * np.sin(2 * np.pi * 0.1234567 * np.arange(conversions))
+    analog_a = SCALE + (np.zeros(12) if errors_a is None else errors_a)
+    analog_b = SCALE + (np.zeros(12) if errors_b is None else errors_b)
+    signs_a = tester.search(levels + NOMINAL["delta"] + 0.7, analog_a, noise, rng)
+    signs_b = tester.search(levels - 0.4, analog_b, noise, rng)
+    return (signs_a > 0).astype(np.int8), (signs_b > 0).astype(np.int8)
+
+
+def run_tester(*arguments):
+    return subprocess.run([sys.executable, "-m", "bidbranch.tester", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def short_dump(path, lines, comments=("test dump",)):
+    path.write_text("".join(f"# {comment}\n" for comment in comments) + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+GOOD_LINE = "101010101010" + "010101010101"
+
+
+# READING A DUMP
+def test_write_and_read_back(tmp_path):
+    bits_a, bits_b = searched_part(50)
+    tester.write_dump(tmp_path / "d.txt", bits_a, bits_b, ["generator line", "second comment"])
+    dump = tester.read_dump(tmp_path / "d.txt")
+    assert dump.header_line == 3 and dump.last_line == 53
+    assert np.array_equal(dump.bits_a, bits_a) and np.array_equal(dump.bits_b, bits_b)
+    assert (tmp_path / "d.txt").read_text().split("\n")[2] == tester.HEADER
+
+
+def test_a_comes_first_on_each_line(tmp_path):
+    tester.write_dump(tmp_path / "d.txt", np.ones((1, 12)), np.zeros((1, 12)))
+    assert (tmp_path / "d.txt").read_text().split("\n")[1] == "1" * 12 + "0" * 12
+
+
+GARBLED = {
+    "header missing": ([GOOD_LINE, GOOD_LINE], 2, "header"),
+    "format unknown": (["format=bidbranch-bits-2 polarity=1-above order=A,B", GOOD_LINE], 2, "format=bidbranch-bits-2"),
+    "polarity inverted": (["format=bidbranch-bits-1 polarity=1-below order=A,B", GOOD_LINE], 2, "polarity=1-below"),
+    "order B first": (["format=bidbranch-bits-1 polarity=1-above order=B,A", GOOD_LINE], 2, "order=B,A"),
+    "key missing": (["format=bidbranch-bits-1 order=A,B", GOOD_LINE], 2, "polarity=(missing)"),
+    "key unknown": ([tester.HEADER + " clock=16M", GOOD_LINE], 2, "clock (unknown)"),
+    "not key=value": (["bidbranch bits", GOOD_LINE], 2, "header"),
+    "short line": ([tester.HEADER, GOOD_LINE, GOOD_LINE[:-1]], 4, "23 characters"),
+    "long line": ([tester.HEADER, GOOD_LINE + "0", GOOD_LINE], 3, "25 characters"),
+    "empty line": ([tester.HEADER, GOOD_LINE, "", GOOD_LINE], 4, "0 characters"),
+    "a 2": ([tester.HEADER, GOOD_LINE[:5] + "2" + GOOD_LINE[6:]], 3, "'2'"),
+    "a space": ([tester.HEADER, GOOD_LINE[:23] + " "], 3, "' '"),
+    "comment after the header": ([tester.HEADER, GOOD_LINE, "# late comment" + "0" * 10], 4, "'#'"),
+    "no conversion": ([tester.HEADER], 2, "no conversion"),
+    "only comments": ([], 1, "ends before the header"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_dump_names_the_line(tmp_path, case):
+    lines, number, words = GARBLED[case]
+    path = short_dump(tmp_path / "d.txt", lines)
+    with pytest.raises(tester.DumpError) as caught:
+        tester.read_dump(path)
+    assert str(caught.value).startswith(f"{path}:{number}: ")
+    assert words in str(caught.value)
+
+
+def test_missing_dump_fails(tmp_path):
+    with pytest.raises(tester.DumpError, match="can't be read"):
+        tester.read_dump(tmp_path / "none.txt")
+
+
+def test_too_few_conversions(tmp_path):
+    bits_a, bits_b = searched_part(tester.MIN_CONVERSIONS - 1)
+    tester.write_dump(tmp_path / "d.txt", bits_a, bits_b)
+    with pytest.raises(tester.DumpError, match=f"{tmp_path / 'd.txt'}:{tester.MIN_CONVERSIONS}: .*too few"):
+        tester.fit(tester.read_dump(tmp_path / "d.txt"), NOMINAL)
+
+
+def test_steady_input_teaches_too_little(tmp_path):
+    levels = np.full(tester.MIN_CONVERSIONS, 100.3)
+    bits_a = np.array([reconstruct.search(100.3, NOMINAL, NOMINAL["delta"])] * len(levels))
+    bits_b = np.array([reconstruct.search(100.3, NOMINAL)] * len(levels))
+    tester.write_dump(tmp_path / "d.txt", bits_a, bits_b)
+    with pytest.raises(tester.DumpError, match="only 0 of .* updated the weights"):
+        tester.fit(tester.read_dump(tmp_path / "d.txt"), NOMINAL)
+
+
+# FIT
+def test_swapped_branches_refused(tmp_path):
+    bits_a, bits_b = searched_part(tester.MIN_CONVERSIONS)
+    tester.write_dump(tmp_path / "d.txt", bits_b, bits_a, ["first comment"])
+    with pytest.raises(tester.DumpError) as caught:
+        tester.fit(tester.read_dump(tmp_path / "d.txt"), NOMINAL)
+    figure = float(re.search(r"is (-?[0-9.]+) LSB", str(caught.value))[1])
+    assert str(caught.value).startswith(f"{tmp_path / 'd.txt'}:2: the branches are swapped")
+    assert figure == pytest.approx(-NOMINAL["delta"] - 1.1, abs=1.0)
+
+
+def test_mean_difference_is_delta_in_order(tmp_path):
+    bits_a, bits_b = searched_part(2000)
+    tester.write_dump(tmp_path / "d.txt", bits_a, bits_b)
+    assert tester.mean_difference(tester.read_dump(tmp_path / "d.txt"), NOMINAL) == pytest.approx(NOMINAL["delta"] + 1.1, abs=0.5)
+
+
+def test_planted_errors_recovered_from_searched_part(tmp_path):
+    # The errors sum to zero, so the gain anchor leaves the other weights where they were.
+    errors_a = np.zeros(12)
+    errors_b = np.zeros(12)
+    errors_a[[0, 2]] = [2.0, -1.0]
+    errors_b[[1, 3]] = [-1.5, 0.5]
+    tester.write_dump(tmp_path / "clean.txt", *searched_part())
+    tester.write_dump(tmp_path / "planted.txt", *searched_part(errors_a=errors_a, errors_b=errors_b))
+    reference = tester.fit(tester.read_dump(tmp_path / "clean.txt"), NOMINAL)
+    result = tester.fit(tester.read_dump(tmp_path / "planted.txt"), NOMINAL)
+    assert result.applied == CONVERSIONS and result.skipped == 0
+    assert np.abs(result.weights_a - reference.weights_a - errors_a).max() < 0.2
+    assert np.abs(result.weights_b - reference.weights_b - errors_b).max() < 0.2
+
+
+# SCREEN
+def made_fit(delta=NOMINAL["delta"], errors_a=None, errors_b=None, epsilon=0.45):
+    estimate = calibration.start(NOMINAL, delta=delta)
+    estimate.weights_a[0] += 0 if errors_a is None else errors_a
+    estimate.weights_b[0] += 0 if errors_b is None else errors_b
+    return tester.Fit(estimate, CONVERSIONS, CONVERSIONS, delta, epsilon)
+
+
+@pytest.mark.parametrize("delta, passed", [(23.5, False), (24.5, True), (32.6, True), (39.5, True), (40.5, False), (-32.6, False)])
+def test_delta_window(delta, passed):
+    assert tester.screen(made_fit(delta=delta), NOMINAL).delta_ok is passed
+
+
+def test_worst_deviation_against_its_own_limit():
+    errors = np.zeros(12)
+    errors[0], errors[8] = 3.0, -0.6
+    branch, step, deviation = tester.worst_deviation(made_fit(errors_a=errors), NOMINAL)
+    assert (branch, step, deviation) == ("A", 9, pytest.approx(-0.6))
+    assert not tester.screen(made_fit(errors_a=errors), NOMINAL).deviation_ok
+
+
+@pytest.mark.parametrize("worse", ["A", "B"])
+def test_worst_deviation_in_both_orders(worse):
+    small, large = np.zeros(12), np.zeros(12)
+    small[1], large[1] = 4.0, -9.0
+    errors = {"A": large, "B": small} if worse == "A" else {"A": small, "B": large}
+    result = made_fit(errors_a=errors["A"], errors_b=errors["B"])
+    assert tester.worst_deviation(result, NOMINAL) == (worse, 2, pytest.approx(-9.0))
+    assert tester.screen(result, NOMINAL).deviation_ok
+
+
+def test_deviation_beyond_redundancy_fails():
+    errors = np.zeros(12)
+    errors[3] = 9.0
+    verdict = tester.screen(made_fit(errors_b=errors), NOMINAL)
+    assert verdict.deviation == ("B", 4, pytest.approx(9.0)) and not verdict.deviation_ok and not verdict.passed
+
+
+def test_predicted_sndr_of_nominal_part():
+    # Quantization alone: each branch leaves about 0.31 LSB rms and the average of the two about 0.25.
+    sndr = tester.predicted_sndr(made_fit(epsilon=0.0))
+    assert 60.5 < sndr < 64.0
+
+
+def test_predicted_sndr_falls_with_noise():
+    quiet = tester.predicted_sndr(made_fit(epsilon=0.3))
+    loud = tester.predicted_sndr(made_fit(epsilon=0.9))
+    assert quiet > tester.MIN_SNDR_DB > loud
+    assert quiet - loud > 4
+
+
+def test_predicted_sndr_sees_a_gap():
+    errors = np.zeros(12)
+    errors[1] = 30.0
+    assert tester.predicted_sndr(made_fit(errors_a=errors, epsilon=0.0)) < tester.predicted_sndr(made_fit(epsilon=0.0)) - 3
+
+
+def test_search_matches_reconstruct():
+    levels = np.array([-400.3, -12.7, 0.4, 255.2, 501.1])
+    signs = tester.search(levels, SCALE, 0.0, np.random.default_rng(0))
+    for level, row in zip(levels, signs):
+        assert np.array_equal(row > 0, reconstruct.search(level, NOMINAL) > 0)
+
+
+# COMMAND LINE
+def test_fit_prints_and_writes(tmp_path):
+    tester.write_dump(tmp_path / "d.txt", *searched_part())
+    done = run_tester("fit", tmp_path / "d.txt", "--out", tmp_path / "w.json")
+    assert done.returncode == 0, done.stderr
+    assert f"updates applied {CONVERSIONS}, skipped 0" in done.stdout
+    assert len(re.findall(r"(?m)^ +\d+ +[0-9.]+ +[0-9.]+ +[0-9.]+$", done.stdout)) == 12
+    assert (tmp_path / "w.json").is_file()
+
+
+def test_screen_passes_a_good_part(tmp_path):
+    tester.write_dump(tmp_path / "d.txt", *searched_part())
+    done = run_tester("screen", tmp_path / "d.txt")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.rstrip().endswith("SCREEN PASS")
+
+
+def test_screen_fails_a_part_beyond_redundancy(tmp_path):
+    errors = np.zeros(12)
+    errors[1] = 30.0
+    tester.write_dump(tmp_path / "d.txt", *searched_part(errors_a=errors))
+    done = run_tester("screen", tmp_path / "d.txt")
+    assert done.returncode == 1
+    assert re.search(r"weight deviation +A step 2 \+[0-9.]+ LSB, limit 16.5 LSB: FAIL", done.stdout)
+    assert done.stdout.rstrip().endswith("SCREEN FAIL")
+
+
+@pytest.mark.parametrize("action", ["fit", "screen"])
+def test_garbled_dump_fails_and_writes_nothing(tmp_path, action):
+    bits_a, bits_b = searched_part()
+    tester.write_dump(tmp_path / "d.txt", bits_a, bits_b)
+    lines = (tmp_path / "d.txt").read_text().split("\n")
+    lines[5000] = lines[5000][:-1]
+    (tmp_path / "d.txt").write_text("\n".join(lines))
+    extra = ["--out", tmp_path / "w.json"] if action == "fit" else []
+    done = run_tester(action, tmp_path / "d.txt", *extra)
+    assert done.returncode != 0
+    assert f"{tmp_path / 'd.txt'}:5001: 23 characters" in done.stderr
+    assert not (tmp_path / "w.json").exists()
+
+
+def test_swapped_dump_fails_and_writes_nothing(tmp_path):
+    bits_a, bits_b = searched_part()
+    tester.write_dump(tmp_path / "d.txt", bits_b, bits_a)
+    done = run_tester("fit", tmp_path / "d.txt", "--out", tmp_path / "w.json")
+    assert done.returncode != 0 and "swapped" in done.stderr
+    assert not (tmp_path / "w.json").exists()
+
+
+# SCAN FRAMES
+def scan_record(levels, garble=None):
+    """A synthetic record whose frames carry the bits of conversions 0, 2, 4 and so on."""
+    time, columns = record(levels, NOMINAL)
+    clock = np.where(((time - 12.5e-9) % 62.5e-9) < 31.25e-9, VDD, 0.0)
+    scan_out, scan_frame = np.zeros_like(time), np.zeros_like(time)
+    for k in range(0, len(levels), 2):
+        start = k * 1e-6 + 1.2e-6
+        bits = np.concatenate([reconstruct.search(levels[k], NOMINAL, NOMINAL["delta"]), reconstruct.search(levels[k], NOMINAL)])
+        scan_frame[(time >= start) & (time < start + 62.5e-9)] = VDD
+        for index, bit in enumerate(bits):
+            scan_out[(time >= start + index * 62.5e-9) & (time < start + (index + 1) * 62.5e-9)] = VDD * bit
+    if garble is not None:
+        scan_out[(time > garble) & (time < garble + 62.5e-9)] = VDD / 2
+    columns.update(clk=clock, scan_out=scan_out, scan_frame=scan_frame)
+    return time, columns
+
+
+def decode_record(tmp_path, *arguments, **options):
+    time, columns = scan_record(*arguments, **options)
+    write(tmp_path / "s.txt", time, columns, scan_dump.COLUMNS)
+    return scan_dump.decode(measure.read_wrdata(tmp_path / "s.txt", scan_dump.COLUMNS), VDD, LSB)
+
+
+def test_frames_decoded_and_written(tmp_path):
+    levels = [-409.9, -265.4, -123.0, 38.3, 185.0, 317.1]
+    pairs = decode_record(tmp_path, levels)
+    assert [round(one.input_lsb, 1) for one, _ in pairs] == [-409.9, -123.0, 185.0]
+    for one, bits in pairs:
+        assert np.array_equal(bits, np.concatenate([one.bits_a, one.bits_b]))
+    scan_dump.write(tmp_path / "dump.txt", pairs, "typ", "0123abcd")
+    dump = tester.read_dump(tmp_path / "dump.txt")
+    assert dump.header_line == 5 and len(dump.bits_a) == 3
+    assert np.array_equal(dump.bits_a[1], reconstruct.search(-123.0, NOMINAL, NOMINAL["delta"]))
+
+
+def test_frame_cut_by_the_record_end_fails(tmp_path):
+    # The record ends at 4 us, within the frame of the third conversion. The clock edge reads half a
+    # time step early because the synthetic clock jumps between two samples.
+    with pytest.raises(measure.BenchError, match="record ends within the frame that starts at 3199.5 ns"):
+        decode_record(tmp_path, [-409.9, -265.4, -123.0])
+
+
+def test_scan_out_between_rails_fails(tmp_path):
+    with pytest.raises(measure.BenchError, match="scan_out sits between the rails"):
+        decode_record(tmp_path, [-409.9, -265.4, -123.0, 38.3], garble=1.5e-6)
+
+
+def test_no_frame_fails(tmp_path):
+    time, columns = scan_record([-409.9, -265.4])
+    columns["scan_frame"][:] = 0
+    write(tmp_path / "s.txt", time, columns, scan_dump.COLUMNS)
+    with pytest.raises(measure.BenchError, match="no scan frame"):
+        scan_dump.decode(measure.read_wrdata(tmp_path / "s.txt", scan_dump.COLUMNS), VDD, LSB)
