@@ -7,7 +7,7 @@ vref vref 0 {vref}
 
 * CLOCK, RESET AND MODE
 * test and test_scan stay high, so delta is switched and every second conversion is shifted out. The
-* sampling edges are at 375 ns plus 1 us steps, and the frame of the fifth conversion ends at 5687.5 ns.
+* sampling edges are at 375 ns plus 1 us steps, and the frame of the fifth conversion ends at 6687.5 ns.
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)
 vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
 ven en 0 pwl(0 0 150n 0 150.1n {vdd})
@@ -39,7 +39,7 @@ rsrcn srcn vinn 100
 + v(data_b11) v(data_b10) v(data_b9) v(data_b8) v(data_b7) v(data_b6) v(data_b5) v(data_b4) v(data_b3) v(data_b2) v(data_b1) v(data_b0)
 
 .control
-tran 1n 5.75u
+tran 1n 6.75u
 linearize
 wrdata scan_data.txt v(srcp) v(srcn) v(sample) v(data_valid)
 + v(data_a11) v(data_a10) v(data_a9) v(data_a8) v(data_a7) v(data_a6) v(data_a5) v(data_a4) v(data_a3) v(data_a2) v(data_a1) v(data_a0)
