@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typ
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all help build setup weights stimulus test unit signoff bench pending clean
+.PHONY: all help build setup weights stimulus test unit signoff bench fit screen pending clean
 
 all: signoff
 
@@ -13,6 +13,8 @@ help:
 	@echo "make build       nominal weights, cosimulation object, controller harness, synthesised controller, SFDR stimulus"
 	@echo "make unit        unit tests (pytest), after the builds that they need"
 	@echo "make bench BENCH=dc [CORNER=typ] [SAMPLES=N]   one bench of signoff/adc.toml at one corner"
+	@echo "make fit DUMP=path [OUT=path]   LMS fit of one part from a dump of its raw bits; OUT writes the weights"
+	@echo "make screen DUMP=path           the same fit, then pass or fail against the tester limits"
 	@echo "make signoff     whole sign-off runs of signoff/adc.toml and signoff/comparator.toml, then the pending list"
 	@echo "make test        set-up, build, unit tests and sign-off, as CI runs them"
 	@echo "make dc-mismatch dc bench with 5 mismatch samples at typ, slow and fast (outside CI)"
@@ -55,6 +57,14 @@ signoff: setup build
 $(if $(filter bench,$(MAKECMDGOALS)),$(if $(BENCH),,$(error make bench needs BENCH=NAME, a [[bench]] name of signoff/adc.toml)))
 bench: build
 	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER)$(if $(SAMPLES), --samples $(SAMPLES))
+
+# PRODUCTION TESTER
+$(if $(filter fit screen,$(MAKECMDGOALS)),$(if $(DUMP),,$(error make fit and make screen need DUMP=path, a dump of raw bit pairs)))
+fit:
+	$(PYTHON) -m bidbranch.tester fit $(DUMP)$(if $(OUT), --out $(OUT))
+
+screen:
+	$(PYTHON) -m bidbranch.tester screen $(DUMP)
 
 pending:
 	@echo "signoff/pending:"

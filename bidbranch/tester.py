@@ -2,7 +2,6 @@
 import argparse
 import dataclasses
 import json
-import math
 import os
 import sys
 from pathlib import Path
@@ -16,9 +15,9 @@ HEADER = "format=bidbranch-bits-1 polarity=1-above order=A,B"
 HEADER_FIELDS = dict(field.split("=") for field in HEADER.split())
 
 # FIT LIMITS
-# With planted weight errors of up to 2 LSB, model dumps of a -1 dBFS sine needed about 60k
-# conversions before every fitted weight settled within 0.1 LSB of its analog value.
-MIN_CONVERSIONS = 20_000
+# Typical model parts converting a -1 dBFS sine, with planted errors of up to 8 LSB, needed up to 15k
+# conversions before every recovered error was within 0.2 LSB and up to 25k for 0.1 LSB.
+MIN_CONVERSIONS = 30_000
 SWAPPED_BELOW_LSB = -16.0  # halfway from no delta to a delta of -32
 
 # SCREEN LIMITS
@@ -28,9 +27,9 @@ DELTA_MIN_LSB = 24.0
 DELTA_MAX_LSB = 40.0
 
 # A weight that is off by more than the redundancy of its step leaves a gap in the search that no
-# digital weight can close. Redundancy of steps 1 to 10 from the range table of the architecture.
-# Step 11 and the last decision are left to the SNDR figure, because comparator noise pulls their
-# fitted weights well below nominal (about -0.4 LSB at 0.25 LSB rms) without any gap.
+# digital weight can close. The limits are the planned redundancy of steps 1 to 10.
+# Step 11 and the last decision are left to the SNDR figure, because decision noise pulls their
+# fitted weights 0.25 to 0.4 LSB below nominal without any gap.
 WEIGHT_LIMITS_LSB = np.array([32.5, 16.5, 16.5, 8.5, 4.5, 2.5, 2.5, 0.5, 0.5, 0.5])
 
 MIN_SNDR_DB = 56.0

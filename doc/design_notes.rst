@@ -459,3 +459,104 @@ Power bench
   edges (0.44 to 1.94 us) with the default and the KLU solver, with damped trapezoidal integration
   and with a 1 ns step limit. An sg13g2_buf_16 drives the clock now, and the 2.26 us run completes
   in about 20 minutes at typ.
+
+Production tester
+-----------------
+
+A production tester reads each part's raw decisions through the test mode, with TEST and TEST_SCAN
+high, and runs the same split-delta LMS updates as the firmware (``bidbranch.calibration``) on them.
+``make fit DUMP=path`` prints the fitted weights of both branches, delta and the number of updates
+applied and skipped, and with ``OUT=path`` it also writes them to a JSON file. ``make screen
+DUMP=path`` fits the same way and then passes or fails the part against the limits below. Both exit
+non-zero on any error, and ``make screen`` also on a failed part. Nothing is written unless the fit
+succeeds.
+
+**Dump format.** A dump is plain text:
+
+- comment lines starting with ``#``, only before the header; a committed dump's first line names its
+  generator, run, corner and commit;
+- the header ``format=bidbranch-bits-1 polarity=1-above order=A,B``, which states that a 1 means the
+  input was above the DAC level and that branch A comes first;
+- one line of exactly 24 characters ``0`` or ``1`` for each conversion, A's 12 decisions and then
+  B's, first decision first.
+
+A missing or different header, a short or long line, an empty line, a character other than 0 or 1
+and a dump without conversions are refused, with the file and line named.
+
+**Checks before the fit.** With nominal weights the mean of X_A - X_B is about +delta in the stated
+order and about -delta with the branches swapped. A mean below -16 LSB, halfway between no delta and
+-32, is refused as swapped and the figure is printed. A dump of fewer than 30,000 conversions is
+refused, and so is one in which fewer than 30,000 conversions updated the weights (the rest being
+at an end of their range or in records whose B codes span less than half of full scale).
+
+We set that minimum from dumps of typical model parts (``model.Parameters.typical()``, seeds 11 and
+12) converting a -1 dBFS sine, with planted errors of 2 and 8 LSB on step 1 and 0.5 to 1.5 LSB on
+steps 2 to 7, summing to zero over both branches. The recovered error of every weight (fit of the
+planted part minus fit of the same part without errors) was within 0.2 LSB after 6,000 to 15,000
+conversions and within 0.1 LSB after 9,000 to 25,000, and then stayed within about 0.06 LSB. The
+tests recover 8 LSB errors from 40,000 conversions within 0.1 LSB.
+
+**Screen limits.**
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - reason
+   * - fitted delta
+     - 24 to 40 LSB
+     - the delta step is 32 LSB within 2 LSB in test mode, and the fit adds the offset difference of
+       the two comparators, about 5.6 LSB at 3 sigma
+   * - step weight minus nominal, steps 1 to 10
+     - 32.5, 16.5, 16.5, 8.5, 4.5, 2.5, 2.5, 0.5, 0.5, 0.5 LSB
+     - the planned redundancy of each step, because a larger error leaves a gap in the search that
+       no digital weight can close
+   * - predicted SNDR
+     - at least 56 dB
+     - the calibrated SNDR of the specification
+
+The screen prints the step whose deviation is largest against its own limit. Step 11 and the last
+decision are not held to a deviation, because decision noise pulls their fitted weights 0.25 to
+0.4 LSB below nominal without any gap (0.27 and 0.25 LSB on a typical model part, none without
+noise). The SNDR figure covers them.
+
+The predicted SNDR is that of a -1 dBFS coherent sine (8,192 conversions, 1,021 cycles) converted
+by an ideal search whose analog weights and delta are the fitted ones, with Gaussian noise of the
+post-fit rms of epsilon added to every decision, and reconstructed with the fitted weights. That
+epsilon also carries the quantization of both branches, so the figure errs low. A typical model part
+of 40,000 conversions screens at 60.0 dB with an epsilon of 0.44 LSB rms. With 24 LSB planted on
+step 2 of A, about 5 LSB past the redundancy of that step in the nominal weights, the fitted step 2
+is 20.4 LSB high and the part fails on the deviation, while its predicted SNDR is still 57.4 dB.
+
+**Scan dump from transistors.** ``benches/scan_dump.sp`` runs the whole converter with the RTL
+controller at typ, with TEST and TEST_SCAN high, for 6.75 us. That holds six conversions and the
+frames of the first, third and fifth. Each input level sits at least 0.35 LSB from every nominal
+decision level of either branch and changes 12.5 ns after ``sample`` rises. The post
+(``bidbranch.scan_dump``) reads scan_out and scan_frame late in each clock cycle, matches each frame
+to the conversion sampled before it and writes ``tests/cases/scan_dump_typ.txt``, with data_a and
+data_b of the same conversions as comment lines. ``make scan-dump`` reruns it outside CI
+(``benches/scan_dump.toml``), and the run took 8.5 minutes on one thread. On the merge commit
+``47109ca`` every frame equals data_a and data_b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - output, nominal weights
+     - X_A - X_B
+   * - -409.90 LSB
+     - -409.87 LSB
+     - 32.50 LSB
+   * - -123.00 LSB
+     - -123.03 LSB
+     - 32.50 LSB
+   * - 185.00 LSB
+     - 185.04 LSB
+     - 32.60 LSB
+
+The tests check the polarity and branch order of these real bits: the output with nominal weights
+lands on the input, and the mean of X_A - X_B is +32.5 LSB, so the dump is not taken as swapped.
+Three conversions are far below the 30,000 that the fit needs, so ``make fit`` and ``make screen``
+refuse this dump for too few conversions. A transistor run long enough to fit is out of reach
+(about 1.2 minutes a conversion), so the fit and screen are shown on model dumps only.

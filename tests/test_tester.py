@@ -6,14 +6,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bidbranch import calibration, conversions, measure, reconstruct, scan_dump, tester, weights
+from bidbranch import calibration, measure, model, reconstruct, scan_dump, tester, weights
 from converter_record import LSB, VDD, record, write
 
 ROOT = Path(__file__).resolve().parent.parent
 SCAN_DUMP = ROOT / "tests" / "cases" / "scan_dump_typ.txt"
 NOMINAL = weights.load()
 SCALE = calibration.nominal_scale(NOMINAL)
-CONVERSIONS = 24_000
+CONVERSIONS = 32_000
+MODEL_CONVERSIONS = 40_000
 
 
 def searched_part(conversions=CONVERSIONS, errors_a=None, errors_b=None, noise=0.25, seed=3):
@@ -30,6 +31,10 @@ def searched_part(conversions=CONVERSIONS, errors_a=None, errors_b=None, noise=0
 def run_tester(*arguments):
     return subprocess.run([sys.executable, "-m", "bidbranch.tester", *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True)
+
+
+def run_make(action, dump):
+    return subprocess.run(["make", "-s", action, f"DUMP={dump}"], cwd=ROOT, capture_output=True, text=True)
 
 
 def short_dump(path, lines, comments=("test dump",)):
@@ -304,3 +309,91 @@ def test_no_frame_fails(tmp_path):
     write(tmp_path / "s.txt", time, columns, scan_dump.COLUMNS)
     with pytest.raises(measure.BenchError, match="no scan frame"):
         scan_dump.decode(measure.read_wrdata(tmp_path / "s.txt", scan_dump.COLUMNS), VDD, LSB)
+
+
+# MODEL PARTS
+def model_part(path, seed, errors_a=None, errors_b=None, conversions=MODEL_CONVERSIONS):
+    """Dump of a typical model part converting a -1 dBFS sine, with planted errors in LSB per decision."""
+    parts = model.draw(model.Parameters.typical(), 1, seed, weight_errors_a=errors_a, weight_errors_b=errors_b)
+    level, slope = model.sine(conversions, cycles=3001, length=8 * model.TEST_LENGTH)
+    bits_a, bits_b = model.convert(parts, level, seed + 100, slope)
+    tester.write_dump(path, bits_a[0], bits_b[0], [f"model part, seed {seed}"])
+    return path
+
+
+def test_planted_errors_recovered_from_model_part(tmp_path):
+    # The errors sum to zero, so the gain anchor leaves the fitted weights of the clean part in place.
+    errors_a, errors_b = np.zeros(12), np.zeros(12)
+    errors_a[[0, 2, 5]] = [8.0, -1.0, -0.5]
+    errors_b[[0, 1, 3, 6]] = [-8.0, 1.5, -1.0, 1.0]
+    reference = tester.fit(tester.read_dump(model_part(tmp_path / "clean.txt", 11)), NOMINAL)
+    result = tester.fit(tester.read_dump(model_part(tmp_path / "planted.txt", 11, errors_a, errors_b)), NOMINAL)
+    assert np.abs(result.weights_a - reference.weights_a - errors_a).max() < 0.1
+    assert np.abs(result.weights_b - reference.weights_b - errors_b).max() < 0.1
+
+
+def test_swapped_model_dump_refused(tmp_path):
+    dump = tester.read_dump(model_part(tmp_path / "d.txt", 12))
+    tester.write_dump(tmp_path / "swapped.txt", dump.bits_b, dump.bits_a)
+    done = run_make("fit", tmp_path / "swapped.txt")
+    figure = float(re.search(r"is (-?[0-9.]+) LSB", done.stderr)[1])
+    assert done.returncode != 0 and "swapped" in done.stderr
+    assert -40 < figure < -24
+
+
+def test_make_screen_passes_a_good_model_part(tmp_path):
+    done = run_make("screen", model_part(tmp_path / "d.txt", 11))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.rstrip().endswith("SCREEN PASS")
+    done = run_make("fit", tmp_path / "d.txt")
+    assert done.returncode == 0 and f"updates applied {MODEL_CONVERSIONS}, skipped 0" in done.stdout
+
+
+def test_make_screen_fails_a_model_part_beyond_redundancy(tmp_path):
+    # 24 LSB on step 2 is about 5 LSB past its redundancy, so the search has a gap.
+    errors = np.zeros(12)
+    errors[1] = 24.0
+    done = run_make("screen", model_part(tmp_path / "d.txt", 11, errors_a=errors))
+    assert done.returncode != 0 and done.stdout.rstrip().endswith("SCREEN FAIL")
+    assert re.search(r"weight deviation +A step 2 \+[0-9.]+ LSB, limit 16.5 LSB: FAIL", done.stdout)
+
+
+# TRANSISTOR SCAN DUMP
+def scan_dump_conversions():
+    """(input LSB, data_a, data_b) of each frame, from the comment lines of the committed dump."""
+    text = SCAN_DUMP.read_text()
+    found = re.findall(r"(?m)^# conversion sampled at [0-9.]+ us, input (-?[0-9.]+) LSB: data_a ([01]{12}) data_b ([01]{12})$", text)
+    return [(float(level), np.array(list(a), int), np.array(list(b), int)) for level, a, b in found]
+
+
+def test_scan_dump_names_its_run():
+    first = SCAN_DUMP.read_text().split("\n")[0]
+    assert first.startswith("# python3 -m bidbranch.scan_dump, run make scan-dump")
+    assert re.search(r"corner typ, commit [0-9a-f]{12}$", first)
+
+
+def test_scan_bits_are_data_a_and_data_b():
+    dump = tester.read_dump(SCAN_DUMP)
+    rows = scan_dump_conversions()
+    assert len(rows) == len(dump.bits_a) == 3
+    for (_, data_a, data_b), frame_a, frame_b in zip(rows, dump.bits_a, dump.bits_b):
+        assert np.array_equal(frame_a, data_a) and np.array_equal(frame_b, data_b)
+
+
+def test_scan_bits_have_the_stated_polarity():
+    # A 1 means the input was above the DAC level, so the nominal reconstruction lands on the input.
+    dump = tester.read_dump(SCAN_DUMP)
+    for (level, _, _), frame_a, frame_b in zip(scan_dump_conversions(), dump.bits_a, dump.bits_b):
+        assert reconstruct.output(frame_a, frame_b, NOMINAL) == pytest.approx(level, abs=2.0)
+        assert abs(reconstruct.output(1 - frame_a, 1 - frame_b, NOMINAL) - level) > 50
+
+
+def test_scan_dump_delta_before_the_fit():
+    assert tester.mean_difference(tester.read_dump(SCAN_DUMP), NOMINAL) == pytest.approx(32, abs=3)
+
+
+@pytest.mark.parametrize("action", ["fit", "screen"])
+def test_scan_dump_is_too_short_to_fit(action):
+    done = run_make(action, SCAN_DUMP)
+    assert done.returncode != 0
+    assert f"{SCAN_DUMP}:8: 3 conversions, too few for the LMS to converge" in done.stderr

@@ -79,7 +79,8 @@ Two commands do all set-up on a fresh machine:
 | `make test` | the same, with the unit tests (pytest) run before sign-off; `.ci/run` calls it |
 | `make unit` | builds the cosimulation object and the controller harness, then runs the unit tests |
 | `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`); `SAMPLES=N` sets the mismatch samples |
-| `make dc-mismatch`, `make crossings`, `make vref-wire` | runs outside CI: the dc bench with 5 mismatch samples at each corner, the comparator, sampler and delta benches at the crossings of the ranges, and the dc bench with VREF fed through 10 Ohm and 2 nH |
+| `make fit DUMP=path`, `make screen DUMP=path` | the production tester on a dump of raw bit pairs: LMS fit with the weights and delta printed (`OUT=path` writes them), then pass or fail against the limits in `doc/design_notes.rst` |
+| `make dc-mismatch`, `make crossings`, `make vref-wire`, `make scan-dump` | runs outside CI: the dc bench with 5 mismatch samples at each corner, the comparator, sampler and delta benches at the crossings of the ranges, the dc bench with VREF fed through 10 Ohm and 2 nH, and the whole converter in scan mode, which rewrites `tests/cases/scan_dump_typ.txt` |
 | `make help` | lists the targets |
 
 While designing, one bench at one corner is run with
