@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typ
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all help build setup weights stimulus test unit signoff bench pending clean
+.PHONY: all help build setup weights stimulus test unit signoff bench fit screen pending clean
 
 all: signoff
 
@@ -13,12 +13,15 @@ help:
 	@echo "make build       nominal weights, cosimulation object, controller harness, synthesised controller, SFDR stimulus"
 	@echo "make unit        unit tests (pytest), after the builds that they need"
 	@echo "make bench BENCH=dc [CORNER=typ] [SAMPLES=N]   one bench of signoff/adc.toml at one corner"
+	@echo "make fit DUMP=path [OUT=path]   LMS fit of one part from a dump of its raw bits; OUT writes the weights"
+	@echo "make screen DUMP=path           the same fit, then pass or fail against the tester limits"
 	@echo "make signoff     whole sign-off runs of signoff/adc.toml and signoff/comparator.toml, then the pending list"
 	@echo "make test        set-up, build, unit tests and sign-off, as CI runs them"
 	@echo "make flow        stock OpenROAD flow of the controller to a routed layout, with its slack and route violations"
 	@echo "make dc-mismatch dc bench with 5 mismatch samples at typ, slow and fast (outside CI)"
 	@echo "make crossings   comparator, sampler and delta benches at the range crossings, and the comparator offset at slow and fast (outside CI)"
 	@echo "make vref-wire   dc bench with VREF fed through 10 Ohm and 2 nH (outside CI)"
+	@echo "make scan-dump   whole converter in scan mode at typ, rewrites tests/cases/scan_dump_typ.txt (outside CI)"
 	@echo "make clean       remove build/"
 
 # SET-UP
@@ -56,6 +59,14 @@ signoff: setup build
 $(if $(filter bench,$(MAKECMDGOALS)),$(if $(BENCH),,$(error make bench needs BENCH=NAME, a [[bench]] name of signoff/adc.toml)))
 bench: build
 	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER)$(if $(SAMPLES), --samples $(SAMPLES))
+
+# PRODUCTION TESTER
+$(if $(filter fit screen,$(MAKECMDGOALS)),$(if $(DUMP),,$(error make fit and make screen need DUMP=path, a dump of raw bit pairs)))
+fit:
+	$(PYTHON) -m bidbranch.tester fit $(DUMP)$(if $(OUT), --out $(OUT))
+
+screen:
+	$(PYTHON) -m bidbranch.tester screen $(DUMP)
 
 pending:
 	@echo "signoff/pending:"
