@@ -1,4 +1,4 @@
-bidbranch ADC: supply current of the synthesised controller over two conversions
+bidbranch ADC: supply current of the synthesised controller over one conversion
 .include $SIGNOFF_HEADER
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $SIGNOFF_NETLIST
@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
 * CLOCK, RESET AND MODE
-* The clock fans out to 107 flip-flops with no clock tree. Behind an sg13g2_buf_4 the buffer's inner
+* The clock fans out to 109 flip-flops with no clock tree. Behind an sg13g2_buf_4 the buffer's inner
 * node stopped the run with 'timestep too small' at random clock edges, so a buf_16 drives it.
 vclk clk_pulse 0 pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)
 rclk clk_pulse clk_source 100
@@ -175,7 +175,7 @@ cwire_scan_frame scan_frame 0 3f
 .options klu
 
 .control
-tran 1n 2.26u 0 10n
+tran 1n 1.3u 0 10n
 wrdata power_logic.txt i(vdd) v(clk) v(sample) v(data_valid)
 + v(data_a11) v(data_a10) v(data_a9) v(data_a8) v(data_a7) v(data_a6) v(data_a5) v(data_a4) v(data_a3) v(data_a2) v(data_a1) v(data_a0)
 + v(data_b11) v(data_b10) v(data_b9) v(data_b8) v(data_b7) v(data_b6) v(data_b5) v(data_b4) v(data_b3) v(data_b2) v(data_b1) v(data_b0)

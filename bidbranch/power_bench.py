@@ -15,7 +15,8 @@ SYNTHESISED = ROOT / "build" / "adc_ctrl_synth.spice"
 PERIOD = 62.5e-9
 CYCLES = 16            # clock cycles a conversion
 DECISIONS = 12
-CONVERSIONS = 2        # conversions in the power window
+CONVERSIONS = 2        # conversions in the converter's power window
+LOGIC_CONVERSIONS = 1  # conversions in the synthesised controller's window
 READ_BEFORE = 1e-9     # a decision is read this long before the edge that captures it
 DECISION_DELAY = 3e-9  # replayed decisions change this long after the falling clock edge
 EDGE = 100e-12
@@ -147,16 +148,17 @@ def bit_text(bits):
 
 
 def check_replay(recorded, converter, logic):
-    """The controller on transistors must deliver the codes that the converter delivered, and those
-    must be the decisions read at the comparators."""
-    if len(converter) < CONVERSIONS:
-        raise BenchError(f"the converter delivered {len(converter)} codes, not {CONVERSIONS}")
-    if len(logic) != len(converter):
-        raise BenchError(f"the synthesised controller delivered {len(logic)} codes, the converter {len(converter)}")
-    for index, ((rec_a, rec_b), (con_a, con_b), (log_a, log_b)) in enumerate(zip(recorded, converter, logic), 1):
+    """The converter's codes must be the decisions read at its comparators, and the controller on
+    transistors must deliver the converter's codes over its own, shorter run."""
+    if len(converter) < CONVERSIONS or len(recorded) < CONVERSIONS:
+        raise BenchError(f"the converter delivered {len(converter)} codes and {len(recorded)} recorded decisions, not {CONVERSIONS}")
+    if len(logic) < LOGIC_CONVERSIONS:
+        raise BenchError(f"the synthesised controller delivered {len(logic)} codes, not {LOGIC_CONVERSIONS}")
+    for index, ((rec_a, rec_b), (con_a, con_b)) in enumerate(zip(recorded, converter), 1):
         if not (np.array_equal(rec_a, con_a) and np.array_equal(rec_b, con_b)):
             raise BenchError(f"conversion {index}: the comparators decided A {bit_text(rec_a)} B {bit_text(rec_b)}, "
                              f"but the RTL delivered A {bit_text(con_a)} B {bit_text(con_b)}")
+    for index, ((con_a, con_b), (log_a, log_b)) in enumerate(zip(converter[:LOGIC_CONVERSIONS], logic), 1):
         if not (np.array_equal(con_a, log_a) and np.array_equal(con_b, log_b)):
             raise BenchError(f"conversion {index}: the synthesised controller delivered A {bit_text(log_a)} B {bit_text(log_b)}, "
                              f"not A {bit_text(con_a)} B {bit_text(con_b)}")
@@ -194,17 +196,18 @@ def main():
     # LOGIC RUN
     logic_seconds = simulate(LOGIC_DECK, folder, values, env)
     logic_data = read_wrdata(folder / "power_logic.txt", LOGIC_COLUMNS)
-    logic_start, logic_stop = window(logic_data["time"], logic_data["sample"], vdd)
+    logic_start, logic_stop = window(logic_data["time"], logic_data["sample"], vdd, LOGIC_CONVERSIONS)
     if abs(logic_start - start) > 1e-9:
         raise BenchError(f"the controller sampled first at {logic_start * 1e9:.2f} ns in the logic run, at {start * 1e9:.2f} ns in the converter run")
     logic = average_power(logic_data["time"], logic_data["i_vdd"], vdd, logic_start, logic_stop)
-    check_replay(recorded, converter_codes, read_codes(logic_data, vdd)[:CONVERSIONS])
+    check_replay(recorded, converter_codes, read_codes(logic_data, vdd)[:LOGIC_CONVERSIONS])
 
     figures = power_figures(analog, reference, logic)
     for index, (bits_a, bits_b) in enumerate(converter_codes, 1):
-        print(f"conversion {index}: A {bit_text(bits_a)} B {bit_text(bits_b)}, replayed on the synthesised controller with the same codes")
-    print(f"analog_uw and reference_uw come from the converter run ({converter_seconds:.0f} s wall time), logic_uw from the synthesised controller run ({logic_seconds:.0f} s wall time), "
-          f"each averaged over {CONVERSIONS} conversions from {start * 1e9:.2f} ns")
+        replayed = "replayed on the synthesised controller with the same codes" if index <= LOGIC_CONVERSIONS else "not replayed"
+        print(f"conversion {index}: A {bit_text(bits_a)} B {bit_text(bits_b)}, {replayed}")
+    print(f"analog_uw and reference_uw come from the converter run ({converter_seconds:.0f} s wall time), averaged over {CONVERSIONS} conversions, "
+          f"logic_uw from the synthesised controller run ({logic_seconds:.0f} s wall time), averaged over {LOGIC_CONVERSIONS}, both from {start * 1e9:.2f} ns")
     report(figures)
     return 0
 

@@ -35,16 +35,19 @@ First review
      - The decision polarity was not fixed. Read as +1, a raw 1 would return the negated input, delta
        would read -32 and the tester would refuse good dumps as swapped.
      - Comparator inp on top_n and inn on top_p, so a raw 1 means the input is above the DAC level.
-     - ``delta_step`` (sign of the step); a tester test on a scan dump from the transistor delta bench
-     - delta_step yes, tester no
+     - ``delta_step`` (sign of the step); ``tests/test_tester.py::test_scan_bits_have_the_stated_polarity``
+       and ``test_scan_dump_delta_before_the_fit`` on ``tests/cases/scan_dump_typ.txt``, a scan dump of
+       the whole converter on transistors in scan mode (``benches/scan_dump.sp``)
+     - yes
    * - 3
      - serious
      - Eq. 16 of the split-delta paper as printed moves the delta estimate away from the error. With
        decisions of +1 and -1 the estimate runs away within 50k samples.
      - Gradient sign for delta (estimate plus mu times epsilon), decisions as +1 and -1.
-     - ``tests/test_model.py::test_delta_converges_from_either_side`` (28 and 36 LSB); tester tests on
-       planted errors and a swapped dump
-     - model yes; tester see below
+     - ``tests/test_model.py::test_delta_converges_from_either_side`` (28 and 36 LSB);
+       ``tests/test_tester.py::test_planted_errors_recovered_from_model_part`` and
+       ``test_swapped_model_dump_refused``
+     - yes
    * - 4
      - serious
      - An input beyond about 106% of full scale saturates A while B still converts, so the LMS loop
@@ -147,8 +150,8 @@ Second review
      - serious
      - Calibrating on a steady DC input that sits on a decision-10 threshold teaches the loop a false
        step, and the next sine reaches only 55.8 dB.
-     - Apply updates only from records whose codes span most of the range, and hold the weights
-       otherwise.
+     - Apply updates only from records whose codes span most of the range (records of 1024
+       conversions whose B codes span at least 512 LSB), and hold the weights otherwise.
      - ``tests/test_model.py::test_dwell_on_a_decision_threshold_keeps_the_weights`` (200k conversions on
        a decision-10 threshold at 200 uV of noise, then at least 56 dB and no loss over 0.5 dB; without
        the record rule the same case falls to about 53 dB)
@@ -279,5 +282,6 @@ deck after that landing, and L13 from the held delays that the SFDR post prints 
        judges; in A - B it is a term of about 0.2 LSB peak at 90 degrees from a -1 dBFS 453 kHz input.
      - Measured by the SFDR post (``held_delay_a_ns``, ``held_delay_b_ns``, ``branch_skew_ps``) and
        listed for the calibration model.
-     - the model, not built yet
-     - no (listed in signoff/pending)
+     - the ``model`` bench: every modelled part samples A 185 ps before or after B
+       (``tests/test_model.py::test_offsets_and_skew_follow_their_parameters``)
+     - yes

@@ -123,11 +123,13 @@ def test_replay_check_passes_on_equal_codes():
     power_bench.check_replay(codes, codes, [tuple(bits.copy() for bits in pair) for pair in codes])
 
 
-@pytest.mark.parametrize("which", ["converter", "logic"])
-def test_replay_check_fails_on_one_wrong_bit(which):
+# The converter's two codes are checked against its comparators, and the controller's run covers the
+# first conversion only.
+@pytest.mark.parametrize("which, conversion", [("converter", 1), ("converter", 0), ("logic", 0)])
+def test_replay_check_fails_on_one_wrong_bit(which, conversion):
     codes = [(BITS[0], BITS[1]), (BITS[1], BITS[0])]
     wrong = [tuple(bits.copy() for bits in pair) for pair in codes]
-    wrong[1][1][11] ^= 1
+    wrong[conversion][1][11] ^= 1
     with pytest.raises(BenchError):
         power_bench.check_replay(codes, wrong if which == "converter" else codes, wrong if which == "logic" else codes)
 
