@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typ
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all help build setup weights stimulus test unit signoff bench fit screen pending clean
+.PHONY: all help build setup weights stimulus test unit signoff bench fit screen plots pending clean
 
 all: signoff
 
@@ -22,6 +22,7 @@ help:
 	@echo "make crossings   comparator, sampler and delta benches at the range crossings, and the comparator offset at slow and fast (outside CI)"
 	@echo "make vref-wire   dc bench with VREF fed through 10 Ohm and 2 nH (outside CI)"
 	@echo "make scan-dump   whole converter in scan mode at typ, rewrites tests/cases/scan_dump_typ.txt (outside CI)"
+	@echo "make plots LABEL=\"run\" [RUN=build/signoff/adc]   datasheet curves in doc/ from the model and dc runs of a signoff run"
 	@echo "make clean       remove build/"
 
 # SET-UP
@@ -67,6 +68,12 @@ fit:
 
 screen:
 	$(PYTHON) -m bidbranch.tester screen $(DUMP)
+
+# DATASHEET CURVES
+RUN ?= build/signoff/adc
+$(if $(filter plots,$(MAKECMDGOALS)),$(if $(LABEL),,$(error make plots needs LABEL, the run that made RUN, printed in each plot's title)))
+plots:
+	$(PYTHON) -m bidbranch.datasheet_plots --run $(RUN) --label "$(LABEL)"
 
 pending:
 	@echo "signoff/pending:"

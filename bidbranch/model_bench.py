@@ -147,6 +147,14 @@ def block_parameters(folder, full=True):
     return parameters, monotonic() - started
 
 
+def sndr_figures(results):
+    """Worst draw after the full calibration and after the stretch, from {conversions: SNDR of each draw}."""
+    if any(len(results.get(count, ())) != PARTS for count in (0, STRETCH, CONVERSIONS)):
+        raise BenchError(f"the model returned SNDRs after {sorted(results)} conversions, not {PARTS} draws after 0, {STRETCH} and {CONVERSIONS}")
+    return {"sndr_min_db": float(np.min(results[CONVERSIONS])), "sndr_min_50k_db": float(np.min(results[STRETCH])),
+            "sndr_median_db": float(np.median(results[CONVERSIONS])), "sndr_nominal_min_db": float(np.min(results[0]))}
+
+
 def describe(parameters):
     total_p, total_n = parameters.top_capacitance("p"), parameters.top_capacitance("n")
     return (f"Ct {total_p * 1e12:.3f} / {total_n * 1e12:.3f} pF (parasitic {parameters.parasitic_p * 1e15:.1f} / "
@@ -170,8 +178,7 @@ def main():
           f"after {STRETCH} conversions {results[STRETCH].min():.2f} / {np.median(results[STRETCH]):.2f} dB; after "
           f"{CONVERSIONS} {results[CONVERSIONS].min():.2f} / {np.median(results[CONVERSIONS]):.2f} dB; "
           f"delta {estimate.delta.min():.2f} to {estimate.delta.max():.2f} LSB")
-    report({"sndr_min_db": results[CONVERSIONS].min(), "sndr_min_50k_db": results[STRETCH].min(),
-            "sndr_median_db": float(np.median(results[CONVERSIONS])), "sndr_nominal_min_db": before.min()})
+    report(sndr_figures(results))
     return 0
 
 

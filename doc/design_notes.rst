@@ -559,8 +559,16 @@ Power bench
 - **Synthesised controller stopped with "timestep too small".** Its 107 flip-flops share one clock
   net with no tree. Behind an sg13g2_buf_4, the buffer's inner node stopped the run at random clock
   edges (0.44 to 1.94 us) with the default and the KLU solver, with damped trapezoidal integration
-  and with a 1 ns step limit. An sg13g2_buf_16 drives the clock now, and the 2.26 us run completes
+  and with a 1 ns step limit. An sg13g2_buf_16 drives the clock now, and the 2.26 us run completed
   in about 20 minutes at typ.
+- **The controller run set the CI time.** signoff starts the power bench late (its row follows dc,
+  delta_step and sfdr), and its synthesised-controller run then ended last. That run now covers the
+  first conversion only (1.3 us), and the replay check compares that conversion's codes, while the
+  converter run still averages and checks two. With the controller taking its mode at the sampling
+  edge (109 flip-flops), ``signoff sim signoff/adc.toml power --corner typ`` on the code of commit
+  ``97ed42c`` took 200 s for the converter run and 469 s for the controller run, and gave 154.2 uW
+  (92.4 analog supply, 7.9 reference, 53.9 logic). The two-conversion window had given 51.5 uW of
+  logic on the 107-flip-flop controller.
 
 Controller flow
 ---------------
@@ -728,7 +736,9 @@ tests recover 8 LSB errors from 40,000 conversions within 0.1 LSB.
    * - fitted delta
      - 24 to 40 LSB
      - the delta step is 32 LSB within 2 LSB in test mode, and the fit adds the offset difference of
-       the two comparators, about 5.6 LSB at 3 sigma
+       the two comparators, 5.2 LSB at 3 sigma for the 0.94 mV of the offset bench at typ and 0.77 mV
+       per LSB at the comparator (6.3 LSB at the design bound of 1.15 mV, which the window does not
+       fully cover)
    * - step weight minus nominal, steps 1 to 10
      - 32.5, 16.5, 16.5, 8.5, 4.5, 2.5, 2.5, 0.5, 0.5, 0.5 LSB
      - the planned redundancy of each step, because a larger error leaves a gap in the search that

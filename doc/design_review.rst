@@ -69,7 +69,7 @@ First review
      - The synthesised controller together with the analog converter for three conversions would take
        about 46 minutes in ngspice.
      - Power bench as a command: converter with the RTL for two conversions, then the synthesised
-       controller alone on kit transistors for the same two conversions.
+       controller alone on kit transistors, replaying the recorded decisions of the first of them.
      - ``power``; CI wall time recorded in the README
      - yes
    * - 7
@@ -283,5 +283,85 @@ deck after that landing, and L13 from the held delays that the SFDR post prints 
      - Measured by the SFDR post (``held_delay_a_ns``, ``held_delay_b_ns``, ``branch_skew_ps``) and
        listed for the calibration model.
      - the ``model`` bench: every modelled part samples A 185 ps before or after B
-       (``tests/test_model.py::test_offsets_and_skew_follow_their_parameters``)
+       (``tests/test_model.py::test_branch_skew_moves_a_only_by_slope_times_skew``)
      - yes
+
+Review of the model, tester and flow landing
+--------------------------------------------
+
+The model, the calibration loop, the tester tool, the flow bench and the bench changes of commits
+``0875b44`` to ``97ed42c`` were read against the specification and the split-delta paper, and the
+measurement and model code was mutated in a scratch copy while the unit tests were rerun (31
+single-mutation runs). The model bench at typ and the flow were rerun and gave the documented
+figures. The loop's signs, the skip, record and anchor rules and the tester's dump handling caught
+every mutation tried on them. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 24 20 10
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - exists
+   * - M1
+     - serious
+     - Only A's half of the skip rule was tested. Dropping B's half passed every test, and at 125% of
+       full scale, where B alone reaches its range end near the negative peaks, it cost 16.6 dB.
+     - A model test at 125% that finds conversions with B alone at a range end and still requires
+       56 dB.
+     - ``tests/test_model.py::test_branch_b_at_its_range_end_is_skipped_as_well``
+     - yes
+   * - M2
+     - serious
+     - The bench's worst of 100 draws and the snapshots of the calibration run had no test; taking the
+       best draw instead passed.
+     - The figures come from one function, tested with unequal draws in both orders and with a
+       missing snapshot.
+     - ``tests/test_model_bench.py::test_worst_draw_is_reported_in_either_order``,
+       ``tests/test_model.py::test_calibration_record_keys_and_worst_draw``
+     - yes
+   * - M3
+     - serious
+     - The tester's post-fit epsilon, which sets the noise of its SNDR prediction, had no known
+       answer. Halving it, or taking it over every conversion, passed, and would pass a part at
+       0.9 LSB as one at 0.45 LSB.
+     - A fit of a noiseless ideal part whose epsilon must equal the rms of the branch difference over
+       the conversions used, with an overdriven stretch left out.
+     - ``tests/test_tester.py::test_post_fit_epsilon_is_the_rms_of_the_conversions_used``
+     - yes
+   * - M4
+     - minor
+     - Untested model terms: the branch skew in a conversion, the direction of the settling term, the
+       second branch's own offset and gain, the sign of delta in the output, the step sizes.
+     - A known-answer test for each.
+     - ``tests/test_model.py``: ``test_branch_skew_moves_a_only_by_slope_times_skew``,
+       ``test_unsettled_step_leaves_the_dac_short``, ``test_offsets_and_skew_follow_their_parameters``,
+       ``test_each_branch_has_its_own_input_gain``, ``test_output_is_half_of_a_minus_delta_plus_b``,
+       ``test_step_sizes_are_the_papers``
+     - yes
+   * - M5
+     - minor
+     - The flow's derate figure picks the smaller side, but its only test had equal sides.
+     - Unequal early and late derates in both orders.
+     - ``tests/test_flow_reports.py::test_unequal_derates_give_the_smaller_side``
+     - yes
+   * - M6
+     - minor
+     - The tester's delta window was reasoned from 0.87 mV per LSB; the model bench measures 0.77 mV.
+       At the comparator's design bound of 1.15 mV the offset difference reaches 6.3 LSB at 3 sigma,
+       just past the 24 to 40 LSB window.
+     - The reason restated with the measured figures; the window is kept, so such a part fails rather
+       than passes.
+     - the screen limits in ``doc/design_notes.rst``
+     - yes
+   * - M7
+     - minor
+     - Docs left behind by the last commits: the power bench's controller run, the flow figures of the
+       107-flip-flop controller, the README's results.
+     - Brought up to date with the runs that made them.
+     - ``doc/design_notes.rst``, README
+     - yes
+

@@ -82,3 +82,9 @@ def test_figures_of_a_run(tmp_path):
     (tmp_path / "5_2_route.log").write_text((CASES / "route_left.log").read_text())
     assert flow.read_figures(tmp_path, tmp_path) == pytest.approx(
         {"setup_slack_ns": 1.7047, "hold_slack_ns": 0.1644, "route_violations": 3, "derate_percent": 5.0})
+
+
+@pytest.mark.parametrize("early, late, smaller", [(0.97, 1.05, 3.0), (0.95, 1.04, 4.0)])
+def test_unequal_derates_give_the_smaller_side(tmp_path, early, late, smaller):
+    (tmp_path / "timed.sdc").write_text(f"set_timing_derate -early {early:.4f}\nset_timing_derate -late {late:.4f}\n")
+    assert flow.read_derate(tmp_path / "timed.sdc") == pytest.approx(smaller, abs=1e-9)

@@ -69,8 +69,28 @@ def test_offsets_and_skew_follow_their_parameters():
     parts = model.draw(dataclasses.replace(TYPICAL, offset_sigma_v=2e-3), 4000, seed=4)
     lsb = TYPICAL.lsb_volts()
     assert np.std(parts.shift_a) * lsb == pytest.approx(2e-3, rel=0.1)
+    assert np.std(parts.shift_a - parts.shift_b) * lsb == pytest.approx(math.sqrt(2) * 2e-3, rel=0.1)
     assert set(np.round(np.abs(parts.skew) * 1e12)) == {185.0}
     assert 0.4 < np.mean(parts.skew > 0) < 0.6
+
+
+def test_each_branch_has_its_own_input_gain():
+    parts = model.draw(TYPICAL, 4000, seed=4)
+    assert np.std(parts.gain_a - parts.gain_b) > 1e-4
+    assert abs(np.corrcoef(parts.gain_a, parts.gain_b)[0, 1]) < 0.1
+
+
+def test_branch_skew_moves_a_only_by_slope_times_skew():
+    part = model.draw(TYPICAL, 2, seed=1, mismatch=False)
+    part.skew[:] = [185e-12, -185e-12]
+    levels = np.linspace(-300.3, 300.3, 41)
+    slope = np.full_like(levels, 2e10)   # 3.7 LSB over 185 ps
+    still = calibration.start(NOMINAL, 2)
+    steady = [calibration.codes(signs, still.weights_a) for signs in model.convert_signs(part, levels, 1, noise=False)]
+    moving = [calibration.codes(signs, still.weights_a) for signs in model.convert_signs(part, levels, 1, slope, noise=False)]
+    assert np.array_equal(moving[1], steady[1])
+    shift = (moving[0] - steady[0]).mean(axis=1)
+    assert shift == pytest.approx([3.7, -3.7], abs=0.3)
 
 
 def test_settled_share_of_eq_17():
@@ -79,6 +99,16 @@ def test_settled_share_of_eq_17():
     assert share[1, 0] == pytest.approx(1 - math.exp(-model.SETTLE / model.PERIOD))
     assert share[3, 0] == pytest.approx(1 - math.exp(-(2 * model.PERIOD + model.SETTLE) / model.PERIOD))
     assert share[3, 3] == 0
+
+
+def test_unsettled_step_leaves_the_dac_short():
+    # At tau = SETTLE / 2 step 1 has moved 1 - exp(-2) of its 273 LSB, about 236 LSB, by decision 2.
+    # An input of 250 LSB is then above the DAC level, where a settled step would put it below.
+    settled = model.draw(TYPICAL, 1, seed=1, mismatch=False)
+    slow = model.draw(dataclasses.replace(TYPICAL, tau=model.SETTLE / 2), 1, seed=1, mismatch=False)
+    assert model.convert(settled, np.array([250.0]), seed=1, noise=False)[1][0, 0, :2].tolist() == [1, 0]
+    assert model.convert(slow, np.array([250.0]), seed=1, noise=False)[1][0, 0, :2].tolist() == [1, 1]
+    assert model.convert(slow, np.array([230.0]), seed=1, noise=False)[1][0, 0, :2].tolist() == [1, 0]
 
 
 def test_slow_settling_moves_the_codes():
@@ -121,6 +151,23 @@ def test_sine_is_minus_one_dbfs():
 
 
 # CALIBRATION LOOP
+def test_step_sizes_are_the_papers():
+    assert calibration.MU_WEIGHT == 2.0**-10 and calibration.MU_DELTA == 2.0**-12
+
+
+def test_output_is_half_of_a_minus_delta_plus_b():
+    estimate = calibration.Estimate(np.full((1, 12), 2.0), np.full((1, 12), 1.0), np.array([3.0]))
+    signs_a = np.ones((1, 1, 12), dtype=np.int8)
+    signs_b = -np.ones((1, 1, 12), dtype=np.int8)
+    assert calibration.output(signs_a, signs_b, estimate)[0, 0] == pytest.approx((24.0 - 3.0 - 12.0) / 2)
+
+
+def test_calibration_record_keys_and_worst_draw():
+    results, estimate, parts = model.calibrate_on_sine(TYPICAL, parts=3, seed=2, conversions=4096, snapshots=(2048,))
+    assert sorted(results) == [0, 2048, 4096]
+    assert all(len(values) == 3 for values in results.values()) and estimate.parts == 3 and parts.count == 3
+
+
 def test_calibration_does_not_lose_sndr_on_a_typical_population():
     parts = model.draw(TYPICAL, 8, seed=3)
     estimate = calibration.start(NOMINAL, 8)
@@ -159,6 +206,18 @@ def test_overdriven_stretch_is_skipped():
     # 10 dB here.
     parts, estimate = calibrated(count=8, conversions=50_000)
     calibrate_on(estimate, parts, 100_000, first=50_000, amplitude_dbfs=20 * math.log10(1.10))
+    assert model.sndr(parts, estimate, 0, seed=9).min() >= 56
+
+
+def test_branch_b_at_its_range_end_is_skipped_as_well():
+    # At 125% of full scale B alone reaches its range end near the negative peaks, between about -609
+    # and -577 LSB, where A still converts. Without B's half of the skip the loop loses about 17 dB.
+    parts, estimate = calibrated(count=8, conversions=50_000)
+    inputs, slope = model.sine(4096, 20 * math.log10(1.25))
+    signs_a, signs_b = model.convert_signs(parts, inputs, 1, slope)
+    b_only = calibration.at_range_end(signs_b) & ~calibration.at_range_end(signs_a)
+    assert b_only.sum(axis=1).min() > 0
+    calibrate_on(estimate, parts, 100_000, first=50_000, amplitude_dbfs=20 * math.log10(1.25))
     assert model.sndr(parts, estimate, 0, seed=9).min() >= 56
 
 

@@ -128,3 +128,24 @@ def test_header_without_a_deck_models_or_cells_fails(tmp_path, deck):
         (tmp_path / "run.sp").write_text(deck)
     with pytest.raises(BenchError):
         model_bench.deck_header(tmp_path)
+
+
+# FIGURES
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_draw_is_reported_in_either_order(reverse):
+    rising = np.linspace(58.0, 64.0, model_bench.PARTS)
+    order = rising[::-1] if reverse else rising
+    results = {0: order - 2.0, model_bench.STRETCH: order - 0.5, model_bench.CONVERSIONS: order}
+    found = model_bench.sndr_figures(results)
+    assert found["sndr_min_db"] == pytest.approx(58.0)
+    assert found["sndr_min_50k_db"] == pytest.approx(57.5)
+    assert found["sndr_nominal_min_db"] == pytest.approx(56.0)
+    assert found["sndr_median_db"] == pytest.approx(61.0)
+
+
+def test_missing_snapshot_or_draw_fails():
+    full = np.full(model_bench.PARTS, 60.0)
+    with pytest.raises(BenchError):
+        model_bench.sndr_figures({0: full, model_bench.CONVERSIONS: full})
+    with pytest.raises(BenchError):
+        model_bench.sndr_figures({0: full, model_bench.STRETCH: full, model_bench.CONVERSIONS: full[:-1]})

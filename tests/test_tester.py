@@ -397,3 +397,22 @@ def test_scan_dump_is_too_short_to_fit(action):
     done = run_make(action, SCAN_DUMP)
     assert done.returncode != 0
     assert f"{SCAN_DUMP}:8: 3 conversions, too few for the LMS to converge" in done.stderr
+
+
+def test_post_fit_epsilon_is_the_rms_of_the_conversions_used(tmp_path):
+    # A noiseless ideal part leaves in epsilon only the two branches' quantization. The last 2,000
+    # conversions overdrive the part to 125%, and those at a range end are left out of the figure.
+    rng = np.random.default_rng(5)
+    levels = 512 * 10 ** (-1 / 20) * np.sin(2 * np.pi * 0.1234567 * np.arange(CONVERSIONS + 2000))
+    levels[-2000:] *= 1.25 / 10 ** (-1 / 20)
+    signs_a = tester.search(levels + NOMINAL["delta"] + 0.7, SCALE, 0.0, rng)
+    signs_b = tester.search(levels - 0.4, SCALE, 0.0, rng)
+    tester.write_dump(tmp_path / "d.txt", (signs_a > 0).astype(np.int8), (signs_b > 0).astype(np.int8))
+    result = tester.fit(tester.read_dump(tmp_path / "d.txt"), NOMINAL)
+
+    used = ~(calibration.at_range_end(signs_a) | calibration.at_range_end(signs_b))
+    difference = signs_a @ SCALE - signs_b @ SCALE
+    expected = np.std(difference[used])
+    assert 0.2 < expected < 0.6 and used.sum() < len(levels)
+    assert result.epsilon_rms == pytest.approx(expected, rel=0.1)
+    assert np.std(difference) > 3 * expected
