@@ -425,6 +425,60 @@ Whole converter
   folder and name it by a relative path, as signoff does, and fail a run whose log shows that
   warning or an unopened object.
 
+- **Step 1 moves the top-plate common mode by 11 mV at ff, 85 C, 1.08 V (open).** The delta bench
+  expects under 1 mV and reads -11.1 mV there (bcs, -10.8 mV with wcs). After step 1 one transistor
+  of the first preamp pair carries the whole tail current, so its drain falls by twice the balanced
+  load drop while its gate rises by half the step. In a scratch deck of one branch with ideal
+  bottom-plate sources and the schematic comparator it kept only 0.03 V of V_DS at that crossing.
+  Its channel then reaches the drain, the gate capacitance on the rising plate grows, and the rising
+  plate moves less than the falling one. We tried three changes on the circuit of commit
+  ``e6545b9``, each with ``signoff sim benches/crossings.toml delta --corner fast_hot_low --samples
+  0``, and none is kept:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - change
+       - common-mode shift
+       - step 1 per LSB
+       - delta step
+     * - none
+       - -11.08 mV
+       - 0.656 mV
+       - 33.03 LSB
+     * - 1 pF MIM from each top plate to VSS
+       - -6.81 mV
+       - 0.498 mV
+       - 33.03 LSB
+     * - bias resistor doubled, so every tail current is halved
+       - -0.51 mV
+       - 0.746 mV
+       - 33.03 LSB
+     * - top plates reset to 0.7 x VREF, reset switches 5 um
+       - -0.11 mV
+       - 0.724 mV
+       - 33.03 LSB
+
+  - The fixed capacitance dilutes the nonlinear share without removing it. 1 pF a side took 39% off
+    the shift and 24% off the step at the comparator.
+  - Halving the tail currents halves the load drops, so the pair stays in saturation, but the same
+    drops set the preamp gain. In the scratch deck the gain fell from 16.0 to 8.1 at the crossing
+    and from 21.7 to 10.7 at typ, and the noise estimate rose by about half. It meets the check by
+    weakening the comparator.
+  - The lower reset level (a divider of ten poly units from VREF with a 1.4 pF MIM capacitor in the
+    bias block) puts the conversion common mode at 0.47 to 0.48 V at the crossing and addresses the
+    cause. Without mismatch the shift was +0.08, +0.02 and -0.09 mV at typ, slow and fast and within
+    0.28 mV at the four crossings, and the comparator rows with the benches at 0.48 V stayed within
+    0.01 ns and 2 uV of their figures, with at least 0.28 V of input-pair V_DS. It breaks the sfdr
+    row. At 0.7 V of gate drive the PMOS reset switch needs 5 um to stay near its old on-resistance,
+    but its spread over the corners grows (1.11, 1.78 and 0.77 kOhm at typ, slow and fast, against
+    1.26, 1.43 and 1.03 kOhm at 2 um from VREF). The held value then leads the sampling edge by 3.24,
+    5.43 and 2.12 ns, and the SFDR post refuses the records at slow and fast with residues of 3.11 and
+    3.12 LSB (``signoff sim signoff/adc.toml sampler --corner typ,slow,fast --samples 0``). To stay
+    within 0.3 ns of their old delays, slow would need at least 5.9 um and fast at most 4.3 um (an
+    estimate from about 2.7 ns of delay per kOhm in these runs). This change needs a reset switch
+    whose on-resistance tracks the old one, for example one with a boosted gate.
+
 Model and calibration
 ---------------------
 
