@@ -97,12 +97,14 @@ def spectra(run, corner, label):
 
 def dc_error(run, label):
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         rows = dc_rows(run, corner)
-        line, = axes.plot(rows[:, 0], rows[:, 1], marker="o", linestyle="none", label=f"{corner}, transistors")
-        axes.plot(rows[:, 0], rows[:, 2] - rows[:, 0], marker="x", linestyle="none", color=line.get_color(), label=f"{corner}, model")
+        # corners drawn side by side, 10 LSB apart, so that equal errors stay visible
+        shown = rows[:, 0] + 10 * (index - 1)
+        line, = axes.plot(shown, rows[:, 1], marker="o", linestyle="none", label=f"{corner}, transistors")
+        axes.plot(shown, rows[:, 2] - rows[:, 0], marker="x", linestyle="none", color=line.get_color(), label=f"{corner}, model")
     axes.axhline(0, color="black", linewidth=0.6)
-    axes.set_xlabel("input, LSB")
+    axes.set_xlabel("input, LSB (corners offset by 10 LSB)")
     axes.set_ylabel("output - input, LSB")
     axes.set_title(f"DC error with nominal weights, eight inputs ({label})", fontsize=9)
     axes.legend(fontsize=7, ncol=3)

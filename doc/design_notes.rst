@@ -564,6 +564,13 @@ s of model time and 70 s of block simulations.
 - **ngspice notes break echo lines.** The capacitance deck's shares came back with a line cut by a
   gmin-stepping note from stderr. The model decks write their results to a file of their own.
 
+- **Early dip.** The datasheet's convergence curve (``make plots`` on the CI run of ``97ed42c``) shows
+  the worst of the 100 draws at 55 to 56 dB after 1k to 5k conversions, below its 60.5 to 61.4 dB
+  with the nominal weights, before it rises to 63 dB by 20k. The weights take up part of each part's
+  delta error (its comparators' offset difference) while the delta estimate, with a step four times
+  smaller, is still moving. The rows judge 50k and 200k conversions, so this stands as a note in the
+  datasheet for firmware.
+
 The dc bench runs a model part with no mismatch and no noise on its eight inputs at the same corner.
 At typ the outputs agreed with the transistors' within 0.54 LSB (``model_agreement_lsb``); six of the
 nine conversions gave the same output to 0.01 LSB.

@@ -29,24 +29,30 @@ from a 1.0 V bench reference (1 LSB = 1.953 mV).
 
 The comparator is drawn and simulated from its extracted layout (capacitance only) wherever it
 appears, in its own configuration and in the converter's. Every other block is simulated from its
-schematic, with the RTL controller in d_cosim where the whole converter runs. "typ", "slow" and
-"fast" are the corners of `signoff/adc.limits.toml`. The figures come from the clean-clone CI run of
-commit `3db3ccf` described under CI. Apart from the SFDR row, whose stimulus changed in between,
-`signoff run` on commit `3dd456e` gave the same figures.
+schematic, with the RTL controller in d_cosim where the whole converter runs. The calibrated SNDR
+comes from the numpy model, whose capacitances, settling, noise and offset come from block
+simulations at the same corner. "typ", "slow" and "fast" are the corners of
+`signoff/adc.limits.toml`. The figures come from the clean-clone CI run of commit `97ed42c`
+described under CI, where both configurations ended SIGNOFF PASS. `doc/datasheet.rst` holds the
+characteristics and curves for an integrator and a test engineer.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
 | dc_typical, dc_corners: largest DC error of 9 conversions, nominal weights | 3 LSB at typ, 6 LSB | 0.50 LSB | 0.60 LSB | 0.75 LSB |
 | delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 31.9 to 33.0 LSB | 31.8 to 31.9 LSB | 32.9 to 33.3 LSB |
 | sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 78.3 to 79.6 dB | 74.4 to 83.6 dB | 83.0 to 85.5 dB |
-| power at 1 MS/s: supply, reference and logic | at most 400 uW | 151.8 uW (92.4 analog supply, 7.9 reference, 51.5 logic) | | |
+| power at 1 MS/s: supply, reference and logic | at most 400 uW | 154.2 uW (92.4 analog supply, 7.9 reference, 53.9 logic) | | |
 | comparator_delay at 1 mV, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
 | comparator_delay_drawn, `signoff/comparator.toml`, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
 | comparator_noise, extracted, estimate from .noise | at most 400 uV rms (stretch 250) | 88 uV | 67 uV | 109 uV |
 | comparator_offset, extracted, 10 mismatch samples | reported | 0.94 mV sigma | | |
 | logic_bench, logic_reset (RTL in Icarus) | 0 | 0 and 0 | | |
-| sndr_calibrated, model_agreement | 56 dB, 2 LSB | not measured, the model is not built yet | | |
-| logic slack, route violations, derate | | not measured, the flow script is not built yet | | |
+| planted faults: comparator output inverted, step 2 plate oversized (model), delta not forced off (logic), comparator layout (LVS) | caught | 4 of 4 | | |
+| sndr_calibrated: model, worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 63.15 dB | 63.23 dB | 62.90 dB |
+| sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 63.07 dB | 63.31 dB | 62.93 dB |
+| model_agreement: model against transistors on the DC inputs | at most 2 LSB | 0.54 LSB | 0.54 LSB | 0.54 LSB |
+| logic_setup_slack, logic_hold_slack: stock OpenROAD flow, worse of its slow and fast corners, 5% derate | at least 0 | setup 1.723 ns, hold 0.119 ns | | |
+| logic_route_violations, logic_derate | 0, at least 5% | 0, 5% | | |
 
 The project's own rows hold the comparator at both supply ends of every corner, which includes
 ff, 85 C, 1.08 V, where the first comparator lost its gain: the smaller V_DS of the preamp input
@@ -65,9 +71,11 @@ Mismatch runs of the dc bench and runs at the crossings of the ranges are in `do
 ## Set-up and use
 
 The project needs, on the machine: ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog,
-Yosys, Python 3 with numpy, KLayout with its Python module (found through `$PYTHON_EXE`), Magic and
-Netgen (which signoff runs for LVS and extraction), GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
-and `signoff`, the sign-off command of the project. The last line of `signoff run` is its verdict,
+Yosys with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
+(default `/opt/orfs/flow`), Python 3 (`make setup` installs numpy, matplotlib and pytest), KLayout
+with its Python module (found through `$PYTHON_EXE`), Magic and Netgen (which signoff runs for LVS
+and extraction), GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`,
+the sign-off command of the project. The last line of `signoff run` is its verdict,
 and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`.
 
@@ -79,6 +87,8 @@ Two commands do all set-up on a fresh machine:
 | `make test` | the same, with the unit tests (pytest) run before sign-off; `.ci/run` calls it |
 | `make unit` | builds the cosimulation object and the controller harness, then runs the unit tests |
 | `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`); `SAMPLES=N` sets the mismatch samples |
+| `make flow` | the controller through the stock OpenROAD flow at the slow and fast corners, with its slack, route violations and derate printed (also run by sign-off as the `flow` bench) |
+| `make plots LABEL="run"` | the datasheet curves in `doc/` from the model and dc run folders of a sign-off run (`RUN=build/signoff/adc`) |
 | `make fit DUMP=path`, `make screen DUMP=path` | the production tester on a dump of raw bit pairs: LMS fit with the weights and delta printed (`OUT=path` writes them), then pass or fail against the limits in `doc/design_notes.rst` |
 | `make dc-mismatch`, `make crossings`, `make vref-wire`, `make scan-dump` | runs outside CI: the dc bench with 5 mismatch samples at each corner, the comparator, sampler and delta benches at the crossings of the ranges, the dc bench with VREF fed through 10 Ohm and 2 nH, and the whole converter in scan mode, which rewrites `tests/cases/scan_dump_typ.txt` |
 | `make help` | lists the targets |
@@ -94,11 +104,11 @@ While designing, one bench at one corner is run with
 | `rtl/` | `adc_ctrl`, the conversion control, and its wrapper for d_cosim |
 | `benches/` | ngspice decks of the benches, `converter.inc`, the converter with its controller harness and clock buffer, which every deck with the RTL controller includes, and `crossings.toml`, the configuration of the runs outside CI |
 | `layout/` | `comparator.py`, the klayout.db script that draws the comparator from the kit's PCells into `build/layout/comparator.gds` |
-| `bidbranch/` | measurement and reconstruction code, the nominal-weight generator and its output |
-| `flow/`, `mk/` | synthesis of the controller onto kit cells, the generator of the controller harness for d_cosim, and the make rules of the logic, the layout and the runs outside CI |
+| `bidbranch/` | measurement and reconstruction code, the nominal-weight generator and its output, the model (`model.py`), the firmware's calibration loop (`calibration.py`), the model bench, the production tester (`tester.py`) and the flow bench |
+| `flow/`, `mk/` | synthesis of the controller onto kit cells, the generator of the controller harness for d_cosim, the stock OpenROAD flow settings, constraints and hooks of the controller, and the make rules of the logic, the flow, the layout and the runs outside CI |
 | `signoff/` | `adc.toml` (the converter, kind models), `comparator.toml` (the drawn comparator, kind analog), the locked limits and the pending list |
 | `tests/` | pytest tests, logic testbenches, and our own test inputs in `tests/cases/` |
-| `doc/` | the design review table, the design notes and the layout plot of the comparator |
+| `doc/` | the datasheet with its curves (made by `make plots`), the design review table, the design notes and the layout plot of the comparator |
 
 ## Interface
 
