@@ -4,7 +4,8 @@ sampler and CDAC held values of a -1 dBFS 453.125 kHz sine, 64-point coherent re
 * refuses a run whose residue exceeds 3 LSB. The held charge does not depend on the order in which
 * the plates move. The comparators stay idle with cmp_en low and load the top plates through their
 * preamplifiers, which keeps the run to three edges per conversion. Eleven conversions after the
-* record measure the step weights of this run, from which the post-processing builds the code levels.
+* record hold flat input levels and measure the step weights of this run, from which the
+* post-processing builds the code levels.
 .include build/sampler_stimulus.inc
 
 vdd vdd 0 {vdd}

@@ -2,6 +2,7 @@
 
 Run as `python3 -m bidbranch.sampler_stimulus build/sampler_stimulus.inc`.
 """
+import functools
 import math
 import sys
 from pathlib import Path
@@ -35,23 +36,22 @@ STEPS = 11
 # held value is the input of some time before the sampling edge: 3.6 to 3.8 ns at typical, 4.4 to
 # 4.6 ns at slow and 2.7 to 2.9 ns at fast (sampler runs of a clean-clone .ci/run of commit abadbed,
 # three mismatch samples a corner). The record's codes are picked for 3.6 ns, the middle of that span,
-# and the weight conversions' codes for every instant from 2.9 to 4.3 ns, to keep the residue inside
-# the linear range of the preamplifier at every corner. The post prints the delay of each run as
-# held_delay_a_ns and held_delay_b_ns.
+# to keep the residue inside the linear range of the preamplifier at every corner. The post prints the
+# delay of each run as held_delay_a_ns and held_delay_b_ns.
 SAMPLING_DELAY = -3.6e-9
-SAMPLING_SPREAD = 0.7e-9          # either side of SAMPLING_DELAY
 
-# Conversions after the record measure the step weights, one step each. Each one holds its input while
-# the DAC is set to a code A and then to a code B that differs from A in that step and below it, so that
-# the top plates move by that step against the lower ones. Both codes keep the nominal residue within
-# 1.8 LSB over the span of sampling instants: a step flipped alone would drive the preamplifier hard,
-# and its drains couple back into the top plates through Cgd. Slots whose input suits no remaining step
-# are left tracking.
-WEIGHT_SLOTS = 24                 # most conversion slots after the record that the plan may use
+# Eleven conversions after the record measure the step weights, one step each. Each one holds its input
+# while the DAC is set to a code A and then to a code B that differs from A in that step and below it,
+# so that the top plates move by that step against the lower ones. A step flipped alone would drive the
+# preamplifier hard, and its drains couple back into the top plates through Cgd.
+# For these conversions the input leaves the sine and holds a flat level midway between the levels of A
+# and B, so the held delay does not enter their residues. Each step gets the pair with the closest
+# levels, which leaves most of the 3 LSB guard to the level errors of the part.
 FLIP_CYCLE = 8                    # code B is set here; code A is read one half cycle before
-RESIDUE_TARGET = 1.8              # LSB, largest nominal residue of a code read for the weights; the
-                                  # smallest, in steps of 0.05 LSB, for which 24 slots flip every step
-                                  # over the span (the earlier 1.5 LSB held at one instant)
+RESIDUE_TARGET = 1.1              # LSB; the last step has nothing below it, so its pair sits 1.09 LSB
+                                  # either side of the input
+LEVEL_CHANGE = 20e-9              # after sample rises, the flat input moves to the next level
+LEVEL_RAMP = 40e-9
 
 
 def sampling_edge(k):
@@ -85,63 +85,46 @@ def code_levels(nominal):
     return codes, (2 * codes.astype(int) - 1) @ np.asarray(nominal["steps"], float)
 
 
-def input_span(k):
-    """The input (LSB) at the earliest and the latest sampling instant of conversion k."""
-    return np.array([ideal_input(k, shift) for shift in (-SAMPLING_SPREAD, SAMPLING_SPREAD)]) / LSB
+def flat_pair(step, codes, levels, peak):
+    """Codes A and B that flip this step (0 is the first) against the steps below it with the steps above
+    it alike, with the closest levels and, among those, the input nearest mid-scale. Returns the nominal
+    residue of both, the codes' indices and the input midway between their levels (LSB). The
+    input stays within the peak of the sine."""
+    shift = STEPS - 1 - step
+    groups = np.arange(len(codes)) >> shift
+    best = (np.inf, np.inf, None, None, None)
+    for group in np.unique(groups[(groups & 1) == 0]):
+        low, high = np.flatnonzero(groups == group), np.flatnonzero(groups == group ^ 1)
+        residue = np.abs(levels[low][:, None] - levels[high][None, :]) / 2
+        middle = (levels[low][:, None] + levels[high][None, :]) / 2
+        key = np.where(np.abs(middle) <= peak, np.round(residue, 2) + np.abs(middle) * 1e-6, np.inf)
+        i, j = np.unravel_index(key.argmin(), key.shape)
+        if key[i, j] < best[0]:
+            best = (key[i, j], residue[i, j], low[i], high[j], middle[i, j])
+    return best[1:]
 
 
-def flip_pairs(span, step, codes, levels):
-    """The best codes A and B for a held level anywhere in the span (LSB) that flip this step (0 is the
-    first) against the steps below it, with the steps above it alike. Returns the larger nominal residue
-    at the worse end of the span, and the pair."""
-    residue = np.abs(levels[:, None] - np.asarray(span)[None, :]).max(axis=1)
-    groups = residue.reshape(2 ** (step + 1), -1)
-    best_in_group = groups.argmin(axis=1)
-    candidates = np.flatnonzero(residue < RESIDUE_TARGET + 2)
-    found = (np.inf, None, None)
-    for first in candidates:
-        group = (first >> (STEPS - 1 - step)) ^ 1
-        second = group * groups.shape[1] + best_in_group[group]
-        worst = max(residue[first], residue[second])
-        if worst < found[0]:
-            found = (worst, first, second)
+def weight_conversions(nominal):
+    """Conversion, step (0 is the first), codes A and B and flat input (LSB) of every weight conversion,
+    in time order."""
+    return conversions_for(tuple(nominal["steps"]), AMPLITUDE / LSB)
+
+
+@functools.lru_cache(maxsize=4)
+def conversions_for(steps, peak):
+    codes, levels = code_levels({"steps": steps})
+    found = []
+    for step in range(STEPS):
+        residue, first, second, middle = flat_pair(step, codes, levels, peak)
+        if not residue <= RESIDUE_TARGET:
+            raise ValueError(f"no two codes flip step {step + 1} within {RESIDUE_TARGET} LSB of a flat input")
+        found.append((LENGTH + step, step, codes[first], codes[second], middle))
     return found
 
 
-def match(costs, limit):
-    """The slot of every step with each cost within the limit, or None (augmenting paths)."""
-    owner = [-1] * costs.shape[1]
-
-    def place(step, seen):
-        for slot in np.flatnonzero(costs[step] <= limit):
-            if slot not in seen:
-                seen.add(slot)
-                if owner[slot] < 0 or place(owner[slot], seen):
-                    owner[slot] = step
-                    return True
-        return False
-
-    if all(place(step, set()) for step in range(costs.shape[0])):
-        return owner
-    return None
-
-
 def weight_plan(nominal):
-    """Conversion, step (0 is the first) and codes A and B of every weight conversion, in time order.
-
-    The plan takes the fewest slots after the record in which every step can be flipped once within
-    the residue target over the span of sampling instants.
-    """
-    codes, levels = code_levels(nominal)
-    pairs = [[flip_pairs(input_span(LENGTH + n), step, codes, levels) for n in range(WEIGHT_SLOTS)]
-             for step in range(STEPS)]
-    costs = np.array([[pair[0] for pair in row] for row in pairs])
-    for slots in range(STEPS, WEIGHT_SLOTS + 1):
-        owner = match(costs[:, :slots], RESIDUE_TARGET)
-        if owner is not None:
-            return [(LENGTH + slot, step, codes[pairs[step][slot][1]], codes[pairs[step][slot][2]])
-                    for slot, step in enumerate(owner) if step >= 0]
-    raise ValueError(f"{WEIGHT_SLOTS} conversions after the record can't flip every step within {RESIDUE_TARGET} LSB")
+    """Conversion, step (0 is the first) and codes A and B of every weight conversion, in time order."""
+    return [conversion[:4] for conversion in weight_conversions(nominal)]
 
 
 def nominal_codes(nominal):
@@ -180,13 +163,28 @@ def line_changes(decisions, plan, step, wanted):
 
 def stimulus(nominal):
     decisions, _ = nominal_codes(nominal)
-    plan = weight_plan(nominal)
+    conversions = weight_conversions(nominal)
+    plan = [conversion[:4] for conversion in conversions]
     lines = ["* Generated by python3 -m bidbranch.sampler_stimulus from the nominal weights; do not edit."]
 
     # INPUT
     peak = AMPLITUDE / 2 / VREF
-    lines += [f"vsrcp srcp 0 sin({{vref/2}} {{{peak:.6f}*vref}} {FREQUENCY:.3f} 0 0 0)",
-              f"vsrcn srcn 0 sin({{vref/2}} {{{-peak:.6f}*vref}} {FREQUENCY:.3f} 0 0 0)"]
+    lines += [f"vsinep sinep 0 sin({{vref/2}} {{{peak:.6f}*vref}} {FREQUENCY:.3f} 0 0 0)",
+              f"vsinen sinen 0 sin({{vref/2}} {{{-peak:.6f}*vref}} {FREQUENCY:.3f} 0 0 0)"]
+
+    # FLAT LEVELS
+    # Each level is set early in the tracking phase before its conversion. The select line hands the
+    # input from the sine to the levels with the first of them.
+    changes = [sampling_edge(k) + EDGE_DELAY - (CONVERSION_CYCLES - RETURN_CYCLE) * CLOCK + LEVEL_CHANGE
+               for k, *_ in conversions]
+    for name, sign in (("p", 1), ("n", -1)):
+        points, value = [], None
+        for time, (*_, middle) in zip(changes, conversions):
+            start, value = value, f"{{vref/2{sign * middle * LSB / 2 / VREF:+.8f}*vref}}"
+            points += [f"{time * 1e9:.4f}n {start or value}", f"{(time + LEVEL_RAMP) * 1e9:.4f}n {value}"]
+        lines += [f"vlevel{name} level{name} 0 pwl("] + [f"+ {point}" for point in points] + ["+ )"]
+    lines += [f"vselect select 0 pwl(0 0 {changes[0] * 1e9:.4f}n 0 {(changes[0] + LEVEL_RAMP) * 1e9:.4f}n 1)"]
+    lines += [f"bsrc{name} src{name} 0 v=v(sine{name})+v(select)*(v(level{name})-v(sine{name}))" for name in "pn"]
 
     # SAMPLING PHASE
     # The run starts tracking, so that the top plates are tied to VREF at the operating point, and

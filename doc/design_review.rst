@@ -260,11 +260,12 @@ deck after that landing, and L13 from the held delays that the SFDR post prints 
        before it at slow.
      - Each record code is the nearest nominal level to the input at 3.6 ns, the middle of the span of
        corners, and the weight conversions' codes stay within 1.8 LSB over 2.9 to 4.3 ns. The residue
-       read is at most 2.46 LSB at any corner. The heavy planted weight error of the post's unit
-       tests is now refused and stays as a listed miss.
+       read is at most 2.46 LSB at any corner. The weight conversions later moved to flat input
+       levels, with which the heavy planted weight errors of the post's unit tests read under the
+       guard.
      - ``sfdr`` at the three corners with 3 mismatch samples, which prints each branch's held delay;
-       ``tests/test_sfdr_post.py`` (nearest codes, weight codes over the span, held delay and skew
-       from the tone phase)
+       ``tests/test_sfdr_post.py`` (nearest codes, weight codes and their flat levels, held delay and
+       skew from the tone phase)
      - yes
    * - L12
      - minor

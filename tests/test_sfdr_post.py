@@ -18,12 +18,11 @@ STEPS = np.asarray(NOMINAL["steps"], float)
 LSB = 1.0 / 512
 RATIO = 2.39
 COMMON = 0.78
-# Heavy weight errors, 1.1 LSB on step 1 and 3.0 LSB summed over the steps. Added to the distance of
-# each code from its input, they take the residue of one code to 3.10 LSB, over the 3 LSB guard, so the
-# post refuses the record: listed in signoff/pending as sfdr_post_heavy_weight_error.
+# Heavy weight errors, 1.1 LSB on step 1 and 3.0 LSB summed over the steps, about four times the
+# largest step deviation that the sampler bench measured. The weight conversions on a flat input read
+# at most 2.88 LSB with them, under the 3 LSB guard.
 ERROR_A = np.array([1.1, -0.6, 0.4, -0.3, 0.2, 0.1, -0.1, 0.05, 0.0, 0.02, -0.02])
 ERROR_B = np.array([-0.9, 0.7, -0.2, 0.3, -0.1, 0.0, 0.1, -0.05, 0.03, 0.0, 0.01])
-HEAVY_MISS = "listed miss sfdr_post_heavy_weight_error: the planted error pushes the residue over the guard"
 # Weight errors of about twice the largest deviation from nominal that the sampler bench measured
 # (0.28 LSB on step 1, sampler runs of a clean-clone .ci/run of commit abadbed): they take the SFDR
 # built from nominal levels to about 57 dB and keep the residue under 2 LSB.
@@ -50,12 +49,14 @@ def write_record(path, branch_a_dbc=-200, branch_b_dbc=-200, error_a=0, error_b=
     """Every read point of the bench: the record, then codes A and B of each weight conversion."""
     decisions, _ = stimulus.nominal_codes(NOMINAL)
     reads = [(stimulus.read_time(k), k, bits) for k, bits in enumerate(decisions)]
-    for k, _, code_a, code_b in stimulus.weight_plan(NOMINAL):
+    flat = {}
+    for k, _, code_a, code_b, middle in stimulus.weight_conversions(NOMINAL):
         reads += [(stimulus.flip_read_time(k), k, code_a), (stimulus.read_time(k), k, code_b)]
+        flat[k] = middle
     reads.sort(key=lambda read: read[0])
     columns = []
     for dbc, error, later in ((branch_a_dbc, error_a, later_a), (branch_b_dbc, error_b, later_b)):
-        pairs = [tops(code, held_input(k, dbc, later), STEPS + error) for _, k, code in reads]
+        pairs = [tops(code, flat[k] if k in flat else held_input(k, dbc, later), STEPS + error) for _, k, code in reads]
         columns += [np.array([pair[0] for pair in pairs]), np.array([pair[1] for pair in pairs])]
     times = np.array([read[0] for read in reads])
     np.savetxt(path, np.column_stack([part for column in columns for part in (times, column)]))
@@ -96,7 +97,7 @@ def nominal_level_sfdr(error):
 
 
 @pytest.mark.parametrize("error_a, error_b", [
-    pytest.param(ERROR_A, ERROR_B, marks=pytest.mark.xfail(raises=BenchError, reason=HEAVY_MISS)),
+    (ERROR_A, ERROR_B),
     (LARGE_A, LARGE_B)])
 def test_weight_error_is_measured_and_leaves_the_sfdr(tmp_path, error_a, error_b):
     assert nominal_level_sfdr(error_a) < 66 and nominal_level_sfdr(error_b) < 66
@@ -109,7 +110,7 @@ def test_weight_error_is_measured_and_leaves_the_sfdr(tmp_path, error_a, error_b
 
 
 @pytest.mark.parametrize("error_a, error_b", [
-    pytest.param(ERROR_A, ERROR_B, marks=pytest.mark.xfail(raises=BenchError, reason=HEAVY_MISS)),
+    (ERROR_A, ERROR_B),
     (LARGE_A, LARGE_B)])
 def test_weight_error_with_a_planted_harmonic(tmp_path, error_a, error_b):
     write_record(tmp_path / "tops.txt", -70, -72, error_a, error_b)
@@ -136,13 +137,36 @@ def test_stimulus_is_a_minus_1_dbfs_sine():
 
 
 def test_every_step_is_flipped_once_within_the_linear_range():
-    plan = stimulus.weight_plan(NOMINAL)
-    assert sorted(step for _, step, _, _ in plan) == list(range(stimulus.STEPS))
-    for k, step, code_a, code_b in plan:
+    conversions = stimulus.weight_conversions(NOMINAL)
+    assert sorted(step for _, step, _, _, _ in conversions) == list(range(stimulus.STEPS))
+    for k, step, code_a, code_b, middle in conversions:
         assert code_a[step] != code_b[step] and np.array_equal(code_a[:step], code_b[:step])
-        for code in (code_a, code_b):
-            for level in stimulus.input_span(k):
-                assert abs(sfdr_post.signs(code) @ STEPS - level) <= stimulus.RESIDUE_TARGET + 1e-9
+        assert abs(middle) <= stimulus.AMPLITUDE / stimulus.LSB
+        levels = [sfdr_post.signs(code) @ STEPS for code in (code_a, code_b)]
+        assert sum(levels) / 2 == pytest.approx(middle)
+        assert abs(levels[0] - middle) <= stimulus.RESIDUE_TARGET
+
+
+def pwl_points(text, name):
+    body = re.search(rf"(?ms)^{name} \S+ 0 pwl\((.*?)\)", text)[1]
+    return [(float(time) * 1e-9, value) for time, value in re.findall(r"([0-9.]+)n (\S+)", body)]
+
+
+def test_flat_levels_hold_the_weight_conversions_inputs():
+    text = stimulus.stimulus(NOMINAL)
+    conversions = stimulus.weight_conversions(NOMINAL)
+    positive, negative = pwl_points(text, "vlevelp"), pwl_points(text, "vleveln")
+    select = re.search(r"(?m)^vselect select 0 pwl\(0 0 ([0-9.]+)n 0 ([0-9.]+)n 1\)$", text)
+    assert select and float(select[1]) * 1e-9 > stimulus.read_time(stimulus.LENGTH - 1)
+    assert float(select[2]) * 1e-9 < stimulus.sampling_edge(stimulus.LENGTH) - 50e-9
+    for k, *_, middle in conversions:
+        edge = stimulus.sampling_edge(k)
+        settled = [(p, n) for (time, p), (_, n) in zip(positive, negative) if time < edge - 50e-9][-1]
+        later = [time for time, _ in positive if time > edge]
+        value = [float(re.fullmatch(r"\{vref/2([-+][0-9.]+)\*vref\}", part)[1]) for part in settled]
+        assert (value[0] - value[1]) * stimulus.VREF / stimulus.LSB == pytest.approx(middle, abs=1e-4)
+        assert not later or min(later) > stimulus.read_time(k)
+    assert "bsrcp srcp 0 v=v(sinep)+v(select)*(v(levelp)-v(sinep))" in text
 
 
 def test_record_codes_are_the_nearest_levels():
@@ -242,7 +266,7 @@ def run_post(folder):
 
 
 @pytest.mark.parametrize("error_a, error_b", [
-    pytest.param(ERROR_A, ERROR_B, marks=pytest.mark.xfail(raises=AssertionError, reason=HEAVY_MISS)),
+    (ERROR_A, ERROR_B),
     (LARGE_A, LARGE_B)])
 def test_post_prints_the_figures(tmp_path, error_a, error_b):
     write_record(tmp_path / sfdr_post.DATA, -70, -65, error_a, error_b)

@@ -56,7 +56,9 @@ The drawn comparator passes DRC and LVS, and its planted layout fault is caught,
 SIGNOFF PASS. In `signoff/adc.toml` the row lines still say "on the schematic", although each run's
 `cells.spice` holds the comparator "extracted by Magic"; the bias block and the kit cells around it
 are schematics there. The SFDR stimulus was changed on commit `aec40a2` so that the residue read
-stays under the post's 3.0 LSB guard at slow (at most 2.46 LSB at any corner). The noise figure is
+stays under the post's 3.0 LSB guard at slow (at most 2.46 LSB at any corner). Its weight
+conversions have since moved to flat input levels, and with two mismatch samples a corner the row
+gave 73.7 to 84.5 dB with at most 2.39 LSB read (design notes, Sampler). The noise figure is
 an estimate from `.noise`, because ngspice has no periodic noise analysis. The power figure adds the
 supply and reference power of the converter run with the RTL controller to the supply power of the
 synthesised controller, simulated alone on the kit's transistors with the recorded decisions.
