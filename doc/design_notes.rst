@@ -375,9 +375,66 @@ Sampler
   and CDAC, extracted comparator). At the two crossings with the longest and the shortest held delay
   without mismatch (4.40 ns at ss, -40 C, 1.32 V, wcs and 3.08 ns at ff, 85 C, 1.08 V, bcs), three
   mismatch samples each (``signoff sim -j 6 benches/crossings.toml sampler --samples 3`` on commit
-  ``0307084``) give 75.2 to 79.4 dB with at most 2.18 LSB read. The planted weight errors of
-  ``tests/test_sfdr_post.py`` (1.1 LSB on step 1, 3.0 LSB summed) now read a residue of 3.10 LSB and
-  are refused; they stay as listed misses, and the same tests pass with 0.6 and 0.5 LSB on step 1.
+  ``0307084``) give 75.2 to 79.4 dB with at most 2.18 LSB read. With this stimulus the planted
+  weight errors of ``tests/test_sfdr_post.py`` read a residue of 3.10 LSB and were refused, which
+  the next item resolves.
+- **Heavy weight errors refused.** The post's unit tests plant weight errors of 1.1 LSB on step 1
+  and 3.0 LSB summed over the steps, about four times the largest step deviation that the bench has
+  measured (0.28 LSB on step 1). They moved the level of one weight conversion's code far enough
+  that the post read 3.10 LSB and refused the record under its 3.0 LSB guard. The guard and the
+  other checks stay as they are. We tried three changes, each with
+  ``python3 -m pytest -q tests/test_sfdr_post.py tests/test_spectrum.py`` and with
+  ``signoff sim signoff/adc.toml sampler --corner typ,slow,fast --samples 2 -j 2``:
+
+  1. The weight codes kept within 1.5 LSB of the input over the span of sampling instants, instead
+     of 1.8 LSB. That needs 27 conversion slots after the record instead of 11, which adds 16 us to
+     the run.
+  2. Each step flipped in two slots, with the post leaving out a conversion over the guard as long
+     as the others still flip every step, and solving for the weights by least squares. This also
+     needs 27 slots.
+  3. The input switched from the sine to a flat level for the weight conversions, midway between
+     the levels of the two codes, with each step's codes picked for the closest levels. The 11 slots
+     stay.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - attempt
+       - three heavy cases
+       - unit tests
+       - SFDR typ, slow, fast
+       - largest residue typ, slow, fast
+       - ngspice run at typ
+     * - 1
+       - refused at 3.22 LSB
+       - 39 passed, 3 xfailed
+       - 82.9 to 84.2, 74.0 to 79.8, 84.7 to 89.3 dB
+       - 2.01, 2.01, 2.44 LSB
+       - 372 to 387 s
+     * - 2
+       - pass
+       - 44 passed
+       - 81.7 to 83.9, 76.9 to 84.8, 86.1 to 87.8 dB
+       - 2.00, 2.32, 2.44 LSB
+       - 443 to 477 s
+     * - 3
+       - pass, at most 2.88 LSB read
+       - 43 passed
+       - 83.4 to 84.5, 73.7 to 79.2, 82.4 to 84.4 dB
+       - 1.62, 1.88, 2.39 LSB
+       - 347 to 349 s
+
+  The first two changes simulate 91.4 us instead of 75.4 us. The run times were taken on a shared
+  machine whose load changed between the runs, and the same two typ samples took 357 to 370 s with
+  the stimulus before these changes. The third change is kept. The held delay no longer enters the
+  weight conversions, so their nominal residue is at most 1.09 LSB, which is half the move of the
+  last step flipped alone, and the simulated runs read at most 1.47 LSB in them. The largest
+  residues in the third row are from the record. The second change left no conversion out in the
+  simulated runs.
+
+  All three changes alter only the weight conversions, and all three raised the SFDR of the two typ
+  samples, which gave 79.1 and 79.6 dB before, by 2.6 to 4.9 dB. With the third change Ct/Cs read 2.74
+  to 2.81 there, against 2.72 before. We have not traced the cause.
 - **Sampling skew between the branches.** Without mismatch both branches hold the input of the same
   instant (skew under 0.01 ps). With mismatch their held delays differ by up to 185 ps (-185 to +127
   ps over the nine CI samples of ``5995af9``, read back with the post of ``0307084``; -181 to +139 ps over the six crossing samples above),
@@ -394,8 +451,8 @@ Sampler
 - **Capacitor mismatch in the held values.** Code levels built from nominal weights put each
   sample's capacitor mismatch, which calibration removes, into the spectrum. The SFDR bench now
   measures every step weight of both branches in the same run. Eleven conversions after the record
-  each hold an input and switch the DAC between two codes that differ in one step and the steps
-  below it, with both residues within 1.5 LSB. Flipping a large step alone would drive the
+  each hold a flat input and switch the DAC between two codes that differ in one step and the steps
+  below it, with both nominal residues within 1.09 LSB. Flipping a large step alone would drive the
   preamplifier hard, and its drains couple back into the top plates through Cgd. The weights are
   scaled to the nominal sum, which also gives Ct/Cs, and the run fails unless the held tone is
   -1 +- 0.1 dBFS.
