@@ -433,8 +433,8 @@ Sampler
   simulated runs.
 
   All three changes alter only the weight conversions, and all three raised the SFDR of the two typ
-  samples, which gave 79.1 and 79.6 dB before, by 2.6 to 4.9 dB. With the third change Ct/Cs read 2.74
-  to 2.81 there, against 2.72 before. We have not traced the cause.
+  samples, which gave 79.1 and 79.6 dB before, by 2.6 to 4.9 dB. With the third change Ct/Cs read
+  2.74 to 2.81 there, against 2.72 before. We have not traced the cause.
 - **Sampling skew between the branches.** Without mismatch both branches hold the input of the same
   instant (skew under 0.01 ps). With mismatch their held delays differ by up to 185 ps (-185 to +127
   ps over the nine CI samples of ``5995af9``, read back with the post of ``0307084``; -181 to +139 ps over the six crossing samples above),
