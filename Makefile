@@ -49,13 +49,16 @@ include mk/flow.mk
 # SIGN-OFF
 # The drawn comparator's configuration is short, so it runs on two cores beside the converter's and
 # its report is printed after it.
-signoff: setup build
-	@status=0; \
+SIGNOFF_RUNS = status=0; \
 	$(SIGNOFF) run -j 2 signoff/comparator.toml > build/signoff_comparator.log 2>&1 & comparator=$$!; \
 	$(SIGNOFF) run -j $(JOBS) signoff/adc.toml || status=1; \
 	wait $$comparator || status=1; \
-	cat build/signoff_comparator.log; \
-	$(MAKE) -s pending; exit $$status
+	cat build/signoff_comparator.log
+
+PENDING_LIST = echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+
+signoff: setup build
+	@$(SIGNOFF_RUNS); $(PENDING_LIST); exit $$status
 
 $(if $(filter bench,$(MAKECMDGOALS)),$(if $(BENCH),,$(error make bench needs BENCH=NAME, a [[bench]] name of signoff/adc.toml)))
 bench: build
@@ -76,14 +79,20 @@ plots:
 	$(PYTHON) -m bidbranch.datasheet_plots --run $(RUN) --label "$(LABEL)"
 
 pending:
-	@echo "signoff/pending:"
-	@sed 's/^/  /' signoff/pending
+	@$(PENDING_LIST)
 
 # TESTS
 unit: cosim harness
 	$(PYTHON) -m pytest -q -rx tests
 
-test: setup build unit signoff
+# The unit tests run on one more core beside the sign-off runs, which start late otherwise, and
+# their report is printed after them.
+test: setup build cosim harness
+	@$(PYTHON) -m pytest -q -rx tests > build/unit.log 2>&1 & unit=$$!; \
+	$(SIGNOFF_RUNS); \
+	wait $$unit || status=1; \
+	echo "unit tests, run beside the sign-off runs:"; cat build/unit.log; \
+	$(PENDING_LIST); exit $$status
 
 clean:
 	rm -rf build

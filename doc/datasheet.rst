@@ -192,7 +192,9 @@ for a refused dump, and make stops with an error on either.
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone CI run (``.ci/run``) of commit ``97ed42c``, at the
+Every figure below comes from the clean-clone CI run (``.ci/run``) of commit ``97ed42c``, except the
+SFDR, which comes from the run of commit ``f73031e`` after its bench changed (every other figure
+repeated there), at the
 corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
 passives), with VREF at 1.0 V. "Transistors" means the schematic netlists with the comparator
 extracted from its layout (capacitance only) and the RTL controller in d_cosim; the power row adds
@@ -275,9 +277,9 @@ count is given, the mismatch samples.
      - transistors
    * - SFDR of the sampled and held values, -1 dBFS 453 kHz, 64 points, 3 mismatch samples
      - at least 66
-     - 74.4
-     - 79.1
-     - 85.5
+     - 73.7
+     - 83.4
+     - 84.8
      - dB
      - transistors
    * - power at 1 MS/s: supply, reference and logic

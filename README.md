@@ -32,15 +32,17 @@ appears, in its own configuration and in the converter's. Every other block is s
 schematic, with the RTL controller in d_cosim where the whole converter runs. The calibrated SNDR
 comes from the numpy model, whose capacitances, settling, noise and offset come from block
 simulations at the same corner. "typ", "slow" and "fast" are the corners of
-`signoff/adc.limits.toml`. The figures come from the clean-clone CI run of commit `97ed42c`
-described under CI, where both configurations ended SIGNOFF PASS. `doc/datasheet.rst` holds the
+`signoff/adc.limits.toml`. The figures come from the clean-clone CI runs described under CI, where
+both configurations ended SIGNOFF PASS: the SFDR row from the run of commit `f73031e`, which changed
+the SFDR bench's weight conversions, and every other row from the run of commit `97ed42c`, whose
+figures the later run repeated. `doc/datasheet.rst` holds the
 characteristics and curves for an integrator and a test engineer.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
 | dc_typical, dc_corners: largest DC error of 9 conversions, nominal weights | 3 LSB at typ, 6 LSB | 0.50 LSB | 0.60 LSB | 0.75 LSB |
 | delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 31.9 to 33.0 LSB | 31.8 to 31.9 LSB | 32.9 to 33.3 LSB |
-| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 78.3 to 79.6 dB | 74.4 to 83.6 dB | 83.0 to 85.5 dB |
+| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 77.9 to 84.5 dB | 73.7 to 83.6 dB | 82.4 to 84.8 dB |
 | power at 1 MS/s: supply, reference and logic | at most 400 uW | 154.2 uW (92.4 analog supply, 7.9 reference, 53.9 logic) | | |
 | comparator_delay at 1 mV, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
 | comparator_delay_drawn, `signoff/comparator.toml`, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
@@ -61,10 +63,10 @@ pairs is at least 0.22 V (limit 0.15 V), the delay at most 2.29 ns and the noise
 The drawn comparator passes DRC and LVS, and its planted layout fault is caught, with the verdict
 SIGNOFF PASS. In `signoff/adc.toml` the row lines still say "on the schematic", although each run's
 `cells.spice` holds the comparator "extracted by Magic"; the bias block and the kit cells around it
-are schematics there. The SFDR stimulus was changed on commit `aec40a2` so that the residue read
-stays under the post's 3.0 LSB guard at slow (at most 2.46 LSB at any corner). Its weight
-conversions have since moved to flat input levels, and with two mismatch samples a corner the row
-gave 73.7 to 84.5 dB with at most 2.39 LSB read (design notes, Sampler). The noise figure is
+are schematics there. The SFDR bench's weight conversions now hold flat input levels, so the
+residue read stays under the post's 3.0 LSB guard with margin (at most 2.44 LSB at any corner and
+sample in the run of `f73031e`) and heavy planted weight errors are
+measured too (design notes, Sampler). The noise figure is
 an estimate from `.noise`, because ngspice has no periodic noise analysis. The power figure adds the
 supply and reference power of the converter run with the RTL controller to the supply power of the
 synthesised controller, simulated alone on the kit's transistors with the recorded decisions.
