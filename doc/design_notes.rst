@@ -797,6 +797,10 @@ holds 565 cells (107 flip-flops, 25 clock buffers) on 10,066 um2, 41% of the cor
 to 3 minutes 51 seconds in the earlier runs). Detailed routing took 108 to 116 s of it and reached
 no violation in its fourth pass.
 
+The controller that takes its mode at the sampling edge has 109 flip-flops. Through the same flow
+in the CI runs of commits ``97ed42c`` and ``f73031e`` it gave 1.723 ns of setup and 0.1192 ns of hold
+slack, no route violation and the 5% derate, in 342 s and 305 s of wall time beside the other runs.
+
 **Tracks.** With the platform's own tracks and layer adjustment of 0.05 in place of ours (the flow's
 ``make finish`` with ``MAKE_TRACKS`` and ``FASTROUTE_TCL`` set to the platform's files), and every
 other setting the same, the flow took 8 minutes 18 seconds. Pin access in global routing took 145 s
