@@ -51,7 +51,10 @@ class Parameters:
     @classmethod
     def typical(cls):
         """Figures of a typical part without simulation, for tests: capacitors from cells/cdac.spice with
-        the kit's typical terms, and the block benches' figures at typ (extracted comparator)."""
+        the kit's typical terms, and round figures for the rest. The noise and offset are those of the
+        comparator benches at typ. The parasitic (50 fF of wiring and the 106 fF input of the first
+        comparator) and the time constant (the plan's 0.3 ns) are older estimates; the model bench
+        measures 0.38 pF and 85 ps at typ."""
         area, perimeter = weights.kit_terms()
         found = weights.capacitors(weights.NETLIST.read_text())
         capacitors = {bottom.lower(): (area * w * l + perimeter * 2 * (w + l), w * l) for _, bottom, w, l in found.values()}

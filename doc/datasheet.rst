@@ -126,7 +126,8 @@ Each update, in this order:
 
 - W_A,i = W_A,i - mu_w epsilon b_A,i
 - W_B,i = W_B,i + mu_w epsilon b_B,i
-- D = D + mu_D epsilon (note the sign: eq. 16 of the paper as printed moves D away from the error)
+- D = D + mu_D epsilon (note the sign: eq. 16 of "Split-delta background calibration for SAR ADCs"
+  as printed moves D away from the error)
 - every W_A,i, W_B,i and D are multiplied by G / (sum of W_A + sum of W_B), where G is that sum for
   the nominal weights. Without this anchor all weights drift slowly toward zero, because a smaller
   gain also shrinks epsilon's noise.
@@ -144,8 +145,9 @@ generates from the capacitor sizes of ``cells/cdac.spice``. On a busy input the 
 about 20k conversions (see the curve below). Note that in the first 1k to 5k conversions the weights
 take up part of the delta error before the slower delta estimate has converged, so the worst of the
 modelled parts dips to about 55 dB before it rises to 63 dB. Firmware that needs full accuracy at
-once can keep the nominal weights for its output until 20k conversions have been calibrated. The common comparator offset, (os_A + os_B)/2, stays in
-every output; the loop folds os_A - os_B into D.
+once can keep the nominal weights for its output until 20k conversions have been calibrated. The
+common comparator offset, (os_A + os_B)/2, stays in every output, and the loop folds os_A - os_B
+into D.
 
 Production test
 ---------------
@@ -156,7 +158,7 @@ twelve decisions first, first decision first.
 
 .. code-block:: text
 
-   # part 17, wafer 3, site 2
+   # comment lines before the header may name the part and the test run
    format=bidbranch-bits-1 polarity=1-above order=A,B
    000101110010000100011010
    ...
@@ -192,9 +194,7 @@ for a refused dump, and make stops with an error on either.
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone CI run (``.ci/run``) of commit ``97ed42c``, except the
-SFDR, which comes from the run of commit ``f73031e`` after its bench changed (every other figure
-repeated there), at the
+Every figure below comes from the clean-clone CI run (``.ci/run``) of commit ``15283dc``, at the
 corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
 passives), with VREF at 1.0 V. "Transistors" means the schematic netlists with the comparator
 extracted from its layout (capacitance only) and the RTL controller in d_cosim; the power row adds
@@ -336,8 +336,9 @@ Curves
 ------
 
 The curves are made by ``make plots`` (``bidbranch/datasheet_plots.py``) from the run folders of the
-same CI run: the model reruns from the block parameters that the model bench saved at each corner,
-and the DC errors are read from the dc bench's logs.
+CI run of commit ``97ed42c``, whose model and dc figures the run of ``15283dc`` repeated exactly. The
+model reruns from the block parameters that the model bench saved at each corner, and the DC errors
+are read from the dc bench's logs.
 
 .. figure:: model_spectrum.png
 

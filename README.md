@@ -32,10 +32,8 @@ appears, in its own configuration and in the converter's. Every other block is s
 schematic, with the RTL controller in d_cosim where the whole converter runs. The calibrated SNDR
 comes from the numpy model, whose capacitances, settling, noise and offset come from block
 simulations at the same corner. "typ", "slow" and "fast" are the corners of
-`signoff/adc.limits.toml`. The figures come from the clean-clone CI runs described under CI, where
-both configurations ended SIGNOFF PASS: the SFDR row from the run of commit `f73031e`, which changed
-the SFDR bench's weight conversions, and every other row from the run of commit `97ed42c`, whose
-figures the later run repeated. `doc/datasheet.rst` holds the
+`signoff/adc.limits.toml`. The figures come from the clean-clone CI run of commit `15283dc`
+described under CI, where both configurations ended SIGNOFF PASS. `doc/datasheet.rst` holds the
 characteristics and curves for an integrator and a test engineer.
 
 | row | limit | typ | slow | fast |
@@ -65,8 +63,7 @@ SIGNOFF PASS. In `signoff/adc.toml` the row lines still say "on the schematic", 
 `cells.spice` holds the comparator "extracted by Magic"; the bias block and the kit cells around it
 are schematics there. The SFDR bench's weight conversions now hold flat input levels, so the
 residue read stays under the post's 3.0 LSB guard with margin (at most 2.44 LSB at any corner and
-sample in the run of `f73031e`) and heavy planted weight errors are
-measured too (design notes, Sampler). The noise figure is
+sample) and heavy planted weight errors are measured too (design notes, Sampler). The noise figure is
 an estimate from `.noise`, because ngspice has no periodic noise analysis. The power figure adds the
 supply and reference power of the converter run with the RTL controller to the supply power of the
 synthesised controller, simulated alone on the kit's transistors with the recorded decisions.
@@ -135,11 +132,13 @@ by `bidbranch/nominal_weights.json` (generated from the capacitor sizes in `cell
 ## CI
 
 `.ci/run` installs what it uses and runs `make test`, which runs `signoff run` on both
-configurations (the comparator's on two cores beside the converter's). Its wall time is printed at
-the end of the run. On commit `3db3ccf`, in a fresh clone on this machine's 8 cores with an empty
-HOME, it took 2,133 s (36 minutes), against the 30-minute aim, and exited with status 0. 117 unit
-tests passed and the 3 listed misses failed as listed, `signoff/comparator.toml` ended SIGNOFF PASS
-and `signoff/adc.toml` SIGNOFF OPEN, with every failure an open item of `signoff/pending`, and all
-three planted faults were caught. The figures of that run equal those of the results table. signoff
-starts its runs in the order of the specification's rows, so the power bench starts about 18
-minutes in, and its synthesised-controller run (12 to 16 minutes) ends last and sets the wall time.
+configurations (the comparator's on two cores beside the converter's) with the unit tests on one
+more core beside them. Its wall time is printed at the end of the run. On commit `15283dc`, in a
+fresh clone on this machine's 8 cores with an empty HOME, it took 2,077 s (35 minutes), against the
+30-minute aim, and exited with status 0. 243 unit tests passed, both `signoff/adc.toml` and
+`signoff/comparator.toml` ended SIGNOFF PASS, and all four planted faults were caught. The figures
+of that run are those of the results table.
+
+The 30-minute aim is out of reach on 8 cores and stands in `signoff/pending` with its attempts. The
+locked rows need about 290 core-minutes of simulation, and signoff starts its runs in the order of
+the specification's rows, so the power bench starts about 19 minutes in and ends last.
