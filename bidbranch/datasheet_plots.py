@@ -1,8 +1,9 @@
 """Datasheet curves from the run folders of a signoff run of signoff/adc.toml.
 
-Run as `make plots RUN=build/signoff/adc` (the default). It reads the model bench's block parameters
-and the dc bench's post logs at typ, slow and fast, reruns the model from those parameters, and writes
-doc/model_spectrum.png, doc/model_convergence.png and doc/dc_error.png.
+Run as `make plots LABEL="the run"`, with RUN=build/signoff/adc as the default folder. It reads the
+model bench's block parameters and the dc bench's post logs at typ, slow and fast, reruns the model
+from those parameters, and writes doc/model_spectrum.png, doc/model_convergence.png and
+doc/dc_error.png.
 """
 import argparse
 import re
