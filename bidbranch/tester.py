@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibration, spectrum, weights
+from . import calibration, model, spectrum, weights
 
 DECISIONS = calibration.DECISIONS
 HEADER = "format=bidbranch-bits-1 polarity=1-above order=A,B"
@@ -38,7 +38,6 @@ MIN_SNDR_DB = 56.0
 SINE_CONVERSIONS = 8192
 SINE_CYCLES = 1021
 SINE_DBFS = -1.0
-FULL_SCALE_LSB = 512.0
 NOISE_SEED = 1
 
 
@@ -190,11 +189,6 @@ def search(levels, analog, noise, rng):
     return signs
 
 
-def sine(conversions=SINE_CONVERSIONS, cycles=SINE_CYCLES, amplitude_dbfs=SINE_DBFS):
-    phase = 2 * np.pi * cycles * np.arange(conversions) / conversions
-    return FULL_SCALE_LSB * 10 ** (amplitude_dbfs / 20) * np.sin(phase + 0.1)
-
-
 def predicted_sndr(result, seed=NOISE_SEED):
     """SNDR of a -1 dBFS coherent sine through an ideal search whose analog weights are the fitted ones.
 
@@ -202,7 +196,7 @@ def predicted_sndr(result, seed=NOISE_SEED):
     quantization of both branches, so the prediction errs low.
     """
     rng = np.random.default_rng(seed)
-    levels = sine()
+    levels, _ = model.sine(SINE_CONVERSIONS, SINE_DBFS, cycles=SINE_CYCLES, length=SINE_CONVERSIONS, phase=0.1)
     signs_a = search(levels + result.delta, result.weights_a, result.epsilon_rms, rng)
     signs_b = search(levels, result.weights_b, result.epsilon_rms, rng)
     record = (signs_a @ result.weights_a - result.delta + signs_b @ result.weights_b) / 2
