@@ -22,26 +22,54 @@ xmk1p trk1 trk vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 xmk1n trk1 trk vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       ; long channel, grounds vs 0.2 ns after the switch opens
 xmk2p trkd trk1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; long channel, grounds vs 0.2 ns after the switch opens
 xmk2n trkd trk1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u      ; long channel, grounds vs 0.2 ns after the switch opens
-xmgpa ground_m sample vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; series pair, drives the grounding switch
-xmgpb ground trkd ground_m vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; series pair, drives the grounding switch
-xmgna ground sample vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; opens the grounding switch first on a rising edge
+
+* GROUND RELEASE DELAY
+* At each tracking start the controller returns both DACs to the sampling pattern on the same edge.
+* The grounding switch is held for about 2 ns more, so that the DAC kick through Cs lands on it and not
+* on a floating vs, which dipped to -0.44 V and dragged the input and the boost below VSS.
+xrlate sample late_rc vss rppd w=0.5u l=20u b=2                                                    ; about 32 kOhm
+xclate late_rc vss cap_cmim w=8u l=8u                                                              ; about 0.1 pF, tau about 3 ns with xrlate
+xmlip late_b late_rc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small, its slow input costs little crowbar current
+xmlin late_b late_rc vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small, its slow input costs little crowbar current
+* sample_late = AND(sample, delayed sample): late on a rising edge, prompt on the sampling edge.
+xmspa slate_m s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; series pair, doubled
+xmspb sample_late late_b slate_m vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, doubled
+xmsna sample_late s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; half the series PMOS, balanced edges
+xmsnb sample_late late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the series PMOS, balanced edges
+
+* ground = NOR(sample_late, trkd). The trkd device sits at the top of the stack, so the falling ground
+* output does not couple into the weak trkd node, which it kicked 0.33 V below VSS.
+xmgpa ground_m trkd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; series pair, drives the grounding switch
+xmgpb ground sample_late ground_m vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, drives the grounding switch
+xmgna ground sample_late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; releases the grounding switch at a tracking start
 xmgnb ground trkd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; minimum, xmgna pulls ground down first
 
 * BOOTSTRAP
 xcboot ct cb cap_cmim w=22u l=22u                                                                   ; about 0.75 pF, ten times the gate load it drives
 xmchg ct g vdd ct sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; recharges cboot to VDD while holding, well on ct
-xmcbg cb trkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; grounds the cboot bottom plate while holding
+xmcbg cb cb_hold vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; grounds the cboot bottom plate while holding
+
+* cb_hold = NAND(trk, trkd) keeps cb grounded until the switch gate is on its way up. Released
+* together with xmtop, the floating pair of plates followed the charge drawn by the gate and took cb
+* and gp 0.37 V below VSS.
+xmchpa cb_hold trk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; grounds cb promptly at the sampling edge
+xmchpb cb_hold trkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; minimum, trkd falls after trk
+xmchna cb_hold trk chold_m vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; series pair, doubled
+xmchnb chold_m trkd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; series pair, doubled
 xmcbin cb g vin vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; lifts the cboot bottom plate to vin while tracking
 xmtop g gp ct ct sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                  ; connects cboot to the switch gate, well on ct
 xmgpu gp trk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; holds xmtop off while holding
 xmgpk gp trk cb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; starts xmtop while cb is still low
 xmgpf gp g cb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; keeps gp at vin, so xmtop sees no more than VDD
-xmoff1 g vdd g_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; cascode, keeps the boosted gate off xmoff2
+* The cascode's drain sits on the boosted gate, so it is drawn in an isolated p-well with its body on
+* its source. With the body on VSS its drain junction took 2.26 V against the kit's 1.6 V.
+xmoff1 g vdd g_m g_m sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; cascode, keeps the boosted gate off xmoff2
+xisooff1 g_m vdd vss isolbox w=10u l=8u                                                             ; isolation box of xmoff1, n-well ring on VDD
 xmoff2 g_m trkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; pulls the switch gate down
 
 * SWITCHES
 xmsw vs g vin vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.1p ad=3.4p ps=12.04u pd=1.36u                  ; about 60 Ohm, tracking tau 0.4 ns with the source
-xmgnd vs ground vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; about 300 Ohm, settles the DAC kick on vs in a few ns
+xmgnd vs ground vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=9.36u pd=0.68u              ; about 150 Ohm, holds vs within 0.15 V of VSS through the DAC kick at a tracking start
 
 * ESTIMATED WIRING
 cwire_g g vss 5f
