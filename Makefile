@@ -13,8 +13,9 @@ help:
 	@echo "make build       nominal weights, cosimulation object, controller harness, synthesised controller, SFDR stimulus"
 	@echo "make unit        unit tests (pytest), after the builds that they need"
 	@echo "make bench BENCH=dc [CORNER=typ] [SAMPLES=N]   one bench of signoff/adc.toml at one corner"
-	@echo "make fit DUMP=path [OUT=path]   LMS fit of one part from a dump of its raw bits; OUT writes the weights"
-	@echo "make screen DUMP=path           the same fit, then pass or fail against the tester limits"
+	@echo "make fit DUMP=path [OUT=path]      LMS fit of one part from a dump of its raw bits; OUT writes the weights"
+	@echo "make screen DUMP=path [OUT=path]   the same fit, then pass or fail against the printed limits; OUT writes the weights"
+	@echo "make model-dump OUT=path [SEED=n] [GAP=step]   dump of a typical model part with planted weight errors; GAP plants a gap on that step of A"
 	@echo "make signoff     whole sign-off runs of signoff/adc.toml and signoff/comparator.toml, then the pending list"
 	@echo "make test        set-up, build, unit tests and sign-off, as CI runs them"
 	@echo "make flow        stock OpenROAD flow of the controller to a routed layout, with its slack and route violations"
@@ -65,12 +66,15 @@ bench: build
 	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER)$(if $(SAMPLES), --samples $(SAMPLES))
 
 # PRODUCTION TESTER
+# The paths are quoted, so DUMP and OUT can hold spaces.
+.PHONY: model-dump
 $(if $(filter fit screen,$(MAKECMDGOALS)),$(if $(DUMP),,$(error make fit and make screen need DUMP=path, a dump of raw bit pairs)))
-fit:
-	$(PYTHON) -m bidbranch.tester fit $(DUMP)$(if $(OUT), --out $(OUT))
+$(if $(filter model-dump,$(MAKECMDGOALS)),$(if $(OUT),,$(error make model-dump needs OUT=path, the dump to write)))
+fit screen:
+	$(PYTHON) -m bidbranch.tester $@ "$(DUMP)"$(if $(OUT), --out "$(OUT)")
 
-screen:
-	$(PYTHON) -m bidbranch.tester screen $(DUMP)
+model-dump:
+	$(PYTHON) -m bidbranch.model_dump "$(OUT)"$(if $(SEED), --seed $(SEED))$(if $(GAP), --gap $(GAP))
 
 # DATASHEET CURVES
 RUN ?= build/signoff/adc

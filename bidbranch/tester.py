@@ -28,11 +28,18 @@ SWAPPED_BELOW_LSB = -16.0  # halfway from no delta to a delta of -32
 DELTA_MIN_LSB = 24.0
 DELTA_MAX_LSB = 40.0
 
-# A weight that is off by more than the redundancy of its step leaves a gap in the search that no
-# digital weight can close. The limits are the planned redundancy of steps 1 to 10.
-# Step 11 and the last decision are left to the SNDR figure, because decision noise pulls their
-# fitted weights 0.25 to 0.4 LSB below nominal without any gap.
-WEIGHT_LIMITS_LSB = np.array([32.5, 16.5, 16.5, 8.5, 4.5, 2.5, 2.5, 0.5, 0.5, 0.5])
+# A step larger than every later step together, plus the final half LSB, leaves a gap in the search
+# that no digital weight can close. Steps 1 to 10 are judged on that redundancy, with the fitted
+# weights of their own branch. Step 11 is the final step, whose shortfall is the quantization.
+FINAL_HALF_LSB = 0.5
+JUDGED_STEPS = 10
+
+# Fit error of a redundancy. Decision noise pulls the fitted weights of step 11 and of the last
+# decision below the analog ones, and every redundancy holds step 11 once. On typical model parts
+# step 11 was pulled 1.1 to 1.4 times as far as the last decision, and 1.9 times at 400 uV of
+# comparator noise, so the pull is taken as twice the last weight's shortfall from nominal.
+WANDER_SIGMAS = 3.0
+PULL_FACTOR = 2.0
 
 MIN_SNDR_DB = 56.0
 SINE_CONVERSIONS = 8192
@@ -43,6 +50,14 @@ NOISE_SEED = 1
 
 class DumpError(ValueError):
     pass
+
+
+class OutError(ValueError):
+    pass
+
+
+class DeadPart(Exception):
+    """A dump whose decisions never let the loop update, so the part fails without a fit."""
 
 
 @dataclasses.dataclass
@@ -61,6 +76,7 @@ class Fit:
     applied: int
     delta_before: float
     epsilon_rms: float
+    history: np.ndarray = None  # weights of A and B after each record of the last half of the updates
 
     @property
     def skipped(self):
@@ -151,21 +167,53 @@ def mean_difference(dump, nominal):
     return float(np.mean(signs_a @ scale - signs_b @ scale))
 
 
+def dead_reason(dump):
+    """Why no conversion of the dump can update the weights, or None."""
+    table = np.concatenate([dump.bits_a, dump.bits_b], axis=1)
+    if (table == 1).all():
+        return "every decision of both branches is 1"
+    if (table == 0).all():
+        return "every decision of both branches is 0"
+    if (table == table[0]).all():
+        line = table[0].astype(np.uint8) + ord("0")
+        return f"every conversion gave the same decisions {line.tobytes().decode()}"
+    railed = calibration.at_range_end(calibration.signs(dump.bits_a)) | calibration.at_range_end(calibration.signs(dump.bits_b))
+    if railed.all():
+        return "every conversion has a branch railed, with its twelve decisions equal"
+    return None
+
+
 def fit(dump, nominal):
     conversions = len(dump.bits_a)
     if conversions < MIN_CONVERSIONS:
         raise DumpError(f"{dump.path}:{dump.last_line}: {conversions} conversions, too few for the LMS to converge "
                         f"(at least {MIN_CONVERSIONS})")
 
+    # A dead part can look swapped, so it is caught first.
+    reason = dead_reason(dump)
+    if reason:
+        raise DeadPart(f"{reason}, so the loop never updated")
+
     before = mean_difference(dump, nominal)
     if before < SWAPPED_BELOW_LSB:
         raise DumpError(f"{dump.path}:{dump.header_line}: the branches are swapped, the mean of X_A - X_B with nominal "
                         f"weights is {before:.2f} LSB where the order A,B gives about +{nominal['delta']:.0f}")
 
+    # Fit record by record, keeping the weights after each one for the wander
     signs_a = calibration.signs(dump.bits_a)[None]
     signs_b = calibration.signs(dump.bits_b)[None]
     estimate = calibration.start(nominal, parts=1)
-    applied = int(calibration.calibrate(signs_a, signs_b, estimate)[0])
+    gain = estimate.weights_a.sum(axis=1) + estimate.weights_b.sum(axis=1)
+    applied = 0
+    snapshots = []
+    for first in range(0, conversions, calibration.RECORD):
+        record = slice(first, first + calibration.RECORD)
+        applied += int(calibration.calibrate(signs_a[:, record], signs_b[:, record], estimate, gain)[0])
+        snapshots.append((applied, np.concatenate([estimate.weights_a[0], estimate.weights_b[0]])))
+
+    if applied == 0:
+        raise DeadPart(f"no record of {calibration.RECORD} conversions has B codes spanning "
+                       f"{calibration.MIN_SPAN_LSB:.0f} LSB with both branches inside their range, so the loop never updated")
     if applied < MIN_CONVERSIONS:
         raise DumpError(f"{dump.path}:{dump.last_line}: only {applied} of {conversions} conversions updated the weights, "
                         f"too few for the LMS to converge (at least {MIN_CONVERSIONS}); the others were at a range end "
@@ -174,7 +222,8 @@ def fit(dump, nominal):
     used = ~calibration.at_range_end(signs_a[0]) & ~calibration.at_range_end(signs_b[0])
     epsilon = (calibration.codes(signs_a, estimate.weights_a) - calibration.codes(signs_b, estimate.weights_b)
                - estimate.delta[:, None])[0, used]
-    return Fit(estimate, conversions, applied, before, float(np.sqrt(np.mean(epsilon**2))))
+    history = np.array([weights_now for count, weights_now in snapshots if count > applied / 2])
+    return Fit(estimate, conversions, applied, before, float(np.sqrt(np.mean(epsilon**2))), history)
 
 
 # SCREEN
@@ -203,32 +252,69 @@ def predicted_sndr(result, seed=NOISE_SEED):
     return spectrum.analyse(record, SINE_CYCLES).sndr_db
 
 
-def worst_deviation(result, nominal):
-    """(branch, step, deviation in LSB) of the step weight furthest from nominal against its limit."""
-    scale = calibration.nominal_scale(nominal)
-    rows = [(branch, k + 1, float(fitted[k] - scale[k]))
-            for branch, fitted in (("A", result.weights_a), ("B", result.weights_b)) for k in range(len(WEIGHT_LIMITS_LSB))]
-    return max(rows, key=lambda row: abs(row[2]) / WEIGHT_LIMITS_LSB[row[1] - 1])
+def redundancy(branch_weights):
+    """Redundancy of steps 1 to 10 in LSB: every later step plus the final half LSB, less the step."""
+    steps = np.asarray(branch_weights, float)[..., :model.STEPS]
+    later = np.cumsum(steps[..., ::-1], axis=-1)[..., ::-1] - steps
+    return (later + FINAL_HALF_LSB - steps)[..., :JUDGED_STEPS]
+
+
+@dataclasses.dataclass
+class BranchRedundancy:
+    value: np.ndarray   # steps 1 to 10, LSB
+    wander: np.ndarray  # rms over the last half of the fit
+    pull: float
+
+    @property
+    def error(self):
+        return WANDER_SIGMAS * self.wander + self.pull
+
+
+def branch_redundancy(result, nominal, branch):
+    fitted = result.weights_a if branch == "A" else result.weights_b
+    if result.history is None or len(result.history) < 2:
+        wander = np.zeros(JUDGED_STEPS)
+    else:
+        columns = slice(0, DECISIONS) if branch == "A" else slice(DECISIONS, 2 * DECISIONS)
+        wander = redundancy(result.history[:, columns]).std(axis=0)
+    pull = PULL_FACTOR * max(0.0, nominal["last"] - float(fitted[-1]))
+    return BranchRedundancy(redundancy(fitted), wander, pull)
 
 
 @dataclasses.dataclass
 class Verdict:
+    delta: float
     delta_ok: bool
-    deviation: tuple
-    deviation_ok: bool
+    redundancy: dict    # BranchRedundancy of "A" and "B"
+    worst: tuple        # (branch, step) with the least redundancy left over its fit error
     sndr_db: float
     sndr_ok: bool
 
     @property
+    def worst_value(self):
+        branch, step = self.worst
+        return float(self.redundancy[branch].value[step - 1])
+
+    @property
+    def worst_error(self):
+        branch, step = self.worst
+        return float(self.redundancy[branch].error[step - 1])
+
+    @property
+    def redundancy_ok(self):
+        return self.worst_value >= -self.worst_error
+
+    @property
     def passed(self):
-        return self.delta_ok and self.deviation_ok and self.sndr_ok
+        return self.delta_ok and self.redundancy_ok and self.sndr_ok
 
 
 def screen(result, nominal):
-    deviation = worst_deviation(result, nominal)
+    found = {branch: branch_redundancy(result, nominal, branch) for branch in "AB"}
+    worst = min(((branch, k + 1) for branch in "AB" for k in range(JUDGED_STEPS)),
+                key=lambda row: found[row[0]].value[row[1] - 1] + found[row[0]].error[row[1] - 1])
     sndr = predicted_sndr(result)
-    return Verdict(DELTA_MIN_LSB <= result.delta <= DELTA_MAX_LSB, deviation,
-                   abs(deviation[2]) <= WEIGHT_LIMITS_LSB[deviation[1] - 1], sndr, sndr >= MIN_SNDR_DB)
+    return Verdict(result.delta, DELTA_MIN_LSB <= result.delta <= DELTA_MAX_LSB, found, worst, sndr, sndr >= MIN_SNDR_DB)
 
 
 # REPORTS
@@ -243,16 +329,45 @@ def print_fit(dump, result, nominal):
     print(f"post-fit epsilon {result.epsilon_rms:.3f} LSB rms")
 
 
-def print_screen(verdict):
+def print_screen(verdict, nominal):
     def mark(ok):
         return "pass" if ok else "FAIL"
 
-    branch, step, deviation = verdict.deviation
-    limit = WEIGHT_LIMITS_LSB[step - 1]
-    print(f"delta window        {DELTA_MIN_LSB:.0f} to {DELTA_MAX_LSB:.0f} LSB: {mark(verdict.delta_ok)}")
-    print(f"weight deviation    {branch} step {step} {deviation:+.3f} LSB, limit {limit:.1f} LSB: {mark(verdict.deviation_ok)}")
-    print(f"predicted SNDR      {verdict.sndr_db:.2f} dB, at least {MIN_SNDR_DB:.0f} dB: {mark(verdict.sndr_ok)}")
+    planned = redundancy(calibration.nominal_scale(nominal))
+    a, b = verdict.redundancy["A"], verdict.redundancy["B"]
+    print("redundancy from the fitted weights: every later step + 0.5 LSB - the step (LSB)")
+    print("    step   nominal         A   error A         B   error B")
+    for k in range(JUDGED_STEPS):
+        print(f"{k + 1:8d} {planned[k]:9.3f} {a.value[k]:9.3f} {a.error[k]:9.3f} {b.value[k]:9.3f} {b.error[k]:9.3f}")
+    print(f"fit error = {WANDER_SIGMAS:.0f} x the rms wander of the redundancy over the last half of the fit "
+          f"+ {PULL_FACTOR:.0f} x the last weight's shortfall from nominal")
+    print(f"  A: wander up to {a.wander.max():.3f} LSB rms, pull {a.pull:.3f} LSB; "
+          f"B: wander up to {b.wander.max():.3f} LSB rms, pull {b.pull:.3f} LSB")
+
+    branch, step = verdict.worst
+    print(f"delta window        fitted delta {verdict.delta:.3f} LSB, limit {DELTA_MIN_LSB:.0f} to {DELTA_MAX_LSB:.0f} LSB: "
+          f"{mark(verdict.delta_ok)}")
+    print(f"no gap              least redundancy {branch} step {step} {verdict.worst_value:+.3f} LSB, "
+          f"limit at least -{verdict.worst_error:.3f} LSB (its fit error): {mark(verdict.redundancy_ok)}")
+    print(f"predicted SNDR      {verdict.sndr_db:.2f} dB, limit at least {MIN_SNDR_DB:.0f} dB: {mark(verdict.sndr_ok)}")
     print("SCREEN PASS" if verdict.passed else "SCREEN FAIL")
+
+
+def check_out(out, dump_path=None):
+    """Refuse an output path that can't take a new file, before any work is done."""
+    out = Path(out)
+    if out.is_dir():
+        raise OutError(f"{out}: is a folder, not a file name")
+    if not out.parent.is_dir():
+        raise OutError(f"{out}: the folder {out.parent} does not exist")
+    if dump_path is None:
+        return
+    dump_path = Path(dump_path)
+    same = out.resolve() == dump_path.resolve()
+    if not same and out.exists() and dump_path.exists():
+        same = os.path.samefile(out, dump_path)
+    if same:
+        raise OutError(f"{out}: is the dump itself, the weights need a file of their own")
 
 
 def save(path, dump, result):
@@ -261,8 +376,12 @@ def save(path, dump, result):
             "weights_b": result.weights_b.tolist(), "delta": result.delta}
     path = Path(path)
     partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(data, indent=1) + "\n")
-    os.replace(partial, path)
+    try:
+        partial.write_text(json.dumps(data, indent=1) + "\n")
+        os.replace(partial, path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise OutError(f"{path}: can't be written ({error})") from None
 
 
 # COMMAND LINE
@@ -270,28 +389,37 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bidbranch.tester")
     parser.add_argument("action", choices=("fit", "screen"))
     parser.add_argument("dump")
-    parser.add_argument("--out", help="write the fitted weights to this JSON file (fit only)")
+    parser.add_argument("--out", help="write the fitted weights to this JSON file")
     arguments = parser.parse_args(argv)
-    if arguments.out and arguments.action != "fit":
-        parser.error("--out is for fit only")
 
     try:
+        if arguments.out:
+            check_out(arguments.out, arguments.dump)
         nominal = weights.load()
         dump = read_dump(arguments.dump)
         result = fit(dump, nominal)
-    except (DumpError, ValueError, OSError) as error:
+    except DeadPart as dead:
+        print(f"{arguments.dump}: dead part, {dead}")
+        if arguments.action == "screen":
+            print("SCREEN FAIL")
+        return 1
+    except (DumpError, OutError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
     print_fit(dump, result, nominal)
-    if arguments.action == "fit":
-        if arguments.out:
+    if arguments.out:
+        try:
             save(arguments.out, dump, result)
-            print(f"fitted weights written to {arguments.out}")
+        except OutError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        print(f"fitted weights written to {arguments.out}")
+    if arguments.action == "fit":
         return 0
 
     verdict = screen(result, nominal)
-    print_screen(verdict)
+    print_screen(verdict, nominal)
     return 0 if verdict.passed else 1
 
 

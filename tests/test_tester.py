@@ -1,3 +1,5 @@
+import json
+import os
 import re
 import subprocess
 import sys
@@ -6,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bidbranch import calibration, measure, model, reconstruct, scan_dump, tester, weights
+from bidbranch import calibration, measure, model, model_dump, reconstruct, scan_dump, tester, weights
 from converter_record import LSB, VDD, record, write
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,8 +35,11 @@ def run_tester(*arguments):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def run_make(action, dump):
-    return subprocess.run(["make", "-s", action, f"DUMP={dump}"], cwd=ROOT, capture_output=True, text=True)
+def run_make(action, dump=None, **variables):
+    if dump is not None:
+        variables["DUMP"] = dump
+    return subprocess.run(["make", "-s", action, *(f"{name}={value}" for name, value in variables.items())],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def short_dump(path, lines, comments=("test dump",)):
@@ -101,12 +106,23 @@ def test_too_few_conversions(tmp_path):
         tester.fit(tester.read_dump(tmp_path / "d.txt"), NOMINAL)
 
 
-def test_steady_input_teaches_too_little(tmp_path):
+def test_steady_input_is_a_dead_part(tmp_path):
+    # Every line is the same, so no record spans the 512 LSB that an update needs.
     levels = np.full(tester.MIN_CONVERSIONS, 100.3)
     bits_a = np.array([reconstruct.search(100.3, NOMINAL, NOMINAL["delta"])] * len(levels))
     bits_b = np.array([reconstruct.search(100.3, NOMINAL)] * len(levels))
     tester.write_dump(tmp_path / "d.txt", bits_a, bits_b)
-    with pytest.raises(tester.DumpError, match="only 0 of .* updated the weights"):
+    with pytest.raises(tester.DeadPart, match="every conversion gave the same decisions [01]{24}, so the loop never updated"):
+        tester.fit(tester.read_dump(tmp_path / "d.txt"), NOMINAL)
+
+
+def test_input_that_moves_too_little_of_the_time_is_refused(tmp_path):
+    # 10 records of a sine and then a steady input: some updates, but too few to converge
+    bits_a, bits_b = searched_part(10 * calibration.RECORD)
+    steady_a = np.array([reconstruct.search(100.3, NOMINAL, NOMINAL["delta"])] * tester.MIN_CONVERSIONS)
+    steady_b = np.array([reconstruct.search(100.3, NOMINAL)] * tester.MIN_CONVERSIONS)
+    tester.write_dump(tmp_path / "d.txt", np.vstack([bits_a, steady_a]), np.vstack([bits_b, steady_b]))
+    with pytest.raises(tester.DumpError, match=f"only {10 * calibration.RECORD} of .* updated the weights"):
         tester.fit(tester.read_dump(tmp_path / "d.txt"), NOMINAL)
 
 
@@ -155,29 +171,70 @@ def test_delta_window(delta, passed):
     assert tester.screen(made_fit(delta=delta), NOMINAL).delta_ok is passed
 
 
-def test_worst_deviation_against_its_own_limit():
+def test_redundancy_of_the_architecture_step_set():
+    # The example step set of the range and redundancy budget, and its table
+    steps = np.array([272, 144, 72, 40, 22, 12, 6, 4, 2, 1, 1, 0.5])
+    assert np.allclose(tester.redundancy(steps), [32.5, 16.5, 16.5, 8.5, 4.5, 2.5, 2.5, 0.5, 0.5, 0.5])
+
+
+def test_redundancy_of_the_nominal_weights():
+    planned = tester.redundancy(SCALE)
+    assert np.allclose(planned, [35.850, 18.770, 18.178, 9.602, 5.230, 2.989, 2.808, 0.615, 0.500, 0.500], atol=1e-3)
+    assert planned[0] == pytest.approx(SCALE[1:11].sum() + 0.5 - SCALE[0])
+
+
+def test_step_below_nominal_by_more_than_its_planned_redundancy_passes():
+    # Step 9 at -0.6 LSB was past the old two-sided limit of 0.5 LSB, but a low step adds to its own
+    # redundancy and takes from step 8's, which keeps 0.015 LSB.
     errors = np.zeros(12)
     errors[0], errors[8] = 3.0, -0.6
-    branch, step, deviation = tester.worst_deviation(made_fit(errors_a=errors), NOMINAL)
-    assert (branch, step, deviation) == ("A", 9, pytest.approx(-0.6))
-    assert not tester.screen(made_fit(errors_a=errors), NOMINAL).deviation_ok
+    verdict = tester.screen(made_fit(errors_a=errors), NOMINAL)
+    assert verdict.worst == ("A", 8) and verdict.worst_value == pytest.approx(0.015, abs=1e-3)
+    assert verdict.redundancy["A"].value[8] == pytest.approx(1.1)
+    assert verdict.redundancy_ok and verdict.passed
 
 
 @pytest.mark.parametrize("worse", ["A", "B"])
-def test_worst_deviation_in_both_orders(worse):
+def test_least_redundancy_found_in_either_branch(worse):
     small, large = np.zeros(12), np.zeros(12)
-    small[1], large[1] = 4.0, -9.0
+    small[8], large[9] = 0.1, 0.3
     errors = {"A": large, "B": small} if worse == "A" else {"A": small, "B": large}
-    result = made_fit(errors_a=errors["A"], errors_b=errors["B"])
-    assert tester.worst_deviation(result, NOMINAL) == (worse, 2, pytest.approx(-9.0))
-    assert tester.screen(result, NOMINAL).deviation_ok
+    verdict = tester.screen(made_fit(errors_a=errors["A"], errors_b=errors["B"]), NOMINAL)
+    assert verdict.worst == (worse, 10) and verdict.worst_value == pytest.approx(0.2)
+    assert verdict.redundancy_ok
 
 
-def test_deviation_beyond_redundancy_fails():
+@pytest.mark.parametrize("error, passed", [(9.0, True), (10.0, False)])
+def test_gap_on_step_4(error, passed):
+    # Step 4 has 9.6 LSB of redundancy in the nominal weights, more than the 8.5 LSB planned.
     errors = np.zeros(12)
-    errors[3] = 9.0
+    errors[3] = error
     verdict = tester.screen(made_fit(errors_b=errors), NOMINAL)
-    assert verdict.deviation == ("B", 4, pytest.approx(9.0)) and not verdict.deviation_ok and not verdict.passed
+    assert verdict.redundancy["B"].value[3] == pytest.approx(9.602 - error, abs=1e-3)
+    assert (verdict.worst == ("B", 4)) is not passed
+    assert verdict.redundancy_ok is passed and verdict.passed is passed
+
+
+def test_fit_error_holds_the_wander_and_the_pull():
+    result = made_fit()
+    result.estimate.weights_b[0, -1] -= 0.25
+    wobble = np.zeros((2, 24))
+    wobble[1, 10] = 0.2  # step 11 of A, so every redundancy of A moves by 0.2 LSB
+    result.history = np.tile(result.estimate.weights_a[0].tolist() + result.estimate.weights_b[0].tolist(), (2, 1)) + wobble
+    verdict = tester.screen(result, NOMINAL)
+    assert np.allclose(verdict.redundancy["A"].wander, 0.1) and verdict.redundancy["A"].pull == 0
+    assert np.allclose(verdict.redundancy["B"].wander, 0) and verdict.redundancy["B"].pull == pytest.approx(0.5)
+    assert np.allclose(verdict.redundancy["A"].error, 0.3) and np.allclose(verdict.redundancy["B"].error, 0.5)
+
+
+@pytest.mark.parametrize("error, passed", [(0.95, True), (1.05, False)])
+def test_gap_judged_within_the_fit_error(error, passed):
+    # Step 10 at +error leaves 0.5 - error, and a last weight 0.25 LSB short gives 0.5 LSB of pull.
+    errors = np.zeros(12)
+    errors[9], errors[11] = error, -0.25
+    verdict = tester.screen(made_fit(errors_a=errors), NOMINAL)
+    assert verdict.worst == ("A", 10) and verdict.worst_error == pytest.approx(0.5)
+    assert verdict.redundancy_ok is passed
 
 
 def test_predicted_sndr_of_nominal_part():
@@ -229,7 +286,8 @@ def test_screen_fails_a_part_beyond_redundancy(tmp_path):
     tester.write_dump(tmp_path / "d.txt", *searched_part(errors_a=errors))
     done = run_tester("screen", tmp_path / "d.txt")
     assert done.returncode == 1
-    assert re.search(r"weight deviation +A step 2 \+[0-9.]+ LSB, limit 16.5 LSB: FAIL", done.stdout)
+    assert re.search(r"no gap +least redundancy A step 2 -[0-9.]+ LSB, limit at least -[0-9.]+ LSB \(its fit error\): FAIL",
+                     done.stdout)
     assert done.stdout.rstrip().endswith("SCREEN FAIL")
 
 
@@ -252,6 +310,102 @@ def test_swapped_dump_fails_and_writes_nothing(tmp_path):
     tester.write_dump(tmp_path / "d.txt", bits_b, bits_a)
     done = run_tester("fit", tmp_path / "d.txt", "--out", tmp_path / "w.json")
     assert done.returncode != 0 and "swapped" in done.stderr
+    assert not (tmp_path / "w.json").exists()
+
+
+def test_screen_writes_the_weights_too(tmp_path):
+    tester.write_dump(tmp_path / "d.txt", *searched_part())
+    done = run_tester("screen", tmp_path / "d.txt", "--out", tmp_path / "w.json")
+    assert done.returncode == 0 and done.stdout.rstrip().endswith("SCREEN PASS")
+    assert json.loads((tmp_path / "w.json").read_text())["applied"] == CONVERSIONS
+
+
+# OUTPUT PATH
+def bad_out(tmp_path, case):
+    """(dump, OUT as given, words of the error) of each kind of output path that can't take the weights."""
+    dump = tmp_path / "d.txt"
+    if case == "folder missing":
+        return dump, tmp_path / "none" / "w.json", "does not exist"
+    if case == "a folder":
+        (tmp_path / "weights").mkdir()
+        return dump, tmp_path / "weights", "is a folder"
+    if case == "the dump":
+        return dump, dump, "is the dump itself"
+    if case == "a link to the dump":
+        (tmp_path / "link.json").symlink_to(dump)
+        return dump, tmp_path / "link.json", "is the dump itself"
+    if case == "the dump spelt relative":
+        return dump, os.path.relpath(dump, ROOT), "is the dump itself"
+    if case == "the dump through ..":
+        (tmp_path / "sub").mkdir()
+        return dump, tmp_path / "sub" / ".." / "d.txt", "is the dump itself"
+    raise ValueError(case)
+
+
+@pytest.mark.parametrize("action", ["fit", "screen"])
+@pytest.mark.parametrize("case", ["folder missing", "a folder", "the dump", "a link to the dump", "the dump spelt relative",
+                                  "the dump through .."])
+def test_bad_out_refused_before_the_fit(tmp_path, case, action):
+    tester.write_dump(tmp_path / "d.txt", *searched_part())
+    before = (tmp_path / "d.txt").read_bytes()
+    dump, out, words = bad_out(tmp_path, case)
+    files = sorted(tmp_path.rglob("*"))
+    done = run_tester(action, dump, "--out", out)
+    assert done.returncode == 2 and done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1 and done.stderr.startswith(f"error: {out}: ") and words in done.stderr
+    assert sorted(tmp_path.rglob("*")) == files and (tmp_path / "d.txt").read_bytes() == before
+
+
+# DEAD PARTS
+def dead_dump(path, case):
+    bits_a, bits_b = searched_part(tester.MIN_CONVERSIONS)
+    if case == "all ones":
+        bits_a, bits_b = np.ones_like(bits_a), np.ones_like(bits_b)
+    elif case == "all zeros":
+        bits_a, bits_b = np.zeros_like(bits_a), np.zeros_like(bits_b)
+    elif case == "every line the same":
+        bits_a, bits_b = np.tile(bits_a[7], (len(bits_a), 1)), np.tile(bits_b[7], (len(bits_b), 1))
+    elif case == "A railed low":
+        bits_a = np.zeros_like(bits_a)
+    elif case == "B railed high":
+        bits_b = np.ones_like(bits_b)
+    elif case == "input never moves":
+        # a steady input, with decision noise, so the lines differ
+        rng = np.random.default_rng(4)
+        levels = np.full(tester.MIN_CONVERSIONS, 100.3)
+        bits_a = (tester.search(levels + NOMINAL["delta"], SCALE, 0.3, rng) > 0).astype(np.int8)
+        bits_b = (tester.search(levels, SCALE, 0.3, rng) > 0).astype(np.int8)
+        assert len(np.unique(bits_b, axis=0)) > 1
+    else:
+        raise ValueError(case)
+    tester.write_dump(path, bits_a, bits_b)
+    return path
+
+
+DEAD = {
+    "all ones": "every decision of both branches is 1",
+    "all zeros": "every decision of both branches is 0",
+    "every line the same": "every conversion gave the same decisions",
+    "A railed low": "every conversion has a branch railed",
+    "B railed high": "every conversion has a branch railed",
+    "input never moves": "no record of 1024 conversions has B codes spanning 512 LSB",
+}
+
+
+@pytest.mark.parametrize("case", DEAD)
+def test_dead_part_named(tmp_path, case):
+    with pytest.raises(tester.DeadPart, match=f"^{DEAD[case]}.*, so the loop never updated$"):
+        tester.fit(tester.read_dump(dead_dump(tmp_path / "d.txt", case)), NOMINAL)
+
+
+@pytest.mark.parametrize("action", ["fit", "screen"])
+@pytest.mark.parametrize("case", ["all ones", "A railed low", "input never moves"])
+def test_dead_part_is_a_failed_part(tmp_path, case, action):
+    dump = dead_dump(tmp_path / "d.txt", case)
+    done = run_tester(action, dump, "--out", tmp_path / "w.json")
+    assert done.returncode == 1 and done.stderr == ""
+    assert done.stdout.startswith(f"{dump}: dead part, {DEAD[case]}")
+    assert done.stdout.rstrip().endswith("SCREEN FAIL" if action == "screen" else "so the loop never updated")
     assert not (tmp_path / "w.json").exists()
 
 
@@ -355,7 +509,97 @@ def test_make_screen_fails_a_model_part_beyond_redundancy(tmp_path):
     errors[1] = 24.0
     done = run_make("screen", model_part(tmp_path / "d.txt", 11, errors_a=errors))
     assert done.returncode != 0 and done.stdout.rstrip().endswith("SCREEN FAIL")
-    assert re.search(r"weight deviation +A step 2 \+[0-9.]+ LSB, limit 16.5 LSB: FAIL", done.stdout)
+    assert re.search(r"no gap +least redundancy A step 2 -[0-9.]+ LSB, limit at least -[0-9.]+ LSB \(its fit error\): FAIL",
+                     done.stdout)
+
+
+def screened_model_part(tmp_path, step, error, seed=11):
+    errors = np.zeros(12)
+    errors[step - 1] = error
+    result = tester.fit(tester.read_dump(model_part(tmp_path / "d.txt", seed, errors_a=errors)), NOMINAL)
+    return result, tester.screen(result, NOMINAL)
+
+
+def test_step_8_low_past_its_planned_redundancy_passes_on_a_model_part(tmp_path):
+    # The old screen failed this part on a step-8 deviation of more than 0.5 LSB.
+    result, verdict = screened_model_part(tmp_path, 8, -0.78)
+    assert result.weights_a[7] - SCALE[7] < -0.5
+    assert verdict.redundancy["A"].value[6] > 1.5 and verdict.redundancy["A"].value[7] > tester.redundancy(SCALE)[7]
+    assert verdict.passed
+
+
+@pytest.mark.parametrize("step, error", [(2, 24.0), (4, 10.5), (9, 1.0)])
+def test_gap_fails_a_model_part(tmp_path, step, error):
+    result, verdict = screened_model_part(tmp_path, step, error)
+    assert verdict.worst == ("A", step) and not verdict.redundancy_ok and not verdict.passed
+    assert verdict.sndr_ok
+
+
+def test_step_1_planted_40_lsb_high_leaves_a_gap_and_fails(tmp_path):
+    # It reads about +29.6 LSB after the gain anchor, inside the old limit of 32.5 LSB.
+    result, verdict = screened_model_part(tmp_path, 1, 40.0)
+    assert 28 < result.weights_a[0] - SCALE[0] < 31
+    assert verdict.worst == ("A", 1) and verdict.worst_value < -3 and not verdict.passed
+
+
+def test_step_1_planted_40_lsb_low_leaves_no_gap_so_passes(tmp_path):
+    # A low step 1 only adds to its own redundancy (35.85 + 40 LSB) and the steps after it are
+    # untouched, so no step is larger than what follows it.
+    result, verdict = screened_model_part(tmp_path, 1, -40.0)
+    assert -33 < result.weights_a[0] - SCALE[0] < -30
+    assert verdict.redundancy["A"].value[0] > 70
+    assert verdict.redundancy_ok and verdict.passed
+
+
+# MODEL DUMP TARGET
+def test_make_model_dump_with_spaces_then_fit_and_screen(tmp_path):
+    (tmp_path / "a b").mkdir()
+    (tmp_path / "c d").mkdir()
+    dump, out = tmp_path / "a b" / "dump.txt", tmp_path / "c d" / "w.json"
+    done = run_make("model-dump", OUT=dump, SEED=3)
+    assert done.returncode == 0, done.stderr
+    lines = dump.read_text().split("\n")
+    assert lines[0].startswith("# python3 -m bidbranch.model_dump, typical model part of seed 3")
+    assert lines[1].startswith("# planted weight errors of A, steps 1 to 11 (LSB): ")
+    assert len(tester.read_dump(dump).bits_a) == model_dump.CONVERSIONS >= tester.MIN_CONVERSIONS
+
+    done = run_make("fit", dump, OUT=out)
+    assert done.returncode == 0, done.stderr
+    assert json.loads(out.read_text())["conversions"] == model_dump.CONVERSIONS
+    done = run_make("screen", dump)
+    assert done.returncode == 0 and done.stdout.rstrip().endswith("SCREEN PASS")
+
+
+def test_model_dump_planted_errors_leave_no_gap():
+    planned = tester.redundancy(SCALE)
+    bound = planned[:model_dump.PLANTED_STEPS] / 4
+    least = planned[:model_dump.PLANTED_STEPS] - bound - (bound.sum() - np.cumsum(bound))
+    assert (least > 1.0).all()
+    for seed in range(50):
+        errors = model_dump.planted_errors(seed, NOMINAL)
+        for branch in errors:
+            found = tester.redundancy(SCALE + np.append(branch, 0.0))
+            assert (found[:model_dump.PLANTED_STEPS] >= least - 1e-9).all()
+            assert np.allclose(found[model_dump.PLANTED_STEPS:], planned[model_dump.PLANTED_STEPS:])
+    assert not np.array_equal(model_dump.planted_errors(1, NOMINAL), model_dump.planted_errors(2, NOMINAL))
+
+
+def test_model_dump_with_a_gap_fails_the_screen(tmp_path):
+    model_dump.write(tmp_path / "d.txt", seed=5, gap_step=3)
+    done = run_tester("screen", tmp_path / "d.txt")
+    assert done.returncode == 1 and done.stdout.rstrip().endswith("SCREEN FAIL")
+    assert re.search(r"least redundancy A step 3 -[0-9.]+ LSB", done.stdout)
+
+
+def test_make_model_dump_needs_out():
+    done = run_make("model-dump")
+    assert done.returncode != 0 and "make model-dump needs OUT=path" in done.stderr
+
+
+def test_model_dump_refuses_a_missing_folder(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "bidbranch.model_dump", tmp_path / "none" / "d.txt"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and "does not exist" in done.stderr
 
 
 # TRANSISTOR SCAN DUMP
