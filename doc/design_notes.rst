@@ -817,10 +817,28 @@ Production tester
 A production tester reads each part's raw decisions through the test mode, with TEST and TEST_SCAN
 high, and runs the same split-delta LMS updates as the firmware (``bidbranch.calibration``) on them.
 ``make fit DUMP=path`` prints the fitted weights of both branches, delta and the number of updates
-applied and skipped, and with ``OUT=path`` it also writes them to a JSON file. ``make screen
-DUMP=path`` fits the same way and then passes or fails the part against the limits below. Both exit
-non-zero on any error, and ``make screen`` also on a failed part. Nothing is written unless the fit
-succeeds.
+applied and skipped. ``make screen DUMP=path`` fits the same way and then passes or fails the part
+against the limits below, which it prints next to the figures they judge. With ``OUT=path`` either
+target also writes the fitted weights to a JSON file. Nothing is written unless the fit succeeds,
+and DUMP and OUT may contain spaces.
+
+``python3 -m bidbranch.tester`` ends with one of three exit codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - exit
+     - meaning
+   * - 0
+     - the fit succeeded, and for ``screen`` the part passed
+   * - 1
+     - a failed part: a screen limit was missed, or the part is dead (below); the reason is printed
+   * - 2
+     - a refused input: a garbled, short or swapped dump, or an OUT that can't take the weights, with
+       a one-line error on stderr
+
+make reports any non-zero code as its own exit 2 (``Error 1`` or ``Error 2`` in its message), so a
+script that bins parts must call the module directly.
 
 **Dump format.** A dump is plain text:
 
@@ -834,18 +852,29 @@ succeeds.
 A missing or different header, a short or long line, an empty line, a character other than 0 or 1
 and a dump without conversions are refused, with the file and line named.
 
-**Checks before the fit.** With nominal weights the mean of X_A - X_B is about +delta in the stated
-order and about -delta with the branches swapped. A mean below -16 LSB, halfway between no delta and
--32, is refused as swapped and the figure is printed. A dump of fewer than 30,000 conversions is
-refused, and so is one in which fewer than 30,000 conversions updated the weights (the rest being
-at an end of their range or in records whose B codes span less than half of full scale).
+**Checks before the fit.** OUT is checked before the dump is read. A missing folder, a folder and the
+dump itself (under any spelling, through a symbolic link or as a hard link) are refused. The JSON is
+written to ``OUT.partial`` and then renamed, and a write that fails removes the partial file.
 
-We set that minimum from dumps of typical model parts (``model.Parameters.typical()``, seeds 11 and
-12) converting a -1 dBFS sine, with planted errors of 2 and 8 LSB on step 1 and 0.5 to 1.5 LSB on
-steps 2 to 7, summing to zero over both branches. The recovered error of every weight (fit of the
-planted part minus fit of the same part without errors) was within 0.2 LSB after 6,000 to 15,000
-conversions and within 0.1 LSB after 9,000 to 25,000, and then stayed within about 0.06 LSB. The
-tests recover 8 LSB errors from 40,000 conversions within 0.1 LSB.
+With nominal weights the mean of X_A - X_B is about +delta in the stated order and about -delta with
+the branches swapped. A mean below -16 LSB, halfway between no delta and -32, is refused as swapped
+and the figure is printed. A dump of fewer than 30,000 conversions is refused, and so is one in
+which fewer than 30,000 conversions updated the weights (the rest being at an end of their range or
+in records whose B codes span less than half of full scale).
+
+A dump whose decisions can never update the loop is a dead part, and it fails with its reason
+instead of being refused, because the file itself is sound. The reasons are: every decision 1,
+every decision 0, every line the same, a branch railed (twelve equal decisions) in every conversion,
+and no record of 1024 conversions whose B codes span 512 LSB with both branches inside their range.
+The first four are checked ahead of the swapped check, because a branch A railed low gives a mean
+X_A - X_B far below -16 LSB.
+
+We set the 30,000-conversion minimum from dumps of typical model parts (``model.Parameters.typical()``,
+seeds 11 and 12) converting a -1 dBFS sine, with planted errors of 2 and 8 LSB on step 1 and 0.5 to
+1.5 LSB on steps 2 to 7, summing to zero over both branches. The recovered error of every weight (fit
+of the planted part minus fit of the same part without errors) was within 0.2 LSB after 6,000 to
+15,000 conversions and within 0.1 LSB after 9,000 to 25,000, and then stayed within about 0.06 LSB.
+The tests recover 8 LSB errors from 40,000 conversions within 0.1 LSB.
 
 **Screen limits.**
 
@@ -861,26 +890,104 @@ tests recover 8 LSB errors from 40,000 conversions within 0.1 LSB.
        the two comparators, 5.2 LSB at 3 sigma for the 0.94 mV of the offset bench at typ and 0.77 mV
        per LSB at the comparator (6.3 LSB at the design bound of 1.15 mV, which the window does not
        fully cover)
-   * - step weight minus nominal, steps 1 to 10
-     - 32.5, 16.5, 16.5, 8.5, 4.5, 2.5, 2.5, 0.5, 0.5, 0.5 LSB
-     - the planned redundancy of each step, because a larger error leaves a gap in the search that
-       no digital weight can close
+   * - redundancy of steps 1 to 10 of each branch, from its fitted weights: every later step plus
+       0.5 LSB, less the step
+     - at least minus its fit error
+     - a step larger than what follows it leaves a gap in the search that no digital weight can close
    * - predicted SNDR
      - at least 56 dB
      - the calibrated SNDR of the specification
 
-The screen prints the step whose deviation is largest against its own limit. Step 11 and the last
-decision are not held to a deviation, because decision noise pulls their fitted weights 0.25 to
-0.4 LSB below nominal without any gap (0.27 and 0.25 LSB on a typical model part, none without
-noise). The SNDR figure covers them.
+**Redundancy and fit error.** Only a gap matters, so the screen judges the redundancy left by the
+fitted steps and not the deviation of each weight from nominal. A low step adds to its own redundancy
+and takes from that of the steps before it. A high step 1 is partly hidden by the gain anchor, which
+scales every weight to hold their sum. Step 11 is the final step, whose shortfall is the
+quantization, and it is not judged. The redundancy of the nominal weights is 35.85, 18.77, 18.18,
+9.60, 5.23, 2.99, 2.81, 0.62, 0.50 and 0.50 LSB for steps 1 to 10.
 
-The predicted SNDR is that of a -1 dBFS coherent sine (8,192 conversions, 1,021 cycles) converted
+The fit error of each redundancy is the sum of two terms:
+
+- the wander, three times the rms of that redundancy over the weights after every record in the
+  last half of the updates;
+- the pull, twice the shortfall of the last decision's fitted weight below its nominal (half of
+  step 11).
+
+Decision noise pulls the fitted weights of step 11 and of the last decision below the analog ones,
+and every judged redundancy holds step 11 once, so the fitted redundancies read low. On ten typical
+model parts (seeds 20 to 29) step 11 was pulled 0.28 to 0.32 LSB and the last decision 0.23 to
+0.26 LSB. On two parts at 400 uV of comparator noise the ratio rose to 1.9, which sets the factor of
+two. The pull assumes that step 11 itself is near nominal, as it is under the kit's area law (about
+0.01 LSB sigma). The wander stayed below 0.06 LSB rms on the model parts below without a gap, and it
+grows to 0.2 to 0.6 LSB rms while the loop still converges from a large planted step or hunts across
+a gap.
+
+A part fails when a redundancy is below zero by more than its fit error, and a smaller gap is left to
+the SNDR figure. The screen prints the redundancy and fit error of every judged step in both
+branches, the wander and pull of each branch, and the step with the least redundancy over its error.
+
+The tests run these cases on the typical model part of seed 11 (40,000 conversions), planted on A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - planted on A
+     - fitted step minus nominal
+     - least redundancy (fit error)
+     - predicted SNDR
+     - screen
+   * - nothing
+     -
+     - step 9, +0.23 LSB (0.54)
+     - 60.04 dB
+     - pass
+   * - step 8, -0.78 LSB
+     - -0.80 LSB
+     - step 9, +0.18 LSB (0.53); step 7 keeps 1.58 LSB
+     - 60.15 dB
+     - pass
+   * - step 2, +24 LSB
+     - +20.37 LSB
+     - step 2, -4.41 LSB (0.17)
+     - 57.40 dB
+     - fail
+   * - step 1, +40 LSB
+     - +29.57 LSB
+     - step 1, -3.84 LSB (0.68)
+     - 59.52 dB
+     - fail
+   * - step 1, -40 LSB
+     - -31.41 LSB
+     - step 9, +0.18 LSB (0.54); step 1 has 77.8 LSB
+     - 59.82 dB
+     - pass
+
+The first screen held each step's deviation to the planned redundancy in both directions. It failed
+the part with step 8 low and passed the one with step 1 high, which is inside its 32.5 LSB after the
+anchor. A step 1 that is 40 LSB low leaves no gap, because the later steps are untouched, but it
+narrows the range of the branch (every step plus 0.5 LSB) from 581.9 to about 542 LSB. The screen
+does not judge the range.
+
+A further run drew a unit mismatch of 0.3 LSB (0.3 LSB sigma times the square root of the units of
+each step) on both branches of 30 typical model parts (seeds 200 to 229, a script that is not
+committed). 18 parts failed, each on a gap of 0.26 to 1.36 LSB in its drawn weights, found at step
+6, 8 or 9, while their predicted SNDR was 57.5 to 60.8 dB. Eight parts with drawn gaps of up to
+0.53 LSB passed within the fit error, and no part without a drawn gap failed.
+
+**Predicted SNDR.** It is that of a -1 dBFS coherent sine (8,192 conversions, 1,021 cycles) converted
 by an ideal search whose analog weights and delta are the fitted ones, with Gaussian noise of the
 post-fit rms of epsilon added to every decision, and reconstructed with the fitted weights. That
-epsilon also carries the quantization of both branches, so the figure errs low. A typical model part
-of 40,000 conversions screens at 60.0 dB with an epsilon of 0.44 LSB rms. With 24 LSB planted on
-step 2 of A, about 5 LSB past the redundancy of that step in the nominal weights, the fitted step 2
-is 20.4 LSB high and the part fails on the deviation, while its predicted SNDR is still 57.4 dB.
+epsilon also carries the quantization of both branches, so the figure errs low. The clean model part
+above has an epsilon of 0.44 LSB rms.
+
+**Model-part dumps.** ``make model-dump OUT=path`` (``python3 -m bidbranch.model_dump``) writes a
+dump of a typical model part converting a -1 dBFS sine for 40,000 conversions, so that ``make fit``
+and ``make screen`` can be tried without a tester. ``SEED=n`` (default 1) draws the part and its
+planted weight errors, which fall on steps 1 to 7 of both branches, each within a quarter of the
+step's nominal redundancy. Even at their bounds together they leave at least 1.5 LSB of redundancy on
+every step. ``GAP=step`` plants on A's step its nominal redundancy plus 2 LSB. The comment lines name
+the generator, seed and planted errors. A dump is about 1 MB and none is committed. Seeds 1, 2 and 3
+screened at 60.19, 60.17 and 59.77 dB, and seed 1 with ``GAP=5`` failed at -2.60 LSB on step 5 with
+a predicted 56.94 dB.
 
 **Scan dump from transistors.** ``benches/scan_dump.sp`` runs the whole converter with the RTL
 controller at typ, with TEST and TEST_SCAN high, for 6.75 us. That holds six conversions and the

@@ -90,7 +90,8 @@ Two commands do all set-up on a fresh machine:
 | `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`); `SAMPLES=N` sets the mismatch samples |
 | `make flow` | the controller through the stock OpenROAD flow at the slow and fast corners, with its slack, route violations and derate printed (also run by sign-off as the `flow` bench) |
 | `make plots LABEL="run"` | the datasheet curves in `doc/` from the model and dc run folders of a sign-off run (`RUN=build/signoff/adc`) |
-| `make fit DUMP=path`, `make screen DUMP=path` | the production tester on a dump of raw bit pairs: LMS fit with the weights and delta printed (`OUT=path` writes them), then pass or fail against the limits in `doc/design_notes.rst` |
+| `make fit DUMP=path`, `make screen DUMP=path` | the production tester on a dump of raw bit pairs: LMS fit with the weights and delta printed (`OUT=path` writes them), then pass or fail on the delta window, the redundancy of each step from the fitted weights and the predicted SNDR, with the limits printed; exercised on model-part dumps only, by `tests/test_tester.py` |
+| `make model-dump OUT=path` | a 40,000-conversion dump of a typical model part with planted weight errors (`SEED=n`, and `GAP=step` for a gap on that step), to try `make fit` and `make screen` without a tester |
 | `make dc-mismatch`, `make crossings`, `make vref-wire`, `make scan-dump` | runs outside CI: the dc bench with 5 mismatch samples at each corner, the comparator, sampler and delta benches at the crossings of the ranges, the dc bench with VREF fed through 10 Ohm and 2 nH, and the whole converter in scan mode, which rewrites `tests/cases/scan_dump_typ.txt` |
 | `make help` | lists the targets |
 
