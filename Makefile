@@ -66,7 +66,6 @@ bench: build
 	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER)$(if $(SAMPLES), --samples $(SAMPLES))
 
 # PRODUCTION TESTER
-# The paths are quoted, so DUMP and OUT can hold spaces.
 .PHONY: model-dump
 $(if $(filter fit screen,$(MAKECMDGOALS)),$(if $(DUMP),,$(error make fit and make screen need DUMP=path, a dump of raw bit pairs)))
 $(if $(filter model-dump,$(MAKECMDGOALS)),$(if $(OUT),,$(error make model-dump needs OUT=path, the dump to write)))

@@ -117,7 +117,7 @@ def test_steady_input_is_a_dead_part(tmp_path):
 
 
 def test_input_that_moves_too_little_of_the_time_is_refused(tmp_path):
-    # 10 records of a sine and then a steady input: some updates, but too few to converge
+    # Ten records of a sine update the weights, and the steady input after them does not.
     bits_a, bits_b = searched_part(10 * calibration.RECORD)
     steady_a = np.array([reconstruct.search(100.3, NOMINAL, NOMINAL["delta"])] * tester.MIN_CONVERSIONS)
     steady_b = np.array([reconstruct.search(100.3, NOMINAL)] * tester.MIN_CONVERSIONS)
