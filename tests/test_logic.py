@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -101,10 +102,35 @@ def test_smoke_run_without_a_controller_fails(tmp_path, monkeypatch):
         logic_bench.smoke(logic_bench.ROOT / "tests" / "cases" / "cosim_smoke.sp", "typ")
 
 
+# The clone is copied by walking the tree, because an exported tree has no git to list its files.
+# What .gitignore leaves out is left out here too.
+SKIPPED_FOLDERS = {".git", "__pycache__", ".pytest_cache"}
+SKIPPED_SUFFIXES = {".raw", ".vcd", ".fst", ".gds", ".pyc"}
+
+
+def project_files(root):
+    for folder, folders, names in os.walk(root):
+        here = Path(folder)
+        folders[:] = [name for name in folders
+                      if name not in SKIPPED_FOLDERS and not (here == root and name == "build")]
+        for name in names:
+            if name not in SKIPPED_FOLDERS and Path(name).suffix not in SKIPPED_SUFFIXES:
+                yield (here / name).relative_to(root)
+
+
+def test_project_files_leave_out_build_and_caches(tmp_path):
+    for name in ["Makefile", "rtl/adc_ctrl.sv", "build/adc_ctrl.vvp", "bidbranch/__pycache__/model.pyc",
+                 ".pytest_cache/v", "doc/comparator.gds", "tests/cases/build/deck.sp"]:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("")
+    (tmp_path / ".git").write_text("gitdir: elsewhere")
+    found = {str(name) for name in project_files(tmp_path)}
+    assert found == {"Makefile", "rtl/adc_ctrl.sv", "tests/cases/build/deck.sp"}
+
+
 def test_cosim_smoke_runs_in_a_clone_under_capitals(tmp_path):
     clone = tmp_path / "Projects" / "BidBranch"
-    files = subprocess.run(["git", "ls-files", "-z"], cwd=logic_bench.ROOT, capture_output=True, check=True).stdout
-    for name in filter(None, files.decode().split("\0")):
+    for name in project_files(logic_bench.ROOT):
         source = logic_bench.ROOT / name
         if source.is_file():
             (clone / name).parent.mkdir(parents=True, exist_ok=True)
