@@ -25,22 +25,43 @@ CONVERSION = re.compile(r"^conversion at .*?input\s+(\S+) LSB.*?error\s+(\S+) LS
 SIZE = (6.4, 3.6)
 
 
+def parameters_path(run, corner):
+    return Path(run) / "spec" / "model" / corner / "model_parameters.json"
+
+
+def dc_log_path(run, corner):
+    return Path(run) / "spec" / "dc" / corner / "post.log"
+
+
 def parameters(run, corner):
-    path = Path(run) / "spec" / "model" / corner / "model_parameters.json"
-    if not path.is_file():
-        sys.exit(f"error: {path} is missing: run the model bench at {corner} first")
-    return model.Parameters.load(path)
+    return model.Parameters.load(parameters_path(run, corner))
 
 
 def dc_rows(run, corner):
     """(input, transistor error, model output) of each conversion of the dc bench's post log."""
-    path = Path(run) / "spec" / "dc" / corner / "post.log"
-    if not path.is_file():
-        sys.exit(f"error: {path} is missing: run the dc bench at {corner} first")
-    rows = [(float(level), float(error), float(modelled)) for level, error, modelled in CONVERSION.findall(path.read_text())]
-    if len(rows) < 8:
-        sys.exit(f"error: {path} holds {len(rows)} conversions with a model output, not 8 or more")
-    return np.array(rows)
+    text = dc_log_path(run, corner).read_text()
+    return np.array([(float(level), float(error), float(modelled)) for level, error, modelled in CONVERSION.findall(text)])
+
+
+def missing_inputs(run):
+    """Every input that is absent or unusable, so that nothing is drawn from a partial run."""
+    problems = []
+    for corner in CORNERS:
+        path = parameters_path(run, corner)
+        if not path.is_file():
+            problems.append(str(path))
+        else:
+            try:
+                parameters(run, corner)
+            except (ValueError, KeyError, TypeError):
+                problems.append(f"{path} (unreadable)")
+    for corner in CORNERS:
+        path = dc_log_path(run, corner)
+        if not path.is_file():
+            problems.append(str(path))
+        elif len(dc_rows(run, corner)) < 8:
+            problems.append(f"{path} (fewer than 8 conversions with a model output)")
+    return problems
 
 
 def convergence(run, label):
@@ -119,6 +140,11 @@ def main():
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "adc"))
     parser.add_argument("--label", required=True, help="the run that made the folders, named in each title")
     options = parser.parse_args()
+    problems = missing_inputs(options.run)
+    if problems:
+        print(f"error: no plot written, because these inputs are missing (run the model and dc benches "
+              f"at typ, slow and fast): {', '.join(problems)}", file=sys.stderr)
+        return 1
     dc_error(options.run, options.label)
     worst = convergence(options.run, options.label)
     spectra(options.run, worst, options.label)
