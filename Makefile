@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNER ?= typ
+BENCHES = $(shell awk '/^\[/ { bench = ($$0 == "[[bench]]") } bench && /^name *=/ { gsub(/"/, "", $$3); print $$3 }' signoff/adc.toml)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all help build setup weights stimulus test unit signoff bench fit screen plots pending clean
@@ -12,7 +13,8 @@ help:
 	@echo "make setup       install the Python packages"
 	@echo "make build       nominal weights, cosimulation object, controller harness, synthesised controller, SFDR stimulus"
 	@echo "make unit        unit tests (pytest), after the builds that they need"
-	@echo "make bench BENCH=dc [CORNER=typ] [SAMPLES=N]   one bench of signoff/adc.toml at one corner"
+	@echo "make bench BENCH=dc [CORNER=typ] [SAMPLES=N] [JOBS=N]   one bench of signoff/adc.toml at one corner"
+	@echo "                 benches: $(BENCHES)"
 	@echo "make fit DUMP=path [OUT=path]   LMS fit of one part from a dump of its raw bits; OUT writes the weights"
 	@echo "make screen DUMP=path           the same fit, then pass or fail against the tester limits"
 	@echo "make signoff     whole sign-off runs of signoff/adc.toml and signoff/comparator.toml, then the pending list"
@@ -22,7 +24,7 @@ help:
 	@echo "make crossings   comparator, sampler and delta benches at the range crossings, and the comparator offset at slow and fast (outside CI)"
 	@echo "make vref-wire   dc bench with VREF fed through 10 Ohm and 2 nH (outside CI)"
 	@echo "make scan-dump   whole converter in scan mode at typ, rewrites tests/cases/scan_dump_typ.txt (outside CI)"
-	@echo "make plots LABEL=\"run\" [RUN=build/signoff/adc]   datasheet curves in doc/ from the model and dc runs of a signoff run"
+	@echo "make plots LABEL=\"run\" [RUN=build/signoff/adc]   datasheet curves in doc/ from the model and dc benches at typ, slow and fast"
 	@echo "make clean       remove build/"
 
 # SET-UP
@@ -60,9 +62,9 @@ PENDING_LIST = echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 signoff: setup build
 	@$(SIGNOFF_RUNS); $(PENDING_LIST); exit $$status
 
-$(if $(filter bench,$(MAKECMDGOALS)),$(if $(BENCH),,$(error make bench needs BENCH=NAME, a [[bench]] name of signoff/adc.toml)))
+$(if $(filter bench,$(MAKECMDGOALS)),$(if $(BENCH),,$(error make bench needs BENCH=NAME, one of $(BENCHES))))
 bench: build
-	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER)$(if $(SAMPLES), --samples $(SAMPLES))
+	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER) -j $(JOBS)$(if $(SAMPLES), --samples $(SAMPLES))
 
 # PRODUCTION TESTER
 $(if $(filter fit screen,$(MAKECMDGOALS)),$(if $(DUMP),,$(error make fit and make screen need DUMP=path, a dump of raw bit pairs)))

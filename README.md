@@ -87,9 +87,9 @@ Two commands do all set-up on a fresh machine:
 | `make signoff` | installs the Python packages, builds the nominal weights, the cosimulation object, the controller harness, the synthesised controller, the SFDR stimulus and the comparator's GDS from source, runs `signoff run` whole on `signoff/adc.toml` and `signoff/comparator.toml` and prints the pending list |
 | `make test` | the same, with the unit tests (pytest) run before sign-off; `.ci/run` calls it |
 | `make unit` | builds the cosimulation object and the controller harness, then runs the unit tests |
-| `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`); `SAMPLES=N` sets the mismatch samples |
+| `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`) on `JOBS` cores; `SAMPLES=N` sets the mismatch samples, and `make help` lists the benches |
 | `make flow` | the controller through the stock OpenROAD flow at the slow and fast corners, with its slack, route violations and derate printed (also run by sign-off as the `flow` bench) |
-| `make plots LABEL="run"` | the datasheet curves in `doc/` from the model and dc run folders of a sign-off run (`RUN=build/signoff/adc`) |
+| `make plots LABEL="run"` | the datasheet curves in `doc/` from the run folders of the model and dc benches at typ, slow and fast in `RUN` (default `build/signoff/adc`, as a whole sign-off run leaves it); if any of the six is missing, nothing is written and the missing ones are named |
 | `make fit DUMP=path`, `make screen DUMP=path` | the production tester on a dump of raw bit pairs: LMS fit with the weights and delta printed (`OUT=path` writes them), then pass or fail against the limits in `doc/design_notes.rst` |
 | `make dc-mismatch`, `make crossings`, `make vref-wire`, `make scan-dump` | runs outside CI: the dc bench with 5 mismatch samples at each corner, the comparator, sampler and delta benches at the crossings of the ranges, the dc bench with VREF fed through 10 Ohm and 2 nH, and the whole converter in scan mode, which rewrites `tests/cases/scan_dump_typ.txt` |
 | `make help` | lists the targets |
