@@ -26,3 +26,13 @@ xcore vinp vinn clk sample cmp_en delta_a
 + b_hi10 b_hi9 b_hi8 b_hi7 b_hi6 b_hi5 b_hi4 b_hi3 b_hi2 b_hi1 b_hi0
 + b_lo10 b_lo9 b_lo8 b_lo7 b_lo6 b_lo5 b_lo4 b_lo3 b_lo2 b_lo1 b_lo0
 + dec_a dec_b vdd vref 0 adc_core
+
+* DECISION LOADS
+* Each decision drives one data input of the controller's flip-flop and about 150 um of Metal2 from
+* its comparator to the controller (0.17 fF/um, the Metal2 figure of the kit's OpenROAD platform).
+* The flip-flops have their own supply, because their power is counted with the logic.
+vdd_load vdd_load 0 {vdd}
+xload_a load_qa clk dec_a vdd_load vdd_load 0 sg13g2_dfrbpq_1
+xload_b load_qb clk dec_b vdd_load vdd_load 0 sg13g2_dfrbpq_1
+cwire_dec_a dec_a 0 25f
+cwire_dec_b dec_b 0 25f

@@ -74,8 +74,13 @@ xcore vinp vinn clk sample cmp_en delta_a
 + dec_a dec_b vdd vref 0 adc_core
 .include cells/adc_core.spice
 
-cload_dec_a dec_a 0 5f
-cload_dec_b dec_b 0 5f
+* DECISION LOADS
+* Each decision drives one data input of the controller's flip-flop and about 150 um of Metal2 from
+* its comparator to the controller (0.17 fF/um, the Metal2 figure of the kit's OpenROAD platform).
+xload_a load_qa clk dec_a vdd vdd 0 sg13g2_dfrbpq_1
+xload_b load_qb clk dec_b vdd vdd 0 sg13g2_dfrbpq_1
+cwire_dec_a dec_a 0 25f
+cwire_dec_b dec_b 0 25f
 
 * Output is interpolated on the 31.25 ns grid, which holds every read point.
 .options interp

@@ -5,6 +5,14 @@
 + b_lo10 b_lo9 b_lo8 b_lo7 b_lo6 b_lo5 b_lo4 b_lo3 b_lo2 b_lo1 b_lo0
 + dec_a dec_b vdd vref vss
 
+* WIRE ESTIMATES
+* Until the core is assembled, its long nets carry plain capacitors, because the kit has no wire
+* model. Each is an estimated Metal2 length times 0.17 fF/um, the Metal2 figure of the kit's
+* OpenROAD platform. clk and sample run the width of both branches, vbn from the bias to both comparators.
+cwire_clk clk vss 50f        $ 300 um
+cwire_sample sample vss 34f  $ 200 um
+cwire_vbn vbn vss 34f        $ 200 um
+
 * INPUT SAMPLERS
 xsp vinp vs_p sample vdd vss sampler
 xsn vinn vs_n sample vdd vss sampler
