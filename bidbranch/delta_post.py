@@ -37,6 +37,20 @@ def first_step(data, instant, vdd):
             sample(data["time"], common, after) - sample(data["time"], common, before))
 
 
+def decision_common_mode(data, instant, vdd, decisions=12):
+    """Mean top-plate common mode over decisions 1 to 12 after a sampling instant, in volts.
+
+    Each decision is read late in the high half cycle before the falling edge on which the latch
+    decides, which is the input that the comparator resolves.
+    """
+    rises = crossings(data["time"], data["clk"], vdd / 2, rising=True)
+    edges = rises[rises > instant + PERIOD / 4]
+    if len(edges) < decisions:
+        raise BenchError("the record ends before the last decision")
+    common = (data["top_p"] + data["top_n"]) / 2
+    return float(np.mean([sample(data["time"], common, edge + 0.45 * PERIOD) for edge in edges[:decisions]]))
+
+
 def main():
     vref, vdd = corner_value("VREF"), corner_value("VDD")
     data = read_wrdata(run_folder() / "delta_data.txt", COLUMNS)
@@ -50,8 +64,9 @@ def main():
     step = step_lsb(found, modes, nominal)
     moved, common = first_step(data, found[-1].sampled_at, vdd)
     first = nominal["steps"][0]
+    top_common = decision_common_mode(data, found[-1].sampled_at, vdd)
     report({"step_lsb": step, "dac_step1_mv": moved * 1e3, "dac_step1_per_lsb_mv": abs(moved) * 1e3 / first,
-            "dac_step1_common_mode_mv": common * 1e3})
+            "dac_step1_common_mode_mv": common * 1e3, "top_common_mode_v": top_common})
     return 0
 
 

@@ -51,3 +51,14 @@ def test_first_step_difference_and_common_mode():
     top_n = 0.8 - np.where(time > edge, 0.11, 0.0)
     moved, common = delta_post.first_step({"time": time, "clk": clock, "top_p": top_p, "top_n": top_n}, 1e-9, VDD)
     assert moved == pytest.approx(0.23, abs=1e-3) and common == pytest.approx(0.005, abs=1e-3)
+
+
+def test_decision_common_mode_reads_the_twelve_decisions():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    clock = np.where((time % 62.5e-9) < 31.25e-9, VDD, 0.0)
+    instant = 1e-9
+    decision = np.floor((time - instant) / 62.5e-9)
+    common = np.where((decision >= 1) & (decision <= 12), 0.79 + 0.001 * (decision - 1), 0.5)
+    top_p, top_n = common + 0.05, common - 0.05
+    found = delta_post.decision_common_mode({"time": time, "clk": clock, "top_p": top_p, "top_n": top_n}, instant, VDD)
+    assert found == pytest.approx(0.79 + 0.001 * 5.5, abs=1e-4)
