@@ -8,7 +8,8 @@
 * WIRE ESTIMATES
 * Until the core is assembled, its long nets carry plain capacitors, because the kit has no wire
 * model. Each is an estimated Metal2 length times 0.17 fF/um, the Metal2 figure of the kit's
-* OpenROAD platform. clk and sample run the width of both branches, vbn from the bias to both comparators.
+* OpenROAD platform. clk runs from the clock buffer across both branches to the comparators, sample
+* across both branches to the samplers and vbn from the bias to both comparators.
 cwire_clk clk vss 50f        $ 300 um
 cwire_sample sample vss 34f  $ 200 um
 cwire_vbn vbn vss 34f        $ 200 um
