@@ -1,6 +1,6 @@
 comparator decision delay at 1 mV after a full-scale decision of the other sign
 
-.param vcm=0.78 vfull=0.446 vsmall=1m
+.param vcm=0.79 vfull=0.446 vsmall=1m
 .param period=62.5n edge=100p t0=1n
 .param ctop=2.46p rsource=100
 

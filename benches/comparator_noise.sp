@@ -1,6 +1,6 @@
 comparator input-referred noise estimated from .noise of the preamplifier and the latch input pair
 
-.param vcm=0.78 vsmall=2m
+.param vcm=0.79 vsmall=2m
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 comparator input-referred offset from a slow differential ramp
 
-.param vcm=0.78 vspan=12m
+.param vcm=0.79 vspan=12m
 .param period=62.5n edge=100p t0=1n
 .param hold=0.25u ramp=6u
 .param ctop=2.46p rsource=100

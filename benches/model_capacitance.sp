@@ -2,7 +2,7 @@ bidbranch ADC model: capacitances on the top plates of one branch
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-.param vtop=0.78
+.param vtop=0.79
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

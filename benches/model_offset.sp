@@ -2,7 +2,7 @@ bidbranch ADC model: comparator offsets of 16 mismatch copies at DC
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-.param vcm=0.78 vlatcm=0.8
+.param vcm=0.79 vlatcm=0.8
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

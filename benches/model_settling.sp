@@ -3,7 +3,7 @@ bidbranch ADC model: settling of the largest step's plate through its driver
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $SIGNOFF_NETLIST
 
-.param vtop=0.78
+.param vtop=0.79
 
 * SUPPLIES
 vdd vdd 0 {vdd}

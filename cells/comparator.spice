@@ -2,7 +2,7 @@
 
 * PREAMPLIFIER, FIRST STAGE
 * Two stages with a small load drop each, because one stage of gain 8 needs a drop that leaves the
-* input pair in triode at ff, 85 C, 1.08 V with the 0.78 V input common mode.
+* input pair in triode at ff, 85 C, 1.08 V, where the converter's top plates sit at 0.80 V.
 xmtail1a tail1 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of four bias-diode units, 20 uA in all
 xmtail1b tail1 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of four bias-diode units, 20 uA in all
 xmtail1c tail1 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one of four bias-diode units, 20 uA in all

@@ -54,9 +54,12 @@ characteristics and curves for an integrator and a test engineer.
 | logic_setup_slack, logic_hold_slack: stock OpenROAD flow, worse of its slow and fast corners, 5% derate | at least 0 | setup 1.723 ns, hold 0.119 ns | | |
 | logic_route_violations, logic_derate | 0, at least 5% | 0, 5% | | |
 
-The project's own rows hold the comparator at both supply ends of every corner, which includes
-ff, 85 C, 1.08 V, where the first comparator lost its gain: the smaller V_DS of the preamp input
-pairs is at least 0.22 V (limit 0.15 V), the delay at most 2.29 ns and the noise at most 110 uV.
+The comparator benches hold the input common mode at 0.79 V, where the converter's top plates sit
+during its decisions at typ. The delta bench reads 0.787 V at slow, 0.792 V at fast and 0.800 V at
+ff, 85 C, 1.08 V, so the project's own rows also run the comparator at 0.78 and 0.81 V, at both
+supply ends of every corner. That includes ff, 85 C, 1.08 V, where the first comparator lost its
+gain. There the smaller V_DS of the preamp input pairs is 0.214 V at 0.79 V and 0.195 V at 0.81 V
+(limit 0.15 V). Over all these runs the delay is at most 2.29 ns and the noise at most 110 uV.
 
 The drawn comparator passes DRC and LVS, and its planted layout fault is caught, with the verdict
 SIGNOFF PASS. In `signoff/adc.toml` the row lines still say "on the schematic", although each run's
