@@ -54,9 +54,12 @@ characteristics and curves for an integrator and a test engineer.
 | logic_setup_slack, logic_hold_slack: stock OpenROAD flow, worse of its slow and fast corners, 5% derate | at least 0 | setup 1.723 ns, hold 0.119 ns | | |
 | logic_route_violations, logic_derate | 0, at least 5% | 0, 5% | | |
 
-The project's own rows hold the comparator at both supply ends of every corner, which includes
-ff, 85 C, 1.08 V, where the first comparator lost its gain: the smaller V_DS of the preamp input
-pairs is at least 0.22 V (limit 0.15 V), the delay at most 2.29 ns and the noise at most 110 uV.
+The comparator benches hold the input common mode at 0.79 V, where the converter's top plates sit
+during its decisions at typ. The delta bench reads 0.787 V at slow, 0.792 V at fast and 0.800 V at
+ff, 85 C, 1.08 V, so the project's own rows also run the comparator at 0.78 and 0.81 V, at both
+supply ends of every corner. That includes ff, 85 C, 1.08 V, where the first comparator lost its
+gain. There the smaller V_DS of the preamp input pairs is 0.214 V at 0.79 V and 0.195 V at 0.81 V
+(limit 0.15 V). Over all these runs the delay is at most 2.29 ns and the noise at most 110 uV.
 
 The drawn comparator passes DRC and LVS, and its planted layout fault is caught, with the verdict
 SIGNOFF PASS. In `signoff/adc.toml` the row lines still say "on the schematic", although each run's
@@ -87,9 +90,9 @@ Two commands do all set-up on a fresh machine:
 | `make signoff` | installs the Python packages, builds the nominal weights, the cosimulation object, the controller harness, the synthesised controller, the SFDR stimulus and the comparator's GDS from source, runs `signoff run` whole on `signoff/adc.toml` and `signoff/comparator.toml` and prints the pending list |
 | `make test` | the same, with the unit tests (pytest) run before sign-off; `.ci/run` calls it |
 | `make unit` | builds the cosimulation object and the controller harness, then runs the unit tests |
-| `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`); `SAMPLES=N` sets the mismatch samples |
+| `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`) on `JOBS` cores; `SAMPLES=N` sets the mismatch samples, and `make help` lists the benches |
 | `make flow` | the controller through the stock OpenROAD flow at the slow and fast corners, with its slack, route violations and derate printed (also run by sign-off as the `flow` bench) |
-| `make plots LABEL="run"` | the datasheet curves in `doc/` from the model and dc run folders of a sign-off run (`RUN=build/signoff/adc`) |
+| `make plots LABEL="run"` | the datasheet curves in `doc/` from the run folders of the model and dc benches at typ, slow and fast in `RUN` (default `build/signoff/adc`, as a whole sign-off run leaves it); if any of the six is missing, nothing is written and the missing ones are named |
 | `make fit DUMP=path`, `make screen DUMP=path` | the production tester on a dump of raw bit pairs: LMS fit with the weights and delta printed (`OUT=path` writes them), then pass or fail on the delta window, the redundancy of each step from the fitted weights and the predicted SNDR, with the limits printed; exercised on model-part dumps only, by `tests/test_tester.py` |
 | `make model-dump OUT=path` | a 40,000-conversion dump of a typical model part with planted weight errors (`SEED=n`, and `GAP=step` for a gap on that step), to try `make fit` and `make screen` without a tester |
 | `make dc-mismatch`, `make crossings`, `make vref-wire`, `make scan-dump` | runs outside CI: the dc bench with 5 mismatch samples at each corner, the comparator, sampler and delta benches at the crossings of the ranges, the dc bench with VREF fed through 10 Ohm and 2 nH, and the whole converter in scan mode, which rewrites `tests/cases/scan_dump_typ.txt` |
