@@ -62,8 +62,12 @@ xcore vinp vinn clk sample cmp_en delta_a
 + dec_a dec_b vdd vref 0 adc_core
 .include cells/adc_core.spice
 
-cload_dec_a dec_a 0 5f
-cload_dec_b dec_b 0 5f
+* DECISION LOADS
+* One data input of the controller's flip-flop and about 150 um of Metal2 on each decision.
+xload_a load_qa clk dec_a vdd vdd 0 sg13g2_dfrbpq_1
+xload_b load_qb clk dec_b vdd vdd 0 sg13g2_dfrbpq_1
+cwire_dec_a dec_a 0 25f
+cwire_dec_b dec_b 0 25f
 
 * SAVED NODES
 * Every net of both samplers, in the order that the post expects from the header line.
@@ -71,12 +75,12 @@ cload_dec_b dec_b 0 5f
 + v(xcore.xsp.s1) v(xcore.xsp.s2) v(xcore.xsp.sdb) v(xcore.xsp.trk_m) v(xcore.xsp.trk) v(xcore.xsp.trkb)
 + v(xcore.xsp.trk1) v(xcore.xsp.trkd) v(xcore.xsp.ground_m) v(xcore.xsp.ground) v(xcore.xsp.ct)
 + v(xcore.xsp.cb) v(xcore.xsp.g) v(xcore.xsp.gp) v(xcore.xsp.g_m)
-+ v(xcore.xsp.late_rc) v(xcore.xsp.late_b) v(xcore.xsp.slate_m) v(xcore.xsp.sample_late)
++ v(xcore.xsp.late_a) v(xcore.xsp.late_c) v(xcore.xsp.late_b) v(xcore.xsp.slate_m) v(xcore.xsp.sample_late)
 + v(xcore.xsp.cb_hold) v(xcore.xsp.chold_m)
 + v(xcore.xsn.s1) v(xcore.xsn.s2) v(xcore.xsn.sdb) v(xcore.xsn.trk_m) v(xcore.xsn.trk) v(xcore.xsn.trkb)
 + v(xcore.xsn.trk1) v(xcore.xsn.trkd) v(xcore.xsn.ground_m) v(xcore.xsn.ground) v(xcore.xsn.ct)
 + v(xcore.xsn.cb) v(xcore.xsn.g) v(xcore.xsn.gp) v(xcore.xsn.g_m)
-+ v(xcore.xsn.late_rc) v(xcore.xsn.late_b) v(xcore.xsn.slate_m) v(xcore.xsn.sample_late)
++ v(xcore.xsn.late_a) v(xcore.xsn.late_c) v(xcore.xsn.late_b) v(xcore.xsn.slate_m) v(xcore.xsn.sample_late)
 + v(xcore.xsn.cb_hold) v(xcore.xsn.chold_m)
 .tran 0.1n {sample2+13*tc+200n}
 

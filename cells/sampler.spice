@@ -25,12 +25,17 @@ xmk2n trkd trk1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1
 
 * GROUND RELEASE DELAY
 * At each tracking start the controller returns both DACs to the sampling pattern on the same edge.
-* The grounding switch is held for about 2 ns more, so that the DAC kick through Cs lands on it and not
-* on a floating vs, which dipped to -0.44 V and dragged the input and the boost below VSS.
-xrlate sample late_rc vss rppd w=0.5u l=20u b=2                                                    ; about 32 kOhm
-xclate late_rc vss cap_cmim w=8u l=8u                                                              ; about 0.1 pF, tau about 3 ns with xrlate
-xmlip late_b late_rc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small, its slow input costs little crowbar current
-xmlin late_b late_rc vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small, its slow input costs little crowbar current
+* The grounding switch is held for about 1 ns more, so that the DAC kick through Cs lands on it and not
+* on a floating vs, which dipped to -0.44 V and dragged the input and the boost below VSS. The delay
+* is a chain of inverters: an RC ramp into one gate stopped ngspice with "timestep too small".
+xmlap late_a sample vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; long channel for delay
+xmlan late_a sample vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u      ; long channel for delay
+xmlbp late_c late_a vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; long channel for delay
+xmlbn late_c late_a vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u      ; long channel for delay
+xclate_a late_a vss cap_cmim w=2.6u l=2.6u                                                          ; about 10 fF, holds late_a against the channel charge of its long drivers
+xclate_c late_c vss cap_cmim w=2.6u l=2.6u                                                          ; about 10 fF, the same for late_c
+xmlip late_b late_c vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; sharpens the slow edge of the chain
+xmlin late_b late_c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; sharpens the slow edge of the chain
 * sample_late = AND(sample, delayed sample): late on a rising edge, prompt on the sampling edge.
 xmspa slate_m s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; series pair, doubled
 xmspb sample_late late_b slate_m vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, doubled
@@ -64,7 +69,9 @@ xmgpf gp g cb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * The cascode's drain sits on the boosted gate, so it is drawn in an isolated p-well with its body on
 * its source. With the body on VSS its drain junction took 2.26 V against the kit's 1.6 V.
 xmoff1 g vdd g_m g_m sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              ; cascode, keeps the boosted gate off xmoff2
-xisooff1 g_m vdd vss isolbox w=10u l=8u                                                             ; isolation box of xmoff1, n-well ring on VDD
+* The isolation junction stands as its capacitance, because the sign-off LVS has no isolbox device to
+* match the kit's diode model against.
+cjiso_off1 g_m vdd 50f                                                                              ; p-well to n-well of a 10u x 8u box at 0.3 V reverse, from the kit's isolbox model
 xmoff2 g_m trkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; pulls the switch gate down
 
 * SWITCHES

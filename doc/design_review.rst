@@ -366,3 +366,222 @@ every mutation tried on them. No requirement was eased.
      - ``doc/design_notes.rst``, README
      - yes
 
+
+Review of the second and third landings
+---------------------------------------
+
+The landed design with the drawn comparator, the model, the tester and the flow was read as a design
+review would read it, with a clean-clone CI run, a stress deck of the sampler at ff, 85 C, 1.32 V,
+dc and delta runs at the crossings, comparator decks at other common modes and tester dumps written
+outside the project. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 24 20 10
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - exists
+   * - S1
+     - serious
+     - The boosted gate of the sampler reached 2.15 to 2.26 V, which put gate-to-bulk over 1.6 V on
+       ``xmsw``, ``xmcbin`` and ``xmgpf`` and drain-to-bulk over 1.6 V on the cascode ``xmoff1``, on
+       every tracking phase. Nothing checked it.
+     - The cascode is placed in an isolated p-well with its body on its source. The stress bench then
+       found three more pairs over the limit, each mended at its cause: vs floated while the DAC
+       returned to the sampling pattern and dipped to -0.44 V (the grounding switch is now held for
+       about 2 ns more and is twice as wide), the cboot bottom plate floated at the tracking start
+       and took gp 0.37 V below VSS (it is now held until the gate is on its way up), and the ground
+       gate kicked the weak ``trkd`` node below VSS (the stack order of its PMOS pair is swapped).
+       Gate-to-bulk over an inverted channel stands as a listed exception with its figures (design
+       notes, Device stress).
+     - ``sampler_stress`` (``benches/stress.sp``, 110% input, two conversions and three tracking
+       starts, at both supply ends of every corner); ``tests/test_stress_post.py``
+     - yes
+   * - S2
+     - serious
+     - The datasheet gave the DC error of a part without mismatch, although the common offset of the
+       two comparators stays in every code.
+     - An offset row with mismatch, its sample count and a 3-sigma estimate, the mV per LSB at the
+       comparator, and the existing row labelled as without mismatch.
+     - datasheet, from ``make dc-mismatch``
+     - yes
+   * - S3
+     - serious
+     - With EN low the preamplifier tails and the bias keep running, about 77 uW, and the datasheet
+       gives no idle current.
+     - The idle current as it is today is in the datasheet. A power-down and triggered conversions
+       are later work of the architecture.
+     - datasheet, from the idle-current run outside CI
+     - idle figure yes, power-down no
+   * - S4
+     - minor
+     - ``make screen`` failed a part whose fitted weights leave no gap, on a two-sided deviation from
+       nominal.
+     - Each step's redundancy is computed from the fitted weights and judged within the fit's own
+       error. The delta window and the 56 dB SNDR limit are kept.
+     - ``tests/test_tester.py``: ``test_step_8_low_past_its_planned_redundancy_passes_on_a_model_part``,
+       ``test_gap_fails_a_model_part``, ``test_gap_judged_within_the_fit_error``
+     - yes
+   * - S5
+     - minor
+     - Every comparator bench held its input common mode at 0.78 V, but the converter converts at
+       about 0.79 V, and at 0.80 V at ff, 85 C, 1.08 V.
+     - The delta bench prints the top-plate common mode of the decisions (0.787 to 0.792 V at the
+       three corners, 0.800 V at ff, 85 C, 1.08 V). The comparator and model decks run at 0.79 V, and
+       the crossing rows run at 0.78 and 0.81 V at both supply ends.
+     - ``comparator_headroom``, ``comparator_delay_crossings``, ``comparator_noise_crossings``;
+       ``tests/test_delta_post.py::test_decision_common_mode_reads_the_twelve_decisions``
+     - yes
+   * - S6
+     - minor
+     - Each input takes a 0.44 V kick at the tracking start through 100 Ohm, and the datasheet gave
+       neither the sampled capacitance per pin nor the drive requirement.
+     - An input-drive row in the datasheet.
+     - datasheet
+     - yes
+   * - S7
+     - minor
+     - Stale figures in the design notes, an unlabelled noise estimate, and a CI-time row that called
+       the aim out of reach although another machine of this kind met it.
+     - Figures from the runs that stand, every noise figure labelled as an estimate from ``.noise``,
+       and the clean-clone wall time recorded with each landing.
+     - README, datasheet, design notes
+     - yes
+   * - S8
+     - minor
+     - dec_a and dec_b drove only the cosimulation bridge, the adc_core nets carried no wire load, and
+       the capital-letter path test called ``git ls-files``.
+     - Each decision drives a kit flip-flop input and 25 fF of estimated Metal2, adc_core carries
+       wire estimates on clk, sample and vbn, and the path test copies the tree by walking it.
+     - converter decks; ``tests/test_logic.py::test_cosim_smoke_runs_in_a_clone_under_capitals`` and
+       ``test_project_files_leave_out_build_and_caches``
+     - yes
+
+Trial as a new user
+-------------------
+
+The project was tried from a fresh clone as an integrator and a test engineer would try it: the
+README, ``make help``, one bench, the tester on good and bad files, ``make plots`` and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 24 20 10
+
+   * - #
+     - severity
+     - case
+     - fix
+     - covered by
+     - exists
+   * - N1
+     - serious
+     - The README called the IP a hard macro without saying that only the comparator is drawn.
+     - The README says at the top what exists as layout and what does not.
+     - README
+     - yes
+   * - N2
+     - serious
+     - The datasheet lacked SoC timing, input range and drive, VREF charge and source impedance, power
+       at slow and fast, INL, DNL, offset and gain error, the code mapping, the loop's fixed-point
+       widths and the fit's JSON format.
+     - Each added with the run or source that gives it.
+     - datasheet
+     - yes
+   * - N3
+     - serious
+     - ``make fit OUT=`` with a missing folder, a folder or the dump itself ran the fit and then
+       failed, left a partial file or overwrote the dump.
+     - OUT is checked before the fit, with a one-line error, exit 2 and nothing written.
+     - ``tests/test_tester.py::test_bad_out_refused_before_the_fit``
+     - yes
+   * - N4
+     - minor
+     - ``make plots`` rewrote a curve before it failed on a missing run.
+     - Every input is checked before any write, and the README names the runs it needs.
+     - ``tests/test_datasheet_plots.py``
+     - yes
+   * - N5
+     - minor
+     - The only committed dump was too short to fit, and no target wrote one that fits.
+     - ``make model-dump`` writes a model part with planted errors.
+     - ``tests/test_tester.py::test_make_model_dump_with_spaces_then_fit_and_screen``
+     - yes
+   * - N6
+     - minor
+     - A dump of a dead part was refused as a bad file.
+     - A failed part with its reason.
+     - ``tests/test_tester.py::test_dead_part_is_a_failed_part``, ``test_dead_part_named``
+     - yes
+   * - N7
+     - serious
+     - Step 1 planted 40 LSB high passed the screen although it leaves a 7.5 LSB gap.
+     - The redundancy of S4.
+     - ``tests/test_tester.py::test_step_1_planted_40_lsb_high_leaves_a_gap_and_fails``
+     - yes
+   * - N8
+     - minor
+     - DUMP with a space failed, and OUT was ignored by the screen.
+     - Quoted paths, and the screen writes OUT too.
+     - ``tests/test_tester.py::test_make_model_dump_with_spaces_then_fit_and_screen``,
+       ``test_screen_writes_the_weights_too``
+     - yes
+   * - N9
+     - minor
+     - Rows of ``signoff/adc.toml`` print "on the schematic" for an extracted comparator, explained
+       only in the middle of the README, and the results read like a change log.
+     - Explained once near the top, and the results state the current design.
+     - README
+     - yes
+   * - N10
+     - minor
+     - README and datasheet disagreed on the interface, the place of the tester limits and the count
+       of conversions, and gave no tool versions.
+     - Made to agree, with the tool versions in the README.
+     - README, datasheet
+     - yes
+   * - N11
+     - minor
+     - ``make bench`` did not pass JOBS on, and the bench names were listed nowhere a user looks.
+     - JOBS passed on, and ``make help`` lists the benches of ``signoff/adc.toml``.
+     - ``make help``
+     - yes
+
+Device stress of the plan beyond the specification
+--------------------------------------------------
+
+Two rows of the review of the plan beyond the specification bear on the device-stress work, which is
+built. The other rows belong to the CDAC array, the power-down and the drawn core, which are later
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 24 20 10
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - exists
+   * - P2
+     - serious
+     - A thick-oxide cascode would not help, because its drain-to-bulk and source-to-bulk limits are
+       1.6 V as well.
+     - ``xmoff1`` is a thin-oxide NMOS in an isolated p-well with its body on its source. A trial
+       layout of such a device passed the kit's DRC and the sign-off LVS with its bulk on its own
+       source net. The p-well junction stands in the schematic as a 50 fF capacitance, because the
+       sign-off LVS has no isolbox device.
+     - ``sampler_stress``: drain-to-bulk of ``xmoff1`` at most 1.36 V
+     - yes
+   * - P7
+     - minor
+     - The boost reaches 2.22 V at full scale and 2.27 V at 110%, and at each tracking start the
+       switch's gate-to-drain was expected near 1.6 V while vs sits at VSS.
+     - The stress bench runs three tracking starts with a 110% input.
+     - ``sampler_stress``: the switch's gate-to-source and gate-to-drain at most 1.23 V, its boosted
+       gate at most 2.21 V
+     - yes
