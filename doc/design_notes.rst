@@ -457,6 +457,90 @@ Sampler
   scaled to the nominal sum, which also gives Ct/Cs, and the run fails unless the held tone is
   -1 +- 0.1 dBFS.
 
+Device stress
+-------------
+
+The bootstrapped gate of the sampler reaches VDD plus the input, 2.21 V at ss, -40 C, 1.32 V with a
+110% input, against the kit's 1.6 V limit on every terminal pair of a thin-oxide MOS (VGS, VGD, VGB,
+VDS, VDB and VSB in the kit's MOS parameters). The stress bench (``benches/stress.sp``) runs the
+converter core with its real load, a 110% input of either sign, two conversions that decide every
+step high and then every step low, and three tracking starts. Its post reads every terminal pair of
+every sampler device from the saved nodes, and the row ``sampler_stress`` holds the largest one,
+exceptions excluded, to 1.6 V at both supply ends of every corner, which covers the crossings
+ss, -40 C, 1.32 V and ff, 85 C, 1.08 V.
+
+The first run of the bench, on the sampler of the last landing, read 2.26 V, and the review's four
+devices were not the only ones over the limit. Each was mended at its cause:
+
+- **Cascode drain junction.** ``xmoff1`` has its drain on the boosted gate, so its drain-to-bulk was
+  2.26 V with the body on VSS. The thick-oxide MOS keeps the same 1.6 V junction limits, so it is now a
+  thin-oxide NMOS in an isolated p-well with its body on its source. A trial layout of such a device
+  (kit PCells for the isolation box, the NMOS and a p-tap in the box) passed the kit's DRC and the
+  sign-off LVS, which extracted the bulk on the source net. The sign-off LVS has no isolbox device, so
+  the schematic carries the p-well junction as its capacitance, 50 fF for a 10 um x 8 um box at 0.3 V
+  reverse bias from the kit's isolbox model. Its leakage is not simulated. A first cut with the kit's
+  isolbox subcircuit in the schematic stopped two of nine SFDR runs with "timestep too small" naming
+  that diode. It also had the RC delay of the next item, and which of the two caused those stops was
+  not separated.
+- **vs below VSS at a tracking start.** The controller returns both DACs to the sampling pattern on
+  the edge that starts tracking, and the grounding switch opened at once, so the DAC kick through Cs
+  took the floating vs to -0.44 V. Through the switch it pulled the input and the cboot bottom plate
+  below VSS, and gp with them (1.69 V on ``xmgpu``). The grounding switch now opens about 1.4 ns
+  later (1.8 to 2.2 ns at 1.08 V), through a chain of two long-channel inverters loaded with 10 fF
+  each, and it is twice as wide (8 um). A first cut delayed it with a poly RC of about 3 ns into an
+  inverter. With it, two of three SFDR runs at slow stopped with "timestep too small", and one of three
+  with the variant of the next item. A rerun of one failing sample with the sampler's nodes saved
+  stopped at the instant the slow ramp crossed the inverter's threshold. Unloaded long-channel
+  inverters kicked their own outputs 0.26 V past the rails with their channel charge (1.58 V on
+  ``xmlan``), which the 10 fF loads hold down.
+- **cboot bottom plate below VSS.** Released with xmtop's turn-on, the floating pair of plates
+  followed the charge drawn by the switch gate and took cb and gp 0.37 V below VSS. The bottom-plate
+  ground is now NAND(trk, trkd), which holds cb until the gate is on its way up. A transmission gate
+  from vin to cb was tried instead and still left 1.62 V on ``xmgpu``.
+- **trkd below VSS.** The falling ground output coupled through the 2 um PMOS of the ground gate into
+  the weak trkd node, 0.33 V below VSS (1.65 V on ``xmk2p``). The two PMOS of that gate are swapped,
+  so the trkd device sits at the supply end of the stack.
+
+Gate-to-bulk above 1.6 V stands only on a device whose channel is inverted whenever its gate is
+boosted, because the oxide then sees the gate-to-channel voltage, which the gate-to-source and
+gate-to-drain pairs hold. The post checks that both of those exceed 0.4 V at every instant at which
+an excepted gate-to-bulk is over the limit, and counts the pair otherwise. The exceptions, worst over
+both samplers (``signoff sim signoff/adc.toml stress --corner typ,slow,fast`` on the sampler of
+commit ``a27384a``, schematic sampler and CDAC, extracted comparator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - Vgb
+     - Vgs
+     - Vgd
+     - worst corner
+   * - ``xmsw``
+     - input switch
+     - 2.21 V
+     - 1.19 V
+     - 1.22 V
+     - slow, 1.32 V
+   * - ``xmcbin``
+     - lifts cb to the input
+     - 2.21 V
+     - 1.19 V
+     - 1.19 V
+     - slow, 1.32 V
+   * - ``xmgpf``
+     - holds gp at the input
+     - 2.21 V
+     - 1.19 V
+     - 1.36 V
+     - slow, 1.32 V
+
+Outside the exceptions the largest pair is 1.27 to 1.35 V at 1.08 V and 1.46 to 1.50 V at 1.32 V.
+The largest at 1.32 V is the drain-to-source of ``xmchna``, inside the NAND that holds cb, at the
+sampling edge. The switch's own gate-to-drain at a tracking start, which the review expected near
+1.6 V, is at most 1.22 V, and the cascode's drain-to-bulk is at most 1.35 V.
+
 Whole converter
 ---------------
 
