@@ -19,27 +19,27 @@ vscan test_scan 0 0
 
 * INPUT
 * Differential levels in LSB, none on a decision threshold. The first one is converted twice, and each
-* level changes mid-conversion while the input switches are open.
-.param lsb={vref/512}
+* level changes mid-conversion while the input switches are open. input_cm moves the common mode.
+.param lsb={vref/512} input_cm={vref/2}
 .param level1=-485.3 level2=-342.7 level3=-197.4 level4=-58.6 level5=61.2 level6=203.9 level7=347.3 level8=484.6
-vsrcp srcp 0 pwl(0 {vref/2+level1*lsb/2}
-+ 900n {vref/2+level1*lsb/2} 900.5n {vref/2+level1*lsb/2}
-+ 1900n {vref/2+level1*lsb/2} 1900.5n {vref/2+level2*lsb/2}
-+ 2900n {vref/2+level2*lsb/2} 2900.5n {vref/2+level3*lsb/2}
-+ 3900n {vref/2+level3*lsb/2} 3900.5n {vref/2+level4*lsb/2}
-+ 4900n {vref/2+level4*lsb/2} 4900.5n {vref/2+level5*lsb/2}
-+ 5900n {vref/2+level5*lsb/2} 5900.5n {vref/2+level6*lsb/2}
-+ 6900n {vref/2+level6*lsb/2} 6900.5n {vref/2+level7*lsb/2}
-+ 7900n {vref/2+level7*lsb/2} 7900.5n {vref/2+level8*lsb/2})
-vsrcn srcn 0 pwl(0 {vref/2-level1*lsb/2}
-+ 900n {vref/2-level1*lsb/2} 900.5n {vref/2-level1*lsb/2}
-+ 1900n {vref/2-level1*lsb/2} 1900.5n {vref/2-level2*lsb/2}
-+ 2900n {vref/2-level2*lsb/2} 2900.5n {vref/2-level3*lsb/2}
-+ 3900n {vref/2-level3*lsb/2} 3900.5n {vref/2-level4*lsb/2}
-+ 4900n {vref/2-level4*lsb/2} 4900.5n {vref/2-level5*lsb/2}
-+ 5900n {vref/2-level5*lsb/2} 5900.5n {vref/2-level6*lsb/2}
-+ 6900n {vref/2-level6*lsb/2} 6900.5n {vref/2-level7*lsb/2}
-+ 7900n {vref/2-level7*lsb/2} 7900.5n {vref/2-level8*lsb/2})
+vsrcp srcp 0 pwl(0 {input_cm+level1*lsb/2}
++ 900n {input_cm+level1*lsb/2} 900.5n {input_cm+level1*lsb/2}
++ 1900n {input_cm+level1*lsb/2} 1900.5n {input_cm+level2*lsb/2}
++ 2900n {input_cm+level2*lsb/2} 2900.5n {input_cm+level3*lsb/2}
++ 3900n {input_cm+level3*lsb/2} 3900.5n {input_cm+level4*lsb/2}
++ 4900n {input_cm+level4*lsb/2} 4900.5n {input_cm+level5*lsb/2}
++ 5900n {input_cm+level5*lsb/2} 5900.5n {input_cm+level6*lsb/2}
++ 6900n {input_cm+level6*lsb/2} 6900.5n {input_cm+level7*lsb/2}
++ 7900n {input_cm+level7*lsb/2} 7900.5n {input_cm+level8*lsb/2})
+vsrcn srcn 0 pwl(0 {input_cm-level1*lsb/2}
++ 900n {input_cm-level1*lsb/2} 900.5n {input_cm-level1*lsb/2}
++ 1900n {input_cm-level1*lsb/2} 1900.5n {input_cm-level2*lsb/2}
++ 2900n {input_cm-level2*lsb/2} 2900.5n {input_cm-level3*lsb/2}
++ 3900n {input_cm-level3*lsb/2} 3900.5n {input_cm-level4*lsb/2}
++ 4900n {input_cm-level4*lsb/2} 4900.5n {input_cm-level5*lsb/2}
++ 5900n {input_cm-level5*lsb/2} 5900.5n {input_cm-level6*lsb/2}
++ 6900n {input_cm-level6*lsb/2} 6900.5n {input_cm-level7*lsb/2}
++ 7900n {input_cm-level7*lsb/2} 7900.5n {input_cm-level8*lsb/2})
 rsrcp srcp vinp 100
 rsrcn srcn vinn 100
 

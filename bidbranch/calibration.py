@@ -70,21 +70,32 @@ def at_range_end(signs_branch):
     return np.abs(signs_branch.sum(axis=-1, dtype=np.int16)) == DECISIONS
 
 
-def anchor(weights, delta, gain):
+def anchor(weights, delta, gain, fraction_bits=None):
     """Scale the weights (parts x 24) and delta in place so that each part's weights sum to gain."""
     factor = gain / weights.sum(axis=1)
     weights *= factor[:, None]
     delta *= factor
+    if fraction_bits is not None:
+        weights[:] = fixed(weights, fraction_bits)
+        delta[:] = fixed(delta, fraction_bits)
+
+
+def fixed(values, fraction_bits):
+    """Values rounded to the nearest multiple of 2^-fraction_bits, as a firmware register holds them."""
+    step = 2.0**fraction_bits
+    return np.round(np.asarray(values) * step) / step
 
 
 def calibrate(signs_a, signs_b, estimate, gain=None, mu_weight=MU_WEIGHT, mu_delta=MU_DELTA,
-              record=RECORD, min_span=MIN_SPAN_LSB):
+              record=RECORD, min_span=MIN_SPAN_LSB, fraction_bits=None):
     """Run the updates over the conversions (parts x conversions x 12 signs) in place, and count them.
 
     An update is skipped where either branch is at an end of its range, because a saturated branch
     drags every weight, and in a record whose B codes span less than min_span. After each update
     all weights and delta are scaled by one factor that holds the sum of both branches' weights at
     gain, because nothing else fixes the loop's gain and it would drift toward zero.
+    With fraction_bits, the weights, delta and every update are rounded to that many fractional bits,
+    as a fixed-point firmware loop holds them. Epsilon is then exact, being a sum of such weights.
     Returns the number of updates applied to each part.
     """
     signs_a = np.asarray(signs_a, dtype=np.int8)
@@ -99,6 +110,9 @@ def calibrate(signs_a, signs_b, estimate, gain=None, mu_weight=MU_WEIGHT, mu_del
     # Both branches in one row of 24, B's signs negated, so that eqs. 14 and 15 are one update.
     weights = np.hstack([estimate.weights_a, estimate.weights_b])
     delta = estimate.delta.copy()
+    if fraction_bits is not None:
+        weights = fixed(weights, fraction_bits)
+        delta = fixed(delta, fraction_bits)
 
     for first in range(0, signs_a.shape[1], record):
         part_a = signs_a[:, first:first + record]
@@ -118,10 +132,14 @@ def calibrate(signs_a, signs_b, estimate, gain=None, mu_weight=MU_WEIGHT, mu_del
             error *= enabled[index]
 
             # eqs. 14 and 15, and 16 with the gradient's sign
-            weights -= mu_weight * error[:, None] * signs
-            delta += mu_delta * error
+            if fraction_bits is None:
+                weights -= mu_weight * error[:, None] * signs
+                delta += mu_delta * error
+            else:
+                weights -= fixed(mu_weight * error[:, None] * signs, fraction_bits)
+                delta += fixed(mu_delta * error, fraction_bits)
 
-            anchor(weights, delta, gain)
+            anchor(weights, delta, gain, fraction_bits)
 
     estimate.weights_a[:] = weights[:, :DECISIONS]
     estimate.weights_b[:] = weights[:, DECISIONS:]

@@ -247,9 +247,10 @@ def sndr(parts, estimate, first, seed):
 
 
 def calibrate_on_sine(parameters, parts=100, seed=1, conversions=200_000, snapshots=(50_000,), checkpoints=(),
-                      amplitude_dbfs=-1.0, population=None):
+                      amplitude_dbfs=-1.0, population=None, fraction_bits=None):
     """Calibrate every part on a -1 dBFS sine, and return the SNDR of each after the given numbers of
-    conversions, as {conversions: array}, with 0 for the nominal weights before calibration."""
+    conversions, as {conversions: array}, with 0 for the nominal weights before calibration.
+    fraction_bits runs the loop in fixed point (calibration.calibrate)."""
     nominal = weights.load()
     population = population or draw(parameters, parts, seed)
     estimate = calibration.start(nominal, population.count)
@@ -262,7 +263,7 @@ def calibrate_on_sine(parameters, parts=100, seed=1, conversions=200_000, snapsh
             size = min(CHUNK, stop - done)
             level, slope = sine(size, amplitude_dbfs, first=done)
             signs_a, signs_b = convert_signs(population, level, seed * 7919 + done, slope)
-            calibration.calibrate(signs_a, signs_b, estimate, gain)
+            calibration.calibrate(signs_a, signs_b, estimate, gain, fraction_bits=fraction_bits)
             done += size
         results[stop] = sndr(population, estimate, done, seed * 7919 + 1 + done)
     return results, estimate, population

@@ -4,10 +4,11 @@
 CROSSINGS := slow_cold_high,fast_hot_low,fast_hot_low_wcs,slow_cold_low_bcs
 CHARACTERISE_JOBS ?= 2
 
-.PHONY: dc-mismatch crossings vref-wire scan-dump
+.PHONY: dc-mismatch crossings vref-wire scan-dump integration linearity fixed-point
 
 dc-mismatch: build
 	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml dc --corner typ,slow,fast --samples 5 --out build/characterise/dc_mismatch
+	$(PYTHON) -m bidbranch.dc_offset build/characterise/dc_mismatch
 
 crossings: build
 	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml comparator comparator_noise --corner $(CROSSINGS) --out build/characterise/comparator
@@ -20,3 +21,23 @@ vref-wire: build
 # The post rewrites tests/cases/scan_dump_typ.txt, which is committed.
 scan-dump: build
 	$(SIGNOFF) sim benches/scan_dump.toml scan_dump --corner typ --samples 0 --out build/characterise/scan_dump
+
+# Idle current with EN low and the input kick at a tracking start, one run at typ and one at fast.
+integration: build
+	$(SIGNOFF) sim -j 1 benches/integration.toml integration --corner typ --samples 0 --out build/characterise/integration_typ
+	$(SIGNOFF) sim -j 1 benches/integration.toml integration --corner fast --samples 0 --out build/characterise/integration_fast
+
+# MODEL LINEARITY AND LOOP WIDTHS
+# Both rerun the model bench at CORNER for its block parameters, then calibrate its 100 draws.
+MODEL_RUN = build/characterise/model_$(CORNER)
+MODEL_PARAMETERS = $(MODEL_RUN)/spec/model/$(CORNER)/model_parameters.json
+BITS ?= 10-20
+
+$(MODEL_PARAMETERS): build
+	$(SIGNOFF) sim -j 1 signoff/adc.toml model --corner $(CORNER) --out $(MODEL_RUN)
+
+linearity: $(MODEL_PARAMETERS)
+	$(PYTHON) -m bidbranch.linearity $(MODEL_PARAMETERS)
+
+fixed-point: $(MODEL_PARAMETERS)
+	$(PYTHON) -m bidbranch.linearity $(MODEL_PARAMETERS) --fixed-point $(BITS)
