@@ -135,11 +135,11 @@ def calibrate(signs_a, signs_b, estimate, gain=None, mu_weight=MU_WEIGHT, mu_del
             if fraction_bits is None:
                 weights -= mu_weight * error[:, None] * signs
                 delta += mu_delta * error
+                anchor(weights, delta, gain)
             else:
                 weights -= fixed(mu_weight * error[:, None] * signs, fraction_bits)
                 delta += fixed(mu_delta * error, fraction_bits)
-
-            anchor(weights, delta, gain, fraction_bits)
+                anchor(weights, delta, gain, fraction_bits)
 
     estimate.weights_a[:] = weights[:, :DECISIONS]
     estimate.weights_b[:] = weights[:, DECISIONS:]

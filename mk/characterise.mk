@@ -4,7 +4,7 @@
 CROSSINGS := slow_cold_high,fast_hot_low,fast_hot_low_wcs,slow_cold_low_bcs
 CHARACTERISE_JOBS ?= 2
 
-.PHONY: dc-mismatch crossings vref-wire scan-dump integration linearity fixed-point
+.PHONY: dc-mismatch crossings vref-wire common-mode scan-dump integration linearity fixed-point
 
 dc-mismatch: build
 	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml dc --corner typ,slow,fast --samples 5 --out build/characterise/dc_mismatch
@@ -17,6 +17,11 @@ crossings: build
 
 vref-wire: build
 	$(SIGNOFF) sim benches/crossings.toml dc --corner typ --samples 0 --at vref_ohm=10 --at vref_henry=2n --out build/characterise/vref_wire
+
+# The input common mode 50 mV either side of VREF/2 at typ
+common-mode: build
+	$(SIGNOFF) sim -j 1 benches/crossings.toml dc --corner typ --samples 0 --at input_cm=0.55 --out build/characterise/dc_cm_high
+	$(SIGNOFF) sim -j 1 benches/crossings.toml dc --corner typ --samples 0 --at input_cm=0.45 --out build/characterise/dc_cm_low
 
 # The post rewrites tests/cases/scan_dump_typ.txt, which is committed.
 scan-dump: build
