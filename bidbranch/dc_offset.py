@@ -23,13 +23,17 @@ def offset_and_error(text):
 
 
 def read_runs(folder):
-    """{corner: {sample (0 for the nominal run): (offset, largest error, inputs)}}."""
-    runs = {}
+    """{corner: {sample (0 for the nominal run): (offset, largest error, inputs)}}, and the run folders
+    whose post log holds no conversion (a run still going, or one that failed)."""
+    runs, empty = {}, []
     for log in sorted(Path(folder).glob("spec/dc/*/post.log")):
         match = RUN.fullmatch(log.parent.name)
         sample = int(match["sample"] or 0)
-        runs.setdefault(match["corner"], {})[sample] = offset_and_error(log.read_text(errors="replace"))
-    return runs
+        try:
+            runs.setdefault(match["corner"], {})[sample] = offset_and_error(log.read_text(errors="replace"))
+        except ValueError:
+            empty.append(log.parent.name)
+    return runs, empty
 
 
 def spread(offsets):
@@ -42,7 +46,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bidbranch.dc_offset")
     parser.add_argument("folder", help="the --out folder of a signoff sim run of the dc bench")
     arguments = parser.parse_args(argv)
-    runs = read_runs(arguments.folder)
+    runs, empty = read_runs(arguments.folder)
+    for name in empty:
+        print(f"{name}: no conversion in its post log, left out")
     if not runs:
         print(f"error: no dc post logs under {arguments.folder}/spec/dc", file=sys.stderr)
         return 2

@@ -13,7 +13,10 @@ def test_dc_offset_is_the_mean_error_of_distinct_inputs(tmp_path):
         text = "\n".join(line.replace("error -0.50", f"error {-0.5 + shift:+.2f}").replace("error +1.50", f"error {1.5 + shift:+.2f}")
                          for line in lines)
         (folder / "post.log").write_text(text + "\n")
-    runs = dc_offset.read_runs(tmp_path)
+    (tmp_path / "spec" / "dc" / "typ_sample_3").mkdir()
+    (tmp_path / "spec" / "dc" / "typ_sample_3" / "post.log").write_text("error: the deck wrote no data\n")
+    runs, empty = dc_offset.read_runs(tmp_path)
+    assert empty == ["typ_sample_3"] and 3 not in runs["typ"]
     assert runs["typ"][0] == pytest.approx((0.5, 1.5, 2))
     assert runs["typ"][1][0] == pytest.approx(1.5) and runs["typ"][2][0] == pytest.approx(-0.5)
     sigma, three = dc_offset.spread([1.5, -0.5])
