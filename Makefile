@@ -23,6 +23,10 @@ help:
 	@echo "make crossings   comparator, sampler and delta benches at the range crossings, and the comparator offset at slow and fast (outside CI)"
 	@echo "make vref-wire   dc bench with VREF fed through 10 Ohm and 2 nH (outside CI)"
 	@echo "make scan-dump   whole converter in scan mode at typ, rewrites tests/cases/scan_dump_typ.txt (outside CI)"
+	@echo "make integration idle current with EN low, input kick at a tracking start, idle current of the controller (outside CI)"
+	@echo "make common-mode dc bench at typ with the input common mode at 0.45 and 0.55 V (outside CI)"
+	@echo "make linearity [CORNER=typ]   model INL, DNL, offset and gain error of 100 calibrated draws (outside CI)"
+	@echo "make fixed-point [CORNER=typ] [BITS=10-20]   fractional bits of the calibration loop (outside CI)"
 	@echo "make plots LABEL=\"run\" [RUN=build/signoff/adc]   datasheet curves in doc/ from the model and dc runs of a signoff run"
 	@echo "make clean       remove build/"
 

@@ -13,19 +13,26 @@ Full scale is 2 Vpp differential from the 1.0 V reference VREF, so 1 LSB is 1.95
 has eleven sub-binary steps (272, 144, 72, 40, 22, 12, 6, 4, 2, 1 and 1 LSB) and twelve decisions,
 which gives a range of 576.5 LSB either side and redundancy at every step.
 
+Every figure in this datasheet names its run (listed under Runs, with the command, the commit and
+the corners) and its source: the numpy model, the transistors, or the OpenROAD flow. "Transistors"
+means the schematic netlists with the comparator extracted from its layout (capacitance only), as
+the ``cells.spice`` of every run folder states ("comparator, extracted by Magic"), and the RTL
+controller in d_cosim. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+passives) and fast (ff, 1.32 V, 85 C, bcs passives), all with VREF at 1.0 V.
+
 Pins
 ----
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 6 76
+   :widths: 22 8 70
 
    * - pin
      - dir
      - function
    * - VINP, VINN
      - in
-     - differential input, 0.5 V common mode, sampled by bootstrapped switches; drive through at most 100 Ohm
+     - differential input, 0.5 V common mode, sampled by bootstrapped switches (see Input drive)
    * - VREF
      - in
      - 1.0 V reference, sets full scale and supplies the DAC drivers and the comparator bias
@@ -44,16 +51,16 @@ Pins
    * - TEST, TEST_SCAN
      - in
      - test mode, see below
-   * - DATA_A[11:0], DATA_B[11:0]
+   * - data_a[11:0], data_b[11:0]
      - out
      - raw decisions of the last conversion, decision 1 in bit 11; a 1 means the input was above the
        DAC level at that step
-   * - DATA_VALID
+   * - data_valid
      - out
-     - high for one cycle when DATA_A and DATA_B change
-   * - SCAN_OUT, SCAN_FRAME
+     - high for one cycle when data_a and data_b change
+   * - scan_out, scan_frame
      - out
-     - raw bits shifted out in scan mode, SCAN_FRAME high with the first bit
+     - raw bits shifted out in scan mode, scan_frame high with the first bit
 
 Conversion frame
 ----------------
@@ -75,13 +82,195 @@ high, and the comparators decide while CLK is low.
    * - 2 to 12
      - each rising edge captures the previous decision and switches its step; decisions 2 to 12
    * - 13
-     - decision 12 is captured; DATA_A, DATA_B and DATA_VALID change on this edge; tracking starts
+     - decision 12 is captured; data_a, data_b and data_valid change on this edge; tracking starts
    * - 13 to 15
      - tracking, 187.5 ns
 
 After EN rises the controller tracks for three cycles before its first sampling edge, so the first
-DATA_VALID comes 17 cycles after EN. A conversion past its sampling edge always completes, and EN
-low stops the controller after it.
+data_valid comes 17 cycles after EN. A conversion past its sampling edge always completes, and EN
+low stops the controller after it. While the controller is idle the input switches stay open.
+
+Integration
+-----------
+
+Clock and digital interface
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every digital pin belongs to the CLK domain. The controller (``rtl/adc_ctrl.sv``) registers EN, TEST
+and TEST_SCAN on the rising edge of CLK and drives every output from a register clocked on that
+edge. RST_N clears the controller at once when it falls, and it must be released synchronously to
+CLK, because the flow times its release with recovery and removal checks. The budgets below are
+those of ``flow/adc_ctrl.sdc``, against which the stock OpenROAD flow closes the routed controller
+with 1.723 ns of setup slack and 0.119 ns of hold slack at its slow and fast corners with 5% derate
+(run CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - requirement or figure
+   * - CLK
+     - 16 MHz (62.5 ns) with a 50% duty cycle, the only frequency and duty cycle characterised;
+       0.2 ns of setup and 0.05 ns of hold uncertainty are budgeted
+   * - high half of CLK
+     - holds the controller's clock-to-output to the DAC controls (3 ns budgeted) and the settling of
+       the largest DAC step (time constant 85 ps at typ, 113 ps at slow and 76 ps at
+       fast, runs M1 to M3, transistors), so a few nanoseconds suffice
+   * - low half of CLK
+     - holds the comparator decision (1.05 to 2.29 ns at 1 mV over the corners, extracted comparator,
+       run CI; smaller inputs take longer) and the controller's setup to the next rising edge. The SDC
+       lets a decision arrive up to 25 ns after the falling edge, which leaves the controller 6.25 ns
+   * - EN, TEST, TEST_SCAN, RST_N release
+     - launched from the rising edge of CLK, arriving at most 25 ns (40% of the period) after it and
+       no earlier than that edge's hold (minimum input delay 0)
+   * - RST_N assertion
+     - asynchronous, at any time
+   * - data_a, data_b, data_valid, scan_out, scan_frame
+     - change after the rising edge of CLK and are valid within 37.3 ns of it (the period less 25 ns,
+       40% of it, for the microcontroller's wiring and setup, and less 0.2 ns of uncertainty), so the
+       microcontroller captures them on the next rising edge; the minimum output delay is 0, so they hold until after that capture edge. Every path
+       of the routed controller, the data outputs included, has at least 1.723 ns of setup and
+       0.119 ns of hold slack against these budgets
+   * - output load
+     - 10 fF on each data output, as in the SDC
+
+Input drive
+~~~~~~~~~~~
+
+Each input pin connects, while tracking, to the sampling capacitors Cs of both branches through its
+bootstrapped switch. At a tracking start the Cs bottom plates come from VSS, so each pin takes a
+charge step from its source, and it must settle again before the sampling edge 187.5 ns later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - item
+     - figure
+     - source
+   * - input range of each pin
+     - 0 to VREF
+     - design (full scale 2 Vpp differential)
+   * - input common mode
+     - VREF/2 (0.5 V)
+     - design
+   * - common-mode tolerance, DC error at VREF/2 -50 mV and +50 mV
+     - 0.47 and 0.50 LSB (0.50 LSB at VREF/2)
+     - transistors, runs C1 and D1, typ only; a wider common mode is not characterised
+   * - sampled capacitance per pin
+     - 2.04 pF of Cs (1.020 pF in each branch) plus 40 fF of estimated wiring, about 2.1 pF with the
+       switch junctions
+     - Cs from the ``.ac`` run of the model bench at typ (run M1); wiring from ``cells/cdac.spice``;
+       the switch junctions are not extracted
+   * - source resistance characterised
+     - 100 Ohm per pin
+     - every converter bench
+   * - kick at a tracking start, VINP at 95% of full scale (0.973 V)
+     - 0.331 V at typ (to 0.642 V), 0.410 V at fast (to 0.563 V)
+     - transistors, run I1
+   * - kick on VINN at the same input (0.027 V)
+     - 10 mV at typ, 11 mV at fast
+     - transistors, run I1
+   * - charge drawn from the source per conversion, VINP at 0.973 V
+     - 1.85 pC at typ, 1.80 pC at fast (1.85 uA average at 1 MS/s)
+     - transistors, run I1
+   * - settling needed
+     - each pin back within 0.24 mV of its source before the sampling edge, 187.5 ns after the
+       tracking start, so that the differential error stays within a quarter LSB
+     - design
+   * - settling through 100 Ohm
+     - within 0.24 mV after 16.6 ns at typ and 13.3 ns at fast; within 0.04 mV at the sampling edge
+     - transistors, run I1
+
+With the common mode 50 mV high, the dc inputs at the ends of the range put a pin at up to 1.024 V,
+24 mV above VREF, and they still convert within 0.50 LSB. A source with more resistance than the
+characterised 100 Ohm settles more slowly. For a resistive source R with the 2.1 pF of a pin, settling a 0.41 V kick to 0.24 mV takes about 7.4 R times 2.1 pF,
+which stays inside the tracking time up to about 12 kOhm. This is an estimate from the figures above
+and not a characterised limit. It ignores the switch resistance and the distortion of a source whose
+own output follows the kick. A driver with its own hold capacitor on the pin takes the charge step
+from that capacitor instead.
+
+Reference
+~~~~~~~~~
+
+VREF sets full scale, supplies the DAC drivers and feeds the comparator bias resistor. Its current
+has a static part, the bias and leakage that also flow while idle, and the DAC switching charge of
+each conversion. The figures come from the average VREF current of the power bench over two
+conversions (runs P1 to P3) and from the idle run (I1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - source
+   * - VREF charge per conversion, average current over 1 us
+     - 7.90 pC
+     - 7.29 pC
+     - 8.63 pC
+     - transistors, P1 to P3
+   * - static VREF current, EN low
+     - 5.49 uA
+     -
+     - 6.44 uA
+     - transistors, I1
+   * - switching charge per conversion (difference of the two)
+     - 2.41 pC
+     -
+     - 2.19 pC
+     - transistors, P1, P3, I1
+   * - DC error with VREF through 10 Ohm and 2 nH
+     - @@vref10@@ LSB
+     -
+     -
+     - transistors, V1
+   * - DC error with VREF through 30, 100 and 300 Ohm, each with 2 nH
+     - @@vref_more@@ LSB
+     -
+     -
+     - transistors, V2 to V4
+
+@@vref_limit@@
+
+Supply and idle current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+EN low stops conversions but not the analog bias: the preamplifier tails and the bias resistor run
+on, and the controller is clocked whenever CLK runs. There is no power-down today. The idle figures
+come from a converter run with EN held low and CLK running, averaged from 400 ns to 1 us after the
+start, never from an operating point (run I1), and from the synthesised controller alone on the
+kit's transistors with EN low (run I2). The converter's VDD figure includes the bench's clock buffer
+(an sg13g2_buf_4) and the kit buffers between the controller and the analog blocks. The controller
+of run I1 is the RTL in d_cosim, which draws no current, so run I2 gives its share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - idle current, EN low, CLK at 16 MHz
+     - typ
+     - fast
+     - source
+   * - VDD, converter
+     - 63.1 uA
+     - 80.7 uA
+     - transistors, I1
+   * - VREF
+     - 5.49 uA
+     - 6.44 uA
+     - transistors, I1
+   * - VDD, synthesised controller
+     - 28.0 uA
+     - @@idle_logic_fast@@ uA
+     - transistors, I2
+   * - idle power, all three
+     - @@idle_total_typ@@ uW
+     - @@idle_total_fast@@ uW
+     - I1 and I2
 
 Test mode
 ---------
@@ -103,13 +292,13 @@ TEST and TEST_SCAN are read at each sampling edge and hold for that conversion.
      - delta forced off in A (used to measure delta: A's code with delta on minus off)
    * - 1
      - 1
-     - delta on, raw bits shifted out on SCAN_OUT
+     - delta on, raw bits shifted out on scan_out
 
-In scan mode a frame starts on the edge that raises DATA_VALID: SCAN_FRAME is high for that one
-cycle and SCAN_OUT carries A's decision 1. The next 23 rising edges shift out A's decisions 2 to 12
-and then B's decisions 1 to 12. SCAN_OUT changes on rising edges, so a tester samples it on falling
+In scan mode a frame starts on the edge that raises data_valid: scan_frame is high for that one
+cycle and scan_out carries A's decision 1. The next 23 rising edges shift out A's decisions 2 to 12
+and then B's decisions 1 to 12. scan_out changes on rising edges, so a tester samples it on falling
 edges. A frame lasts 24 cycles, longer than a conversion, so every second conversion is scanned. A
-frame always runs all 24 bits whatever EN, TEST and TEST_SCAN do, and SCAN_OUT is low between
+frame always runs all 24 bits whatever EN, TEST and TEST_SCAN do, and scan_out is low between
 frames.
 
 Calibration loop for firmware
@@ -149,12 +338,68 @@ once can keep the nominal weights for its output until 20k conversions have been
 common comparator offset, (os_A + os_B)/2, stays in every output, and the loop folds os_A - os_B
 into D.
 
+**Output code.** The output y = (X_A - D + X_B)/2 is in LSB of the input, 0 at a differential input
+of 0 V. The 10-bit code is floor(y + 512), clamped to 0 and 1023. Code k thus holds outputs from
+k - 512 to just below k - 511 LSB, code 512 starts at 0 LSB, and every ideal transition lies on an
+integer LSB from -511 to +511. An output below -512 LSB reads 0 and one of +512 LSB or more reads
+1023. The code is offset binary, and inverting its top bit gives two's complement. The INL, DNL,
+offset and gain error rows below are taken on this code.
+
+**Fixed-point widths.** The loop runs in fixed point with the weights, D and every update rounded to
+F fractional bits of an LSB after each step, round to nearest. Epsilon and the branch codes are
+sums of such numbers, so they need no further rounding. At typ, over the 100 model draws with 200k
+conversions of calibration, the worst-draw SNDR was 63.125 dB in floating point, 63.046 dB with 12
+fractional bits, 62.980 dB with 11 and 59.45 dB with 10 (run M7, model). 12 bits is the smallest
+width within 0.1 dB of the float loop, and every width from 12 to 22 bits met it. With the sign
+included, the registers need these integer bits, from the largest magnitude that a calibrated draw
+holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - register
+     - largest
+     - integer bits with sign
+     - word with F = 12
+   * - a weight W_A,i or W_B,i
+     - 273.7 LSB
+     - 10
+     - 22 bits
+   * - D
+     - 36.5 LSB
+     - 7
+     - 19 bits
+   * - a branch code X_A or X_B (at most the sum of its weights)
+     - 582.4 LSB
+     - 11
+     - 23 bits
+   * - X_A + X_B - D and epsilon (at most twice a branch code plus D)
+     - 1201.3 LSB
+     - 12
+     - 24 bits
+
+Note that with 12 fractional bits a weight moves only when mu_w times epsilon is at least half a step
+of 2^-12, that is for |epsilon| of 0.125 LSB or more, and D only for |epsilon| of 0.5 LSB or more.
+With 10 bits D would need 2 LSB of epsilon, against the post-fit epsilon of about 0.44 LSB rms of a
+typical part.
+
 Production test
 ---------------
 
 A tester sets TEST and TEST_SCAN high, applies a busy input (a -1 dBFS sine serves), and records the
-frames on SCAN_OUT into a dump: a header line, then one line of 24 characters 0 or 1 per frame, A's
-twelve decisions first, first decision first.
+frames on scan_out into a dump, one part per dump. ``make fit DUMP=path`` runs the loop above over
+the dump and prints both branches' weights, delta, the updates applied and skipped and the rms of
+epsilon after the fit. ``make screen DUMP=path`` fits the same way and then passes or fails the part
+against the limits below, printed next to their figures. With ``OUT=path`` either target also
+writes the fitted weights to a JSON file. DUMP and OUT may contain spaces.
+
+**Dump.** A dump is plain text:
+
+- comment lines starting with ``#``, only before the header, which may name the part and the test run;
+- the header ``format=bidbranch-bits-1 polarity=1-above order=A,B``;
+- one line of exactly 24 characters ``0`` or ``1`` for each frame, A's 12 decisions and then B's,
+  first decision first.
 
 .. code-block:: text
 
@@ -163,43 +408,107 @@ twelve decisions first, first decision first.
    000101110010000100011010
    ...
 
-``make fit DUMP=part.txt`` runs the loop above over the dump and prints both branches' weights, delta,
-the updates applied and skipped and the rms of epsilon after the fit (``OUT=weights.json`` also writes
-them). ``make screen DUMP=part.txt`` fits the same way and passes or fails the part:
+A dump needs at least 30,000 frames, and 30,000 of them must update the loop (the others being at
+an end of their range or in records whose B codes span less than half of full scale).
+
+**Screen limits.**
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 30 25 45
 
    * - figure
      - pass
      - why
    * - fitted delta
      - 24 to 40 LSB
-     - 32 LSB of capacitor plus the offset difference of the comparators
-   * - each step weight minus nominal, steps 1 to 10
-     - within 32.5, 16.5, 16.5, 8.5, 4.5, 2.5, 2.5, 0.5, 0.5, 0.5 LSB
-     - the redundancy of the step; a larger error leaves a gap no weight can close
+     - 32 LSB of capacitor within 2 LSB in test mode, plus the offset difference of the two
+       comparators, 5.2 LSB at 3 sigma for 0.94 mV a comparator at 0.77 mV per LSB
+   * - redundancy of steps 1 to 10 of each branch, from its own fitted weights (every later step plus
+       0.5 LSB, less the step)
+     - at least minus its fit error
+     - a step larger than what follows it leaves a gap in the search that no digital weight can close
    * - SNDR predicted from the fitted weights
      - at least 56 dB
      - the calibrated SNDR of the specification
 
-A dump needs at least 30,000 frames, and 30,000 of them must pass the skip and record rules. A dump
-is refused, with the file and line named and nothing written, when its header is missing or
-different, a line is short or long or holds another character, it is too short, or its branches are
-swapped (the mean of X_A - X_B with nominal weights is then near -32 LSB). The command behind the
-make targets, ``python3 -m bidbranch.tester screen part.txt``, exits with 1 for a failed part and 2
-for a refused dump, and make stops with an error on either.
+Only a gap matters, so the screen judges the redundancy that the fitted steps leave and not the
+deviation of each weight from nominal. Step 11 is the final step and is not judged. The fit error of
+each redundancy is three times its rms wander over the last half of the fit plus twice the shortfall
+of the last decision's weight below nominal, because decision noise pulls the fitted weights of the
+last steps low. The redundancy of the nominal weights is 35.85, 18.77, 18.18, 9.60, 5.23, 2.99, 2.81,
+0.62, 0.50 and 0.50 LSB for steps 1 to 10. The predicted SNDR is that of a -1 dBFS coherent sine of
+8,192 conversions through an ideal search with the fitted weights and delta, with the post-fit
+epsilon added to every decision as noise, so it errs low. The screen prints the redundancy and fit
+error of every judged step, and the step with the least redundancy over its error.
+
+**Dead parts and refused dumps.** A dump whose decisions can never update the loop is a dead part
+and fails with its reason: every decision 1, every decision 0, every line the same, a branch railed
+in every conversion, or no record of 1024 conversions whose B codes span 512 LSB with both branches
+inside their range. A dump is refused, with the file and line named and nothing written, when its
+header is missing or different, a line is short or long, empty or holds another character, it is too
+short, or its branches are swapped (the mean of X_A - X_B with nominal weights is then below
+-16 LSB, near -32).
+
+**OUT.** OUT is checked before the dump is read. A missing folder, a folder, and the dump itself
+(under any spelling or link) are refused. The file is written only after a successful fit, first to
+``OUT.partial`` and then renamed, so a failed write leaves nothing behind.
+
+**Exit codes.** ``python3 -m bidbranch.tester fit|screen DUMP [--out OUT]`` ends with 0 when the fit
+succeeded (and for screen, the part passed), 1 for a failed part (a missed limit or a dead part) and
+2 for a refused input, with a one-line error on stderr. make turns any non-zero code into its own
+exit 2, so a script that bins parts must call the module directly.
+
+**Weights file.** OUT holds one JSON object:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - key
+     - type
+     - contents
+   * - ``dump``
+     - string
+     - the dump's path as given
+   * - ``conversions``
+     - integer
+     - conversions in the dump
+   * - ``applied``, ``skipped``
+     - integer
+     - conversions that updated the loop, and the rest
+   * - ``weights_a``, ``weights_b``
+     - 12 numbers
+     - fitted weights in LSB, decision 1 first, the last entry the weight of decision 12
+   * - ``delta``
+     - number
+     - fitted delta in LSB
+
+For example, from ``make fit`` on a dump of ``make model-dump`` (seed 1), with the numbers rounded
+here to three decimals and the path shortened:
+
+.. code-block:: json
+
+   {"dump": "part.txt", "conversions": 40000, "applied": 40000, "skipped": 0,
+    "weights_a": [271.599, 144.155, 71.941, 39.545, 23.313, 11.682, 5.712, 4.184, 2.106, 1.068, 0.777, 0.299],
+    "weights_b": [279.332, 146.322, 69.977, 40.707, 23.759, 12.936, 6.049, 4.179, 2.122, 1.069, 0.796, 0.272],
+    "delta": 32.021}
+
+The file holds each number in full double precision. Firmware can load the weights and delta as
+its starting point, in fixed point as above, in place of the nominal ones.
+
+**Trying it without a tester.** ``make model-dump OUT=path`` writes a 40,000-conversion dump of a
+typical model part converting a -1 dBFS sine, with planted weight errors on steps 1 to 7 that leave
+every step at least 1.5 LSB of redundancy (``SEED=n``; ``GAP=step`` plants a gap on that step of
+A). The fit and screen have been exercised on such dumps only. The one committed transistor dump,
+``tests/cases/scan_dump_typ.txt``, holds three conversions and checks the polarity and branch order
+of real bits; make fit refuses it as too short.
 
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone CI run (``.ci/run``) of commit ``15283dc``, at the
-corners typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
-passives), with VREF at 1.0 V. "Transistors" means the schematic netlists with the comparator
-extracted from its layout (capacitance only) and the RTL controller in d_cosim; the power row adds
-the synthesised controller on the kit's transistors. Min and max are over the corners and, where a
-count is given, the mismatch samples.
+Min and max are over the corners and, where a count is given, the mismatch samples or model draws.
+The runs are listed under Runs.
 
 .. list-table::
    :header-rows: 1
@@ -239,98 +548,293 @@ count is given, the mismatch samples.
      - 63.15
      - 63.23
      - dB
-     - model
+     - model, CI
    * - the same after 50k conversions (stretch)
      - at least 56
      - 62.93
      - 63.07
      - 63.31
      - dB
-     - model
+     - model, CI
    * - the same with nominal weights, before calibration
      -
      - 60.51
      - 61.13
      - 61.43
      - dB
-     - model
-   * - DC error with nominal weights, eight inputs within 95% of full scale
+     - model, CI
+   * - INL after calibration, 100 draws a corner, static transfer
+     -
+     - -1.08
+     - 0.83
+     - +1.06
+     - LSB
+     - model, M4 to M6
+   * - DNL after calibration, the same
+     -
+     - -1.00
+     - 1.00
+     - +1.19
+     - LSB
+     - model, M4 to M6
+   * - missing codes in the static transfer, the same
+     -
+     - 0
+     - 1
+     - 6
+     -
+     - model, M4 to M6
+   * - offset error after calibration, the same
+     -
+     - -2.66
+     - 0.63
+     - +3.27
+     - LSB
+     - model, M4 to M6
+   * - gain error after calibration, the same
+     -
+     - -0.09
+     - 0.13
+     - +0.32
+     - %
+     - model, M4 to M6
+   * - DC error with nominal weights, eight inputs within 95% of full scale, without mismatch
      - 3 at typ, 6
      -
      - 0.50
      - 0.75
      - LSB
-     - transistors
+     - transistors, CI and D1
+   * - DC error with nominal weights, the same inputs, 5 mismatch samples a corner (4 at slow)
+     - 3 at typ, 6
+     -
+     - 1.24
+     - 1.24
+     - LSB
+     - transistors, D1
+   * - output offset, without mismatch
+     -
+     - -0.29
+     - -0.27
+     - -0.27
+     - LSB
+     - transistors, D1
+   * - output offset with mismatch, sigma of 5 samples a corner (4 at slow)
+     -
+     - 0.59
+     - 0.63
+     - 0.63
+     - LSB
+     - transistors, D1
+   * - output offset with mismatch, 3 sigma
+     -
+     - 1.76
+     - 1.88
+     - 1.88
+     - LSB
+     - transistors, D1
+   * - one LSB at the comparator (Cs/Ct times 1.953 mV)
+     -
+     - 0.754
+     - 0.768
+     - 0.778
+     - mV
+     - transistors, M1 to M3
    * - model against transistors on the same eight inputs
      - at most 2
      -
      - 0.54
      - 0.54
      - LSB
-     - model and transistors
+     - model and transistors, CI
    * - delta step, A's code with delta on minus off, 3 mismatch samples
      - 30 to 34
      - 31.78
      - 32.86
      - 33.26
      - LSB
-     - transistors
+     - transistors, CI
    * - SFDR of the sampled and held values, -1 dBFS 453 kHz, 64 points, 3 mismatch samples
      - at least 66
      - 73.7
      - 83.4
      - 84.8
      - dB
-     - transistors
+     - transistors, CI
    * - power at 1 MS/s: supply, reference and logic
      - at most 400
-     -
+     - 118.4
      - 154.2
-     -
+     - 210.1
      - uW
-     - transistors, typ only
+     - transistors, CI (typ), P2 and P3
+   * - idle power, EN low, CLK running (see Supply and idle current)
+     -
+     -
+     - @@idle_total_typ@@
+     - @@idle_total_fast@@
+     - uW
+     - transistors, I1 and I2
    * - comparator decision at 1 mV overdrive
      - at most 4
      - 1.05
      - 1.44
      - 2.29
      - ns
-     - extracted comparator
+     - extracted comparator, CI
    * - comparator input-referred noise (estimate from .noise)
      - at most 400 (stretch 250)
      - 67
      - 88
      - 109
      - uV rms
-     - extracted comparator
+     - extracted comparator, CI
    * - comparator offset, sigma of 10 mismatch samples, before calibration
      -
      -
      - 0.94
      -
      - mV
-     - extracted comparator, typ only
+     - extracted comparator, CI, typ only
    * - controller setup and hold slack after routing, slow and fast, 5% derate
      - at least 0
      - 0.119 (hold)
      -
      - 1.723 (setup)
      - ns
-     - stock OpenROAD flow
+     - stock OpenROAD flow, CI
    * - controller detailed-route violations
      - 0
      -
      - 0
      -
      -
-     - stock OpenROAD flow
+     - stock OpenROAD flow, CI
 
-The power at typ splits into 92.4 uW of analog supply, 7.9 uW from VREF and 53.9 uW of logic. The
-comparator rows hold at both supply ends of every corner as well: the decision takes at most 2.29 ns,
-the noise is at most 110 uV and the smaller V_DS of the preamp input pairs is at least 0.22 V (at ff,
-85 C, 1.08 V). The SFDR typ figure is the median of the three typ samples. With mismatch, the two
-branches sample up to 185 ps apart. The model draws its capacitances, settling, noise and offset from
-block simulations at each corner, and every modelled part has that skew.
+The power at typ splits into 92.4 uW of analog supply, 7.9 uW from VREF and 53.9 uW of logic (run
+CI). Run P1 on this branch repeats it within 0.5 uW (154.7 uW). At slow it is 69.0, 7.3 and 42.1 uW
+and at fast 122.2, 8.6 and 79.2 uW. The comparator rows hold at both supply ends of every corner as
+well: the decision takes at most 2.29 ns, the noise (estimate from .noise) is at most 110 uV and the
+smaller V_DS of the preamp input pairs is at least 0.22 V (at ff, 85 C, 1.08 V). The SFDR typ figure
+is the median of the three typ samples. With mismatch, the two branches sample up to 185 ps apart.
+The model draws its capacitances, settling, noise and offset from block simulations at each corner,
+and every modelled part has that skew.
+
+**Offset.** The output keeps the mean of the two comparators' offsets, (os_A + os_B)/2, which
+calibration does not remove. The DC rows with mismatch use nominal weights, and the output offset of
+a sample is the mean error over its eight distinct inputs. The samples draw the same mismatch at
+every corner (sample n has seed n), so the three corners hold five draws, and the sigma is a rough
+one. Sample 5 at slow stopped with "timestep too small" in the isolation-box diode of the P sampler
+at 9.19 us, the tracking start after the last conversion, and gave no figure. The
+comparator offset bench gives a second estimate: 0.94 mV sigma a comparator, divided by the square
+root of 2 and by 0.768 mV per LSB, is 0.87 LSB sigma and 2.6 LSB at 3 sigma for the output.
+
+**Linearity.** The model rows come from 100 draws at each corner with the kit's capacitor mismatch,
+the comparator offset of the model bench and the 185 ps branch skew, each calibrated for 200k
+conversions on a -1 dBFS sine, then converting a ramp of 32 points an LSB with frozen weights and
+without noise. Typ is the median draw at typ (of its largest INL or DNL magnitude, missing codes,
+offset or gain error magnitude), and min and max are the extremes over every draw and corner. The
+code is the 10-bit code above, and the figures follow the code-density method against the line
+through the first and last transitions. Offset error is the output-referred shift of that line at
+mid-scale (positive when the codes come early), and gain error is the ideal span of 1022 LSB over
+the measured span, less 1. Note that the static transfer has missing codes even without mismatch.
+Each branch's last steps are about 1.09 LSB, and where the levels of A and B coincide the averaged
+output steps by up to 1.2 LSB, so a code falls in between. With the comparator and kT/C noise of the
+model on the same ramp, as a histogram test on a part sees it, no code is missing and the DNL is
+-0.97 to +1.03 LSB. The model's comparator offset (0.64 mV sigma at typ, DC
+copies of the comparator) reads lower than the 0.94 mV of the clocked offset bench, so the
+transistor rows above are the ones to use for offset.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 14 14 14
+
+   * - run
+     - command
+     - commit
+     - corners
+     - source
+   * - CI
+     - ``.ci/run`` in a clean clone (``make test``, both sign-off configurations)
+     - 15283dc
+     - typ, slow, fast
+     - model, transistors, flow
+   * - D1
+     - ``make dc-mismatch``: ``signoff sim -j 2 benches/crossings.toml dc --corner typ,slow,fast
+       --samples 5``, nominal run and 5 samples a corner, then ``python3 -m bidbranch.dc_offset``
+     - f98b678
+     - typ, slow, fast
+     - transistors
+   * - P1 to P3
+     - ``signoff sim signoff/adc.toml power --corner C -j 1``
+     - f98b678
+     - typ, slow, fast
+     - transistors
+   * - V1
+     - ``make vref-wire``: the dc bench at typ with VREF through 10 Ohm and 2 nH
+     - f98b678
+     - typ
+     - transistors
+   * - V2 to V4
+     - ``signoff sim -j 1 benches/crossings.toml dc --corner typ --samples 0 --at vref_ohm=R
+       --at vref_henry=2n`` with R of 30, 100 and 300
+     - 6f3d9b9
+     - typ
+     - transistors
+   * - C1
+     - ``make common-mode``: the dc bench at typ with ``--at input_cm=0.45`` and ``0.55``
+     - 6d9fa6c
+     - typ
+     - transistors
+   * - I1
+     - ``make integration``, first two lines: ``benches/integration.sp`` with EN low for 1 us, then
+       one conversion and the next tracking start
+     - 6d9fa6c
+     - typ, fast
+     - transistors
+   * - I2
+     - ``make integration``, last line: ``benches/idle_logic.sp``, the synthesised controller with
+       EN low
+     - eafd69f
+     - typ, fast
+     - transistors (kit cells)
+   * - M1
+     - ``signoff sim signoff/adc.toml model --corner typ -j 1``, which saves ``model_parameters.json``
+       in its run folder
+     - f98b678
+     - typ
+     - model from block simulations
+   * - M2, M3
+     - ``make linearity CORNER=slow`` and ``CORNER=fast``, first line: the same model bench at that
+       corner
+     - eafd69f
+     - slow, fast
+     - model from block simulations
+   * - M4
+     - ``python3 -m bidbranch.linearity`` on the parameters of M1 (the second line of ``make
+       linearity``)
+     - 6d9fa6c
+     - typ
+     - model
+   * - M5, M6
+     - ``make linearity CORNER=slow`` and ``CORNER=fast``, second line, on M2 and M3
+     - eafd69f
+     - slow, fast
+     - model
+   * - M7
+     - ``python3 -m bidbranch.linearity`` on the parameters of M1 with ``--fixed-point 10-22``
+       (``make fixed-point BITS=10-22``)
+     - 6d9fa6c
+     - typ
+     - model
+
+The branch commits after f98b678 add decks, scripts and documents and change no cell, no RTL and no
+locked bench, so every run of this list simulates the circuit of f98b678. The ``input_cm``
+parameter of ``benches/dc.sp`` (commit 6d9fa6c) defaults to VREF/2 and leaves the deck's other runs
+as they were.
 
 Curves
 ------
@@ -358,3 +862,35 @@ are read from the dc bench's logs.
 .. figure:: comparator_layout.png
 
    Layout of the comparator, drawn by ``layout/comparator.py`` from the kit's PCells.
+
+Tools
+-----
+
+The figures were made with these versions, as each tool's own version option prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - tool
+     - version
+   * - ngspice (with KLU, XSPICE and the Icarus shim)
+     - 45
+   * - Icarus Verilog
+     - 13.0 (stable)
+   * - Yosys (with its built-in ``read_slang``)
+     - 0.69+post
+   * - OpenROAD (with OpenROAD-flow-scripts under ``/opt/orfs/flow``)
+     - 26Q2
+   * - KLayout, and its Python module under ``$PYTHON_EXE``
+     - 0.30.8, and 0.30.12
+   * - Magic
+     - 8.3.629
+   * - Netgen
+     - 1.5.321
+   * - signoff
+     - 1.6c
+   * - Python, numpy, matplotlib, pytest
+     - 3.11.7, 2.4.6, 3.11.2, 9.2.0
+   * - GNU make
+     - 4.4.1

@@ -27,10 +27,12 @@ common-mode: build
 scan-dump: build
 	$(SIGNOFF) sim benches/scan_dump.toml scan_dump --corner typ --samples 0 --out build/characterise/scan_dump
 
-# Idle current with EN low and the input kick at a tracking start, one run at typ and one at fast.
+# Idle current with EN low and the input kick at a tracking start, one run at typ and one at fast,
+# and the synthesised controller's own idle current, which the RTL in d_cosim does not draw.
 integration: build
 	$(SIGNOFF) sim -j 1 benches/integration.toml integration --corner typ --samples 0 --out build/characterise/integration_typ
 	$(SIGNOFF) sim -j 1 benches/integration.toml integration --corner fast --samples 0 --out build/characterise/integration_fast
+	$(SIGNOFF) sim -j 1 benches/integration.toml idle_logic --corner typ,fast --samples 0 --out build/characterise/idle_logic
 
 # MODEL LINEARITY AND LOOP WIDTHS
 # Both rerun the model bench at CORNER for its block parameters, then calibrate its 100 draws.
@@ -38,7 +40,7 @@ MODEL_RUN = build/characterise/model_$(CORNER)
 MODEL_PARAMETERS = $(MODEL_RUN)/spec/model/$(CORNER)/model_parameters.json
 BITS ?= 10-20
 
-$(MODEL_PARAMETERS): build
+$(MODEL_PARAMETERS): | build
 	$(SIGNOFF) sim -j 1 signoff/adc.toml model --corner $(CORNER) --out $(MODEL_RUN)
 
 linearity: $(MODEL_PARAMETERS)

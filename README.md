@@ -93,6 +93,8 @@ Two commands do all set-up on a fresh machine:
 | `make fit DUMP=path`, `make screen DUMP=path` | the production tester on a dump of raw bit pairs: LMS fit with the weights and delta printed (`OUT=path` writes them), then pass or fail on the delta window, the redundancy of each step from the fitted weights and the predicted SNDR, with the limits printed; exercised on model-part dumps only, by `tests/test_tester.py` |
 | `make model-dump OUT=path` | a 40,000-conversion dump of a typical model part with planted weight errors (`SEED=n`, and `GAP=step` for a gap on that step), to try `make fit` and `make screen` without a tester |
 | `make dc-mismatch`, `make crossings`, `make vref-wire`, `make scan-dump` | runs outside CI: the dc bench with 5 mismatch samples at each corner, the comparator, sampler and delta benches at the crossings of the ranges, the dc bench with VREF fed through 10 Ohm and 2 nH, and the whole converter in scan mode, which rewrites `tests/cases/scan_dump_typ.txt` |
+| `make integration`, `make common-mode` | runs outside CI for the datasheet: the idle current with EN low and the input kick at a tracking start (typ and fast), the synthesised controller's idle current, and the dc bench at typ with the input common mode 50 mV either side of VREF/2 |
+| `make linearity`, `make fixed-point` | the model bench at `CORNER` (default typ), then INL, DNL, offset and gain error of its 100 calibrated draws, or the smallest number of fractional bits of the calibration loop within 0.1 dB of floating point (`BITS=10-20`) |
 | `make help` | lists the targets |
 
 While designing, one bench at one corner is run with
