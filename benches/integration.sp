@@ -17,16 +17,18 @@ vscan test_scan 0 0
 
 * INPUT
 * 95% of full scale puts VINP near VREF, where the kick is largest. The sense sources carry the
-* current that the source delivers to each pin.
-.param lsb={vref/512} level=484.6
-vsrcp srcp 0 {vref/2+level*lsb/2}
-vsrcn srcn 0 {vref/2-level*lsb/2}
+* current that the source delivers to each pin. Late in the tracking phase after the kick, the input
+* steps toward mid-scale by vstep on each pin, and the charge that each pin then takes gives its
+* tracking capacitance.
+.param lsb={vref/512} level=484.6 vstep=50m tstep=2150n
+vsrcp srcp 0 pwl(0 {vref/2+level*lsb/2} {tstep} {vref/2+level*lsb/2} {tstep+1n} {vref/2+level*lsb/2-vstep})
+vsrcn srcn 0 pwl(0 {vref/2-level*lsb/2} {tstep} {vref/2-level*lsb/2} {tstep+1n} {vref/2-level*lsb/2+vstep})
 rsrcp srcp sensep 100
 rsrcn srcn sensen 100
 vsensep sensep vinp 0
 vsensen sensen vinn 0
 
-.csparam supply={vdd} reference={vref} pin_lsb={lsb/2}
+.csparam supply={vdd} reference={vref} pin_lsb={lsb/2} step_at={tstep} step_volts={vstep}
 .tran 0.25n 2300n
 .save i(vdd) i(vref) i(vsensep) i(vsensen) v(srcp) v(srcn) v(vinp) v(vinn) v(sample) v(xcore.vs_p) v(xcore.vs_n)
 
@@ -66,17 +68,33 @@ meas tran vsp_before find v(xcore.vs_p) at=$&before
 meas tran vsn_before find v(xcore.vs_n) at=$&before
 meas tran vinp_min min v(vinp) from=$&track_start to=$&kick_end
 meas tran vinn_min min v(vinn) from=$&track_start to=$&kick_end
+* The pins draw a current while tracking, so the mean current of the 30 ns before the step is taken
+* off its charge. The same mean 30 ns earlier, and in the hold phase of the first conversion, show
+* whether that current is steady.
+let step_before = step_at - 1n
+let step_end = step_at + 60n
+let baseline_start = step_at - 31n
+let earlier_start = step_at - 61n
+let earlier_end = step_at - 31n
+meas tran leak_p avg i(vsensep) from=$&baseline_start to=$&step_before
+meas tran leak_n avg i(vsensen) from=$&baseline_start to=$&step_before
+meas tran leak_earlier_p avg i(vsensep) from=$&earlier_start to=$&earlier_end
+meas tran leak_earlier_n avg i(vsensen) from=$&earlier_start to=$&earlier_end
+meas tran hold_p avg i(vsensep) from=1500n to=2000n
+meas tran hold_n avg i(vsensen) from=1500n to=2000n
+meas tran step_charge_p integ i(vsensep) from=$&step_before to=$&step_end
+meas tran step_charge_n integ i(vsensen) from=$&step_before to=$&step_end
 meas tran source_p find v(srcp) at=$&sampling_edge
 meas tran source_n find v(srcn) at=$&sampling_edge
 meas tran vinp_held find v(vinp) at=$&sampling_edge
 meas tran vinn_held find v(vinn) at=$&sampling_edge
-meas tran charge_p integ i(vsensep) from=$&before to=$&sampling_edge
-meas tran charge_n integ i(vsensen) from=$&before to=$&sampling_edge
+meas tran charge_p integ i(vsensep) from=$&before to=$&step_before
+meas tran charge_n integ i(vsensen) from=$&before to=$&step_before
 
 * SETTLING OF VINP
 * The time from the tracking start until VINP is back within a quarter of an LSB of a pin (a
 * differential LSB is two pin LSB) of its source.
-let settle_level = source_p - pin_lsb/4
+let settle_level = vinp_before - pin_lsb/4
 meas tran settled_at when v(vinp)=$&settle_level rise=1 from=$&track_start
 
 let track_ns = (sampling_edge - track_start)*1e9
@@ -86,6 +104,14 @@ let kick_n_v = vinn_before - vinn_min
 let settle_p_ns = (settled_at - track_start)*1e9
 let residue_p_lsb = (vinp_held - source_p)/pin_lsb
 let residue_n_lsb = (vinn_held - source_n)/pin_lsb
+let pin_cap_p_pf = -1e12*(step_charge_p - leak_p*(step_end - step_before))/step_volts
+let pin_cap_n_pf = 1e12*(step_charge_n - leak_n*(step_end - step_before))/step_volts
+let leak_p_na = 1e9*leak_p
+let leak_n_na = 1e9*leak_n
+let leak_earlier_p_na = 1e9*leak_earlier_p
+let leak_earlier_n_na = 1e9*leak_earlier_n
+let hold_p_na = 1e9*hold_p
+let hold_n_na = 1e9*hold_n
 let charge_p_pc = charge_p*1e12
 let charge_n_pc = charge_n*1e12
 echo "track_start_ns = $&track_start_ns"
@@ -103,5 +129,13 @@ echo "residue_p_lsb = $&residue_p_lsb"
 echo "residue_n_lsb = $&residue_n_lsb"
 echo "charge_p_pc = $&charge_p_pc"
 echo "charge_n_pc = $&charge_n_pc"
+echo "pin_cap_p_pf = $&pin_cap_p_pf"
+echo "leak_p_na = $&leak_p_na"
+echo "leak_n_na = $&leak_n_na"
+echo "leak_earlier_p_na = $&leak_earlier_p_na"
+echo "leak_earlier_n_na = $&leak_earlier_n_na"
+echo "hold_p_na = $&hold_p_na"
+echo "hold_n_na = $&hold_n_na"
+echo "pin_cap_n_pf = $&pin_cap_n_pf"
 .endc
 .end
