@@ -17,8 +17,8 @@ Every figure in this datasheet names its run (listed under Runs, with the comman
 the corners) and its source: the numpy model, the transistors, or the OpenROAD flow. "Transistors"
 means the schematic netlists with the comparator extracted from its layout (capacitance only), as
 the ``cells.spice`` of every run folder states ("comparator, extracted by Magic"), and the RTL
-controller in d_cosim. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
-passives) and fast (ff, 1.32 V, 85 C, bcs passives), all with VREF at 1.0 V.
+controller in d_cosim. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives)
+and fast (ff, 1.32 V, 85 C, bcs passives), all with VREF at 1.0 V.
 
 Pins
 ----
@@ -115,8 +115,8 @@ with 1.723 ns of setup slack and 0.119 ns of hold slack at its slow and fast cor
        0.2 ns of setup and 0.05 ns of hold uncertainty are budgeted
    * - high half of CLK
      - holds the controller's clock-to-output to the DAC controls (3 ns budgeted) and the settling of
-       the largest DAC step (time constant 85 ps at typ, 113 ps at slow and 76 ps at
-       fast, runs M1 to M3, transistors), so a few nanoseconds suffice
+       the largest DAC step (time constant 85 ps at typ, 113 ps at slow and 76 ps at fast, runs M1 to
+       M3, transistors), so a few nanoseconds suffice
    * - low half of CLK
      - holds the comparator decision (1.05 to 2.29 ns at 1 mV over the corners, extracted comparator,
        run CI; smaller inputs take longer) and the controller's setup to the next rising edge. The SDC
@@ -127,11 +127,12 @@ with 1.723 ns of setup slack and 0.119 ns of hold slack at its slow and fast cor
    * - RST_N assertion
      - asynchronous, at any time
    * - data_a, data_b, data_valid, scan_out, scan_frame
-     - change after the rising edge of CLK and are valid within 37.3 ns of it (the period less 25 ns,
-       40% of it, for the microcontroller's wiring and setup, and less 0.2 ns of uncertainty), so the
-       microcontroller captures them on the next rising edge; the minimum output delay is 0, so they hold until after that capture edge. Every path
-       of the routed controller, the data outputs included, has at least 1.723 ns of setup and
-       0.119 ns of hold slack against these budgets
+     - change after the rising edge of CLK and are valid within 37.3 ns of it (the period less the
+       25 ns, 40% of it, left for the microcontroller's wiring and setup, and less 0.2 ns of
+       uncertainty), so the microcontroller captures them on the next rising edge. The minimum
+       output delay is 0, so they hold until after that capture edge. Every path of the routed
+       controller, the data outputs included, has at least 1.723 ns of setup and 0.119 ns of hold
+       slack against these budgets
    * - output load
      - 10 fF on each data output, as in the SDC
 
@@ -158,11 +159,11 @@ charge step from its source, and it must settle again before the sampling edge 1
    * - common-mode tolerance, DC error at VREF/2 -50 mV and +50 mV
      - 0.47 and 0.50 LSB (0.50 LSB at VREF/2)
      - transistors, runs C1 and D1, typ only; a wider common mode is not characterised
-   * - sampled capacitance per pin
-     - 2.04 pF of Cs (1.020 pF in each branch) plus 40 fF of estimated wiring, about 2.1 pF with the
-       switch junctions
-     - Cs from the ``.ac`` run of the model bench at typ (run M1); wiring from ``cells/cdac.spice``;
-       the switch junctions are not extracted
+   * - sampled capacitance per pin, tracking
+     - 2.10 to 2.15 pF at typ, 1.85 to 2.05 pF at fast
+     - transistors, run I1: charge of a 50 mV step late in tracking, with and without the pin's
+       tracking current taken off; the netlist holds 2.04 pF of Cs (1.020 pF a branch, ``.ac`` of
+       run M1) and 40 fF of estimated wiring
    * - source resistance characterised
      - 100 Ohm per pin
      - every converter bench
@@ -182,14 +183,23 @@ charge step from its source, and it must settle again before the sampling edge 1
    * - settling through 100 Ohm
      - within 0.24 mV after 16.6 ns at typ and 13.3 ns at fast; within 0.04 mV at the sampling edge
      - transistors, run I1
+   * - pin current while tracking, 60 to 120 ns after the tracking start
+     - 27 to 75 nA at typ, 71 to 104 nA at fast, falling with time (magnitudes; VINN gives current
+       back at fast)
+     - transistors, run I1
+   * - pin current while holding, VINP at 0.97 V and VINN at 0.03 V
+     - 0.9 and 0.15 nA at typ, 54 and 9 nA at fast
+     - transistors, run I1
 
 With the common mode 50 mV high, the dc inputs at the ends of the range put a pin at up to 1.024 V,
-24 mV above VREF, and they still convert within 0.50 LSB. A source with more resistance than the
-characterised 100 Ohm settles more slowly. For a resistive source R with the 2.1 pF of a pin, settling a 0.41 V kick to 0.24 mV takes about 7.4 R times 2.1 pF,
-which stays inside the tracking time up to about 12 kOhm. This is an estimate from the figures above
-and not a characterised limit. It ignores the switch resistance and the distortion of a source whose
-own output follows the kick. A driver with its own hold capacitor on the pin takes the charge step
-from that capacitor instead.
+24 mV above VREF, and they still convert within 0.50 LSB.
+
+No source above 100 Ohm was run, and two estimates from the figures above bound one. A resistive
+source R with the 2.1 pF of a pin settles a 0.41 V kick to 0.24 mV in about 7.4 R times 2.1 pF,
+which fits the tracking time up to about 12 kOhm. The pin's tracking current of up to 104 nA at fast
+drops R times that current across the source, which keeps the error within 0.24 mV only up to about
+2.4 kOhm. A driver with its own hold capacitor on the pin takes the charge step from that capacitor
+instead.
 
 Reference
 ~~~~~~~~~
@@ -223,29 +233,54 @@ conversions (runs P1 to P3) and from the idle run (I1).
      -
      - 2.19 pC
      - transistors, P1, P3, I1
-   * - DC error with VREF through 10 Ohm and 2 nH
-     - @@vref10@@ LSB
-     -
-     -
-     - transistors, V1
-   * - DC error with VREF through 30, 100 and 300 Ohm, each with 2 nH
-     - @@vref_more@@ LSB
-     -
-     -
-     - transistors, V2 to V4
 
-@@vref_limit@@
+The DC bench at typ was also run with VREF fed through a series resistor and 2 nH, as a bond wire
+and a weak reference would feed it. The DC error below is the largest of the eight inputs with
+nominal weights, as in the DC rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - VREF source
+     - DC error
+     - source
+   * - ideal (1 mOhm and 1 pH)
+     - 0.50 LSB
+     - transistors, D1
+   * - 10 Ohm and 2 nH
+     - 0.47 LSB
+     - transistors, V1
+   * - 30 Ohm and 2 nH
+     - 0.47 LSB
+     - transistors, V2
+   * - 100 Ohm and 2 nH
+     - 0.70 LSB
+     - transistors, V3
+   * - 300 Ohm and 2 nH
+     - 1.14 LSB
+     - transistors, V4
+   * - 1 kOhm and 2 nH
+     - 2.66 LSB
+     - transistors, V5
+
+We give 100 Ohm as the limit of the VREF source impedance. It adds 0.2 LSB at typ. From 300 Ohm on
+the error grows with the resistance, first on the negative inputs (-1.14 LSB at -485 LSB), and at 1
+kOhm it is mostly a gain error of about +0.5% (-2.66 LSB at -485 LSB, +2.39 LSB at +485 LSB), where
+the model no longer agrees with the transistors within 2 LSB. The runs are at typ only and with a
+resistive source. A decoupled reference should stay within this impedance from 1 MHz, the conversion
+rate, up to the 16 MHz clock.
 
 Supply and idle current
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-EN low stops conversions but not the analog bias: the preamplifier tails and the bias resistor run
-on, and the controller is clocked whenever CLK runs. There is no power-down today. The idle figures
-come from a converter run with EN held low and CLK running, averaged from 400 ns to 1 us after the
-start, never from an operating point (run I1), and from the synthesised controller alone on the
-kit's transistors with EN low (run I2). The converter's VDD figure includes the bench's clock buffer
-(an sg13g2_buf_4) and the kit buffers between the controller and the analog blocks. The controller
-of run I1 is the RTL in d_cosim, which draws no current, so run I2 gives its share.
+EN low stops conversions, but the preamplifier tails and the bias resistor run on, and the
+controller is clocked whenever CLK runs. There is no power-down today. The idle figures come from a
+converter run with EN held low and CLK running, averaged from 400 ns to 1 us after the start, never
+from an operating point (run I1), and from the synthesised controller alone on the kit's transistors
+with EN low (run I2). The converter's VDD figure includes the bench's clock buffer (an sg13g2_buf_4)
+and the kit buffers between the controller and the analog blocks. The controller of run I1 is the
+RTL in d_cosim, which draws no current, so run I2 gives its share.
 
 .. list-table::
    :header-rows: 1
@@ -265,12 +300,16 @@ of run I1 is the RTL in d_cosim, which draws no current, so run I2 gives its sha
      - transistors, I1
    * - VDD, synthesised controller
      - 28.0 uA
-     - @@idle_logic_fast@@ uA
+     - 39.0 uA
      - transistors, I2
    * - idle power, all three
-     - @@idle_total_typ@@ uW
-     - @@idle_total_fast@@ uW
+     - 114.8 uW
+     - 164.4 uW
      - I1 and I2
+
+Idle thus takes about three quarters of the 154.7 uW that the macro draws while converting at typ
+(run P1). In run I2 the clock buffer has its own supply, so the controller's figure holds its clock
+pins and leakage only, and no output moves.
 
 Test mode
 ---------
@@ -346,8 +385,8 @@ integer LSB from -511 to +511. An output below -512 LSB reads 0 and one of +512 
 offset and gain error rows below are taken on this code.
 
 **Fixed-point widths.** The loop runs in fixed point with the weights, D and every update rounded to
-F fractional bits of an LSB after each step, round to nearest. Epsilon and the branch codes are
-sums of such numbers, so they need no further rounding. At typ, over the 100 model draws with 200k
+F fractional bits of an LSB after each step, round to nearest. Epsilon and the branch codes are sums
+of such numbers, so they need no further rounding. At typ, over the 100 model draws with 200k
 conversions of calibration, the worst-draw SNDR was 63.125 dB in floating point, 63.046 dB with 12
 fractional bits, 62.980 dB with 11 and 59.45 dB with 10 (run M7, model). 12 bits is the smallest
 width within 0.1 dB of the float loop, and every width from 12 to 22 bits met it. With the sign
@@ -379,10 +418,10 @@ holds:
      - 12
      - 24 bits
 
-Note that with 12 fractional bits a weight moves only when mu_w times epsilon is at least half a step
-of 2^-12, that is for |epsilon| of 0.125 LSB or more, and D only for |epsilon| of 0.5 LSB or more.
-With 10 bits D would need 2 LSB of epsilon, against the post-fit epsilon of about 0.44 LSB rms of a
-typical part.
+Note that with 12 fractional bits a weight moves only when mu_w times epsilon is at least half a
+step of 2^-12, that is for an epsilon of 0.125 LSB or more in magnitude, and D only from 0.5 LSB
+on. With 10 bits D would need 2 LSB of epsilon, against the post-fit epsilon of about 0.44 LSB rms
+of a typical part.
 
 Production test
 ---------------
@@ -391,8 +430,8 @@ A tester sets TEST and TEST_SCAN high, applies a busy input (a -1 dBFS sine serv
 frames on scan_out into a dump, one part per dump. ``make fit DUMP=path`` runs the loop above over
 the dump and prints both branches' weights, delta, the updates applied and skipped and the rms of
 epsilon after the fit. ``make screen DUMP=path`` fits the same way and then passes or fails the part
-against the limits below, printed next to their figures. With ``OUT=path`` either target also
-writes the fitted weights to a JSON file. DUMP and OUT may contain spaces.
+against the limits below, printed next to their figures. With ``OUT=path`` either target also writes
+the fitted weights to a JSON file. DUMP and OUT may contain spaces.
 
 **Dump.** A dump is plain text:
 
@@ -408,8 +447,8 @@ writes the fitted weights to a JSON file. DUMP and OUT may contain spaces.
    000101110010000100011010
    ...
 
-A dump needs at least 30,000 frames, and 30,000 of them must update the loop (the others being at
-an end of their range or in records whose B codes span less than half of full scale).
+A dump needs at least 30,000 frames, and 30,000 of them must update the loop (the others being at an
+end of their range or in records whose B codes span less than half of full scale).
 
 **Screen limits.**
 
@@ -436,19 +475,19 @@ Only a gap matters, so the screen judges the redundancy that the fitted steps le
 deviation of each weight from nominal. Step 11 is the final step and is not judged. The fit error of
 each redundancy is three times its rms wander over the last half of the fit plus twice the shortfall
 of the last decision's weight below nominal, because decision noise pulls the fitted weights of the
-last steps low. The redundancy of the nominal weights is 35.85, 18.77, 18.18, 9.60, 5.23, 2.99, 2.81,
-0.62, 0.50 and 0.50 LSB for steps 1 to 10. The predicted SNDR is that of a -1 dBFS coherent sine of
-8,192 conversions through an ideal search with the fitted weights and delta, with the post-fit
-epsilon added to every decision as noise, so it errs low. The screen prints the redundancy and fit
-error of every judged step, and the step with the least redundancy over its error.
+last steps low. The redundancy of the nominal weights is 35.85, 18.77, 18.18, 9.60, 5.23, 2.99,
+2.81, 0.62, 0.50 and 0.50 LSB for steps 1 to 10. The predicted SNDR is that of a -1 dBFS coherent
+sine of 8,192 conversions through an ideal search with the fitted weights and delta, with the
+post-fit epsilon added to every decision as noise, so it errs low. The screen prints the redundancy
+and fit error of every judged step, and the step with the least redundancy over its error.
 
 **Dead parts and refused dumps.** A dump whose decisions can never update the loop is a dead part
 and fails with its reason: every decision 1, every decision 0, every line the same, a branch railed
 in every conversion, or no record of 1024 conversions whose B codes span 512 LSB with both branches
 inside their range. A dump is refused, with the file and line named and nothing written, when its
 header is missing or different, a line is short or long, empty or holds another character, it is too
-short, or its branches are swapped (the mean of X_A - X_B with nominal weights is then below
--16 LSB, near -32).
+short, or its branches are swapped (the mean of X_A - X_B with nominal weights then lies below
+the limit of -16 LSB, near -32 LSB).
 
 **OUT.** OUT is checked before the dump is read. A missing folder, a folder, and the dump itself
 (under any spelling or link) are refused. The file is written only after a successful fit, first to
@@ -494,13 +533,13 @@ here to three decimals and the path shortened:
     "weights_b": [279.332, 146.322, 69.977, 40.707, 23.759, 12.936, 6.049, 4.179, 2.122, 1.069, 0.796, 0.272],
     "delta": 32.021}
 
-The file holds each number in full double precision. Firmware can load the weights and delta as
-its starting point, in fixed point as above, in place of the nominal ones.
+The file holds each number in full double precision. Firmware can load the weights and delta as its
+starting point, in fixed point as above, in place of the nominal ones.
 
 **Trying it without a tester.** ``make model-dump OUT=path`` writes a 40,000-conversion dump of a
 typical model part converting a -1 dBFS sine, with planted weight errors on steps 1 to 7 that leave
-every step at least 1.5 LSB of redundancy (``SEED=n``; ``GAP=step`` plants a gap on that step of
-A). The fit and screen have been exercised on such dumps only. The one committed transistor dump,
+every step at least 1.5 LSB of redundancy (``SEED=n``; ``GAP=step`` plants a gap on that step of A).
+The fit and screen have been exercised on such dumps only. The one committed transistor dump,
 ``tests/cases/scan_dump_typ.txt``, holds three conversions and checks the polarity and branch order
 of real bits; make fit refuses it as too short.
 
@@ -671,8 +710,8 @@ The runs are listed under Runs.
    * - idle power, EN low, CLK running (see Supply and idle current)
      -
      -
-     - @@idle_total_typ@@
-     - @@idle_total_fast@@
+     - 114.8
+     - 164.4
      - uW
      - transistors, I1 and I2
    * - comparator decision at 1 mV overdrive
@@ -717,17 +756,17 @@ and at fast 122.2, 8.6 and 79.2 uW. The comparator rows hold at both supply ends
 well: the decision takes at most 2.29 ns, the noise (estimate from .noise) is at most 110 uV and the
 smaller V_DS of the preamp input pairs is at least 0.22 V (at ff, 85 C, 1.08 V). The SFDR typ figure
 is the median of the three typ samples. With mismatch, the two branches sample up to 185 ps apart.
-The model draws its capacitances, settling, noise and offset from block simulations at each corner,
-and every modelled part has that skew.
+The model draws its capacitances, settling, noise (an estimate from .noise) and offset from block
+simulations at each corner, and every modelled part has that skew.
 
 **Offset.** The output keeps the mean of the two comparators' offsets, (os_A + os_B)/2, which
 calibration does not remove. The DC rows with mismatch use nominal weights, and the output offset of
 a sample is the mean error over its eight distinct inputs. The samples draw the same mismatch at
 every corner (sample n has seed n), so the three corners hold five draws, and the sigma is a rough
 one. Sample 5 at slow stopped with "timestep too small" in the isolation-box diode of the P sampler
-at 9.19 us, the tracking start after the last conversion, and gave no figure. The
-comparator offset bench gives a second estimate: 0.94 mV sigma a comparator, divided by the square
-root of 2 and by 0.768 mV per LSB, is 0.87 LSB sigma and 2.6 LSB at 3 sigma for the output.
+at 9.19 us, the tracking start after the last conversion, and gave no figure. The comparator offset
+bench gives a second estimate: 0.94 mV sigma a comparator, divided by the square root of 2 and by
+0.768 mV per LSB, is 0.87 LSB sigma and 2.6 LSB at 3 sigma for the output.
 
 **Linearity.** The model rows come from 100 draws at each corner with the kit's capacitor mismatch,
 the comparator offset of the model bench and the 185 ps branch skew, each calibrated for 200k
@@ -739,11 +778,11 @@ through the first and last transitions. Offset error is the output-referred shif
 mid-scale (positive when the codes come early), and gain error is the ideal span of 1022 LSB over
 the measured span, less 1. Note that the static transfer has missing codes even without mismatch.
 Each branch's last steps are about 1.09 LSB, and where the levels of A and B coincide the averaged
-output steps by up to 1.2 LSB, so a code falls in between. With the comparator and kT/C noise of the
-model on the same ramp, as a histogram test on a part sees it, no code is missing and the DNL is
--0.97 to +1.03 LSB. The model's comparator offset (0.64 mV sigma at typ, DC
-copies of the comparator) reads lower than the 0.94 mV of the clocked offset bench, so the
-transistor rows above are the ones to use for offset.
+output steps by up to 1.2 LSB, so a code falls in between. With the comparator noise (an estimate
+from .noise) and the kT/C noise of the model on the same ramp, as a histogram test on a part sees
+it, no code is missing and the DNL lies within -0.97 and +1.03 LSB. The model's comparator offset
+(0.64 mV sigma at typ, DC copies of the comparator) reads lower than the 0.94 mV of the clocked
+offset bench, so the transistor rows above are the ones to use for offset.
 
 Runs
 ----
@@ -775,24 +814,24 @@ Runs
      - transistors
    * - V1
      - ``make vref-wire``: the dc bench at typ with VREF through 10 Ohm and 2 nH
-     - f98b678
+     - 6d9fa6c
      - typ
      - transistors
-   * - V2 to V4
+   * - V2 to V5
      - ``signoff sim -j 1 benches/crossings.toml dc --corner typ --samples 0 --at vref_ohm=R
-       --at vref_henry=2n`` with R of 30, 100 and 300
-     - 6f3d9b9
+       --at vref_henry=2n`` with R of 30, 100, 300 and 1000
+     - eafd69f, 254a8b0
      - typ
      - transistors
    * - C1
      - ``make common-mode``: the dc bench at typ with ``--at input_cm=0.45`` and ``0.55``
-     - 6d9fa6c
+     - 6d9fa6c, 6f3d9b9
      - typ
      - transistors
    * - I1
      - ``make integration``, first two lines: ``benches/integration.sp`` with EN low for 1 us, then
-       one conversion and the next tracking start
-     - 6d9fa6c
+       one conversion, the next tracking start and a 50 mV step late in that tracking phase
+     - d1702da
      - typ, fast
      - transistors
    * - I2
@@ -814,8 +853,8 @@ Runs
      - slow, fast
      - model from block simulations
    * - M4
-     - ``python3 -m bidbranch.linearity`` on the parameters of M1 (the second line of ``make
-       linearity``)
+     - ``python3 -m bidbranch.linearity`` on the parameters of M1; ``make linearity`` on 254a8b0, which
+       reruns the model bench at typ first, repeats every figure
      - 6d9fa6c
      - typ
      - model
@@ -832,17 +871,17 @@ Runs
      - model
 
 The branch commits after f98b678 add decks, scripts and documents and change no cell, no RTL and no
-locked bench, so every run of this list simulates the circuit of f98b678. The ``input_cm``
-parameter of ``benches/dc.sp`` (commit 6d9fa6c) defaults to VREF/2 and leaves the deck's other runs
-as they were.
+locked bench, so every run of this list simulates the circuit of f98b678. The ``input_cm`` parameter
+of ``benches/dc.sp`` (commit 6d9fa6c) defaults to VREF/2 and leaves the deck's other runs as they
+were.
 
 Curves
 ------
 
 The curves are made by ``make plots`` (``bidbranch/datasheet_plots.py``) from the run folders of the
-CI run of commit ``97ed42c``, whose model and dc figures the run of ``15283dc`` repeated exactly. The
-model reruns from the block parameters that the model bench saved at each corner, and the DC errors
-are read from the dc bench's logs.
+CI run of commit ``97ed42c``, whose model and dc figures the run of ``15283dc`` repeated exactly.
+The model reruns from the block parameters that the model bench saved at each corner, and the DC
+errors are read from the dc bench's logs.
 
 .. figure:: model_spectrum.png
 
