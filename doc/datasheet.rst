@@ -635,7 +635,7 @@ The runs are listed under Runs.
      - -0.09
      - 0.13
      - +0.32
-     - %
+     - percent
      - model, M4 to M6
    * - DC error with nominal weights, eight inputs within 95% of full scale, without mismatch
      - 3 at typ, 6

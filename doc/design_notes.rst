@@ -218,6 +218,52 @@ the project's own check, under 1 mV expected.
 (``make vref-wire`` on commit ``1da5af9``, comparator as on that commit) converts all nine inputs
 within 0.34 LSB, against 0.20 LSB with the ideal feed on the same comparator.
 
+**Runs for the datasheet.** The datasheet's integration figures come from runs on the circuit of
+commit ``f98b678``, each named there with its command and commit. ``make dc-mismatch`` gave these
+largest errors, and ``python3 -m bidbranch.dc_offset`` the output offset of each sample (the mean
+error over the eight distinct inputs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nominal
+     - sample 1
+     - sample 2
+     - sample 3
+     - sample 4
+     - sample 5
+   * - typ
+     - 0.50 LSB
+     - 0.34 LSB
+     - 0.46 LSB
+     - 0.90 LSB
+     - 1.24 LSB
+     - 0.90 LSB
+   * - slow
+     - 0.60 LSB
+     - 0.93 LSB
+     - 0.75 LSB
+     - 0.90 LSB
+     - 1.24 LSB
+     - stopped
+   * - fast
+     - 0.75 LSB
+     - 0.47 LSB
+     - 0.46 LSB
+     - 1.04 LSB
+     - 1.24 LSB
+     - 1.04 LSB
+
+Sample 5 at slow stopped at 9.19 us with "timestep too small" in the diode of the isolation box
+``xisooff1`` of the P sampler, at the tracking start after the last conversion. The cause is not
+traced, and the sample gives no figure. With VREF through 30, 100, 300 and 1000 Ohm (each with
+2 nH) the dc deck at typ converts within 0.47, 0.70, 1.14 and 2.66 LSB. The static transfer of the
+model, mapped to 10-bit codes, misses up to 6 codes after calibration (``make linearity`` at the
+three corners). A scratch run of the same ramp on a part without mismatch and with nominal weights
+misses 2 codes. The levels of each branch lie about 1.09 LSB apart at the last steps, and where the
+levels of A and B coincide the averaged output steps by more than 1 LSB.
+
 Comparator layout
 -----------------
 
