@@ -804,6 +804,7 @@ Runs
    * - D1
      - ``make dc-mismatch``: ``signoff sim -j 2 benches/crossings.toml dc --corner typ,slow,fast
        --samples 5``, nominal run and 5 samples a corner, then ``python3 -m bidbranch.dc_offset``
+       (run by hand on f98b678, where make stopped on the failed slow sample)
      - f98b678
      - typ, slow, fast
      - transistors

@@ -6,9 +6,12 @@ CHARACTERISE_JOBS ?= 2
 
 .PHONY: dc-mismatch crossings vref-wire common-mode scan-dump integration linearity fixed-point
 
+# The offset summary runs even when a sample failed, and the target still fails then.
 dc-mismatch: build
-	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml dc --corner typ,slow,fast --samples 5 --out build/characterise/dc_mismatch
-	$(PYTHON) -m bidbranch.dc_offset build/characterise/dc_mismatch
+	@status=0; \
+	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml dc --corner typ,slow,fast --samples 5 --out build/characterise/dc_mismatch || status=$$?; \
+	$(PYTHON) -m bidbranch.dc_offset build/characterise/dc_mismatch; \
+	exit $$status
 
 crossings: build
 	$(SIGNOFF) sim -j $(CHARACTERISE_JOBS) benches/crossings.toml comparator comparator_noise --corner $(CROSSINGS) --out build/characterise/comparator
