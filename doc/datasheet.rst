@@ -265,8 +265,8 @@ nominal weights, as in the DC rows.
      - transistors, V5
 
 We give 100 Ohm as the limit of the VREF source impedance. It adds 0.2 LSB at typ. From 300 Ohm on
-the error grows with the resistance, first on the negative inputs (-1.14 LSB at -485 LSB), and at 1
-kOhm it is mostly a gain error of about +0.5% (-2.66 LSB at -485 LSB, +2.39 LSB at +485 LSB), where
+the error grows with the resistance, first on the negative inputs (-1.14 LSB at -485 LSB), and at
+1 kOhm it is mostly a gain error of about +0.5% (-2.66 LSB at -485 LSB, +2.39 LSB at +485 LSB), where
 the model no longer agrees with the transistors within 2 LSB. The runs are at typ only and with a
 resistive source. A decoupled reference should stay within this impedance from 1 MHz, the conversion
 rate, up to the 16 MHz clock.
