@@ -11,12 +11,12 @@ xmd3p sdb s2 vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xmd3n sdb s2 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u           ; long channel for delay
 
 * NON-OVERLAP
-* trk = NOR(sdb, ground) and ground = NOR(sample, delayed trk), so the input and grounding switches never conduct together.
+* trk = NOR(sdb, ground) and ground = NOR(sample_late, delayed trk), so the input and grounding switches never conduct together.
 xmtpa trk_m sdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; series pair, doubled
 xmtpb trk ground trk_m vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; series pair, doubled
 xmtna trk sdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; half the series PMOS, balanced edges
 xmtnb trk ground vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; half the series PMOS, balanced edges
-xmtbp trkb trk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; drives the two 4u pull-downs
+xmtbp trkb trk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; drives the 4u gate pull-down
 xmtbn trkb trk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; half the PMOS, balanced edges
 xmk1p trk1 trk vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; long channel, grounds vs 0.2 ns after the switch opens
 xmk1n trk1 trk vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       ; long channel, grounds vs 0.2 ns after the switch opens
@@ -25,7 +25,7 @@ xmk2n trkd trk1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1
 
 * GROUND RELEASE DELAY
 * At each tracking start the controller returns both DACs to the sampling pattern on the same edge.
-* The grounding switch is held for about 1 ns more, so that the DAC kick through Cs lands on it and not
+* The grounding switch is held for 1.4 to 2.2 ns more, so that the DAC kick through Cs lands on it and not
 * on a floating vs, which dipped to -0.44 V and dragged the input and the boost below VSS. The delay
 * is a chain of inverters: an RC ramp into one gate stopped ngspice with "timestep too small".
 xmlap late_a sample vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; long channel for delay

@@ -25,63 +25,76 @@ from a 1.0 V bench reference (1 LSB = 1.953 mV).
   TEST, TEST_SCAN       +---------------------------+      scan_out, scan_frame
 ```
 
+## What exists
+
+The comparator is the only analog block drawn so far. Its layout (a klayout.db script with the kit's
+PCells) passes DRC and LVS in its own configuration and is simulated from its extracted netlist
+(capacitance only) wherever it appears. The controller is synthesised onto the kit's standard cells
+and taken through the stock OpenROAD flow to a routed layout. The sampler, the CDAC arrays, the DAC
+drivers and the bias are schematics, and no layout of the assembled core and no macro view (LEF,
+Liberty or a behavioural model) exist yet. The three drawing steps (CDAC array, sampler, core) are
+listed in `signoff/pending`.
+
+`signoff/adc.toml` is a configuration of kind models, and for such a configuration signoff prints
+every row as "met on the schematic". Its runs simulate the comparator extracted all the same: each
+run folder's `cells.spice` says "comparator, extracted by Magic". The drawn comparator's own rows are
+in `signoff/comparator.toml`, of kind analog.
+
 ## Results
 
-The comparator is drawn and simulated from its extracted layout (capacitance only) wherever it
-appears, in its own configuration and in the converter's. Every other block is simulated from its
-schematic, with the RTL controller in d_cosim where the whole converter runs. The calibrated SNDR
-comes from the numpy model, whose capacitances, settling, noise and offset come from block
-simulations at the same corner. "typ", "slow" and "fast" are the corners of
-`signoff/adc.limits.toml`. The figures come from the clean-clone CI run of commit `15283dc`
-described under CI, where both configurations ended SIGNOFF PASS. `doc/datasheet.rst` holds the
-characteristics and curves for an integrator and a test engineer.
+The table gives the current design. The transistor figures come from ngspice with the RTL
+controller in d_cosim where the whole converter runs, the schematic blocks above and the extracted
+comparator. The calibrated SNDR comes from the numpy model, whose capacitances, settling, noise and
+offset come from block simulations at the same corner. The comparator noise is an estimate from
+`.noise`, because ngspice has no periodic noise analysis. "typ", "slow" and "fast" are the corners of
+`signoff/adc.limits.toml`. Until the next clean-clone CI run the figures come from `signoff sim` runs of the bench named in each row on the current sampler (commits `a27384a` and later), or, where a row names it, from the CI run of commit `15283dc`.
 
-| row | limit | typ | slow | fast |
-|---|---|---|---|---|
-| dc_typical, dc_corners: largest DC error of 9 conversions, nominal weights | 3 LSB at typ, 6 LSB | 0.50 LSB | 0.60 LSB | 0.75 LSB |
-| delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 31.9 to 33.0 LSB | 31.8 to 31.9 LSB | 32.9 to 33.3 LSB |
-| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 77.9 to 84.5 dB | 73.7 to 83.6 dB | 82.4 to 84.8 dB |
-| power at 1 MS/s: supply, reference and logic | at most 400 uW | 154.2 uW (92.4 analog supply, 7.9 reference, 53.9 logic) | | |
-| comparator_delay at 1 mV, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
-| comparator_delay_drawn, `signoff/comparator.toml`, extracted | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns |
-| comparator_noise, extracted, estimate from .noise | at most 400 uV rms (stretch 250) | 88 uV | 67 uV | 109 uV |
-| comparator_offset, extracted, 10 mismatch samples | reported | 0.94 mV sigma | | |
-| logic_bench, logic_reset (RTL in Icarus) | 0 | 0 and 0 | | |
-| planted faults: comparator output inverted, step 2 plate oversized (model), delta not forced off (logic), comparator layout (LVS) | caught | 4 of 4 | | |
-| sndr_calibrated: model, worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 63.15 dB | 63.23 dB | 62.90 dB |
-| sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 63.07 dB | 63.31 dB | 62.93 dB |
-| model_agreement: model against transistors on the DC inputs | at most 2 LSB | 0.54 LSB | 0.54 LSB | 0.54 LSB |
-| logic_setup_slack, logic_hold_slack: stock OpenROAD flow, worse of its slow and fast corners, 5% derate | at least 0 | setup 1.723 ns, hold 0.119 ns | | |
-| logic_route_violations, logic_derate | 0, at least 5% | 0, 5% | | |
+| row | limit | typ | slow | fast | source |
+|---|---|---|---|---|---|
+| dc_typical, dc_corners: largest error over the eight DC inputs (nine conversions, the first input twice), nominal weights, no mismatch | 3 LSB at typ, 6 LSB | 0.50 LSB | 0.60 LSB | 0.75 LSB | transistors, CI of `15283dc` |
+| delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 31.9 to 33.0 LSB | 31.8 to 31.9 LSB | 32.9 to 33.3 LSB | transistors, CI of `15283dc` |
+| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 81.1 to 83.6 dB | 72.0 to 80.6 dB | 80.9 to 84.1 dB | transistors, `a27384a` |
+| sampler_stress (project row): largest terminal pair of the sampler devices, 110% input, at 1.08 and 1.32 V, exceptions listed | at most 1.6 V | 1.27, 1.46 V | 1.35, 1.50 V | 1.20, 1.47 V | transistors, `a27384a` |
+| power at 1 MS/s: supply, reference and logic | at most 400 uW | 154.2 uW | | | transistors, CI of `15283dc` |
+| comparator_delay at 1 mV | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns | extracted comparator |
+| comparator_noise, estimate from .noise | at most 400 uV rms (stretch 250) | 88 uV | 67 uV | 109 uV | extracted comparator |
+| comparator_offset, 10 mismatch samples | reported | 0.94 mV sigma | | | extracted comparator |
+| sndr_calibrated: worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 63.15 dB | 63.23 dB | 62.90 dB | model, CI of `15283dc` |
+| sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 63.07 dB | 63.31 dB | 62.93 dB | model, CI of `15283dc` |
+| model_agreement: model against transistors on the DC inputs | at most 2 LSB | 0.54 LSB | 0.54 LSB | 0.54 LSB | model and transistors |
+| logic_bench, logic_reset | 0 | 0 and 0 | | | RTL in Icarus |
+| logic_setup_slack, logic_hold_slack: worse of the flow's slow and fast corners, 5% derate | at least 0 | setup 1.723 ns, hold 0.119 ns | | | stock OpenROAD flow |
+| logic_route_violations, logic_derate | 0, at least 5% | 0, 5% | | | stock OpenROAD flow |
+| planted faults | caught | | | | sign-off runs |
 
-The comparator benches hold the input common mode at 0.79 V, where the converter's top plates sit
-during its decisions at typ. The delta bench reads 0.787 V at slow, 0.792 V at fast and 0.800 V at
-ff, 85 C, 1.08 V, so the project's own rows also run the comparator at 0.78 and 0.81 V, at both
-supply ends of every corner. That includes ff, 85 C, 1.08 V, where the first comparator lost its
-gain. There the smaller V_DS of the preamp input pairs is 0.214 V at 0.79 V and 0.195 V at 0.81 V
-(limit 0.15 V). Over all these runs the delay is at most 2.29 ns and the noise at most 110 uV.
-
-The drawn comparator passes DRC and LVS, and its planted layout fault is caught, with the verdict
-SIGNOFF PASS. In `signoff/adc.toml` the row lines still say "on the schematic", although each run's
-`cells.spice` holds the comparator "extracted by Magic"; the bias block and the kit cells around it
-are schematics there. The SFDR bench's weight conversions now hold flat input levels, so the
-residue read stays under the post's 3.0 LSB guard with margin (at most 2.44 LSB at any corner and
-sample) and heavy planted weight errors are measured too (design notes, Sampler). The noise figure is
-an estimate from `.noise`, because ngspice has no periodic noise analysis. The power figure adds the
-supply and reference power of the converter run with the RTL controller to the supply power of the
-synthesised controller, simulated alone on the kit's transistors with the recorded decisions.
-Mismatch runs of the dc bench and runs at the crossings of the ranges are in `doc/design_notes.rst`.
+The project's own rows (`signoff/adc.toml`) hold the sampler's devices within the kit's 1.6 V on
+every terminal pair, and the comparator at the converter's input common mode and both supply ends
+of every corner, which covers the crossings ss, -40 C, 1.32 V and ff, 85 C, 1.08 V. Gate-to-bulk
+over an inverted channel stands as a listed exception on three sampler devices, 2.21 V at most (the
+design notes, section Device stress, give their figures). The comparator benches hold the input
+common mode at 0.79 V, where the converter's top plates sit during its decisions at typ, and the
+crossing rows run at 0.78 and 0.81 V. At ff, 85 C, 1.08 V the smaller V_DS of the preamp input pairs
+is 0.195 V at 0.81 V (limit 0.15 V). Mismatch runs of the dc bench, runs at the crossings and the
+integrator's figures are in `doc/design_notes.rst` and `doc/datasheet.rst`.
 
 ## Set-up and use
 
-The project needs, on the machine: ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog,
-Yosys with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
-(default `/opt/orfs/flow`), Python 3 (`make setup` installs numpy, matplotlib and pytest), KLayout
-with its Python module (found through `$PYTHON_EXE`), Magic and Netgen (which signoff runs for LVS
-and extraction), GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`,
-the sign-off command of the project. The last line of `signoff run` is its verdict,
-and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed
-in `signoff/pending`.
+The project needs, on the machine:
+
+| tool | version used here | for |
+|---|---|---|
+| ngspice with XSPICE and the Icarus shim | 45 | every bench |
+| Icarus Verilog | 13.0 | the controller in d_cosim, the logic bench and the reset test |
+| Yosys with its built-in `read_slang` | 0.69 | synthesis of the controller |
+| OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) | 26Q2 | the controller's flow |
+| KLayout with its Python module, found through `$PYTHON_EXE` | 0.30.8 | the comparator layout script and DRC |
+| Magic and Netgen | 8.3.629 and 1.5.321 | extraction and LVS, run by signoff |
+| Python 3 with numpy, matplotlib and pytest (`make setup` installs them) | 3.11, numpy 2.4, matplotlib 3.11, pytest 9.2 | measurement code, model, tester, tests |
+| the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | as installed | models, cells, PCells, DRC |
+| `signoff`, the project's sign-off command | 1.6c | every check of `signoff/*.toml` |
+
+The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all set-up on a fresh machine:
 
@@ -119,16 +132,20 @@ While designing, one bench at one corner is run with
 
 ## Interface
 
-| port | dir | function |
+The pin names are those of `doc/datasheet.rst`, which gives their timing.
+
+| pin | dir | function |
 |---|---|---|
 | VINP, VINN | in | differential input, 0.5 V common mode, through the bootstrapped samplers |
 | VREF | in | 1.0 V bench reference, sets full scale |
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) and ground |
 | CLK | in | 16 MHz, 16 cycles per conversion |
-| RST_N, EN | in | asynchronous reset; conversions run while EN is high |
+| RST_N | in | asynchronous reset, active low |
+| EN | in | conversions run while high |
 | TEST, TEST_SCAN | in | TEST high with TEST_SCAN low forces delta off; with TEST_SCAN high the raw bits are shifted out |
-| data_a, data_b [11:0] | out | raw decisions of the last conversion, first decision in bit 11 |
-| data_valid | out | one-cycle pulse when data_a and data_b change |
-| scan_out, scan_frame | out | 24 raw bits of every second conversion, A first, scan_frame high with the first bit |
+| DATA_A[11:0], DATA_B[11:0] | out | raw decisions of the last conversion, decision 1 in bit 11 |
+| DATA_VALID | out | high for one cycle when DATA_A and DATA_B change |
+| SCAN_OUT, SCAN_FRAME | out | 24 raw bits of every second conversion, A first, SCAN_FRAME high with the first bit |
 
 A raw decision of 1 means that the input is above the DAC level at that step. The converter output
 in LSB is (X_A - delta + X_B)/2, where X is the sum of the decisions taken as +1 and -1 and weighted
