@@ -644,11 +644,11 @@ The runs are listed under Runs.
      - 0.75
      - LSB
      - transistors, CI and D1
-   * - DC error with nominal weights, the same inputs, 5 mismatch samples a corner (4 at slow)
+   * - DC error with nominal weights, the same inputs, 5 mismatch samples a corner
      - 3 at typ, 6
      -
-     - 1.24
-     - 1.24
+     - 1.54
+     - 1.84
      - LSB
      - transistors, D1
    * - output offset, without mismatch
@@ -658,18 +658,18 @@ The runs are listed under Runs.
      - -0.27
      - LSB
      - transistors, D1
-   * - output offset with mismatch, sigma of 5 samples a corner (4 at slow)
+   * - output offset with mismatch, sigma of 5 samples a corner
      -
-     - 0.59
-     - 0.63
-     - 0.63
+     - 0.64
+     - 0.75
+     - 1.00
      - LSB
      - transistors, D1
    * - output offset with mismatch, 3 sigma
      -
-     - 1.76
-     - 1.88
-     - 1.88
+     - 1.92
+     - 2.26
+     - 3.00
      - LSB
      - transistors, D1
    * - one LSB at the comparator (Cs/Ct times 1.953 mV)
@@ -763,10 +763,9 @@ simulations at each corner, and every modelled part has that skew.
 calibration does not remove. The DC rows with mismatch use nominal weights, and the output offset of
 a sample is the mean error over its eight distinct inputs. The samples draw the same mismatch at
 every corner (sample n has seed n), so the three corners hold five draws, and the sigma is a rough
-one. Sample 5 at slow stopped with "timestep too small" in the isolation-box diode of the P sampler
-at 9.19 us, the tracking start after the last conversion, and gave no figure. The comparator offset
-bench gives a second estimate: 0.94 mV sigma a comparator, divided by the square root of 2 and by
-0.768 mV per LSB, is 0.87 LSB sigma and 2.6 LSB at 3 sigma for the output.
+one. The comparator offset bench gives a second estimate: 0.94 mV sigma a comparator, divided by
+the square root of 2 and by 0.768 mV per LSB, is 0.87 LSB sigma and 2.6 LSB at 3 sigma for the
+output.
 
 **Linearity.** The model rows come from 100 draws at each corner with the kit's capacitor mismatch,
 the comparator offset of the model bench and the 185 ps branch skew, each calibrated for 200k
@@ -804,8 +803,7 @@ Runs
    * - D1
      - ``make dc-mismatch``: ``signoff sim -j 2 benches/crossings.toml dc --corner typ,slow,fast
        --samples 5``, nominal run and 5 samples a corner, then ``python3 -m bidbranch.dc_offset``
-       (run by hand on f98b678, where make stopped on the failed slow sample)
-     - f98b678
+     - c685089
      - typ, slow, fast
      - transistors
    * - P1 to P3
@@ -871,8 +869,11 @@ Runs
      - typ
      - model
 
-The branch commits after f98b678 add decks, scripts and documents and change no cell, no RTL and no
-locked bench, so every run of this list simulates the circuit of f98b678. The ``input_cm`` parameter
+Between f98b678 and eafd69f the commits add decks, scripts and documents and change no cell, no RTL
+and no locked bench, so the runs of those commits simulate the circuit of f98b678. That circuit has
+the first cut of the device-stress sampler, with the kit's isolbox diode and an RC delay of the
+ground release. Runs D1 and I1 and the CI run simulate the sampler of the design notes,
+section Device stress. The ``input_cm`` parameter
 of ``benches/dc.sp`` (commit 6d9fa6c) defaults to VREF/2 and leaves the deck's other runs as they
 were.
 

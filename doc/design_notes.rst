@@ -161,8 +161,8 @@ MIM capacitors and was simulated as a schematic; the delta deck ran again at ff,
 ``3dd456e``. On ``1da5af9`` the SFDR at ss, -40 C, 1.32 V was refused, with a residue of 3.02 LSB
 read over the post's 3.0 LSB guard. After the stimulus fix described under Sampler, the SFDR deck
 ran again at the four crossings without mismatch on commit ``aec40a2`` with the final comparator
-extracted (``signoff sim -j 4 benches/crossings.toml sampler --samples 0``, the sampler part of
-``make crossings``). Every row is met at every crossing. The step-1 common-mode shift of the delta deck is
+extracted, and once more with the sampler of the device-stress work (below). Every row is met at
+every crossing. The step-1 common-mode shift of the delta deck is
 the project's own check, under 1 mV expected.
 
 .. list-table::
@@ -193,26 +193,33 @@ the project's own check, under 1 mV expected.
      - 16.0
      - 18.0
      - 26.3
-   * - SFDR, nominal (``aec40a2``)
-     - 78.1 dB
-     - 78.8 dB
-     - 73.2 dB
-     - 72.9 dB
-   * - largest residue read, nominal (``aec40a2``)
-     - 1.81 LSB
-     - 1.86 LSB
-     - 1.20 LSB
-     - 1.44 LSB
-   * - delta step, nominal
-     - 31.8 LSB (``1da5af9``)
-     - 33.0 LSB (``3dd456e``)
-     - 32.9 LSB (``3dd456e``)
-     - 32.9 LSB (``1da5af9``)
-   * - step-1 common-mode shift
-     - -0.01 mV (``1da5af9``)
-     - -11.1 mV (``3dd456e``)
-     - -10.8 mV (``3dd456e``)
-     - -0.12 mV (``1da5af9``)
+   * - SFDR, nominal (``a27384a``)
+     - 74.0 dB
+     - 81.6 dB
+     - 76.1 dB
+     - 72.1 dB
+   * - largest residue read, nominal (``a27384a``)
+     - 1.58 LSB
+     - 1.99 LSB
+     - 1.21 LSB
+     - 1.31 LSB
+   * - delta step, nominal (``a27384a``)
+     - 32.9 LSB
+     - 33.0 LSB
+     - 32.9 LSB
+     - 31.8 LSB
+   * - step-1 common-mode shift (``a27384a``)
+     - +0.09 mV
+     - -11.1 mV
+     - -10.7 mV
+     - -0.03 mV
+
+The SFDR, residue, delta and common-mode rows are from ``signoff sim benches/crossings.toml sampler``
+and ``delta`` with ``--samples 0`` on commit ``a27384a`` (the sampler of the device-stress work,
+extracted comparator). The comparator rows are from ``make crossings`` on ``3dd456e``. The
+comparator benches moved to the converter's own common mode later, and the comparator rows of
+``signoff/adc.toml`` now run at 0.78 and 0.81 V at both supply ends; at ff, 85 C, 1.08 V they give
+1.49 ns, 110 uV and 0.195 V at 0.81 V.
 
 **Reference through a bond wire.** The dc deck at typ with VREF fed through 10 Ohm and 2 nH
 (``make vref-wire`` on commit ``1da5af9``, comparator as on that commit) converts all nine inputs
