@@ -93,9 +93,13 @@ meas tran charge_n integ i(vsensen) from=$&before to=$&step_before
 
 * SETTLING OF VINP
 * The time from the tracking start until VINP is back within a quarter of an LSB of a pin (a
-* differential LSB is two pin LSB) of its source.
+* differential LSB is two pin LSB) of its source. The search starts at the kick, which comes when
+* the grounding switch lets go, up to 2.2 ns after the tracking start, because the pin can wander by
+* a quarter LSB before it.
 let settle_level = vinp_before - pin_lsb/4
-meas tran settled_at when v(vinp)=$&settle_level rise=1 from=$&track_start
+let kick_level = vinp_before - 10*pin_lsb
+meas tran kick_at when v(vinp)=$&kick_level fall=1 from=$&track_start
+meas tran settled_at when v(vinp)=$&settle_level rise=1 from=$&kick_at
 
 let track_ns = (sampling_edge - track_start)*1e9
 let track_start_ns = track_start*1e9
