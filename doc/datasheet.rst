@@ -160,7 +160,7 @@ charge step from its source, and it must settle again before the sampling edge 1
      - 0.47 and 0.50 LSB (0.50 LSB at VREF/2)
      - transistors, runs C1 and D1, typ only; a wider common mode is not characterised
    * - sampled capacitance per pin, tracking
-     - 2.10 to 2.15 pF at typ, 1.85 to 2.05 pF at fast
+     - 2.11 to 2.13 pF at typ, 1.93 to 2.06 pF at fast
      - transistors, run I1: charge of a 50 mV step late in tracking, with and without the pin's
        tracking current taken off; the netlist holds 2.04 pF of Cs (1.020 pF a branch, ``.ac`` of
        run M1) and 40 fF of estimated wiring
@@ -168,23 +168,24 @@ charge step from its source, and it must settle again before the sampling edge 1
      - 100 Ohm per pin
      - every converter bench
    * - kick at a tracking start, VINP at 95% of full scale (0.973 V)
-     - 0.331 V at typ (to 0.642 V), 0.410 V at fast (to 0.563 V)
+     - 0.315 V at typ (to 0.659 V), 0.399 V at fast (to 0.574 V)
      - transistors, run I1
    * - kick on VINN at the same input (0.027 V)
      - 10 mV at typ, 11 mV at fast
      - transistors, run I1
    * - charge drawn from the source per conversion, VINP at 0.973 V
-     - 1.85 pC at typ, 1.80 pC at fast (1.85 uA average at 1 MS/s)
+     - 1.68 pC at typ, 1.66 pC at fast (1.68 uA average at 1 MS/s)
      - transistors, run I1
    * - settling needed
      - each pin back within 0.24 mV of its source before the sampling edge, 187.5 ns after the
        tracking start, so that the differential error stays within a quarter LSB
      - design
    * - settling through 100 Ohm
-     - within 0.24 mV after 16.6 ns at typ and 13.3 ns at fast; within 0.04 mV at the sampling edge
+     - within 0.24 mV after 14.1 ns at typ and 11.6 ns at fast from the tracking start; within 0.02 mV
+       at typ and 0.14 mV at fast at the sampling edge
      - transistors, run I1
    * - pin current while tracking, 60 to 120 ns after the tracking start
-     - 27 to 75 nA at typ, 71 to 104 nA at fast, falling with time (magnitudes; VINN gives current
+     - 26 to 64 nA at typ, 67 to 110 nA at fast, falling with time (magnitudes; VINN gives current
        back at fast)
      - transistors, run I1
    * - pin current while holding, VINP at 0.97 V and VINN at 0.03 V
@@ -196,9 +197,9 @@ With the common mode 50 mV high, the dc inputs at the ends of the range put a pi
 
 No source above 100 Ohm was run, and two estimates from the figures above bound one. A resistive
 source R with the 2.1 pF of a pin settles a 0.41 V kick to 0.24 mV in about 7.4 R times 2.1 pF,
-which fits the tracking time up to about 12 kOhm. The pin's tracking current of up to 104 nA at fast
+which fits the tracking time up to about 12 kOhm. The pin's tracking current of up to 110 nA at fast
 drops R times that current across the source, which keeps the error within 0.24 mV only up to about
-2.4 kOhm. A driver with its own hold capacitor on the pin takes the charge step from that capacitor
+2.2 kOhm. A driver with its own hold capacitor on the pin takes the charge step from that capacitor
 instead.
 
 Reference
@@ -291,8 +292,8 @@ RTL in d_cosim, which draws no current, so run I2 gives its share.
      - fast
      - source
    * - VDD, converter
-     - 63.1 uA
-     - 80.7 uA
+     - 50.8 uA
+     - 81.8 uA
      - transistors, I1
    * - VREF
      - 5.49 uA
@@ -303,12 +304,14 @@ RTL in d_cosim, which draws no current, so run I2 gives its share.
      - 39.0 uA
      - transistors, I2
    * - idle power, all three
-     - 114.8 uW
-     - 164.4 uW
+     - 100.1 uW
+     - 165.9 uW
      - I1 and I2
 
-Idle thus takes about three quarters of the 154.7 uW that the macro draws while converting at typ
-(run P1). In run I2 the clock buffer has its own supply, so the controller's figure holds its clock
+Idle thus takes about two thirds of the 156.2 uW that the macro draws while converting at typ
+(run CI). While idle the top plates float, so the preamplifiers' current depends on where they have
+drifted. The same deck on the first cut of the device-stress sampler (commit d1702da) read 63.1 uA at
+typ and 80.7 uA at fast for the converter's VDD. In run I2 the clock buffer has its own supply, so the controller's figure holds its clock
 pins and leakage only, and no output moves.
 
 Test mode
@@ -591,8 +594,8 @@ The runs are listed under Runs.
    * - the same after 50k conversions (stretch)
      - at least 56
      - 62.93
-     - 63.07
-     - 63.31
+     - 63.08
+     - 63.32
      - dB
      - model, CI
    * - the same with nominal weights, before calibration
@@ -690,28 +693,28 @@ The runs are listed under Runs.
      - 30 to 34
      - 31.78
      - 32.86
-     - 33.26
+     - 33.03
      - LSB
      - transistors, CI
    * - SFDR of the sampled and held values, -1 dBFS 453 kHz, 64 points, 3 mismatch samples
      - at least 66
-     - 73.7
-     - 83.4
-     - 84.8
+     - 72.0
+     - 81.3
+     - 84.1
      - dB
      - transistors, CI
    * - power at 1 MS/s: supply, reference and logic
      - at most 400
      - 118.4
-     - 154.2
+     - 156.2
      - 210.1
      - uW
      - transistors, CI (typ), P2 and P3
    * - idle power, EN low, CLK running (see Supply and idle current)
      -
      -
-     - 114.8
-     - 164.4
+     - 100.1
+     - 165.9
      - uW
      - transistors, I1 and I2
    * - comparator decision at 1 mV overdrive
@@ -750,11 +753,12 @@ The runs are listed under Runs.
      -
      - stock OpenROAD flow, CI
 
-The power at typ splits into 92.4 uW of analog supply, 7.9 uW from VREF and 53.9 uW of logic (run
-CI). Run P1 on this branch repeats it within 0.5 uW (154.7 uW). At slow it is 69.0, 7.3 and 42.1 uW
+The power at typ splits into 94.4 uW of analog supply, 7.9 uW from VREF and 53.9 uW of logic (run
+CI). Run P1, on the first cut of the device-stress sampler, gave 154.7 uW. At slow it is 69.0, 7.3 and 42.1 uW
 and at fast 122.2, 8.6 and 79.2 uW. The comparator rows hold at both supply ends of every corner as
 well: the decision takes at most 2.29 ns, the noise (estimate from .noise) is at most 110 uV and the
-smaller V_DS of the preamp input pairs is at least 0.22 V (at ff, 85 C, 1.08 V). The SFDR typ figure
+smaller V_DS of the preamp input pairs is at least 0.195 V (at ff, 85 C, 1.08 V, input common mode
+0.81 V). The SFDR typ figure
 is the median of the three typ samples. With mismatch, the two branches sample up to 185 ps apart.
 The model draws its capacitances, settling, noise (an estimate from .noise) and offset from block
 simulations at each corner, and every modelled part has that skew.
@@ -797,7 +801,7 @@ Runs
      - source
    * - CI
      - ``.ci/run`` in a clean clone (``make test``, both sign-off configurations)
-     - 15283dc
+     - b2897fb
      - typ, slow, fast
      - model, transistors, flow
    * - D1
@@ -830,12 +834,12 @@ Runs
    * - I1
      - ``make integration``, first two lines: ``benches/integration.sp`` with EN low for 1 us, then
        one conversion, the next tracking start and a 50 mV step late in that tracking phase
-     - d1702da
+     - b3bf1fe
      - typ, fast
      - transistors
    * - I2
      - ``make integration``, last line: ``benches/idle_logic.sp``, the synthesised controller with
-       EN low
+       EN low (28.0 and 39.0 uA again on b3bf1fe)
      - eafd69f
      - typ, fast
      - transistors (kit cells)
@@ -881,7 +885,7 @@ Curves
 ------
 
 The curves are made by ``make plots`` (``bidbranch/datasheet_plots.py``) from the run folders of the
-CI run of commit ``97ed42c``, whose model and dc figures the run of ``15283dc`` repeated exactly.
+CI run of commit ``b2897fb``.
 The model reruns from the block parameters that the model bench saved at each corner, and the DC
 errors are read from the dc bench's logs.
 

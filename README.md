@@ -47,25 +47,27 @@ controller in d_cosim where the whole converter runs, the schematic blocks above
 comparator. The calibrated SNDR comes from the numpy model, whose capacitances, settling, noise and
 offset come from block simulations at the same corner. The comparator noise is an estimate from
 `.noise`, because ngspice has no periodic noise analysis. "typ", "slow" and "fast" are the corners of
-`signoff/adc.limits.toml`. Until the next clean-clone CI run the figures come from `signoff sim` runs of the bench named in each row on the current sampler (commits `a27384a` and later), or, where a row names it, from the CI run of commit `15283dc`.
+`signoff/adc.limits.toml`. The figures come from the clean-clone CI run of commit `b2897fb`
+described under CI, where both configurations ended SIGNOFF PASS.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
-| dc_typical, dc_corners: largest error over the eight DC inputs (nine conversions, the first input twice), nominal weights, no mismatch | 3 LSB at typ, 6 LSB | 0.50 LSB | 0.60 LSB | 0.75 LSB | transistors, CI of `15283dc` |
-| delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 31.9 to 33.0 LSB | 31.8 to 31.9 LSB | 32.9 to 33.3 LSB | transistors, CI of `15283dc` |
-| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 81.1 to 83.6 dB | 72.0 to 80.6 dB | 80.9 to 84.1 dB | transistors, `a27384a` |
-| sampler_stress (project row): largest terminal pair of the sampler devices, 110% input, at 1.08 and 1.32 V, exceptions listed | at most 1.6 V | 1.27, 1.46 V | 1.35, 1.50 V | 1.20, 1.47 V | transistors, `a27384a` |
-| power at 1 MS/s: supply, reference and logic | at most 400 uW | 154.2 uW | | | transistors, CI of `15283dc` |
-| comparator_delay at 1 mV | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns | extracted comparator |
+| dc_typical, dc_corners: largest error over the eight DC inputs (nine conversions, the first input twice), nominal weights, no mismatch | 3 LSB at typ, 6 LSB | 0.50 LSB | 0.60 LSB | 0.75 LSB | transistors |
+| delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 32.9 to 33.0 LSB | 31.8 to 32.9 LSB | 32.9 to 33.0 LSB | transistors |
+| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 81.1 to 83.6 dB | 72.0 to 80.6 dB | 80.9 to 84.1 dB | transistors |
+| power at 1 MS/s: supply, reference and logic | at most 400 uW | 156.2 uW (94.4 analog supply, 7.9 reference, 53.9 logic) | | | transistors |
+| comparator_delay at 1 mV, in `signoff/adc.toml` and as comparator_delay_drawn in `signoff/comparator.toml` | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns | extracted comparator |
 | comparator_noise, estimate from .noise | at most 400 uV rms (stretch 250) | 88 uV | 67 uV | 109 uV | extracted comparator |
 | comparator_offset, 10 mismatch samples | reported | 0.94 mV sigma | | | extracted comparator |
-| sndr_calibrated: worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 63.15 dB | 63.23 dB | 62.90 dB | model, CI of `15283dc` |
-| sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 63.07 dB | 63.31 dB | 62.93 dB | model, CI of `15283dc` |
+| sndr_calibrated: worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 63.15 dB | 63.23 dB | 62.90 dB | model |
+| sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 63.08 dB | 63.32 dB | 62.93 dB | model |
 | model_agreement: model against transistors on the DC inputs | at most 2 LSB | 0.54 LSB | 0.54 LSB | 0.54 LSB | model and transistors |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | RTL in Icarus |
 | logic_setup_slack, logic_hold_slack: worse of the flow's slow and fast corners, 5% derate | at least 0 | setup 1.723 ns, hold 0.119 ns | | | stock OpenROAD flow |
 | logic_route_violations, logic_derate | 0, at least 5% | 0, 5% | | | stock OpenROAD flow |
-| planted faults | caught | | | | sign-off runs |
+| sampler_stress (project row): largest terminal pair of the sampler devices with a 110% input, at 1.08 and 1.32 V, listed exceptions excluded | at most 1.6 V | 1.27 and 1.46 V | 1.35 and 1.50 V | 1.20 and 1.47 V | transistors |
+| comparator_headroom, _delay_crossings, _noise_crossings (project rows) at 1.08 and 1.32 V, input common mode 0.78 and 0.81 V | at least 0.15 V, at most 4 ns, at most 400 uV rms | | worst 2.29 ns | worst 0.195 V, 110 uV | extracted comparator |
+| planted faults: comparator output inverted, step 2 plate oversized (model), delta not forced off (logic), sampler cascode body on VSS (stress), comparator layout (LVS) | caught | 5 of 5 | | | sign-off runs |
 
 The project's own rows (`signoff/adc.toml`) hold the sampler's devices within the kit's 1.6 V on
 every terminal pair, and the comparator at the converter's input common mode and both supply ends
@@ -156,12 +158,9 @@ by `bidbranch/nominal_weights.json` (generated from the capacitor sizes in `cell
 
 `.ci/run` installs what it uses and runs `make test`, which runs `signoff run` on both
 configurations (the comparator's on two cores beside the converter's) with the unit tests on one
-more core beside them. Its wall time is printed at the end of the run. On commit `15283dc`, in a
-fresh clone on this machine's 8 cores with an empty HOME, it took 2,077 s (35 minutes), against the
-30-minute aim, and exited with status 0. 243 unit tests passed, both `signoff/adc.toml` and
-`signoff/comparator.toml` ended SIGNOFF PASS, and all four planted faults were caught. The figures
-of that run are those of the results table.
-
-The 30-minute aim is out of reach on 8 cores and stands in `signoff/pending` with its attempts. The
-locked rows need about 290 core-minutes of simulation, and signoff starts its runs in the order of
-the specification's rows, so the power bench starts about 19 minutes in and ends last.
+more core beside them, and prints its wall time at the end. On commit `b2897fb`, in a fresh clone on
+this machine's 8 cores with an empty HOME and no other work running, it took 585 s and exited with
+status 0. 309 unit tests passed, both `signoff/adc.toml` and `signoff/comparator.toml` ended SIGNOFF
+PASS, and all five planted faults were caught. The figures of that run are those of the results
+table. Wall times differ several-fold between machines of this kind (earlier clean-clone runs took
+447 s on one and 2,077 s on another), so they are compared only within one run on one machine.
