@@ -338,17 +338,19 @@ loads (``signoff sim signoff/comparator.toml comparator --schematic``) are:
      - slow
      - fast
    * - delay, extracted (ns)
-     - 1.47
-     - 2.32
-     - 1.06
+     - 1.44
+     - 2.29
+     - 1.05
    * - delay, schematic (ns)
      - 0.59
      - 0.91
      - 0.43
 
-The block is 62 um by 160 um (9,947 um2 of drawn area) and carries 437 fF of wiring capacitance.
-The converter configuration gives the same 1.47 ns at typ from ``signoff sim signoff/adc.toml
-comparator --corner typ``, and 1.82 ns at typ and 1.08 V.
+The extracted delays are those of the clean-clone CI run of commit ``b2897fb``, with the input
+common mode at 0.79 V; the schematic delays are from the first layout's runs. The block has
+9,621 um2 of drawn area (signoff's ``comparator.area_um2``) and 419 fF of wiring capacitance
+(``comparator.wiring_fF``) in that run. The converter configuration gives the same 1.44 ns at typ,
+and 1.84 ns at typ and 1.08 V.
 
 Failures met while the layout was brought up:
 
@@ -823,7 +825,9 @@ Power bench
   edge (109 flip-flops), ``signoff sim signoff/adc.toml power --corner typ`` on the code of commit
   ``97ed42c`` took 200 s for the converter run and 469 s for the controller run, and gave 154.2 uW
   (92.4 analog supply, 7.9 reference, 53.9 logic). The two-conversion window had given 51.5 uW of
-  logic on the 107-flip-flop controller.
+  logic on the 107-flip-flop controller. In the clean-clone CI run of ``b2897fb``, on an otherwise
+  idle machine, the converter run took 37 s and the controller run 101 s, and the whole CI run took
+  585 s.
 
 Controller flow
 ---------------

@@ -582,6 +582,6 @@ work.
      - The boost reaches 2.22 V at full scale and 2.27 V at 110%, and at each tracking start the
        switch's gate-to-drain was expected near 1.6 V while vs sits at VSS.
      - The stress bench runs three tracking starts with a 110% input.
-     - ``sampler_stress``: the switch's gate-to-source and gate-to-drain at most 1.23 V, its boosted
+     - ``sampler_stress``: the switch's gate-to-source and gate-to-drain at most 1.22 V, its boosted
        gate at most 2.21 V
      - yes
