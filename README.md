@@ -8,6 +8,13 @@ split-delta LMS on the difference of the two codes. The macro delivers the 12 ra
 branch, and a production tester reads them through a test mode. Full scale is 2 Vpp differential
 from a 1.0 V bench reference (1 LSB = 1.953 mV).
 
+The comparator is the only analog block drawn so far: its layout passes DRC and LVS and is simulated
+from its extracted netlist wherever it appears. The controller is synthesised onto the kit's
+standard cells and routed by the stock OpenROAD flow. The sampler, the CDAC arrays, the DAC drivers
+and the bias are schematics, and there is no layout of the assembled core and no macro view (LEF,
+Liberty or behavioural model) yet. The three drawing steps (CDAC array, sampler, core) are listed in
+`signoff/pending`.
+
 ```
  VINP --[sampler P]-- vs_p --+-----------+
  VINN --[sampler N]-- vs_n --|--+--------|--+
@@ -21,26 +28,16 @@ from a 1.0 V bench reference (1 LSB = 1.953 mV).
                         +------+-----+ +--+---------+
                          dec_a |          | dec_b
                         +------+----------+---------+
-  CLK, RST_N, EN, ----->|  adc_ctrl (SystemVerilog) |----> data_a, data_b, data_valid,
-  TEST, TEST_SCAN       +---------------------------+      scan_out, scan_frame
+  CLK, RST_N, EN, ----->|  adc_ctrl (SystemVerilog) |----> DATA_A, DATA_B, DATA_VALID,
+  TEST, TEST_SCAN       +---------------------------+      SCAN_OUT, SCAN_FRAME
 ```
 
-## What exists
-
-The comparator is the only analog block drawn so far. Its layout (a klayout.db script with the kit's
-PCells) passes DRC and LVS in its own configuration and is simulated from its extracted netlist
-(capacitance only) wherever it appears. The controller is synthesised onto the kit's standard cells
-and taken through the stock OpenROAD flow to a routed layout. The sampler, the CDAC arrays, the DAC
-drivers and the bias are schematics, and no layout of the assembled core and no macro view (LEF,
-Liberty or a behavioural model) exist yet. The three drawing steps (CDAC array, sampler, core) are
-listed in `signoff/pending`.
+## Results
 
 `signoff/adc.toml` is a configuration of kind models, and for such a configuration signoff prints
-every row as "met on the schematic". Its runs simulate the comparator extracted all the same: each
-run folder's `cells.spice` says "comparator, extracted by Magic". The drawn comparator's own rows are
+every row as "met on the schematic". Its runs simulate the comparator extracted all the same (each
+run folder's `cells.spice` says "comparator, extracted by Magic"). The drawn comparator's own row is
 in `signoff/comparator.toml`, of kind analog.
-
-## Results
 
 The table gives the current design. The transistor figures come from ngspice with the RTL
 controller in d_cosim where the whole converter runs, the schematic blocks above and the extracted
