@@ -6,12 +6,15 @@ vdd vdd 0 {vdd}
 vref vref 0 {vref}
 
 * CLOCK, RESET AND MODE
-* EN stays low for the first microsecond with CLK running, which is the idle window. It rises
+* EN stays low for the first microsecond with CLK running, which is the first idle window. It rises
 * between clock edges at 1010 ns, so tracking starts at 1062.5 ns, the first sampling edge is at
 * 1250 ns and the tracking start after that conversion, the one with the DAC kick, is at 2062.5 ns.
+* EN falls again at 2300 ns, after the second sampling edge, so the second conversion completes and
+* the macro idles from about 3070 ns with its top plates left where that conversion put them. That
+* second idle window is the one that an integrator meets after conversions stop.
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)
 vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
-ven en 0 pwl(0 0 1010n 0 1010.1n {vdd})
+ven en 0 pwl(0 0 1010n 0 1010.1n {vdd} 2300n {vdd} 2300.1n 0)
 vtest test 0 0
 vscan test_scan 0 0
 
@@ -29,7 +32,7 @@ vsensep sensep vinp 0
 vsensen sensen vinn 0
 
 .csparam supply={vdd} reference={vref} pin_lsb={lsb/2} step_at={tstep} step_volts={vstep}
-.tran 0.25n 2300n
+.tran 0.25n 3800n
 .save i(vdd) i(vref) i(vsensep) i(vsensen) v(srcp) v(srcn) v(vinp) v(vinn) v(sample) v(xcore.vs_p) v(xcore.vs_n)
 
 .control
@@ -53,6 +56,26 @@ echo "idle_uw = $&idle_uw"
 echo "idle_drift_ua = $&idle_drift_ua"
 if sample_idle > supply/2
   echo "error: sample rose while EN was low"
+  quit 1
+end
+
+* IDLE CURRENTS AFTER A CONVERSION
+* The top plates float while idle. Before any conversion the operating point leaves them at about
+* 0.25 V, where the first preamplifier's tail is in triode, so this window reads the higher current.
+meas tran after_vdd_early avg i(vdd) from=3200n to=3500n
+meas tran after_vdd_late avg i(vdd) from=3500n to=3800n
+meas tran after_vref avg i(vref) from=3200n to=3800n
+meas tran sample_after max v(sample) from=3150n to=3800n
+let idle_after_vdd_ua = -1e6*(after_vdd_early + after_vdd_late)/2
+let idle_after_vref_ua = -1e6*after_vref
+let idle_after_drift_ua = 1e6*abs(after_vdd_late - after_vdd_early)
+let idle_after_uw = idle_after_vdd_ua*supply + idle_after_vref_ua*reference
+echo "idle_after_vdd_ua = $&idle_after_vdd_ua"
+echo "idle_after_vref_ua = $&idle_after_vref_ua"
+echo "idle_after_uw = $&idle_after_uw"
+echo "idle_after_drift_ua = $&idle_after_drift_ua"
+if sample_after > supply/2
+  echo "error: sample rose after EN fell"
   quit 1
 end
 

@@ -33,7 +33,8 @@ xbdelta delta_a delta_src vdd 0 sg13g2_buf_1
 
 * DAC LINES
 * Step k switches on the edge k+1 cycles after the sampling edge. hi rises in conversion 1 and lo in
-* conversion 2, and both fall back with sample. A's and B's lines share one buffer.
+* conversion 2, and both fall back with sample. A's and B's lines of a step share one buf_2, which
+* drives the two loads that the controller harness gives one buf_1 each.
 .subckt stress_step hi lo vdd k=1
 vhi hi_src 0 pwl(0 0 {sample1+(k+1)*tc} 0 {sample1+(k+1)*tc+edge} {vdd} {sample1+13*tc} {vdd} {sample1+13*tc+edge} 0)
 vlo lo_src 0 pwl(0 0 {sample2+(k+1)*tc} 0 {sample2+(k+1)*tc+edge} {vdd} {sample2+13*tc} {vdd} {sample2+13*tc+edge} 0)
