@@ -277,8 +277,9 @@ Supply and idle current
 
 EN low stops conversions, but the preamplifier tails and the bias resistor run on, and the
 controller is clocked whenever CLK runs. There is no power-down today. The idle figures come from a
-converter run with EN held low and CLK running, averaged from 400 ns to 1 us after the start, never
-from an operating point (run I1), and from the synthesised controller alone on the kit's transistors
+converter run with CLK running, with EN held low for the first microsecond (averaged from 400 ns
+to 1 us) and again after EN falls following a conversion (averaged from 3.2 to 3.8 us), never from
+an operating point (run I1), and from the synthesised controller alone on the kit's transistors
 with EN low (run I2). The converter's VDD figure includes the bench's clock buffer (an sg13g2_buf_4)
 and the kit buffers between the controller and the analog blocks. The controller of run I1 is the
 RTL in d_cosim, which draws no current, so run I2 gives its share.
@@ -291,7 +292,11 @@ RTL in d_cosim, which draws no current, so run I2 gives its share.
      - typ
      - fast
      - source
-   * - VDD, converter
+   * - VDD, converter, after conversions stop
+     - 71.5 uA
+     - 84.8 uA
+     - transistors, I1
+   * - VDD, converter, before the first conversion
      - 50.8 uA
      - 81.8 uA
      - transistors, I1
@@ -303,16 +308,18 @@ RTL in d_cosim, which draws no current, so run I2 gives its share.
      - 28.0 uA
      - 39.0 uA
      - transistors, I2
-   * - idle power, all three
-     - 100.1 uW
-     - 165.9 uW
+   * - idle power after conversions stop, all three
+     - 124.9 uW
+     - 169.9 uW
      - I1 and I2
 
-Idle thus takes about two thirds of the 156.2 uW that the macro draws while converting at typ
-(run CI). While idle the top plates float, so the preamplifiers' current depends on where they have
-drifted. The same deck on the first cut of the device-stress sampler (commit d1702da) read 63.1 uA at
-typ and 80.7 uA at fast for the converter's VDD. In run I2 the clock buffer has its own supply, so the controller's figure holds its clock
-pins and leakage only, and no output moves.
+The top plates float while idle, so the preamplifiers' current depends on where they were left.
+After a conversion they hold that conversion's levels and the preamplifiers draw their full tail
+current. Before the first conversion the operating point leaves them at about 0.25 V, where the
+first preamplifier's tail is in triode, so that figure is lower and an integrator should budget the
+one after conversions stop. Idle thus takes about four fifths of the 156.2 uW that the macro draws
+while converting at typ (run CI). In run I2 the clock buffer has its own supply, so the controller's
+figure holds its clock pins and leakage only, and no output moves.
 
 Test mode
 ---------
@@ -710,11 +717,11 @@ The runs are listed under Runs.
      - 210.1
      - uW
      - transistors, CI (typ), P2 and P3
-   * - idle power, EN low, CLK running (see Supply and idle current)
+   * - idle power after conversions stop, EN low, CLK running (see Supply and idle current)
      -
      -
-     - 100.1
-     - 165.9
+     - 124.9
+     - 169.9
      - uW
      - transistors, I1 and I2
    * - comparator decision at 1 mV overdrive
@@ -833,8 +840,9 @@ Runs
      - transistors
    * - I1
      - ``make integration``, first two lines: ``benches/integration.sp`` with EN low for 1 us, then
-       one conversion, the next tracking start and a 50 mV step late in that tracking phase
-     - b3bf1fe
+       one conversion, the next tracking start, a 50 mV step late in that tracking phase, and EN low
+       again after the second conversion (the input-drive figures are the same as on b3bf1fe)
+     - c44c6e3
      - typ, fast
      - transistors
    * - I2

@@ -559,8 +559,8 @@ devices were not the only ones over the limit. Each was mended at its cause:
 Gate-to-bulk above 1.6 V stands only on a device whose channel is inverted whenever its gate is
 boosted, because the oxide then sees the gate-to-channel voltage, which the gate-to-source and
 gate-to-drain pairs hold. The post checks that both of those exceed 0.4 V at every instant at which
-an excepted gate-to-bulk is over the limit, and counts the pair otherwise. The exceptions, worst over
-both samplers (``signoff sim signoff/adc.toml stress --corner typ,slow,fast`` on the sampler of
+an excepted gate-to-bulk is over the limit, and counts the pair otherwise. The exceptions, each pair
+the largest over the run and over both samplers (``signoff sim signoff/adc.toml stress --corner typ,slow,fast`` on the sampler of
 commit ``a27384a``, schematic sampler and CDAC, extracted comparator):
 
 .. list-table::
@@ -591,7 +591,7 @@ commit ``a27384a``, schematic sampler and CDAC, extracted comparator):
      - 1.36 V
      - slow, 1.32 V
 
-Outside the exceptions the largest pair is 1.27 to 1.35 V at 1.08 V and 1.46 to 1.50 V at 1.32 V.
+Outside the exceptions the largest pair is 1.20 to 1.35 V at 1.08 V and 1.46 to 1.50 V at 1.32 V.
 The largest at 1.32 V is the drain-to-source of ``xmchna``, inside the NAND that holds cb, at the
 sampling edge. The switch's own gate-to-drain at a tracking start, which the review expected near
 1.6 V, is at most 1.22 V, and the cascode's drain-to-bulk is at most 1.35 V.

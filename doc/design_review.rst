@@ -575,7 +575,7 @@ work.
        layout of such a device passed the kit's DRC and the sign-off LVS with its bulk on its own
        source net. The p-well junction stands in the schematic as a 50 fF capacitance, because the
        sign-off LVS has no isolbox device.
-     - ``sampler_stress``: drain-to-bulk of ``xmoff1`` at most 1.36 V
+     - ``sampler_stress``: drain-to-bulk of ``xmoff1`` at most 1.35 V
      - yes
    * - P7
      - minor
