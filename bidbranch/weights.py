@@ -1,4 +1,4 @@
-"""Nominal weights of one branch, from the capacitor sizes in cells/cdac.spice.
+"""Nominal weights of one branch, from the unit counts of the capacitors in cells/cdac.spice.
 
 Run as `python3 -m bidbranch.weights` to regenerate bidbranch/nominal_weights.json.
 """
@@ -12,7 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "cdac.spice"
 OUTPUT = Path(__file__).resolve().parent / "nominal_weights.json"
 STEPS = 11
-SCALE = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+UNIT_SIDE = 1.15                  # um, the square of cdac_u1
+UNIT_AREA = UNIT_SIDE ** 2
+CELL = "cdac"
 
 
 def kit_terms(pdk_root=None):
@@ -27,48 +29,72 @@ def kit_terms(pdk_root=None):
     return float(area[1]), float(perimeter[1])
 
 
-def micrometres(text):
-    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([unp]?)", text.strip().lower())
-    if not match:
-        raise ValueError(f"can't read the size {text!r}")
-    return float(match[1]) * SCALE[match[2] or "u"] * (1 if match[2] else 1e6)
+def unit_capacitance(pdk_root=None):
+    area, perimeter = kit_terms(pdk_root)
+    return area * UNIT_AREA + perimeter * 4 * UNIT_SIDE
 
 
-def capacitors(text):
-    """{instance: (top net, bottom net, w um, l um)} of every cap_cmim in the cdac subcircuit."""
-    body = re.search(r"(?ms)^\.subckt cdac\b(.*?)^\.ends", text)
-    if not body:
-        raise ValueError("no .subckt cdac in the netlist")
+def subcircuits(text):
+    """{name: (ports, instance lines)} of every subcircuit, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
     found = {}
-    for line in body[1].split("\n"):
-        line = line.split("$")[0]
-        if re.search(r"\bcap_cmim\b", line):
-            words = line.split()
-            sizes = dict(re.findall(r"(\w+)=(\S+)", line))
-            found[words[0].lower()] = (words[1], words[2], micrometres(sizes["w"]), micrometres(sizes["l"]))
+    for match in re.finditer(r"(?ms)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text):
+        lines = [line.split("$")[0].split() for line in match[3].split("\n")]
+        found[match[1].lower()] = (match[2].split(), [words for words in lines if words and not words[0].startswith("*")])
     return found
 
 
-def nominal(text, area, perimeter):
-    """Step weights and delta in LSB of the 10-bit scale (VREF/512), for the P side and N side sizes."""
-    caps = {name: area * w * l + perimeter * 2 * (w + l) for name, (_, _, w, l) in capacitors(text).items()}
-    plate = {bottom.lower(): caps[name] for name, (_, bottom, _, _) in capacitors(text).items()}
-    sampling = (plate["vs_p"] + plate["vs_n"]) / 2
+def unit_counts(text):
+    """{bottom net: units} of the cdac cell. A capacitor is a group subcircuit of unit squares between
+    a top plate (top_p or top_n) and its bottom net."""
+    cells = subcircuits(text)
+    if CELL not in cells:
+        raise ValueError(f"no .subckt {CELL} in the netlist")
+    memo = {}
+
+    def units(name):
+        if name not in memo:
+            if name not in cells:
+                raise ValueError(f"the capacitor group {name} is not defined in the netlist")
+            total = 0
+            for words in cells[name][1]:
+                sizes = dict(re.findall(r"(\w+)=(\S+)", " ".join(words)))
+                if any(word.lower() == "cap_cmim" for word in words):
+                    if sizes.get("w") != f"{UNIT_SIDE}u" or sizes.get("l") != f"{UNIT_SIDE}u" or "m" in sizes:
+                        raise ValueError(f"{name}: {' '.join(words)} is not one {UNIT_SIDE} um unit")
+                    total += 1
+                else:
+                    total += units(words[3].lower())
+            memo[name] = total
+        return memo[name]
+
+    counts = {}
+    for words in cells[CELL][1]:
+        if len(words) == 4 and words[1].lower() in ("top_p", "top_n") and words[3].lower().startswith("cdac_u"):
+            bottom = words[2].lower()
+            counts[bottom] = counts.get(bottom, 0) + units(words[3].lower())
+        elif any(word.lower() == "cap_cmim" for word in words):
+            raise ValueError(f"{CELL}: {' '.join(words)} is a capacitor outside the unit groups")
+    return counts
+
+
+def nominal(counts):
+    """Step weights and delta in LSB of the 10-bit scale (VREF/512), from the P and N unit counts."""
+    sampling = (counts["vs_p"] + counts["vs_n"]) / 2
     steps = []
     for k in range(1, STEPS + 1):
-        up = plate.get(f"p_l{k}", 0.0) + plate[f"n_h{k}"]
-        down = plate[f"p_h{k}"] + plate.get(f"n_l{k}", 0.0)
+        up = counts.get(f"p_l{k}", 0) + counts[f"n_h{k}"]
+        down = counts[f"p_h{k}"] + counts.get(f"n_l{k}", 0)
         steps.append(256 * (up + down) / sampling)
-    delta = 512 * (plate["p_dh"] + plate["n_dl"]) / sampling
+    delta = 512 * (counts["p_dh"] + counts["n_dl"]) / sampling
     return {"steps": steps, "last": steps[-1] / 2, "delta": delta}
 
 
 def main():
-    area, perimeter = kit_terms()
-    weights = nominal(NETLIST.read_text(), area, perimeter)
-    weights["generated_by"] = "python3 -m bidbranch.weights, from cells/cdac.spice and the kit's typical cap_cmim terms; do not edit"
+    weights = nominal(unit_counts(NETLIST.read_text()))
+    weights["generated_by"] = "python3 -m bidbranch.weights, from the unit counts of cells/cdac.spice; do not edit"
     OUTPUT.write_text(json.dumps(weights, indent=1) + "\n")
-    print(" ".join(f"{value:.3f}" for value in weights["steps"]), f"last {weights['last']:.3f} delta {weights['delta']:.3f}")
+    print(" ".join(f"{value:g}" for value in weights["steps"]), f"last {weights['last']:g} delta {weights['delta']:g}")
     return 0
 
 
