@@ -25,8 +25,10 @@ TEST_LENGTH = 8192
 TEST_BIN = 3711                   # 453.0 kHz, odd so every phase is distinct
 CHUNK = 16 * calibration.RECORD
 
-# The kit's area law for cap_cmim: relative sigma of 1% over the square root of the area in um2.
+# The kit's area law for cap_cmim: relative sigma of 1% over the square root of the area in um2. Each
+# unit is drawn apart, so a capacitor of k units has the unit's sigma over the square root of k.
 CAP_MISMATCH = 0.01
+UNIT_MISMATCH = CAP_MISMATCH / math.sqrt(weights.UNIT_AREA)
 
 # The sampler bench's held delays differed between the branches by up to 185 ps over its mismatch
 # samples at the three corners (CI run of commit 3db3ccf). Every modelled part gets that skew, with a
@@ -37,7 +39,7 @@ BRANCH_SKEW = 185e-12
 @dataclasses.dataclass
 class Parameters:
     """Block figures at one corner. capacitors maps a bottom-plate net (vs_p, p_h1, ...) to its nominal
-    capacitance in F and its area in um2; parasitic is what else loads each top plate."""
+    capacitance in F and its number of units; parasitic is what else loads each top plate."""
     capacitors: dict
     parasitic_p: float
     parasitic_n: float
@@ -50,14 +52,14 @@ class Parameters:
 
     @classmethod
     def typical(cls):
-        """Figures of a typical part without simulation, for tests: capacitors from cells/cdac.spice with
-        the kit's typical terms, and round figures for the rest. The noise and offset are those of the
+        """Figures of a typical part without simulation, for tests: the unit counts of cells/cdac.spice
+        with the kit's typical unit, and round figures for the rest. The noise and offset are those of the
         comparator benches at typ. The parasitic (50 fF of wiring and the 106 fF input of the first
         comparator) and the time constant (the plan's 0.3 ns) are older estimates; the model bench
         measures 0.38 pF and 85 ps at typ."""
-        area, perimeter = weights.kit_terms()
-        found = weights.capacitors(weights.NETLIST.read_text())
-        capacitors = {bottom.lower(): (area * w * l + perimeter * 2 * (w + l), w * l) for _, bottom, w, l in found.values()}
+        unit = weights.unit_capacitance()
+        counts = weights.unit_counts(weights.NETLIST.read_text())
+        capacitors = {net: (unit * units, units) for net, units in counts.items()}
         return cls(capacitors, parasitic_p=0.16e-12, parasitic_n=0.16e-12, tau=0.3e-9, noise_v=88e-6, offset_sigma_v=0.94e-3)
 
     def save(self, path):
@@ -156,8 +158,8 @@ def draw(parameters, parts, seed, weight_errors_a=None, weight_errors_b=None, mi
     found = []
     for branch in "ab":
         capacitors = {}
-        for net, (value, area) in parameters.capacitors.items():
-            spread = CAP_MISMATCH / math.sqrt(area) if mismatch else 0.0
+        for net, (value, units) in parameters.capacitors.items():
+            spread = UNIT_MISMATCH / math.sqrt(units) if mismatch else 0.0
             capacitors[net] = value * (1 + spread * rng.standard_normal(parts))
         weights_v, constants_v, delta_v, branch_gain, total = _branch(parameters, capacitors, branch == "a")
         common = (capacitors["vs_p"] / total["p"] - capacitors["vs_n"] / total["n"]) * COMMON_MODE * parameters.vref

@@ -47,14 +47,14 @@ def figures(log, pattern, what):
 
 
 def capacitances(log, netlist_text):
-    """{bottom net: (F, um2)} and the parasitic capacitance of each top, from the .ac shares."""
+    """{bottom net: (F, units)} and the parasitic capacitance of each top, from the .ac shares."""
     totals = {side: float(value) for side, value in figures(log, rf"^total top_([pn]) = {NUMBER}\s*$", "capacitance")}
     shares = {net: float(value) for net, value in figures(log, rf"^share (\w+) = {NUMBER}\s*$", "capacitance")}
-    areas = {bottom.lower(): w * l for _, bottom, w, l in weights.capacitors(netlist_text).values()}
-    if set(totals) != {"p", "n"} or set(shares) != set(areas):
+    units = weights.unit_counts(netlist_text)
+    if set(totals) != {"p", "n"} or set(shares) != set(units):
         raise BenchError(f"the capacitance run measured tops {sorted(totals)} and plates {sorted(shares)}, "
-                         f"not both tops and the {len(areas)} plates of the cdac cell")
-    found = {net: (shares[net] * totals[model.side_of(net)], areas[net]) for net in areas}
+                         f"not both tops and the {len(units)} plates of the cdac cell")
+    found = {net: (shares[net] * totals[model.side_of(net)], units[net]) for net in units}
     parasitic = {side: totals[side] - sum(value for net, (value, _) in found.items() if model.side_of(net) == side)
                  for side in "pn"}
     if min(value for value, _ in found.values()) <= 0 or min(parasitic.values()) <= 0:

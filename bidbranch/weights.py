@@ -45,36 +45,39 @@ def subcircuits(text):
 
 
 def unit_counts(text):
-    """{bottom net: units} of the cdac cell. A capacitor is a group subcircuit of unit squares between
-    a top plate (top_p or top_n) and its bottom net."""
+    """{bottom net: units} of the cdac cell, from its schematic, where a capacitor is a group
+    subcircuit of unit squares between a top plate (top_p or top_n) and its bottom net, or from its
+    extracted netlist, where every unit is a device. Dummies with both plates on one net are left out."""
     cells = subcircuits(text)
     if CELL not in cells:
         raise ValueError(f"no .subckt {CELL} in the netlist")
     memo = {}
 
+    def unit(words, where):
+        sizes = dict(re.findall(r"(\w+)=(\S+)", " ".join(words)))
+        if sizes.get("w") != f"{UNIT_SIDE}u" or sizes.get("l") != f"{UNIT_SIDE}u" or "m" in sizes:
+            raise ValueError(f"{where}: {' '.join(words)} is not one {UNIT_SIDE} um unit")
+        return 1
+
     def units(name):
         if name not in memo:
             if name not in cells:
                 raise ValueError(f"the capacitor group {name} is not defined in the netlist")
-            total = 0
-            for words in cells[name][1]:
-                sizes = dict(re.findall(r"(\w+)=(\S+)", " ".join(words)))
-                if any(word.lower() == "cap_cmim" for word in words):
-                    if sizes.get("w") != f"{UNIT_SIDE}u" or sizes.get("l") != f"{UNIT_SIDE}u" or "m" in sizes:
-                        raise ValueError(f"{name}: {' '.join(words)} is not one {UNIT_SIDE} um unit")
-                    total += 1
-                else:
-                    total += units(words[3].lower())
-            memo[name] = total
+            memo[name] = sum(unit(words, name) if words[3].lower() == "cap_cmim" else units(words[3].lower())
+                             for words in cells[name][1])
         return memo[name]
 
     counts = {}
     for words in cells[CELL][1]:
-        if len(words) == 4 and words[1].lower() in ("top_p", "top_n") and words[3].lower().startswith("cdac_u"):
-            bottom = words[2].lower()
-            counts[bottom] = counts.get(bottom, 0) + units(words[3].lower())
-        elif any(word.lower() == "cap_cmim" for word in words):
-            raise ValueError(f"{CELL}: {' '.join(words)} is a capacitor outside the unit groups")
+        kind = words[3].lower() if len(words) > 3 else ""
+        if kind != "cap_cmim" and not kind.startswith("cdac_u"):
+            continue
+        top, bottom = words[1].lower(), words[2].lower()
+        if top == bottom:
+            continue
+        if top not in ("top_p", "top_n"):
+            raise ValueError(f"{CELL}: {' '.join(words)} is a capacitor off the top plates")
+        counts[bottom] = counts.get(bottom, 0) + (unit(words, CELL) if kind == "cap_cmim" else units(kind))
     return counts
 
 

@@ -5,7 +5,7 @@ from bidbranch import model_bench, weights
 from bidbranch.measure import BenchError
 
 NETLIST = weights.NETLIST.read_text()
-PLATES = sorted({bottom.lower() for _, bottom, _, _ in weights.capacitors(NETLIST).values()})
+PLATES = sorted(weights.unit_counts(NETLIST))
 
 
 def capacitance_text(share=0.01, totals=(2.5e-12, 2.4e-12), skip=None):
@@ -19,7 +19,7 @@ def test_capacitances_from_shares_and_totals():
     found, parasitic = model_bench.capacitances(capacitance_text(), NETLIST)
     assert found["p_h1"][0] == pytest.approx(0.01 * 2.5e-12)
     assert found["n_h1"][0] == pytest.approx(0.01 * 2.4e-12)
-    assert found["p_h1"][1] == pytest.approx(13.41 * 13.41)
+    assert found["p_h1"][1] == 136
     plates_p = sum(1 for net in PLATES if net.startswith("p_") or net == "vs_p")
     assert parasitic["p"] == pytest.approx(2.5e-12 * (1 - 0.01 * plates_p))
 

@@ -37,12 +37,42 @@ def test_garbled_decisions_fail(bits):
         reconstruct.code(bits, NOMINAL)
 
 
-def test_weights_come_from_the_netlist():
-    area, perimeter = weights.kit_terms()
-    fresh = weights.nominal(weights.NETLIST.read_text(), area, perimeter)
+def test_weights_come_from_the_unit_counts():
+    fresh = weights.nominal(weights.unit_counts(weights.NETLIST.read_text()))
     assert np.allclose(fresh["steps"], NOMINAL["steps"]) and fresh["delta"] == pytest.approx(NOMINAL["delta"])
-    # 512 units of Cs against 2 x 136 units: the largest step is close to 272 LSB, the perimeter adds a little.
-    assert 272 < NOMINAL["steps"][0] < 275
+    # 512 units of Cs against 4 x 136 units of step 1, every unit alike
+    assert NOMINAL["steps"] == [272, 144, 72, 40, 22, 12, 6, 4, 2, 1, 1] and NOMINAL["delta"] == 32
+
+
+def test_unit_counts_of_groups_and_of_a_flat_netlist():
+    groups = """.subckt cdac_u1 top bottom
+xc top bottom cap_cmim w=1.15u l=1.15u
+.ends cdac_u1
+.subckt cdac_u2 top bottom
+xa top bottom cdac_u1
+xb top bottom cdac_u1
+.ends cdac_u2
+.subckt cdac top_p top_n vs_p p_h1 vss
+xcs top_p vs_p cdac_u2
+xh top_p p_h1 cdac_u1
+.ends cdac
+"""
+    flat = """.subckt cdac top_p top_n vs_p p_h1 vss
+X0 top_p vs_p cap_cmim l=1.15u w=1.15u
+X1 top_p vs_p cap_cmim l=1.15u w=1.15u
+X2 top_p p_h1 cap_cmim l=1.15u w=1.15u
+X3 vss vss cap_cmim l=1.15u w=1.15u
+Cw0 top_p vss 1e-15
+.ends
+"""
+    assert weights.unit_counts(groups) == weights.unit_counts(flat) == {"vs_p": 2, "p_h1": 1}
+
+
+@pytest.mark.parametrize("line", ["xh top_p p_h1 cap_cmim w=2u l=2u", "xh top_p p_h1 cap_cmim w=1.15u l=1.15u m=2",
+                                  "xh vss p_h1 cap_cmim w=1.15u l=1.15u", "xh top_p p_h1 cdac_u3"])
+def test_capacitors_that_are_not_units_on_a_top_plate_fail(line):
+    with pytest.raises(ValueError):
+        weights.unit_counts(f".subckt cdac top_p p_h1 vss\n{line}\n.ends cdac\n")
 
 
 def test_weight_file_without_delta_fails(tmp_path):
