@@ -37,7 +37,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # BUILD
-build: weights cosim harness synth stimulus build/layout/comparator.gds build/comparator_latch_input.spice
+build: weights cosim harness synth stimulus build/layout/comparator.gds build/layout/cdac.gds build/comparator_latch_input.spice
 
 weights:
 	$(PYTHON) -m bidbranch.weights

@@ -36,6 +36,7 @@ PITCH_Y = 2.60          # plates 0.25 apart, the wide-metal space of Metal5
 STRIP = 1.64            # TopMetal1 minimum width
 ISLAND = 0.40
 CLEARANCE = 0.25        # Metal4 shield to a via island, the wide-metal space
+OVERLAP = 0.05          # Metal4 shield under each plate edge
 ROWS = 46
 SMALL = 12              # capacitors of this many units or fewer sit in the two centre rows
 TRACKS = 6
@@ -165,6 +166,12 @@ class Array:
         return (ROWS - 1 - row) * PITCH_Y
 
     def is_p(self, column):
+        """Side of a column. The left ring column takes the side of its neighbour and the right one
+        the other side, so each top plate has one outer edge of the array."""
+        if column < 0:
+            return self.column_side[0] == "p"
+        if column >= self.columns:
+            return self.column_side[-1] != "p"
         return self.column_side[column] == "p"
 
     def unit_at(self, x, y):
@@ -186,52 +193,66 @@ class Array:
 
     # TOP PLATES
     def draw_strips(self):
+        """A TopMetal1 strip over every column, P strips up to the top_p bus and N strips to TopVia2
+        landings under the top_n bus. The ring columns beside the array are dummies with both plates
+        on their own strip, so the edge strips have strips on both sides like the inner ones."""
         top_dummy = self.y(0) + DUMMY_GAP
         self.landing_y = top_dummy + PLATE + 0.7 + 1.0 + TOPVIA2_LANDING / 2
         self.bus_p_y = self.landing_y + TOPVIA2_LANDING / 2 + STRIP + 1.0
-        for column in range(self.columns):
+        for column in range(-1, self.columns + 1):
             xc = self.x(column)
             end = self.bus_p_y if self.is_p(column) else self.landing_y
             self.box(TOPMETAL1, xc - STRIP / 2, self.y(ROWS - 1) - 0.63, xc + STRIP / 2, end)
+            if end == self.landing_y:
+                self.square(TOPMETAL1, xc, end, TOPVIA2_LANDING)
+                self.square(CUT[6], xc, end, CUT_SIZE[6])
 
             # Dummy above the column, both plates on its strip
             self.unit_at(xc, top_dummy)
             self.box(METAL5, xc - PLATE, top_dummy - PLATE, xc + PLATE, top_dummy + PLATE + 0.7)
             self.square(CUT[5], xc, top_dummy + PLATE + 0.7 - 0.31, CUT_SIZE[5])
-            if end == self.landing_y:
-                self.square(TOPMETAL1, xc, end, TOPVIA2_LANDING)
-                self.square(CUT[6], xc, end, CUT_SIZE[6])
-        # The two N columns at the centre share one landing, their own would sit too close
-        for column in range(self.columns - 1):
+            if column in (-1, self.columns):
+                rows = [self.y(row) for row in range(ROWS)] + [top_dummy]
+                for yc in rows[:-1]:
+                    self.unit_at(xc, yc)
+                self.box(METAL5, xc - PLATE, self.y(ROWS - 1) - PLATE, xc + PLATE, top_dummy)
+                for lower, upper in zip(sorted(rows), sorted(rows)[1:]):
+                    self.square(CUT[5], xc, (lower + upper) / 2, CUT_SIZE[5])
+
+        # Neighbouring N columns share one landing, their own would sit too close
+        for column in range(-1, self.columns):
             if not (self.is_p(column) or self.is_p(column + 1)):
                 self.box(TOPMETAL1, self.x(column), self.landing_y - TOPVIA2_LANDING / 2,
                          self.x(column + 1), self.landing_y + TOPVIA2_LANDING / 2)
-        self.bus_left = self.x(-1) - PLATE - 2.0 - 5.12 - 0.5
-        right = self.x(self.columns - 1) + STRIP / 2
+        self.bus_left = self.x(-1) - PLATE - 3.0 - 5.12 - 0.5
+        right = self.x(self.columns) + TOPVIA2_LANDING / 2 + 0.25
         self.box(TOPMETAL2, self.bus_left, self.landing_y - 1.0, right, self.landing_y + 1.0)
         self.box(TOPMETAL1, self.bus_left, self.bus_p_y - 1.0, right, self.bus_p_y + 1.0)
 
-    # DUMMY RING ON VSS
+    # BOTTOM DUMMY ROW AND SHIELDS ON VSS
     def draw_ring(self):
         bottom, top = self.y(ROWS - 1) - DUMMY_GAP, self.y(0)
-        for column in (-1, self.columns):
-            xc = self.x(column)
-            rows = [self.y(row) for row in range(ROWS)] + [bottom, top + DUMMY_GAP]
-            for yc in rows:
-                self.unit_at(xc, yc)
-            self.box(METAL5, xc - PLATE, bottom - PLATE, xc + PLATE, top + DUMMY_GAP + PLATE)
-            self.box(TOPMETAL1, xc - STRIP / 2, bottom - STRIP / 2, xc + STRIP / 2, top + DUMMY_GAP + 0.63)
-            for lower, upper in zip(sorted(rows), sorted(rows)[1:]):
-                self.square(CUT[5], xc, (lower + upper) / 2, CUT_SIZE[5])
         x0, x1 = self.x(-1), self.x(self.columns)
+        for column in range(-1, self.columns + 1):
+            self.unit_at(self.x(column), bottom)
+            self.square(CUT[5], self.x(column) + PITCH_X / 2, bottom, CUT_SIZE[5])
+        self.box(METAL5, x0 - PLATE, bottom - PLATE, x1 + PLATE, bottom + PLATE)
+        self.box(TOPMETAL1, x0 - STRIP / 2, bottom - STRIP / 2, x1 + STRIP / 2, bottom + STRIP / 2)
+        self.ring_bottom = bottom - PLATE
 
-        # Metal4 shields under the gaps between plate rows, so no top-plate strip sees a track
+        # Metal4 shields under the gaps between plate rows, so no top-plate strip sees a track. They
+        # stop short of the ring columns and reach the dummy row through Metal3 in the outer gaps.
         rows = [top + DUMMY_GAP] + [self.y(row) for row in range(ROWS)] + [bottom]
+        ends = (x0 + PITCH_X / 2, x1 - PITCH_X / 2)
         shields = db.Region()
-        for upper, lower in zip(rows, rows[1:]):
-            shields.insert(db.Box(*(round(v / self.layout.dbu) for v in (x0 - 0.5, lower + 0.95, x1 + 0.5, upper - 0.95))))
-            for x in (x0, x1):
-                self.square(CUT[4], x, (upper + lower) / 2, CUT_SIZE[4])
+        for upper, lower in zip(rows[:-1], rows[1:-1]):
+            box = (ends[0] - 0.2, lower + PLATE - OVERLAP, ends[1] + 0.2, upper - PLATE + OVERLAP)
+            shields.insert(db.Box(*(round(v / self.layout.dbu) for v in box)))
+            for x in ends:
+                self.square(CUT[3], x, (upper + lower) / 2, CUT_SIZE[3])
+        for x in ends:
+            self.box(METAL3, x - 0.1, bottom, x + 0.1, (rows[0] + rows[1]) / 2 + 0.15)
+            self.stack(x, bottom, 3, 5)
         holes = db.Region()
         for (column, net), (xt, _) in self.track_spans.items():
             for row in range(ROWS):
@@ -240,12 +261,13 @@ class Array:
                     size = ISLAND / 2 + CLEARANCE
                     holes.insert(db.Box(*(round(v / self.layout.dbu) for v in (xt - size, yv - size, xt + size, yv + size))))
         self.top.shapes(self.layout.layer(*METAL4)).insert(shields - holes)
-        for column in range(self.columns):
-            self.unit_at(self.x(column), bottom)
-            self.square(CUT[5], self.x(column) - PITCH_X / 2, bottom, CUT_SIZE[5])
-        self.box(METAL5, x0 - PLATE, bottom - PLATE, x1 + PLATE, bottom + PLATE)
-        self.box(TOPMETAL1, x0, bottom - STRIP / 2, x1, bottom + STRIP / 2)
-        self.ring_bottom = bottom - PLATE
+
+        # Substrate tie and the vss port at the left end of the row
+        xt = x0 - PLATE - 3.0
+        self.place(self.ptap, xt - 0.5, bottom - 0.5)
+        self.stack(xt, bottom, 1, 5)
+        self.box(METAL5, xt - 0.31, bottom - 0.31, x0, bottom + 0.31)
+        self.label(5, "vss", xt + 1.0, bottom)
 
     # BOTTOM-PLATE BUSES AND PORTS
     def draw_buses(self):
@@ -273,9 +295,8 @@ class Array:
     # TOP-PLATE RESET SWITCHES
     def draw_reset(self):
         """The two reset PMOS left of the array in one n-well on vref, their drains up to the top buses."""
-        x0 = self.x(-1) - PLATE - 2.0 - 5.12
+        x0 = self.bus_left + 0.5
         y0 = self.y(0) - 3.0
-        self.reset_left = x0 - 3.5
         for index, (net, target, high) in enumerate((("top_p", self.bus_p_y, 6), ("top_n", self.landing_y, 7))):
             xd = x0 + 4.0 * index
             self.place(self.pmos, xd, y0)
@@ -296,17 +317,13 @@ class Array:
         self.box(NWELL, x0 - 0.31, y0 - 2.5, x0 + 5.12, y0 + 2.31)
         self.place(self.ntap, x0 + 1.5, y0 - 2.0)
         self.stack(x0 + 2.0, y0 - 1.5, 1, 2)
-        self.place(self.ptap, x0 - 3.5, y0 - 2.0)
-        self.stack(x0 - 3.0, y0 - 1.5, 1, 5)
 
         # Straps and ports
         edge = self.bus_p_y + 2.0
         self.box(METAL2, x0 - 1.6, y0 + 0.4, x0 + 4.25, y0 + 0.6)
         self.box(METAL2, x0 + 1.9, y0 - 1.5, x0 + 2.1, y0 + 0.6)
         self.box(METAL3, x0 - 0.6, y0 + 2.3, x0 + 4.5, y0 + 2.5)
-        self.box(METAL5, x0 - 3.31, y0 - 1.81, self.x(-1), y0 - 1.19)
-        for net, metal, xp, y_from in (("vss", 2, x0 - 3.0, y0 - 1.5), ("vref", 2, x0 - 1.5, y0 + 0.5),
-                                       ("sample_b", 3, x0 - 0.5, y0 + 2.4)):
+        for net, metal, xp, y_from in (("vref", 2, x0 - 1.5, y0 + 0.5), ("sample_b", 3, x0 - 0.5, y0 + 2.4)):
             self.box(METAL[metal], xp - 0.1, y_from, xp + 0.1, edge)
             self.label(metal, net, xp, edge - 0.2, 0.2)
         self.label(6, "top_p", self.bus_left + 1.0, self.bus_p_y)
@@ -333,6 +350,9 @@ def main():
     layout = Array(weights.unit_counts(text), ports).build()
     os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
     layout.write(args.gds)
+    if args.png:
+        from comparator import snapshot
+        snapshot(args.gds, args.png)
 
 
 if __name__ == "__main__":
