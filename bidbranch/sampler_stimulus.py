@@ -38,7 +38,7 @@ STEPS = 11
 # three mismatch samples a corner). The record's codes are picked for 3.6 ns, the middle of that span,
 # to keep the residue inside the linear range of the preamplifier at every corner. The post prints the
 # delay of each run as held_delay_a_ns and held_delay_b_ns.
-SAMPLING_DELAY = -5.0e-9
+SAMPLING_DELAY = -4.95e-9
 
 # Eleven conversions after the record measure the step weights, one step each. Each one holds its input
 # while the DAC is set to a code A and then to a code B that differs from A in that step and below it,

@@ -178,19 +178,21 @@ def test_redundancy_of_the_architecture_step_set():
 
 
 def test_redundancy_of_the_nominal_weights():
+    # Every capacitor is a whole number of units, so the nominal weights are the example set.
     planned = tester.redundancy(SCALE)
-    assert np.allclose(planned, [35.850, 18.770, 18.178, 9.602, 5.230, 2.989, 2.808, 0.615, 0.500, 0.500], atol=1e-3)
+    assert np.allclose(planned, [32.5, 16.5, 16.5, 8.5, 4.5, 2.5, 2.5, 0.5, 0.5, 0.5], atol=1e-9)
     assert planned[0] == pytest.approx(SCALE[1:11].sum() + 0.5 - SCALE[0])
 
 
 def test_step_below_nominal_by_more_than_its_planned_redundancy_passes():
-    # Step 9 at -0.6 LSB was past the old two-sided limit of 0.5 LSB, but a low step adds to its own
-    # redundancy and takes from step 8's, which keeps 0.015 LSB.
+    # Step 6 at -0.7 LSB is past a two-sided limit of 0.5 LSB, but a low step adds to its own
+    # redundancy and takes from step 5's, which keeps 3.8 LSB. Step 8 keeps the least, 0.5 LSB.
     errors = np.zeros(12)
-    errors[0], errors[8] = 3.0, -0.6
+    errors[0], errors[5] = 3.0, -0.7
     verdict = tester.screen(made_fit(errors_a=errors), NOMINAL)
-    assert verdict.worst == ("A", 8) and verdict.worst_value == pytest.approx(0.015, abs=1e-3)
-    assert verdict.redundancy["A"].value[8] == pytest.approx(1.1)
+    assert verdict.worst == ("A", 8) and verdict.worst_value == pytest.approx(0.5, abs=1e-3)
+    assert verdict.redundancy["A"].value[5] == pytest.approx(3.2)
+    assert verdict.redundancy["A"].value[4] == pytest.approx(3.8)
     assert verdict.redundancy_ok and verdict.passed
 
 
@@ -204,13 +206,13 @@ def test_least_redundancy_found_in_either_branch(worse):
     assert verdict.redundancy_ok
 
 
-@pytest.mark.parametrize("error, passed", [(9.0, True), (10.0, False)])
+@pytest.mark.parametrize("error, passed", [(8.0, True), (9.0, False)])
 def test_gap_on_step_4(error, passed):
-    # Step 4 has 9.6 LSB of redundancy in the nominal weights, more than the 8.5 LSB planned.
+    # Step 4 has 8.5 LSB of redundancy in the nominal weights.
     errors = np.zeros(12)
     errors[3] = error
     verdict = tester.screen(made_fit(errors_b=errors), NOMINAL)
-    assert verdict.redundancy["B"].value[3] == pytest.approx(9.602 - error, abs=1e-3)
+    assert verdict.redundancy["B"].value[3] == pytest.approx(8.5 - error, abs=1e-3)
     assert (verdict.worst == ("B", 4)) is not passed
     assert verdict.redundancy_ok is passed and verdict.passed is passed
 
@@ -524,11 +526,11 @@ def test_step_8_low_past_its_planned_redundancy_passes_on_a_model_part(tmp_path)
     # The old screen failed this part on a step-8 deviation of more than 0.5 LSB.
     result, verdict = screened_model_part(tmp_path, 8, -0.78)
     assert result.weights_a[7] - SCALE[7] < -0.5
-    assert verdict.redundancy["A"].value[6] > 1.5 and verdict.redundancy["A"].value[7] > tester.redundancy(SCALE)[7]
+    assert verdict.redundancy["A"].value[6] > 1.0 and verdict.redundancy["A"].value[7] > tester.redundancy(SCALE)[7]
     assert verdict.passed
 
 
-@pytest.mark.parametrize("step, error", [(2, 24.0), (4, 10.5), (9, 1.0)])
+@pytest.mark.parametrize("step, error", [(2, 21.5), (4, 10.5), (9, 1.0)])
 def test_gap_fails_a_model_part(tmp_path, step, error):
     result, verdict = screened_model_part(tmp_path, step, error)
     assert verdict.worst == ("A", step) and not verdict.redundancy_ok and not verdict.passed
@@ -543,7 +545,7 @@ def test_step_1_planted_40_lsb_high_leaves_a_gap_and_fails(tmp_path):
 
 
 def test_step_1_planted_40_lsb_low_leaves_no_gap_so_passes(tmp_path):
-    # A low step 1 only adds to its own redundancy (35.85 + 40 LSB) and the steps after it are
+    # A low step 1 only adds to its own redundancy (32.5 + 40 LSB) and the steps after it are
     # untouched, so no step is larger than what follows it.
     result, verdict = screened_model_part(tmp_path, 1, -40.0)
     assert -33 < result.weights_a[0] - SCALE[0] < -30
