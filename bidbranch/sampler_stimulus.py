@@ -32,12 +32,13 @@ EDGE_DELAY = 1e-9                 # every edge sits this long after its grid poi
 EDGE = 100e-12
 STEPS = 11
 
-# The source, the switch and the top-plate reset in series with Cs delay the tracked input, so the
-# held value is the input of some time before the sampling edge: 3.6 to 3.8 ns at typical, 4.4 to
-# 4.6 ns at slow and 2.7 to 2.9 ns at fast (sampler runs of a clean-clone .ci/run of commit abadbed,
-# three mismatch samples a corner). The record's codes are picked for 3.6 ns, the middle of that span,
-# to keep the residue inside the linear range of the preamplifier at every corner. The post prints the
-# delay of each run as held_delay_a_ns and held_delay_b_ns.
+# The source, the switch and the top-plate reset in series with Cs and the array's bottom-plate
+# wiring delay the tracked input, so the held value is the input of some time before the sampling
+# edge: 4.98 to 5.09 ns at typical, 5.86 to 5.95 ns at slow and 3.92 to 4.03 ns at fast with the
+# extracted array (signoff sim of the sampler bench on commit bb6da65 and its successor, two mismatch
+# samples a corner). The record's codes are picked for 4.95 ns, the middle of that span, to keep the
+# residue inside the linear range of the preamplifier at every corner. The post prints the delay of
+# each run as held_delay_a_ns and held_delay_b_ns.
 SAMPLING_DELAY = -4.95e-9
 
 # Eleven conversions after the record measure the step weights, one step each. Each one holds its input
