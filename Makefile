@@ -18,7 +18,7 @@ help:
 	@echo "make fit DUMP=path [OUT=path]      LMS fit of one part from a dump of its raw bits; OUT writes the weights"
 	@echo "make screen DUMP=path [OUT=path]   the same fit, then pass or fail against the printed limits; OUT writes the weights"
 	@echo "make model-dump OUT=path [SEED=n] [GAP=step]   dump of a typical model part with planted weight errors; GAP plants a gap on that step of A"
-	@echo "make signoff     whole sign-off runs of signoff/adc.toml and signoff/comparator.toml, then the pending list"
+	@echo "make signoff     whole sign-off runs of signoff/adc.toml, signoff/comparator.toml and signoff/cdac.toml, then the pending list"
 	@echo "make test        set-up, build, unit tests and sign-off, as CI runs them"
 	@echo "make flow        stock OpenROAD flow of the controller to a routed layout, with its slack and route violations"
 	@echo "make dc-mismatch dc bench with 5 mismatch samples at typ, slow and fast (outside CI)"
@@ -54,13 +54,15 @@ include mk/layout.mk
 include mk/flow.mk
 
 # SIGN-OFF
-# The drawn comparator's configuration is short, so it runs on two cores beside the converter's and
-# its report is printed after it.
+# The drawn blocks' configurations are short, so they run on two cores each beside the converter's
+# and their reports are printed after it.
 SIGNOFF_RUNS = status=0; \
 	$(SIGNOFF) run -j 2 signoff/comparator.toml > build/signoff_comparator.log 2>&1 & comparator=$$!; \
+	$(SIGNOFF) run -j 2 signoff/cdac.toml > build/signoff_cdac.log 2>&1 & cdac=$$!; \
 	$(SIGNOFF) run -j $(JOBS) signoff/adc.toml || status=1; \
 	wait $$comparator || status=1; \
-	cat build/signoff_comparator.log
+	wait $$cdac || status=1; \
+	cat build/signoff_comparator.log build/signoff_cdac.log
 
 PENDING_LIST = echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 

@@ -235,7 +235,8 @@ class Array:
         x0, x1 = self.x(-1), self.x(self.columns)
         for column in range(-1, self.columns + 1):
             self.unit_at(self.x(column), bottom)
-            self.square(CUT[5], self.x(column) + PITCH_X / 2, bottom, CUT_SIZE[5])
+            if column < self.columns:
+                self.square(CUT[5], self.x(column) + PITCH_X / 2, bottom, CUT_SIZE[5])
         self.box(METAL5, x0 - PLATE, bottom - PLATE, x1 + PLATE, bottom + PLATE)
         self.box(TOPMETAL1, x0 - STRIP / 2, bottom - STRIP / 2, x1 + STRIP / 2, bottom + STRIP / 2)
         self.ring_bottom = bottom - PLATE
