@@ -37,6 +37,26 @@ def read_wrdata(path, columns):
     return data
 
 
+def read_nodes(path, rows=2):
+    """{vector name: array} of a wrdata file written with wr_vecnames and wr_singlescale, of at least rows rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: the deck wrote no data")
+    lines = path.read_text().split("\n")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name).lower() for name in lines[0].split()]
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} can't be read: {error}") from None
+    if len(names) < 2 or table.shape[1] != len(names) or not np.isfinite(table).all():
+        raise BenchError(f"{path} has {table.shape[1] if table.size else 0} columns for {len(names)} names")
+    if table.shape[0] < rows:
+        raise BenchError(f"{path} has {table.shape[0]} rows, fewer than {rows}")
+    if len(set(names)) != len(names):
+        raise BenchError(f"{path} names a vector twice, as a complex vector does")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
 def crossings(time, wave, level, rising=True):
     """Times at which the wave crosses the level, interpolated."""
     above = wave > level

@@ -1,11 +1,10 @@
 """Largest terminal-pair voltage of the sampler's devices, from the run of benches/stress.sp."""
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .measure import BenchError, main_guard, report, run_folder
+from .measure import BenchError, main_guard, read_nodes, report, run_folder
 
 DATA = "stress_nodes.txt"
 INSTANCES = {"xsp": {"vin": "vinp", "vs": "xcore.vs_p"}, "xsn": {"vin": "vinn", "vs": "xcore.vs_n"}}
@@ -32,22 +31,6 @@ def devices(netlist):
     if not found:
         raise BenchError("the sampler subcircuit holds no MOS device")
     return found
-
-
-def read_nodes(path):
-    """{vector name: array} of a wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing: the deck wrote no data")
-    lines = path.read_text().split("\n")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name).lower() for name in lines[0].split()]
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} can't be read: {error}") from None
-    if len(names) < 2 or table.shape[1] != len(names) or table.shape[0] < 2 or not np.isfinite(table).all():
-        raise BenchError(f"{path} has {table.shape[1] if table.size else 0} columns for {len(names)} names")
-    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def node_voltage(nodes, instance, net):
