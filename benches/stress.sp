@@ -5,7 +5,7 @@ sampler device stress with a 110% input through two conversions and three tracki
 * every terminal pair of every sampler device from the saved nodes.
 
 .param tc=62.5n edge=100p
-.param track1=100n sample1=287.5n sample2=1287.5n
+.param hold0=50n track1=100n sample1=287.5n sample2=1287.5n
 .param vhigh={vref/2+0.55*vref} vlow={vref/2-0.55*vref}
 
 vdd vdd 0 {vdd}
@@ -19,7 +19,9 @@ rsrcp srcp vinp 100
 rsrcn srcn vinn 100
 
 * SAMPLE, CLOCK AND ENABLE
-vsample sample_src 0 pwl(0 0 {track1} 0 {track1+edge} {vdd} {sample1} {vdd} {sample1+edge} 0
+* The run starts tracking, so the top plates sit on VREF at the operating point. From a start in hold
+* the floating tops of the extracted array left the operating point unsolved at slow.
+vsample sample_src 0 pwl(0 {vdd} {hold0} {vdd} {hold0+edge} 0 {track1} 0 {track1+edge} {vdd} {sample1} {vdd} {sample1+edge} 0
 + {sample1+13*tc} 0 {sample1+13*tc+edge} {vdd} {sample2} {vdd} {sample2+edge} 0
 + {sample2+13*tc} 0 {sample2+13*tc+edge} {vdd})
 xbsample sample sample_src vdd 0 sg13g2_buf_2

@@ -52,9 +52,13 @@ def read_nodes(path, rows=2):
         raise BenchError(f"{path} has {table.shape[1] if table.size else 0} columns for {len(names)} names")
     if table.shape[0] < rows:
         raise BenchError(f"{path} has {table.shape[0]} rows, fewer than {rows}")
-    if len(set(names)) != len(names):
-        raise BenchError(f"{path} names a vector twice, as a complex vector does")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    # The scale comes again among the vectors of `wrdata all`; a complex vector's two columns differ.
+    found = {}
+    for index, name in enumerate(names):
+        if name in found and not np.array_equal(found[name], table[:, index]):
+            raise BenchError(f"{path} names {name} twice with different values, as a complex vector does")
+        found[name] = table[:, index]
+    return found
 
 
 def crossings(time, wave, level, rising=True):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bidbranch import stress_post
+from bidbranch import measure, stress_post
 from bidbranch.measure import BenchError
 
 NETLIST = """* cells
@@ -99,3 +99,17 @@ def test_data_file_round_trip_and_garbled_file(tmp_path):
         stress_post.read_nodes(path)
     with pytest.raises(BenchError, match="missing"):
         stress_post.read_nodes(tmp_path / "absent.txt")
+
+
+def test_the_scale_named_again_is_read_once(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(" time sample time vdd\n0 0 0 1.2\n1e-9 1 1e-9 1.2\n")
+    nodes = measure.read_nodes(path)
+    assert sorted(nodes) == ["sample", "time", "vdd"]
+
+
+def test_a_name_twice_with_different_values_fails(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(" frequency top_p top_p\n1e6 0.1 0.2\n1e6 0.1 0.2\n")
+    with pytest.raises(BenchError, match="twice"):
+        measure.read_nodes(path)
