@@ -397,6 +397,104 @@ Failures met while the layout was brought up:
   at fast (``signoff sim signoff/adc.toml comparator_noise --corner fast``), against the 250 uV of
   the stretch row.
 
+CDAC array
+----------
+
+Each branch's array is drawn by ``layout/cdac.py``, a klayout.db script that places the kit's
+``cmim`` PCell as a 1.15 um square unit (2.17 fF at typ) and writes ``build/layout/cdac.gds`` from
+``make build``. The schematic ``cells/cdac.spice`` builds every capacitor from binary groups of that
+unit (``cdac_u1`` to ``cdac_u256``), never with ``m``, so every unit keeps its own mismatch draw in
+simulation. The script reads the unit count of every bottom net from those groups through
+``bidbranch/weights.py``, which also writes the nominal weights (272, 144, 72, 40, 22, 12, 6, 4, 2,
+1, 1 and delta 32 LSB). A change of a group line therefore changes the schematic, the nominal
+weights and the drawn array together.
+
+- **Grid.** 48 columns of 46 units at a pitch of 3.42 um by 2.60 um, 2,208 units, with a dummy row
+  above and below and a dummy column at each side (192 dummies). The array with its buses and the
+  two reset switches is 180 um by 154 um.
+- **Placement.** Every unit has a partner of the same capacitor at the point mirrored about the array
+  centre, so every capacitor's centroid is the centre and a linear gradient leaves every ratio alone.
+  Capacitors of more than 12 units fill whole columns from the outside in (Cs first), the smaller
+  ones the two centre rows. Odd units go in couples, one unit and its mirror image, such as the
+  single units of steps 10 and 11.
+- **Sides.** The columns run P, then pairs N N, P P and so on to the centre, mirrored about it. P and
+  N share every part of the array, and every column strip but the outermost has one neighbour of
+  each side, so every unit sees the same coupling to both top plates.
+- **Top plates.** A TopMetal1 strip over each column joins the units' top plates. The P strips end in
+  a TopMetal1 bus above the array (``top_p``), the N strips in TopVia2 landings under a TopMetal2
+  bus (``top_n``).
+- **Bottom plates.** Each unit's plate drops through a Via4 and Via3 island to one of six Metal3
+  tracks under its column, one track for each net in the column. The tracks run down to Metal2
+  buses below the array, and each bus ends in a Metal3 port at the bottom edge in the schematic's
+  port order. Grounded Metal4 strips lie under every gap between plate rows, so no top-plate strip
+  sees a track.
+- **Dummies.** The dummy row above the array belongs to each column's strip, both plates on it. The
+  dummy column at the left carries ``top_p`` and the one at the right ``top_n``, both plates on each,
+  and the dummy row below is on VSS with the substrate tie and the ``vss`` port at its left end.
+  LVS drops every dummy, because both its plates are on one net.
+- **Reset switches.** The two PMOS of the top-plate reset sit left of the array in one n-well on
+  ``vref``, and their drains rise to the two top buses.
+
+The configuration ``signoff/cdac.toml`` signs the array off on its own: DRC, LVS, extraction and the
+bench ``benches/cdac_delta.sp``, which samples plus and minus full scale through the real sampler,
+then switches the delta plates and both moves of every step through their real drivers, and scales
+each top-plate step by the measured full-scale step (1024 LSB). ``signoff/adc.toml`` lists the array
+with its layout, so every converter bench simulates its extraction.
+
+On this machine Magic extracts the array in 2 s, LVS takes 2 s and the kit's DRC deck 10 s, and the
+whole configuration runs in 82 s on two cores (``signoff run -j 2 signoff/cdac.toml`` on commit
+``a6d59b5``). Its rows on the extracted array, from that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ, slow, fast (worst)
+   * - ``cdac_delta_drawn``
+     - 30 to 34 LSB
+     - 32.10 LSB
+   * - ``cdac_step_error``, worst step error over its redundancy
+     - at most 1
+     - 0.0075 (step 1 +0.11 LSB, step 2 +0.11 LSB)
+   * - ``cdac_top_parasitic``, load of a top plate beyond its capacitors
+     - at most 400 fF
+     - 331 fF
+
+The 331 fF are mostly the 258 fF between the two top buses and strips, which the extraction gives
+as a capacitor from ``top_p`` to ``top_n``, and 75 to 77 fF from each top plate to VSS. The bottom
+plate of Cs carries 256 fF to VSS and 115 fF to the other side's Cs, from its tracks, buses and the
+Metal4 strips.
+
+Failures on the way. The figures of the first three come from scratch extractions
+(``signoff run --only drc,lvs,pex`` on a scratch configuration of the array) and a scratch script,
+not kept, that solved both floating top plates of each extracted netlist for every step:
+
+- **P and N columns alternating one by one.** Every TopMetal1 strip faced two strips of the other
+  top plate over 1.78 um for the whole column, and the extraction gave 461 fF between ``top_p`` and
+  ``top_n``. Groups of four columns of one side brought it to 126 fF, but the units at the edge of a
+  group saw more of the other top plate than those inside, and step 2 came out 0.76 LSB and step 5
+  0.64 LSB over nominal. The final order in pairs gives every unit the same neighbours at 258 fF.
+- **Tracks seen through the row gaps.** With the tracks on Metal4 just under the plates, each strip
+  saw every track that passed under a 0.25 um gap between plates. A capacitor in the centre rows,
+  whose track runs half the column, had 0.275 fF of extra top-plate coupling a unit against 0.205 fF
+  for Cs, and step 5 read 0.34 LSB high, 1.27 LSB summed over the steps. Metal5 shields in the gaps
+  made it worse, because the openings on either side of a shield add up to more than one gap. The
+  tracks moved to Metal3 under grounded Metal4 strips, and every step is now within 0.13 LSB.
+- **One top plate with both outer edges.** Point symmetry makes the two outer columns the same side.
+  With the dummy columns on VSS, ``top_p`` had 84 fF to VSS and ``top_n`` 62 fF, so Cs/Ct differed by
+  0.8% between the sides and the 0.5 V input common mode turned into an offset of about 2 LSB. The
+  dc bench read a 3.1 LSB error at typ, over its 3 LSB limit. The dummy columns now carry one top
+  plate each, the loads to VSS are 77 and 75 fF, and the common mode gives -0.32 LSB at the array.
+  The dc bench reads 1.1 LSB at typ.
+- **Held delay.** The bottom-plate wiring of Cs slows the tracking, and the held value became the
+  input of 5.0 ns before the sampling edge at typ (3.6 ns with the schematic array). The SFDR
+  stimulus first missed by more than the 3 LSB guard, and its codes are now picked for 4.95 ns.
+- **Operating point of the stress bench.** Started in hold, the extracted array's floating top plates
+  left the operating point unsolved at slow ("timestep too small" before the first time point). The
+  bench now starts tracking, so the tops sit on VREF, and holds at 50 ns before its first measured
+  tracking start.
+
 Sampler
 -------
 

@@ -550,12 +550,12 @@ README, ``make help``, one bench, the tester on good and bad files, ``make plots
      - ``make help``
      - yes
 
-Device stress of the plan beyond the specification
---------------------------------------------------
+Rows of the plan beyond the specification
+-----------------------------------------
 
-Two rows of the review of the plan beyond the specification bear on the device-stress work, which is
-built. The other rows belong to the CDAC array, the power-down and the drawn core, which are later
-work.
+These rows of the review of the plan beyond the specification bear on the device-stress work and
+the CDAC array, which are built. P3 to P6 and P8 belong to the power-down, the triggered mode and
+the behavioural view, and P4 to the drawn core, which are later work.
 
 .. list-table::
    :header-rows: 1
@@ -567,6 +567,16 @@ work.
      - fix
      - covered by
      - exists
+   * - P1
+     - serious
+     - A capacitor written as one unit with ``m`` shares one mismatch draw, so a 512-unit Cs would be
+       23 times too well matched in simulation and the sfdr and delta_step rows would fail.
+     - Every capacitor of ``cells/cdac.spice`` is built from binary groups of one unit, never ``m``.
+       ``bidbranch/weights.py`` refuses any capacitor that is not one unit or a group of units, and
+       counts units for the nominal weights, the model and the layout script.
+     - unit tests in ``tests/test_reconstruct.py``; ``sfdr`` and ``delta_step`` with mismatch samples
+       on the extracted array in CI
+     - yes
    * - P2
      - serious
      - A thick-oxide cascode would not help, because its drain-to-bulk and source-to-bulk limits are
@@ -584,4 +594,18 @@ work.
      - The stress bench runs three tracking starts with a 110% input.
      - ``sampler_stress``: the switch's gate-to-source and gate-to-drain at most 1.22 V, its boosted
        gate at most 2.21 V
+     - yes
+   * - P9
+     - minor
+     - The planted ``cdac_step2_plate_oversized`` edited a size in the schematic, which nothing
+       simulates once the array has its layout key.
+     - The fault now changes a unit group of step 2 in ``cells/cdac.spice``, which the layout script
+       places from, and its build remakes the array's GDS.
+     - fault ``cdac_step2_plate_oversized`` of ``signoff/adc.toml``, aimed at ``sndr_calibrated``
+     - yes
+   * - P10
+     - minor
+     - The plan's CI estimate was stale, and the array adds two extractions.
+     - The CI wall time is recorded for each landing on one machine, in the README.
+     - README, section CI
      - yes
