@@ -79,31 +79,29 @@ itop_n 0 top_n dc 0 ac 0
 .control
 op
 
-* TOTAL ON EACH TOP
-alter itop_p acmag = 1
-ac lin 1 1meg 1meg
-let total = 1/(2*pi*1e6*mag(v(top_p)))
-echo "total top_p = $&total" >> model_capacitance.txt
-alter itop_p acmag = 0
-alter itop_n acmag = 1
-ac lin 1 1meg 1meg
-let total = 1/(2*pi*1e6*mag(v(top_n)))
-echo "total top_n = $&total" >> model_capacitance.txt
-alter itop_n acmag = 0
-
-* SHARE OF EACH PLATE
-foreach plate vs_p p_h1 p_l1 p_h2 p_l2 p_h3 p_l3 p_h4 p_l4 p_h5 p_l5 p_h6 p_l6 p_h7 p_l7 p_h8 p_l8 p_h9 p_l9 p_h10 p_h11 p_dh
-  alter v$plate acmag = 1
+* BOTH TOPS FOR A CURRENT INTO EACH
+* The four responses are the 2x2 impedance of the tops, which holds their capacitances to ground and to
+* each other.
+foreach top top_p top_n
+  alter i$top acmag = 1
   ac lin 1 1meg 1meg
-  let share = mag(v(top_p))
-  echo "share $plate = $&share" >> model_capacitance.txt
-  alter v$plate acmag = 0
+  let re_p = real(v(top_p))
+  let im_p = imag(v(top_p))
+  let re_n = real(v(top_n))
+  let im_n = imag(v(top_n))
+  echo "inject $top = $&re_p $&im_p $&re_n $&im_n" >> model_capacitance.txt
+  alter i$top acmag = 0
 end
-foreach plate vs_n n_h1 n_l1 n_h2 n_l2 n_h3 n_l3 n_h4 n_l4 n_h5 n_l5 n_h6 n_l6 n_h7 n_l7 n_h8 n_l8 n_h9 n_l9 n_h10 n_h11 n_dl
+
+* BOTH TOPS FOR EACH PLATE
+foreach plate vs_p p_h1 p_l1 p_h2 p_l2 p_h3 p_l3 p_h4 p_l4 p_h5 p_l5 p_h6 p_l6 p_h7 p_l7 p_h8 p_l8 p_h9 p_l9 p_h10 p_h11 p_dh vs_n n_h1 n_l1 n_h2 n_l2 n_h3 n_l3 n_h4 n_l4 n_h5 n_l5 n_h6 n_l6 n_h7 n_l7 n_h8 n_l8 n_h9 n_l9 n_h10 n_h11 n_dl
   alter v$plate acmag = 1
   ac lin 1 1meg 1meg
-  let share = mag(v(top_n))
-  echo "share $plate = $&share" >> model_capacitance.txt
+  let re_p = real(v(top_p))
+  let im_p = imag(v(top_p))
+  let re_n = real(v(top_n))
+  let im_n = imag(v(top_n))
+  echo "plate $plate = $&re_p $&im_p $&re_n $&im_n" >> model_capacitance.txt
   alter v$plate acmag = 0
 end
 .endc

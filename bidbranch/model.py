@@ -2,7 +2,8 @@
 ADCs" (Sections II and III), with its settling term (Section IV, eq. 17).
 
 Voltages are those at the comparator inputs. Every figure is turned into LSB of the input by one
-nominal gain, Cs/Ct times VREF/512, so a weight in LSB is the input step that a DAC step matches.
+nominal gain, that of the input to the comparator (Cs/Ct of uncoupled tops) times VREF/512, so a weight
+in LSB is the input step that a DAC step matches.
 """
 import dataclasses
 import json
@@ -39,7 +40,9 @@ BRANCH_SKEW = 185e-12
 @dataclasses.dataclass
 class Parameters:
     """Block figures at one corner. capacitors maps a bottom-plate net (vs_p, p_h1, ...) to its nominal
-    capacitance in F and its number of units; parasitic is what else loads each top plate."""
+    capacitance to its own side's top in F and its number of units, and cross maps it to its
+    capacitance to the other side's top. coupling is the capacitance between the two tops, and
+    parasitic is what else loads each top to ground."""
     capacitors: dict
     parasitic_p: float
     parasitic_n: float
@@ -49,6 +52,8 @@ class Parameters:
     vref: float = 1.0
     temperature: float = 27.0
     skew: float = BRANCH_SKEW
+    cross: dict = dataclasses.field(default_factory=dict)
+    coupling: float = 0.0
 
     @classmethod
     def typical(cls):
@@ -56,7 +61,8 @@ class Parameters:
         with the kit's typical unit, and round figures for the rest. The noise and offset are those of the
         comparator benches at typ. The parasitic (50 fF of wiring and the 106 fF input of the first
         comparator) and the time constant (the plan's 0.3 ns) are older estimates; the model bench
-        measures 0.38 pF and 85 ps at typ."""
+        measures 0.38 pF and 85 ps at typ. The tops of this part do not couple, neither to each other nor
+        to the other side's plates, so its weights are exactly the nominal ones."""
         unit = weights.unit_capacitance()
         counts = weights.unit_counts(weights.NETLIST.read_text())
         capacitors = {net: (unit * units, units) for net, units in counts.items()}
@@ -72,12 +78,15 @@ class Parameters:
         return cls(**data)
 
     def top_capacitance(self, side):
+        """Everything from one top to ground: its own plates, the other side's plates and the parasitic."""
         own = sum(value for net, (value, _) in self.capacitors.items() if side_of(net) == side)
-        return own + (self.parasitic_p if side == "p" else self.parasitic_n)
+        other = sum(value for net, value in self.cross.items() if side_of(net) != side)
+        return own + other + (self.parasitic_p if side == "p" else self.parasitic_n)
 
     def input_gain(self):
-        """Nominal Cs/Ct, the mean of the two sides."""
-        return (self.capacitors["vs_p"][0] / self.top_capacitance("p") + self.capacitors["vs_n"][0] / self.top_capacitance("n")) / 2
+        """Nominal gain from the differential input to the comparator, Cs/Ct when the tops do not couple."""
+        nominal = {net: value for net, (value, _) in self.capacitors.items()}
+        return _branch(self, nominal, {net: self.cross.get(net, 0.0) for net in nominal}, False)["gain"]
 
     def lsb_volts(self):
         """One LSB of the input, seen at the comparator."""
@@ -98,7 +107,7 @@ class Parts:
     delta: np.ndarray             # A only
     gain_a: np.ndarray            # input gain against the nominal one
     gain_b: np.ndarray
-    shift_a: np.ndarray           # input common mode through unequal sides, plus the comparator offset
+    shift_a: np.ndarray           # input common mode through the coupled tops, plus the comparator offset
     shift_b: np.ndarray
     sampling_noise_a: np.ndarray  # kT/C of the top-plate reset, rms
     sampling_noise_b: np.ndarray
@@ -127,26 +136,54 @@ def settled_share(tau):
     return share
 
 
-def _branch(parameters, capacitors, delta_switched):
-    """Step weights, step constants and delta of one branch in volts at the comparator, its input gain
-    and its top-plate totals, from its drawn capacitors (dict of net: parts array)."""
+def _branch(parameters, capacitors, cross, delta_switched):
+    """Step weights, step constants and delta of one branch, its input gain, the shift that the input
+    common mode leaves and the rms of the top-plate reset noise, all in volts at the comparator, from
+    its drawn capacitors (dicts of net: parts array, to its own top and to the other one).
+
+    Both tops float in conversion and couple to each other, so a bottom plate that rises by 1 V moves
+    them together by the charge balance
+        (Ct_p + Cx) dv_p - Cx dv_n = c_p
+        -Cx dv_p + (Ct_n + Cx) dv_n = c_n
+    with Ct everything from a top to ground, Cx the coupling and c the plate's capacitance to each
+    top. The comparator sees dv_n - dv_p.
+    """
     total = {side: sum(value for net, value in capacitors.items() if side_of(net) == side)
+             + sum(value for net, value in cross.items() if side_of(net) != side)
              + (parameters.parasitic_p if side == "p" else parameters.parasitic_n) for side in "pn"}
+    coupling = parameters.coupling
+    determinant = (total["p"] + coupling) * (total["n"] + coupling) - coupling ** 2
     vref = parameters.vref
 
-    def plate(net, side):
-        return capacitors[net] / total[side] if net in capacitors else 0.0
+    def difference(charge_p, charge_n):
+        rise_p = ((total["n"] + coupling) * charge_p + coupling * charge_n) / determinant
+        rise_n = (coupling * charge_p + (total["p"] + coupling) * charge_n) / determinant
+        return rise_n - rise_p
 
+    def rise(net):
+        if net not in capacitors:
+            return 0.0
+        own, other = capacitors[net], cross.get(net, 0.0)
+        return difference(own, other) if side_of(net) == "p" else difference(other, own)
+
+    # STEPS
     weights_v, constants_v = [], []
     for step in range(1, STEPS + 1):
-        # after a 1 the P_L and N_H plates move, after a 0 the P_H and N_L plates
-        up = plate(f"p_l{step}", "p") + plate(f"n_h{step}", "n")
-        down = plate(f"p_h{step}", "p") + plate(f"n_l{step}", "n")
+        # after a 1 the P_L plates rise and the N_H plates fall, after a 0 the P_H plates fall and the N_L plates rise
+        up = rise(f"n_h{step}") - rise(f"p_l{step}")
+        down = rise(f"n_l{step}") - rise(f"p_h{step}")
         weights_v.append(vref * (up + down) / 2)
         constants_v.append(vref * (up - down) / 2)
-    gain_p, gain_n = plate("vs_p", "p"), plate("vs_n", "n")
-    delta_v = vref * (plate("p_dh", "p") + plate("n_dl", "n")) if delta_switched else 0.0 * gain_p
-    return np.stack(weights_v, axis=1), np.stack(constants_v, axis=1), delta_v, (gain_p + gain_n) / 2, total
+
+    # SAMPLED INPUT
+    # The Cs plates fall from VINP and VINN to ground.
+    gain = (rise("vs_n") - rise("vs_p")) / 2
+    common = -(rise("vs_p") + rise("vs_n")) * COMMON_MODE * vref
+    delta_v = vref * (rise("n_dl") - rise("p_dh")) if delta_switched else 0.0 * gain
+    # reset noise, kT over the capacitance that the difference of the tops sees
+    sampling = np.sqrt(BOLTZMANN * (parameters.temperature + 273.15) * difference(-1.0, 1.0))
+    return dict(weights=np.stack(weights_v, axis=-1), constants=np.stack(constants_v, axis=-1), delta=delta_v,
+                gain=gain, common=common, sampling=sampling)
 
 
 def draw(parameters, parts, seed, weight_errors_a=None, weight_errors_b=None, mismatch=True):
@@ -157,16 +194,16 @@ def draw(parameters, parts, seed, weight_errors_a=None, weight_errors_b=None, mi
     gain = parameters.input_gain()
     found = []
     for branch in "ab":
-        capacitors = {}
+        capacitors, cross = {}, {}
         for net, (value, units) in parameters.capacitors.items():
             spread = UNIT_MISMATCH / math.sqrt(units) if mismatch else 0.0
-            capacitors[net] = value * (1 + spread * rng.standard_normal(parts))
-        weights_v, constants_v, delta_v, branch_gain, total = _branch(parameters, capacitors, branch == "a")
-        common = (capacitors["vs_p"] / total["p"] - capacitors["vs_n"] / total["n"]) * COMMON_MODE * parameters.vref
+            scale = 1 + spread * rng.standard_normal(parts)
+            capacitors[net] = value * scale
+            cross[net] = parameters.cross.get(net, 0.0) * scale
+        solved = _branch(parameters, capacitors, cross, branch == "a")
         offset = parameters.offset_sigma_v * rng.standard_normal(parts) if mismatch else np.zeros(parts)
-        sampling = np.sqrt(2 * BOLTZMANN * (parameters.temperature + 273.15) / ((total["p"] + total["n"]) / 2))
-        found.append(dict(weights=weights_v / lsb, constant=constants_v / lsb, delta=delta_v / lsb,
-                          gain=branch_gain / gain, shift=(common + offset) / lsb, sampling=sampling / lsb))
+        found.append(dict(weights=solved["weights"] / lsb, constant=solved["constants"] / lsb, delta=solved["delta"] / lsb,
+                          gain=solved["gain"] / gain, shift=(solved["common"] + offset) / lsb, sampling=solved["sampling"] / lsb))
     a, b = found
     for planted, branch in ((weight_errors_a, a), (weight_errors_b, b)):
         if planted is not None:

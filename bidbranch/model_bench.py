@@ -1,4 +1,5 @@
 """The model bench: block simulations at the corner, then calibration of 100 mismatch draws on a sine."""
+import math
 import re
 import sys
 from pathlib import Path
@@ -19,6 +20,9 @@ STRETCH = 50_000
 OFFSET_COPIES = 16
 MISMATCH_LIBRARIES = re.compile(r"(?im)^(\.lib\s+\S+\s+)((?:mos|res|cap)_[a-z]+)\s*$")
 NUMBER = r"([-+0-9.eE]+)"
+DECIMAL = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d{1,3})?)"
+RESPONSE = re.compile(rf"(inject|plate) (\w+) = {DECIMAL} {DECIMAL} {DECIMAL} {DECIMAL}")
+FREQUENCY = 1e6                   # of the .ac runs in model_capacitance.sp
 
 
 # BLOCK SIMULATIONS
@@ -46,21 +50,62 @@ def figures(log, pattern, what):
     return found
 
 
+def responses(log):
+    """{(inject or plate, name): complex v(top_p) and v(top_n)} from the .ac run of both tops. Every line
+    must be one response, written once."""
+    found = {}
+    for line in log.splitlines():
+        if not line.strip():
+            continue
+        match = RESPONSE.fullmatch(line.strip())
+        if not match:
+            raise BenchError(f"the capacitance run wrote {line.strip()!r}, not the response of both tops")
+        if (match[1], match[2]) in found:
+            raise BenchError(f"the capacitance run wrote {match[1]} {match[2]} twice")
+        real_p, imaginary_p, real_n, imaginary_n = (float(text) for text in match.groups()[2:])
+        found[match[1], match[2]] = np.array([complex(real_p, imaginary_p), complex(real_n, imaginary_n)])
+    return found
+
+
 def capacitances(log, netlist_text):
-    """{bottom net: (F, units)} and the parasitic capacitance of each top, from the .ac shares."""
-    totals = {side: float(value) for side, value in figures(log, rf"^total top_([pn]) = {NUMBER}\s*$", "capacitance")}
-    shares = {net: float(value) for net, value in figures(log, rf"^share (\w+) = {NUMBER}\s*$", "capacitance")}
+    """Model parameters of the two-top network from the .ac responses of both tops: each bottom net's
+    capacitance to its own top (with its units) and to the other top, each top's parasitic to ground
+    and the coupling between the tops."""
+    found = responses(log)
     units = weights.unit_counts(netlist_text)
-    if set(totals) != {"p", "n"} or set(shares) != set(units):
-        raise BenchError(f"the capacitance run measured tops {sorted(totals)} and plates {sorted(shares)}, "
+    tops = sorted(name for kind, name in found if kind == "inject")
+    plates = {name for kind, name in found if kind == "plate"}
+    if tops != ["top_n", "top_p"] or plates != set(units):
+        raise BenchError(f"the capacitance run drove tops {tops} and plates {sorted(plates)}, "
                          f"not both tops and the {len(units)} plates of the cdac cell")
-    found = {net: (shares[net] * totals[model.side_of(net)], units[net]) for net in units}
-    parasitic = {side: totals[side] - sum(value for net, (value, _) in found.items() if model.side_of(net) == side)
-                 for side in "pn"}
-    if min(value for value, _ in found.values()) <= 0 or min(parasitic.values()) <= 0:
-        raise BenchError(f"a capacitance came out zero or negative: plates {min(v for v, _ in found.values()):.3g} F, "
+
+    # TOPS
+    # The inverse of the 2x2 impedance is Y = G + jwC. A row sum of C is that top's capacitance to
+    # ground, and the terms off its diagonal are minus the coupling.
+    omega = 2 * math.pi * FREQUENCY
+    impedance = np.column_stack([found["inject", "top_p"], found["inject", "top_n"]])
+    capacitance = np.linalg.inv(impedance) / (1j * omega)
+    coupling = -(capacitance[0, 1] + capacitance[1, 0]).real / 2
+    total = {"p": capacitance[0, 0].real - coupling, "n": capacitance[1, 1].real - coupling}
+
+    # PLATES
+    # A plate driven by 1 V injects jw times its capacitances into the floating tops, so Y v / jw is its
+    # capacitance to top_p and to top_n.
+    capacitors, cross = {}, {}
+    for net in units:
+        to_p, to_n = (capacitance @ found["plate", net]).real
+        own, other = (to_p, to_n) if model.side_of(net) == "p" else (to_n, to_p)
+        capacitors[net], cross[net] = (float(own), units[net]), float(other)
+    parasitic = {side: total[side] - sum(value for net, (value, _) in capacitors.items() if model.side_of(net) == side)
+                 - sum(value for net, value in cross.items() if model.side_of(net) != side) for side in "pn"}
+
+    if min(value for value, _ in capacitors.values()) <= 0 or min(parasitic.values()) <= 0:
+        raise BenchError(f"a capacitance came out zero or negative: plates {min(v for v, _ in capacitors.values()):.3g} F, "
                          f"parasitic {parasitic}")
-    return found, parasitic
+    if wrong := sorted(net for net, value in cross.items() if abs(value) >= capacitors[net][0]):
+        raise BenchError(f"{', '.join(wrong)} couple more to the other side's top than to their own")
+    return dict(capacitors=capacitors, cross=cross, parasitic_p=float(parasitic["p"]), parasitic_n=float(parasitic["n"]),
+                coupling=float(coupling))
 
 
 def settling(log):
@@ -135,14 +180,14 @@ def block_parameters(folder, full=True):
         values["SIGNOFF_HEADER"] = str(deck_header(folder))
     netlist_text = Path(values["SIGNOFF_NETLIST"]).read_text()
     started = monotonic()
-    capacitors, parasitic = capacitances(run_deck("model_capacitance.sp", folder, values, env), netlist_text)
+    network = capacitances(run_deck("model_capacitance.sp", folder, values, env), netlist_text)
     tau = settling(run_deck("model_settling.sp", folder, values, env))
     noise_v, sigma = 0.0, 0.0
     if full:
         noise_v = noise(run_deck("comparator_noise.sp", folder, values, env, deck_with_models("comparator_noise.sp"), results=False))
         (folder / "header_mismatch.spice").write_text(mismatch_header(values["SIGNOFF_HEADER"]))
         sigma, _ = offset_sigma(run_deck("model_offset.sp", folder, {**values, "SIGNOFF_HEADER": str(folder / "header_mismatch.spice")}, env))
-    parameters = model.Parameters(capacitors, parasitic["p"], parasitic["n"], tau, noise_v, sigma,
+    parameters = model.Parameters(**network, tau=tau, noise_v=noise_v, offset_sigma_v=sigma,
                                   vref=corner_value("VREF"), temperature=corner_value("TEMP"))
     return parameters, monotonic() - started
 
@@ -157,8 +202,10 @@ def sndr_figures(results):
 
 def describe(parameters):
     total_p, total_n = parameters.top_capacitance("p"), parameters.top_capacitance("n")
+    cross_p, cross_n = parameters.cross.get("vs_p", 0.0), parameters.cross.get("vs_n", 0.0)
     return (f"Ct {total_p * 1e12:.3f} / {total_n * 1e12:.3f} pF (parasitic {parameters.parasitic_p * 1e15:.1f} / "
-            f"{parameters.parasitic_n * 1e15:.1f} fF), Cs/Ct {parameters.input_gain():.4f}, "
+            f"{parameters.parasitic_n * 1e15:.1f} fF), top to top {parameters.coupling * 1e15:.1f} fF, Cs to the other "
+            f"top {cross_p * 1e15:.2f} / {cross_n * 1e15:.2f} fF, input gain {parameters.input_gain():.4f}, "
             f"tau of step 1 {parameters.tau * 1e12:.0f} ps")
 
 

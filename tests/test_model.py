@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 
 import numpy as np
@@ -53,6 +54,13 @@ def test_typical_part_without_mismatch_has_the_nominal_weights():
 
 def test_parameters_are_saved_and_read_back(tmp_path):
     TYPICAL.save(tmp_path / "parameters.json")
+    assert model.Parameters.load(tmp_path / "parameters.json") == TYPICAL
+
+
+def test_parameters_saved_before_the_coupling_read_back_uncoupled(tmp_path):
+    data = dataclasses.asdict(TYPICAL)
+    del data["cross"], data["coupling"]
+    (tmp_path / "parameters.json").write_text(json.dumps(data))
     assert model.Parameters.load(tmp_path / "parameters.json") == TYPICAL
 
 
@@ -118,6 +126,89 @@ def test_slow_settling_moves_the_codes():
     bits_quick = model.convert(quick, levels, seed=1, noise=False)[1][0]
     bits_slow = model.convert(slow, levels, seed=1, noise=False)[1][0]
     assert not np.array_equal(bits_quick, bits_slow)
+
+
+# COUPLED TOPS
+def coupled(parasitic_n=0.16e-12, coupling=258e-15):
+    """The typical part with couplings like the drawn array's: about 0.01 fF a unit from every plate to the
+    other side's top, 11 and 5.5 fF from the Cs plates, and 258 fF between the tops."""
+    cross = {net: 0.0045 * value for net, (value, _) in TYPICAL.capacitors.items()}
+    cross.update(vs_p=11e-15, vs_n=5.5e-15)
+    return dataclasses.replace(TYPICAL, cross=cross, coupling=coupling, parasitic_n=parasitic_n)
+
+
+def solved(parameters, rises):
+    """v(top_n) - v(top_p) after the given bottom nets rise by the given volts, from a direct solve of
+    the charge balance on both floating tops."""
+    to_top = {}
+    for net, (value, _) in parameters.capacitors.items():
+        other = parameters.cross[net]
+        to_top[net] = np.array([value, other] if model.side_of(net) == "p" else [other, value])
+    total = sum(to_top.values()) + [parameters.parasitic_p, parameters.parasitic_n]
+    coupling = parameters.coupling
+    matrix = np.array([[total[0] + coupling, -coupling], [-coupling, total[1] + coupling]])
+    charge = sum(volts * to_top[net] for net, volts in rises.items() if net in to_top)
+    rise_p, rise_n = np.linalg.solve(matrix, charge)
+    return rise_n - rise_p
+
+
+def solved_lsb(parameters):
+    gain = (solved(parameters, {"vs_n": 1.0}) - solved(parameters, {"vs_p": 1.0})) / 2
+    return gain * parameters.vref / 512
+
+
+def test_coupled_parameters_are_saved_and_read_back(tmp_path):
+    parameters = coupled(parasitic_n=0.2e-12)
+    parameters.save(tmp_path / "parameters.json")
+    assert model.Parameters.load(tmp_path / "parameters.json") == parameters
+
+
+def test_coupling_of_symmetric_tops_divides_the_gain_by_ct_plus_twice_cx():
+    symmetric = dataclasses.replace(TYPICAL, coupling=258e-15)
+    cs, ct = TYPICAL.capacitors["vs_p"][0], TYPICAL.top_capacitance("p")
+    assert TYPICAL.input_gain() == pytest.approx(cs / ct, rel=1e-12)
+    assert symmetric.input_gain() == pytest.approx(cs / (ct + 2 * 258e-15), rel=1e-12)
+
+
+def test_coupled_part_has_the_weights_of_a_direct_solve():
+    parameters = coupled(parasitic_n=0.2e-12)
+    part = model.draw(parameters, 1, seed=1, mismatch=False)
+    lsb, vref = solved_lsb(parameters), parameters.vref
+    for step in range(1, model.STEPS + 1):
+        up = -solved(parameters, {f"p_l{step}": vref, f"n_h{step}": -vref})
+        down = solved(parameters, {f"p_h{step}": -vref, f"n_l{step}": vref})
+        assert part.weights_a[0, step - 1] == pytest.approx((up + down) / 2 / lsb, rel=1e-9)
+        assert part.constant_a[0, step - 1] == pytest.approx((up - down) / 2 / lsb, rel=1e-9, abs=1e-9)
+    assert part.delta[0] == pytest.approx(solved(parameters, {"p_dh": -vref, "n_dl": vref}) / lsb, rel=1e-9)
+    assert part.gain_a[0] == pytest.approx(1.0)
+
+
+def test_common_mode_shift_of_an_asymmetric_part_is_that_of_a_direct_solve():
+    # Sampling ends with both Cs plates falling from the common mode to ground. The shift of the
+    # uncoupled formula, (Cs_p/Ct_p - Cs_n/Ct_n) times the common mode, is well off here.
+    parameters = coupled(parasitic_n=0.2e-12)
+    part = model.draw(parameters, 1, seed=1, mismatch=False)
+    level = model.COMMON_MODE * parameters.vref
+    shift = solved(parameters, {"vs_p": -level, "vs_n": -level}) / solved_lsb(parameters)
+    assert part.shift_a[0] == pytest.approx(shift, rel=1e-9) and part.shift_b[0] == pytest.approx(shift, rel=1e-9)
+    uncoupled = (parameters.capacitors["vs_p"][0] / parameters.top_capacitance("p")
+                 - parameters.capacitors["vs_n"][0] / parameters.top_capacitance("n")) * level / solved_lsb(parameters)
+    assert abs(uncoupled - shift) > 1.0
+
+
+def test_mismatch_draw_scales_the_cross_capacitance_with_its_own(monkeypatch):
+    parameters = coupled()
+    drawn = []
+    solve = model._branch
+    monkeypatch.setattr(model, "_branch", lambda parameters, capacitors, cross, switched:
+                        drawn.append((capacitors, cross)) or solve(parameters, capacitors, cross, switched))
+    model.draw(parameters, 50, seed=6)
+    branches = [(capacitors, cross) for capacitors, cross in drawn if np.size(capacitors["vs_p"]) == 50]
+    assert len(branches) == 2
+    for capacitors, cross in branches:
+        for net, (value, _) in parameters.capacitors.items():
+            assert np.allclose(cross[net] / capacitors[net], parameters.cross[net] / value, rtol=1e-12)
+        assert np.std(capacitors["p_h9"]) / parameters.capacitors["p_h9"][0] > 0.002
 
 
 # CONVERSION

@@ -1,27 +1,61 @@
 import numpy as np
 import pytest
 
-from bidbranch import model_bench, weights
+from bidbranch import model, model_bench, weights
 from bidbranch.measure import BenchError
 
 NETLIST = weights.NETLIST.read_text()
 PLATES = sorted(weights.unit_counts(NETLIST))
 
 
-def capacitance_text(share=0.01, totals=(2.5e-12, 2.4e-12), skip=None):
-    lines = [f"total top_p = {totals[0]:.6g}", f"total top_n = {totals[1]:.6g}"]
-    lines += [f"share {net} = {share:.6g}" for net in PLATES if net != skip]
+UNIT = 2.4e-15
+OWN = {net: (UNIT * units, units) for net, units in weights.unit_counts(NETLIST).items()}
+CROSS = {**{net: 0.01e-15 * units for net, (_, units) in OWN.items()}, "vs_p": 11e-15, "vs_n": 5.5e-15}
+NETWORK = dict(capacitors=OWN, cross=CROSS, parasitic_p=230e-15, parasitic_n=250e-15, coupling=450e-15)
+
+
+def capacitance_text(network=NETWORK, skip=None):
+    """The lines of the capacitance run for a known network, at 1 MHz and with ngspice's six digits. The
+    tops also see the bias resistors and an unequal pair of transconductances, which must not count."""
+    omega = 2 * np.pi * model_bench.FREQUENCY
+    to_top = {}
+    for net, (value, _) in network["capacitors"].items():
+        other = network["cross"][net]
+        to_top[net] = np.array([value, other] if model.side_of(net) == "p" else [other, value])
+    total = sum(to_top.values()) + [network["parasitic_p"], network["parasitic_n"]]
+    coupling = network["coupling"]
+    capacitance = np.array([[total[0] + coupling, -coupling], [-coupling, total[1] + coupling]])
+    conductance = np.array([[3e-6, -2e-6], [-1e-6, 3e-6]])
+    impedance = np.linalg.inv(conductance + 1j * omega * capacitance)
+
+    def line(kind, name, response):
+        return f"{kind} {name} = " + " ".join(f"{part:.6g}" for value in response for part in (value.real, value.imag))
+
+    lines = [line("inject", top, impedance[:, index]) for index, top in enumerate(("top_p", "top_n"))]
+    lines += [line("plate", net, impedance @ (1j * omega * to_top[net])) for net in PLATES if net != skip]
     return "\n".join(lines) + "\n"
 
 
 # CAPACITANCES
-def test_capacitances_from_shares_and_totals():
-    found, parasitic = model_bench.capacitances(capacitance_text(), NETLIST)
-    assert found["p_h1"][0] == pytest.approx(0.01 * 2.5e-12)
-    assert found["n_h1"][0] == pytest.approx(0.01 * 2.4e-12)
-    assert found["p_h1"][1] == 136
-    plates_p = sum(1 for net in PLATES if net.startswith("p_") or net == "vs_p")
-    assert parasitic["p"] == pytest.approx(2.5e-12 * (1 - 0.01 * plates_p))
+def test_known_network_is_recovered_from_the_responses_of_both_tops():
+    found = model_bench.capacitances(capacitance_text(), NETLIST)
+    assert found["coupling"] == pytest.approx(450e-15, rel=1e-4)
+    assert found["parasitic_p"] == pytest.approx(230e-15, rel=1e-3)
+    assert found["parasitic_n"] == pytest.approx(250e-15, rel=1e-3)
+    for net in PLATES:
+        assert found["capacitors"][net] == (pytest.approx(OWN[net][0], rel=1e-4), OWN[net][1])
+        assert found["cross"][net] == pytest.approx(CROSS[net], rel=1e-3)
+    assert found["cross"]["vs_p"] == pytest.approx(11e-15, rel=1e-4)
+
+
+def test_recovered_network_is_a_model_part(tmp_path):
+    parameters = model.Parameters(**model_bench.capacitances(capacitance_text(), NETLIST), tau=85e-12, noise_v=88e-6,
+                                  offset_sigma_v=0.94e-3)
+    assert parameters.top_capacitance("n") == pytest.approx(
+        sum(value for net, (value, _) in OWN.items() if model.side_of(net) == "n")
+        + sum(value for net, value in CROSS.items() if model.side_of(net) == "p") + 250e-15, rel=1e-4)
+    parameters.save(tmp_path / "parameters.json")
+    assert model.Parameters.load(tmp_path / "parameters.json") == parameters
 
 
 def test_a_missing_plate_fails():
@@ -29,9 +63,37 @@ def test_a_missing_plate_fails():
         model_bench.capacitances(capacitance_text(skip="n_l3"), NETLIST)
 
 
+def test_a_missing_injection_fails():
+    text = "\n".join(line for line in capacitance_text().split("\n") if not line.startswith("inject top_n"))
+    with pytest.raises(BenchError, match="tops"):
+        model_bench.capacitances(text, NETLIST)
+
+
+@pytest.mark.parametrize("change", [
+    lambda line: " ".join(line.split()[:-1]),
+    lambda line: line.replace(line.split()[3], "nan"),
+    lambda line: line.replace(line.split()[3], line.split()[3] + ".5"),
+    lambda line: line.replace("plate", "share"),
+    lambda line: line + "\n" + line,
+    lambda line: line + "\ntotal top_p = 3.24964E-12",
+])
+def test_a_garbled_line_fails(change):
+    lines = capacitance_text().split("\n")
+    index = next(index for index, line in enumerate(lines) if line.startswith("plate p_h4 "))
+    lines[index] = change(lines[index])
+    with pytest.raises(BenchError, match="capacitance run wrote"):
+        model_bench.capacitances("\n".join(lines), NETLIST)
+
+
 def test_plates_over_the_total_fail():
     with pytest.raises(BenchError, match="negative"):
-        model_bench.capacitances(capacitance_text(share=0.2), NETLIST)
+        model_bench.capacitances(capacitance_text({**NETWORK, "parasitic_n": -0.2e-12}), NETLIST)
+
+
+def test_a_plate_on_the_wrong_top_fails():
+    cross = {**CROSS, "p_h2": 3 * OWN["p_h2"][0]}
+    with pytest.raises(BenchError, match="p_h2"):
+        model_bench.capacitances(capacitance_text({**NETWORK, "cross": cross}), NETLIST)
 
 
 # SETTLING, NOISE
