@@ -680,8 +680,10 @@ Model and calibration
 
 The model (``bidbranch/model.py``) follows Sections II to IV of "Split-delta background calibration
 for SAR ADCs". Each of the 44 capacitors of a branch gets its own draw from the kit's area law for
-cap_cmim (1% over the square root of the area in um2), so every step weight, the delta and the input
-gain of each side follow from charge sharing on its own top plate. Each step then moves the level by
+cap_cmim (1% over the square root of the area in um2), and a plate's capacitance to the other side's
+top is scaled by the same draw. Every step weight, the delta, the input gain and the shift from the
+input common mode follow from charge sharing on both top plates, which float together in conversion
+and couple to each other. Each step then moves the level by
 its weight times the decision, plus a constant where the up and down halves differ. The step moves
 settle with the time constant of the largest step (eq. 17, with the settled share). Each decision
 gets comparator noise and each comparator an offset, each conversion the kT/C of the top-plate
@@ -743,6 +745,47 @@ s of model time and 70 s of block simulations.
   switch, so Cs/Ct is 0.39 and not 0.45, and one LSB is 0.77 mV at the comparator at typ. The weights
   and delta are ratios of the array's own capacitors, so the parasitic changes neither, only the
   input gain and what the comparator sees.
+- **The drawn array couples the two tops.** Their TopMetal1 strips run side by side (258 fF in the
+  extraction), and every bottom-plate net reaches the other side's top by about 0.01 fF a unit, with
+  11 fF from vs_p and 5.5 fF from vs_n. Solving each top on its own put the common-mode shift of the
+  array at about +1 LSB, where both tops solved together give -0.3 LSB, and the dc bench's
+  model_agreement read 3 LSB at typ. The capacitance deck therefore drives a current into each top
+  and 1 V on each plate in turn and records both tops. The bench inverts the 2x2 impedance and
+  takes every plate's capacitance to each top from the charge balance on both. The coupling divides
+  every move by the same factor, so it changes no weight, delta or shift in LSB, only the size of an
+  LSB at the comparator and with it the noise and offset in LSB. The comparator adds about 195 fF
+  to the 258 fF of the array.
+
+  On commit ``fc02c79`` the block simulations gave these figures, and the dc bench at slow stopped at
+  its operating point (timestep too small):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - typ
+       - fast
+     * - Ct, pF (P / N)
+       - 2.858 / 2.857
+       - 2.643 / 2.641
+     * - parasitic to ground, fF (P / N)
+       - 231 / 228
+       - 234 / 231
+     * - coupling between the tops, fF
+       - 453
+       - 455
+     * - input gain
+       - 0.320
+       - 0.311
+     * - dc ``model_agreement_lsb``
+       - 1
+       - 1
+     * - dc ``max_error_lsb``
+       - 1.1
+       - 1.1
+
+  The model bench at typ gave 62.87 dB worst of 100 draws after 200k conversions, 63.09 dB after 50k
+  and 60.84 dB with the nominal weights.
 - **Offset from DC copies reads low.** The DC balance of the preamp and the latch input pair gives
   0.59 to 0.70 mV sigma, against 0.94 mV from the clocked ramp of the offset bench, because the
   cross-coupled pair and the regeneration are left out. A clocked ramp takes about 75 s a sample, so
