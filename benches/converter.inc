@@ -3,6 +3,12 @@
 .include $ROOT/cells/adc_core.spice
 .include $ROOT/build/ctrl_harness.inc
 
+* OPERATING POINT
+* The controller holds sample low in reset, so the run starts in hold with the top plates floating.
+* With the extracted array the operating point then failed at slow (NaN on every node). 1 TOhm from
+* every node to ground solves it and droops a held top plate by under 1 uV over a conversion.
+.option rshunt=1e12
+
 * CONTROLLER
 * d_cosim delays every output by 1 ns unless told otherwise. It is set to 1 ps so that the edges
 * seen by the analog blocks are timed by the bridges and the kit buffers alone.

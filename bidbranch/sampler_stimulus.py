@@ -34,12 +34,17 @@ STEPS = 11
 
 # The source, the switch and the top-plate reset in series with Cs and the array's bottom-plate
 # wiring delay the tracked input, so the held value is the input of some time before the sampling
-# edge: 4.98 to 5.09 ns at typical, 5.86 to 5.95 ns at slow and 3.92 to 4.03 ns at fast with the
-# extracted array (signoff sim of the sampler bench on commit bb6da65 and its successor, two mismatch
-# samples a corner). The record's codes are picked for 4.95 ns, the middle of that span, to keep the
-# residue inside the linear range of the preamplifier at every corner. The post prints the delay of
-# each run as held_delay_a_ns and held_delay_b_ns.
-SAMPLING_DELAY = -4.95e-9
+# edge: 4.93 to 5.09 ns at typical, 5.80 to 5.95 ns at slow and 3.88 to 4.03 ns at fast with the
+# extracted array (sampler runs of the signoff run on commit c3bf5da and of signoff sim on its
+# successors, three mismatch samples a corner). The held values also sit below the input on average:
+# the record residues of those runs averaged +0.38 to +0.92 LSB, the common-mode conversion of the
+# drawn array (-0.32 LSB from its extraction) and the unit mismatch of each sample. With whole-unit
+# weights every level is even, so a code can sit 1 LSB from its target. The record's codes are picked
+# for a delay and an offset that centre the residue over those runs, to keep it inside the linear
+# range of the preamplifier at every corner. The post prints the delay of each run as
+# held_delay_a_ns and held_delay_b_ns.
+SAMPLING_DELAY = -4.8e-9
+HELD_OFFSET = -0.6                # LSB
 
 # Eleven conversions after the record measure the step weights, one step each. Each one holds its input
 # while the DAC is set to a code A and then to a code B that differs from A in that step and below it,
@@ -129,11 +134,12 @@ def weight_plan(nominal):
 
 
 def nominal_codes(nominal):
-    """The code of steps 1 to 11 whose nominal level is nearest each conversion's input, and that level
-    (LSB), for each conversion of the record. Every step is set at once, so any code can be set."""
+    """The code of steps 1 to 11 whose nominal level is nearest each conversion's expected held value,
+    and that level (LSB), for each conversion of the record. Every step is set at once, so any code can
+    be set."""
     spectrum.coherent_bin(FREQUENCY, RATE, LENGTH)
     codes, levels = code_levels(nominal)
-    nearest = [int(np.abs(levels - ideal_input(k) / LSB).argmin()) for k in range(LENGTH)]
+    nearest = [int(np.abs(levels - ideal_input(k) / LSB - HELD_OFFSET).argmin()) for k in range(LENGTH)]
     return codes[nearest], levels[nearest]
 
 

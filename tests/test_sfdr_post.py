@@ -34,12 +34,12 @@ LARGE_B = np.array([-0.5, 0.5, -0.2, 0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
 
 
 def held_input(k, harmonic_dbc, later=0.0):
-    """Sampled differential input of conversion k in LSB, with a planted third harmonic. The held value
-    is the input of -SAMPLING_DELAY + later (s) before the sampling edge."""
+    """Held differential input of conversion k in LSB, with a planted third harmonic: the input of
+    -SAMPLING_DELAY + later (s) before the sampling edge, shifted by the held offset."""
     t = stimulus.sampling_edge(k) + stimulus.EDGE_DELAY + stimulus.SAMPLING_DELAY - later
     angle = 2 * math.pi * stimulus.FREQUENCY * t
     third = stimulus.AMPLITUDE * 10 ** (harmonic_dbc / 20) * math.sin(3 * angle)
-    return (stimulus.AMPLITUDE * math.sin(angle) + third) / LSB
+    return (stimulus.AMPLITUDE * math.sin(angle) + third) / LSB + stimulus.HELD_OFFSET
 
 
 def tops(code, level, steps):
@@ -173,10 +173,11 @@ def test_flat_levels_hold_the_weight_conversions_inputs():
 
 
 def test_record_codes_are_the_nearest_levels():
+    # nearest to the input plus the held offset
     codes, levels = stimulus.nominal_codes(NOMINAL)
     every = sfdr_post.signs(stimulus.all_codes()) @ STEPS
     for k, (code, level) in enumerate(zip(codes, levels)):
-        target = stimulus.ideal_input(k) / stimulus.LSB
+        target = stimulus.ideal_input(k) / stimulus.LSB + stimulus.HELD_OFFSET
         assert sfdr_post.signs(code) @ STEPS == pytest.approx(level)
         assert abs(level - target) == pytest.approx(np.abs(every - target).min())
 
@@ -192,8 +193,8 @@ def test_held_delay_and_branch_skew_come_from_the_tone_phase(tmp_path):
 
 def test_refused_residue_names_the_held_delay(tmp_path):
     write_record(tmp_path / "tops.txt", later_a=2.5e-9)
-    with pytest.raises(BenchError, match=r"input of 7\.45 ns \(A\) and 4\.95 ns \(B\) before the sampling edge, "
-                                         r"and the codes assume 4\.95 ns"):
+    with pytest.raises(BenchError, match=r"input of 7\.30 ns \(A\) and 4\.80 ns \(B\) before the sampling edge, "
+                                         r"and the codes assume 4\.80 ns"):
         analyse(tmp_path / "tops.txt")
 
 
