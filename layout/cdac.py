@@ -35,15 +35,13 @@ PITCH_X = 3.42          # TopMetal1 strips of 1.64 um, with room for a 1.9 um To
 PITCH_Y = 2.60          # plates 0.25 apart, the wide-metal space of Metal5
 STRIP = 1.64            # TopMetal1 minimum width
 ISLAND = 0.40
-CLEARANCE = 0.25        # Metal4 shield to a via island, the wide-metal space
-OVERLAP = 0.05          # Metal4 shield under each plate edge
 ROWS = 46
 SMALL = 12              # capacitors of this many units or fewer sit in the two centre rows
 TRACKS = 6
 TRACK = 0.20
 TRACK_PITCH = 0.41
 DUMMY_GAP = 3.15        # centre to centre, leaves 1.64 um of TopMetal1 between a strip end and a dummy strip
-BUS_PITCH = 0.41
+BUS_PITCH = 1.0         # 0.41 coupled neighbouring buses by about 30 fF
 GRID = 0.005
 
 
@@ -108,7 +106,7 @@ def placement(counts):
 
 
 def column_tracks(grid, columns):
-    """Track index of each net in each column, in order of its first unit from the top."""
+    """Track place of each net in each column, in order of its first unit from the top."""
     tracks = {}
     for column in range(columns):
         nets = []
@@ -118,7 +116,9 @@ def column_tracks(grid, columns):
                 nets.append(net)
         if len(nets) > TRACKS:
             raise SystemExit(f"column {column} holds {len(nets)} bottom nets, more than its {TRACKS} tracks: {' '.join(nets)}")
-        tracks[column] = {net: index for index, net in enumerate(nets)}
+        # A column with fewer nets spreads them over the six places, to keep the tracks apart
+        places = [round(k * (TRACKS - 1) / (len(nets) - 1)) if len(nets) > 1 else 0 for k in range(len(nets))]
+        tracks[column] = dict(zip(nets, places))
     return tracks
 
 
@@ -229,9 +229,9 @@ class Array:
         self.box(TOPMETAL2, self.bus_left, self.landing_y - 1.0, right, self.landing_y + 1.0)
         self.box(TOPMETAL1, self.bus_left, self.bus_p_y - 1.0, right, self.bus_p_y + 1.0)
 
-    # BOTTOM DUMMY ROW AND SHIELDS ON VSS
+    # BOTTOM DUMMY ROW ON VSS
     def draw_ring(self):
-        bottom, top = self.y(ROWS - 1) - DUMMY_GAP, self.y(0)
+        bottom = self.y(ROWS - 1) - DUMMY_GAP
         x0, x1 = self.x(-1), self.x(self.columns)
         for column in range(-1, self.columns + 1):
             self.unit_at(self.x(column), bottom)
@@ -240,28 +240,6 @@ class Array:
         self.box(METAL5, x0 - PLATE, bottom - PLATE, x1 + PLATE, bottom + PLATE)
         self.box(TOPMETAL1, x0 - STRIP / 2, bottom - STRIP / 2, x1 + STRIP / 2, bottom + STRIP / 2)
         self.ring_bottom = bottom - PLATE
-
-        # Metal4 shields under the gaps between plate rows, so no top-plate strip sees a track. They
-        # stop short of the ring columns and reach the dummy row through Metal3 in the outer gaps.
-        rows = [top + DUMMY_GAP] + [self.y(row) for row in range(ROWS)] + [bottom]
-        ends = (x0 + PITCH_X / 2, x1 - PITCH_X / 2)
-        shields = db.Region()
-        for upper, lower in zip(rows[:-1], rows[1:-1]):
-            box = (ends[0] - 0.2, lower + PLATE - OVERLAP, ends[1] + 0.2, upper - PLATE + OVERLAP)
-            shields.insert(db.Box(*(round(v / self.layout.dbu) for v in box)))
-            for x in ends:
-                self.square(CUT[3], x, (upper + lower) / 2, CUT_SIZE[3])
-        for x in ends:
-            self.box(METAL3, x - 0.1, bottom, x + 0.1, (rows[0] + rows[1]) / 2 + 0.15)
-            self.stack(x, bottom, 3, 5)
-        holes = db.Region()
-        for (column, net), (xt, _) in self.track_spans.items():
-            for row in range(ROWS):
-                if self.grid.get((row, column)) == net:
-                    yv = self.y(row) - UNIT / 2 - 0.225
-                    size = ISLAND / 2 + CLEARANCE
-                    holes.insert(db.Box(*(round(v / self.layout.dbu) for v in (xt - size, yv - size, xt + size, yv + size))))
-        self.top.shapes(self.layout.layer(*METAL4)).insert(shields - holes)
 
         # Substrate tie and the vss port at the left end of the row
         xt = x0 - PLATE - 3.0
