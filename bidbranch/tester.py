@@ -23,8 +23,9 @@ SWAPPED_BELOW_LSB = -16.0  # halfway from no delta to a delta of -32
 # SCREEN LIMITS
 # The fitted delta carries the capacitor step (32 within 2 LSB in test mode) and the offset
 # difference of the two comparators: 3 sigma of sqrt(2) x 0.94 mV (the offset bench at typ) at
-# 0.77 mV per LSB (Cs/Ct of 0.39), about 5.2 LSB. At the design bound of 1.15 mV a comparator it
-# would be 6.3 LSB, so a part at that bound can fail on delta alone.
+# 0.64 mV per LSB at the comparators (delta bench at typ with the extracted arrays), about 6.2 LSB.
+# With the capacitor's 2 LSB that reaches the edges of the window, so a part at 3 sigma can fail on
+# delta alone.
 DELTA_MIN_LSB = 24.0
 DELTA_MAX_LSB = 40.0
 

@@ -15,10 +15,11 @@ which gives a range of 576.5 LSB either side and redundancy at every step.
 
 Every figure in this datasheet names its run (listed under Runs, with the command, the commit and
 the corners) and its source: the numpy model, the transistors, or the OpenROAD flow. "Transistors"
-means the schematic netlists with the comparator extracted from its layout (capacitance only), as
-the ``cells.spice`` of every run folder states ("comparator, extracted by Magic"), and the RTL
-controller in d_cosim. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives)
-and fast (ff, 1.32 V, 85 C, bcs passives), all with VREF at 1.0 V.
+means the schematic netlists with the comparator and both CDAC arrays extracted from their layouts
+(capacitance only), as the ``cells.spice`` of every run folder states ("comparator, extracted by
+Magic", "cdac, extracted by Magic"), and the RTL controller in d_cosim. The corners are typ (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), all
+with VREF at 1.0 V.
 
 Pins
 ----
@@ -115,8 +116,8 @@ with 1.723 ns of setup slack and 0.119 ns of hold slack at its slow and fast cor
        0.2 ns of setup and 0.05 ns of hold uncertainty are budgeted
    * - high half of CLK
      - holds the controller's clock-to-output to the DAC controls (3 ns budgeted) and the settling of
-       the largest DAC step (time constant 85 ps at typ, 113 ps at slow and 76 ps at fast, runs M1 to
-       M3, transistors), so a few nanoseconds suffice
+       the largest DAC step (time constant 141 ps at typ, 182 ps at slow and 132 ps at fast, model
+       bench of run CI, transistors), so a few nanoseconds suffice
    * - low half of CLK
      - holds the comparator decision (1.05 to 2.29 ns at 1 mV over the corners, extracted comparator,
        run CI; smaller inputs take longer) and the controller's setup to the next rising edge. The SDC
@@ -157,35 +158,34 @@ charge step from its source, and it must settle again before the sampling edge 1
      - VREF/2 (0.5 V)
      - design
    * - common-mode tolerance, DC error at VREF/2 -50 mV and +50 mV
-     - 0.47 and 0.50 LSB (0.50 LSB at VREF/2)
+     - 1.1 and 1.1 LSB (1.1 LSB at VREF/2)
      - transistors, runs C1 and D1, typ only; a wider common mode is not characterised
    * - sampled capacitance per pin, tracking
-     - 2.11 to 2.13 pF at typ, 1.93 to 2.06 pF at fast
-     - transistors, run I1: charge of a 50 mV step late in tracking, with and without the pin's
-       tracking current taken off; the netlist holds 2.04 pF of Cs (1.020 pF a branch, ``.ac`` of
-       run M1) and 40 fF of estimated wiring
+     - 3.14 to 3.20 pF at typ, 3.00 to 3.08 pF at fast
+     - transistors, run I1: charge of a 50 mV step late in tracking; the two extracted arrays hold
+       2.22 pF of Cs (512 units a branch) and about 0.52 pF of bottom-plate wiring
    * - source resistance characterised
      - 100 Ohm per pin
      - every converter bench
    * - kick at a tracking start, VINP at 95% of full scale (0.973 V)
-     - 0.315 V at typ (to 0.659 V), 0.399 V at fast (to 0.574 V)
+     - 0.380 V at typ (to 0.593 V), 0.468 V at fast (to 0.505 V)
      - transistors, run I1
    * - kick on VINN at the same input (0.027 V)
-     - 10 mV at typ, 11 mV at fast
+     - 1.6 mV at typ, 4.7 mV at fast
      - transistors, run I1
    * - charge drawn from the source per conversion, VINP at 0.973 V
-     - 1.68 pC at typ, 1.66 pC at fast (1.68 uA average at 1 MS/s)
+     - 2.41 pC at typ, 2.38 pC at fast (2.41 uA average at 1 MS/s)
      - transistors, run I1
    * - settling needed
      - each pin back within 0.24 mV of its source before the sampling edge, 187.5 ns after the
        tracking start, so that the differential error stays within a quarter LSB
      - design
    * - settling through 100 Ohm
-     - within 0.24 mV after 14.1 ns at typ and 11.6 ns at fast from the tracking start; within 0.02 mV
+     - within 0.24 mV after 16.4 ns at typ and 13.7 ns at fast from the tracking start; within 0.02 mV
        at typ and 0.14 mV at fast at the sampling edge
      - transistors, run I1
    * - pin current while tracking, 60 to 120 ns after the tracking start
-     - 26 to 64 nA at typ, 67 to 110 nA at fast, falling with time (magnitudes; VINN gives current
+     - 26 to 92 nA at typ, 67 to 114 nA at fast, falling with time (magnitudes; VINN gives current
        back at fast)
      - transistors, run I1
    * - pin current while holding, VINP at 0.97 V and VINN at 0.03 V
@@ -193,13 +193,13 @@ charge step from its source, and it must settle again before the sampling edge 1
      - transistors, run I1
 
 With the common mode 50 mV high, the dc inputs at the ends of the range put a pin at up to 1.024 V,
-24 mV above VREF, and they still convert within 0.50 LSB.
+24 mV above VREF, and they still convert within 1.1 LSB, as at VREF/2.
 
 No source above 100 Ohm was run, and two estimates from the figures above bound one. A resistive
-source R with the 2.1 pF of a pin settles a 0.41 V kick to 0.24 mV in about 7.4 R times 2.1 pF,
-which fits the tracking time up to about 12 kOhm. The pin's tracking current of up to 110 nA at fast
+source R with the 3.2 pF of a pin settles a 0.47 V kick to 0.24 mV in about 7.6 R times 3.2 pF,
+which fits the tracking time up to about 7.7 kOhm. The pin's tracking current of up to 114 nA at fast
 drops R times that current across the source, which keeps the error within 0.24 mV only up to about
-2.2 kOhm. A driver with its own hold capacitor on the pin takes the charge step from that capacitor
+2.1 kOhm. A driver with its own hold capacitor on the pin takes the charge step from that capacitor
 instead.
 
 Reference
@@ -208,7 +208,7 @@ Reference
 VREF sets full scale, supplies the DAC drivers and feeds the comparator bias resistor. Its current
 has a static part, the bias and leakage that also flow while idle, and the DAC switching charge of
 each conversion. The figures come from the average VREF current of the power bench over two
-conversions (runs P1 to P3) and from the idle run (I1).
+conversions (run CI at typ, runs P2 and P3) and from the idle run (I1).
 
 .. list-table::
    :header-rows: 1
@@ -220,20 +220,20 @@ conversions (runs P1 to P3) and from the idle run (I1).
      - fast
      - source
    * - VREF charge per conversion, average current over 1 us
-     - 7.90 pC
-     - 7.29 pC
-     - 8.63 pC
-     - transistors, P1 to P3
+     - 11.68 pC
+     - 11.08 pC
+     - 12.42 pC
+     - transistors, CI, P2, P3
    * - static VREF current, EN low
      - 5.49 uA
      -
      - 6.44 uA
      - transistors, I1
    * - switching charge per conversion (difference of the two)
-     - 2.41 pC
+     - 6.19 pC
      -
-     - 2.19 pC
-     - transistors, P1, P3, I1
+     - 5.98 pC
+     - transistors, CI, P3, I1
 
 The DC bench at typ was also run with VREF fed through a series resistor and 2 nH, as a bond wire
 and a weak reference would feed it. The DC error below is the largest of the eight inputs with
@@ -247,28 +247,28 @@ nominal weights, as in the DC rows.
      - DC error
      - source
    * - ideal (1 mOhm and 1 pH)
-     - 0.50 LSB
-     - transistors, D1
+     - 1.1 LSB
+     - transistors, CI and D1
    * - 10 Ohm and 2 nH
-     - 0.47 LSB
+     - 1.1 LSB
      - transistors, V1
    * - 30 Ohm and 2 nH
-     - 0.47 LSB
+     - 1.1 LSB
      - transistors, V2
    * - 100 Ohm and 2 nH
-     - 0.70 LSB
+     - 1.2 LSB
      - transistors, V3
    * - 300 Ohm and 2 nH
-     - 1.14 LSB
+     - 1.2 LSB
      - transistors, V4
    * - 1 kOhm and 2 nH
-     - 2.66 LSB
+     - 3.2 LSB
      - transistors, V5
 
-We give 100 Ohm as the limit of the VREF source impedance. It adds 0.2 LSB at typ. From 300 Ohm on
-the error grows with the resistance, first on the negative inputs (-1.14 LSB at -485 LSB), and at
-1 kOhm it is mostly a gain error of about +0.5% (-2.66 LSB at -485 LSB, +2.39 LSB at +485 LSB), where
-the model no longer agrees with the transistors within 2 LSB. The runs are at typ only and with a
+We give 100 Ohm as the limit of the VREF source impedance. It adds 0.1 LSB at typ (-1.2 LSB at
+-485 LSB), and 300 Ohm reads the same largest error. At 1 kOhm the error is mostly a gain error of
+about +0.5% (-3.2 LSB at -485 LSB, +1.9 LSB at +485 LSB), where the model no longer agrees with the
+transistors within 2 LSB. The runs are at typ only and with a
 resistive source. A decoupled reference should stay within this impedance from 1 MHz, the conversion
 rate, up to the 16 MHz clock.
 
@@ -293,12 +293,12 @@ RTL in d_cosim, which draws no current, so run I2 gives its share.
      - fast
      - source
    * - VDD, converter, after conversions stop
-     - 71.5 uA
-     - 84.8 uA
+     - 71.4 uA
+     - 84.7 uA
      - transistors, I1
    * - VDD, converter, before the first conversion
-     - 50.8 uA
-     - 81.8 uA
+     - 26.2 uA
+     - 50.0 uA
      - transistors, I1
    * - VREF
      - 5.49 uA
@@ -309,16 +309,16 @@ RTL in d_cosim, which draws no current, so run I2 gives its share.
      - 39.0 uA
      - transistors, I2
    * - idle power after conversions stop, all three
-     - 124.9 uW
-     - 169.9 uW
+     - 124.7 uW
+     - 169.7 uW
      - I1 and I2
 
 The top plates float while idle, so the preamplifiers' current depends on where they were left.
 After a conversion they hold that conversion's levels and the preamplifiers draw their full tail
-current. Before the first conversion the operating point leaves them at about 0.25 V, where the
-first preamplifier's tail is in triode, so that figure is lower and an integrator should budget the
-one after conversions stop. Idle thus takes about four fifths of the 156.2 uW that the macro draws
-while converting at typ (run CI). In run I2 the clock buffer has its own supply, so the controller's
+current. Before the first conversion they sit where the operating point leaves them, which the
+decks' 1 TOhm shunts on every node set rather than the circuit, so that figure is lower and an
+integrator should budget the one after conversions stop. Idle thus takes about four fifths of the
+159.9 uW that the macro draws while converting at typ (run CI). In run I2 the clock buffer has its own supply, so the controller's
 figure holds its clock pins and leakage only, and no output moves.
 
 Test mode
@@ -397,8 +397,8 @@ offset and gain error rows below are taken on this code.
 **Fixed-point widths.** The loop runs in fixed point with the weights, D and every update rounded to
 F fractional bits of an LSB after each step, round to nearest. Epsilon and the branch codes are sums
 of such numbers, so they need no further rounding. At typ, over the 100 model draws with 200k
-conversions of calibration, the worst-draw SNDR was 63.125 dB in floating point, 63.046 dB with 12
-fractional bits, 62.980 dB with 11 and 59.45 dB with 10 (run M7, model). 12 bits is the smallest
+conversions of calibration, the worst-draw SNDR was 62.973 dB in floating point, 62.947 dB with 12
+fractional bits, 62.662 dB with 11 and 60.22 dB with 10 (run M4, model). 12 bits is the smallest
 width within 0.1 dB of the float loop, and every width from 12 to 22 bits met it. With the sign
 included, the registers need these integer bits, from the largest magnitude that a calibrated draw
 holds:
@@ -412,25 +412,25 @@ holds:
      - integer bits with sign
      - word with F = 12
    * - a weight W_A,i or W_B,i
-     - 273.7 LSB
+     - 272.4 LSB
      - 10
      - 22 bits
    * - D
-     - 36.5 LSB
+     - 36.9 LSB
      - 7
      - 19 bits
    * - a branch code X_A or X_B (at most the sum of its weights)
-     - 582.4 LSB
+     - 576.9 LSB
      - 11
      - 23 bits
    * - X_A + X_B - D and epsilon (at most twice a branch code plus D)
-     - 1201.3 LSB
+     - 1190.8 LSB
      - 12
      - 24 bits
 
 Note that with 12 fractional bits a weight moves only when mu_w times epsilon is at least half a
 step of 2^-12, that is for an epsilon of 0.125 LSB or more in magnitude, and D only from 0.5 LSB
-on. With 10 bits D would need 2 LSB of epsilon, against the post-fit epsilon of about 0.44 LSB rms
+on. With 10 bits D would need 2 LSB of epsilon, against the post-fit epsilon of about 0.40 LSB rms
 of a typical part.
 
 Production test
@@ -472,7 +472,8 @@ end of their range or in records whose B codes span less than half of full scale
    * - fitted delta
      - 24 to 40 LSB
      - 32 LSB of capacitor within 2 LSB in test mode, plus the offset difference of the two
-       comparators, 5.2 LSB at 3 sigma for 0.94 mV a comparator at 0.77 mV per LSB
+       comparators, 6.2 LSB at 3 sigma for 0.94 mV a comparator at 0.64 mV per LSB, so a part at
+       3 sigma can fail on delta alone
    * - redundancy of steps 1 to 10 of each branch, from its own fitted weights (every later step plus
        0.5 LSB, less the step)
      - at least minus its fit error
@@ -485,8 +486,8 @@ Only a gap matters, so the screen judges the redundancy that the fitted steps le
 deviation of each weight from nominal. Step 11 is the final step and is not judged. The fit error of
 each redundancy is three times its rms wander over the last half of the fit plus twice the shortfall
 of the last decision's weight below nominal, because decision noise pulls the fitted weights of the
-last steps low. The redundancy of the nominal weights is 35.85, 18.77, 18.18, 9.60, 5.23, 2.99,
-2.81, 0.62, 0.50 and 0.50 LSB for steps 1 to 10. The predicted SNDR is that of a -1 dBFS coherent
+last steps low. The redundancy of the nominal weights is 32.5, 16.5, 16.5, 8.5, 4.5, 2.5, 2.5,
+0.5, 0.5 and 0.5 LSB for steps 1 to 10. The predicted SNDR is that of a -1 dBFS coherent
 sine of 8,192 conversions through an ideal search with the fitted weights and delta, with the
 post-fit epsilon added to every decision as noise, so it errs low. The screen prints the redundancy
 and fit error of every judged step, and the step with the least redundancy over its error.
@@ -539,9 +540,9 @@ here to three decimals and the path shortened:
 .. code-block:: json
 
    {"dump": "part.txt", "conversions": 40000, "applied": 40000, "skipped": 0,
-    "weights_a": [271.599, 144.155, 71.941, 39.545, 23.313, 11.682, 5.712, 4.184, 2.106, 1.068, 0.777, 0.299],
-    "weights_b": [279.332, 146.322, 69.977, 40.707, 23.759, 12.936, 6.049, 4.179, 2.122, 1.069, 0.796, 0.272],
-    "delta": 32.021}
+    "weights_a": [270.694, 143.184, 71.200, 38.974, 22.667, 11.393, 5.495, 3.986, 1.970, 0.991, 0.738, 0.269],
+    "weights_b": [277.698, 145.098, 69.422, 40.002, 23.051, 12.459, 5.791, 3.954, 1.971, 0.993, 0.738, 0.262],
+    "delta": 31.420}
 
 The file holds each number in full double precision. Firmware can load the weights and delta as its
 starting point, in fixed point as above, in place of the nominal ones.
@@ -593,135 +594,136 @@ The runs are listed under Runs.
      - design
    * - SNDR after 200k conversions of calibration, worst of 100 draws, -1 dBFS 453 kHz
      - at least 56
-     - 62.90
+     - 62.80
+     - 62.94
      - 63.15
-     - 63.23
      - dB
      - model, CI
    * - the same after 50k conversions (stretch)
      - at least 56
-     - 62.93
-     - 63.08
-     - 63.32
+     - 62.77
+     - 63.04
+     - 63.38
      - dB
      - model, CI
    * - the same with nominal weights, before calibration
      -
-     - 60.51
-     - 61.13
-     - 61.43
+     - 60.16
+     - 60.58
+     - 60.93
      - dB
      - model, CI
    * - INL after calibration, 100 draws a corner, static transfer
      -
-     - -1.08
-     - 0.83
-     - +1.06
+     - -1.11
+     - 0.72
+     - +1.04
      - LSB
-     - model, M4 to M6
+     - model, M1 to M3
    * - DNL after calibration, the same
      -
      - -1.00
-     - 1.00
-     - +1.19
+     - 0.91
+     - +1.03
      - LSB
-     - model, M4 to M6
+     - model, M1 to M3
    * - missing codes in the static transfer, the same
      -
      - 0
-     - 1
+     - 0
      - 6
      -
-     - model, M4 to M6
+     - model, M1 to M3
    * - offset error after calibration, the same
      -
-     - -2.66
-     - 0.63
-     - +3.27
+     - -3.52
+     - 0.81
+     - +3.81
      - LSB
-     - model, M4 to M6
+     - model, M1 to M3
    * - gain error after calibration, the same
      -
      - -0.09
-     - 0.13
-     - +0.32
+     - 0.04
+     - +0.14
      - percent
-     - model, M4 to M6
+     - model, M1 to M3
    * - DC error with nominal weights, eight inputs within 95% of full scale, without mismatch
      - 3 at typ, 6
      -
-     - 0.50
-     - 0.75
+     - 1.1
+     - 1.1
      - LSB
      - transistors, CI and D1
    * - DC error with nominal weights, the same inputs, 5 mismatch samples a corner
      - 3 at typ, 6
      -
-     - 1.54
-     - 1.84
+     - 1.4
+     - 1.4
      - LSB
      - transistors, D1
    * - output offset, without mismatch
      -
-     - -0.29
-     - -0.27
-     - -0.27
+     - -0.75
+     - -0.75
+     - -0.69
      - LSB
      - transistors, D1
    * - output offset with mismatch, sigma of 5 samples a corner
      -
-     - 0.64
-     - 0.75
-     - 1.00
+     - 0.42
+     - 0.44
+     - 0.48
      - LSB
      - transistors, D1
    * - output offset with mismatch, 3 sigma
      -
-     - 1.92
-     - 2.26
-     - 3.00
+     - 1.25
+     - 1.32
+     - 1.43
      - LSB
      - transistors, D1
-   * - one LSB at the comparator (Cs/Ct times 1.953 mV)
+   * - one LSB at the comparator (step 1's move at the top plates over its 272 LSB), 3 mismatch
+       samples
      -
-     - 0.754
-     - 0.768
-     - 0.778
+     - 0.624
+     - 0.649
+     - 0.674
      - mV
-     - transistors, M1 to M3
+     - transistors, CI
    * - model against transistors on the same eight inputs
      - at most 2
      -
-     - 0.54
-     - 0.54
+     - 1
+     - 1
      - LSB
      - model and transistors, CI
    * - delta step, A's code with delta on minus off, 3 mismatch samples
      - 30 to 34
-     - 31.78
-     - 32.86
-     - 33.03
+     - 32
+     - 32
+     - 33
      - LSB
      - transistors, CI
    * - SFDR of the sampled and held values, -1 dBFS 453 kHz, 64 points, 3 mismatch samples
      - at least 66
-     - 72.0
-     - 81.3
-     - 84.1
+     - 85.7
+     - 86.3
+     - 95.6
      - dB
      - transistors, CI
    * - power at 1 MS/s: supply, reference and logic
      - at most 400
-     - 118.4
-     - 156.2
-     - 210.1
+     - 123.4
+     - 159.9
+     - 215.7
      - uW
      - transistors, CI (typ), P2 and P3
    * - idle power after conversions stop, EN low, CLK running (see Supply and idle current)
      -
      -
-     - 124.9
-     - 169.9
+     - 124.7
+     - 169.7
      - uW
      - transistors, I1 and I2
    * - comparator decision at 1 mV overdrive
@@ -760,13 +762,13 @@ The runs are listed under Runs.
      -
      - stock OpenROAD flow, CI
 
-The power at typ splits into 94.4 uW of analog supply, 7.9 uW from VREF and 53.9 uW of logic (run
-CI). Run P1, on the first cut of the device-stress sampler, gave 154.7 uW. At slow it is 69.0, 7.3 and 42.1 uW
-and at fast 122.2, 8.6 and 79.2 uW. The comparator rows hold at both supply ends of every corner as
+The power at typ splits into 94.3 uW of analog supply, 11.7 uW from VREF and 53.9 uW of logic (run
+CI). At slow it is 70.2, 11.1 and 42.1 uW and at fast 123.9, 12.4 and 79.4 uW (runs P2 and P3). The comparator rows hold at both supply ends of every corner as
 well: the decision takes at most 2.29 ns, the noise (estimate from .noise) is at most 110 uV and the
 smaller V_DS of the preamp input pairs is at least 0.195 V (at ff, 85 C, 1.08 V, input common mode
 0.81 V). The SFDR typ figure
-is the median of the three typ samples. With mismatch, the two branches sample up to 185 ps apart.
+is the median of the three typ samples. With mismatch, the two branches sampled up to 132 ps apart
+in the CI run (185 ps on an earlier sampler), and the model keeps 185 ps.
 The model draws its capacitances, settling, noise (an estimate from .noise) and offset from block
 simulations at each corner, and every modelled part has that skew.
 
@@ -775,7 +777,7 @@ calibration does not remove. The DC rows with mismatch use nominal weights, and 
 a sample is the mean error over its eight distinct inputs. The samples draw the same mismatch at
 every corner (sample n has seed n), so the three corners hold five draws, and the sigma is a rough
 one. The comparator offset bench gives a second estimate: 0.94 mV sigma a comparator, divided by
-the square root of 2 and by 0.768 mV per LSB, is 0.87 LSB sigma and 2.6 LSB at 3 sigma for the
+the square root of 2 and by 0.649 mV per LSB, is 1.02 LSB sigma and 3.1 LSB at 3 sigma for the
 output.
 
 **Linearity.** The model rows come from 100 draws at each corner with the kit's capacitor mismatch,
@@ -786,16 +788,19 @@ offset or gain error magnitude), and min and max are the extremes over every dra
 code is the 10-bit code above, and the figures follow the code-density method against the line
 through the first and last transitions. Offset error is the output-referred shift of that line at
 mid-scale (positive when the codes come early), and gain error is the ideal span of 1022 LSB over
-the measured span, less 1. Note that the static transfer has missing codes even without mismatch.
-Each branch's last steps are about 1.09 LSB, and where the levels of A and B coincide the averaged
-output steps by up to 1.2 LSB, so a code falls in between. With the comparator noise (an estimate
-from .noise) and the kT/C noise of the model on the same ramp, as a histogram test on a part sees
-it, no code is missing and the DNL lies within -0.97 and +1.03 LSB. The model's comparator offset
-(0.64 mV sigma at typ, DC copies of the comparator) reads lower than the 0.94 mV of the clocked
-offset bench, so the transistor rows above are the ones to use for offset.
+the measured span, less 1. A few draws miss codes in the static transfer (up to 6 in one draw, none
+in the median draw). With the comparator noise (an estimate from .noise) and the kT/C noise of the
+model on the same ramp, as a histogram test on a part sees it, no code is missing and the DNL lies
+within -0.91 and +0.94 LSB. The model's comparator offset (0.64 mV sigma at typ, DC copies of the
+comparator) reads lower than the 0.94 mV of the clocked offset bench, so the transistor rows above
+are the ones to use for offset.
 
 Runs
 ----
+
+Every run below simulates the circuit of commit bb2dbe1, with the comparator and both CDAC arrays
+extracted. The runs outside CI were made in the clean clone of the CI run, after it, with the
+``make`` targets named.
 
 .. list-table::
    :header-rows: 1
@@ -807,87 +812,60 @@ Runs
      - corners
      - source
    * - CI
-     - ``.ci/run`` in a clean clone (``make test``, both sign-off configurations)
-     - b2897fb
+     - ``.ci/run`` in a clean clone (``make test``, the three sign-off configurations)
+     - bb2dbe1
      - typ, slow, fast
      - model, transistors, flow
    * - D1
-     - ``make dc-mismatch``: ``signoff sim -j 2 benches/crossings.toml dc --corner typ,slow,fast
-       --samples 5``, nominal run and 5 samples a corner, then ``python3 -m bidbranch.dc_offset``
-     - c685089
+     - ``make dc-mismatch CHARACTERISE_JOBS=5``: ``signoff sim -j 5 benches/crossings.toml dc --corner
+       typ,slow,fast --samples 5``, nominal run and 5 samples a corner, then ``python3 -m
+       bidbranch.dc_offset``
+     - bb2dbe1
      - typ, slow, fast
      - transistors
-   * - P1 to P3
-     - ``signoff sim signoff/adc.toml power --corner C -j 1``
-     - f98b678
-     - typ, slow, fast
+   * - P2, P3
+     - ``signoff sim signoff/adc.toml power --corner slow,fast -j 2``
+     - bb2dbe1
+     - slow, fast
      - transistors
-   * - V1
-     - ``make vref-wire``: the dc bench at typ with VREF through 10 Ohm and 2 nH
-     - 6d9fa6c
-     - typ
-     - transistors
-   * - V2 to V5
+   * - V1 to V5
      - ``signoff sim -j 1 benches/crossings.toml dc --corner typ --samples 0 --at vref_ohm=R
-       --at vref_henry=2n`` with R of 30, 100, 300 and 1000
-     - eafd69f, 254a8b0
+       --at vref_henry=2n`` with R of 10, 30, 100, 300 and 1000
+     - bb2dbe1
      - typ
      - transistors
    * - C1
      - ``make common-mode``: the dc bench at typ with ``--at input_cm=0.45`` and ``0.55``
-     - 6d9fa6c, 6f3d9b9
+     - bb2dbe1
      - typ
      - transistors
    * - I1
      - ``make integration``, first two lines: ``benches/integration.sp`` with EN low for 1 us, then
        one conversion, the next tracking start, a 50 mV step late in that tracking phase, and EN low
-       again after the second conversion (the input-drive figures are the same as on b3bf1fe)
-     - c44c6e3
+       again after the second conversion
+     - bb2dbe1
      - typ, fast
      - transistors
    * - I2
      - ``make integration``, last line: ``benches/idle_logic.sp``, the synthesised controller with
-       EN low (28.0 and 39.0 uA again on b3bf1fe)
-     - eafd69f
+       EN low
+     - bb2dbe1
      - typ, fast
      - transistors (kit cells)
-   * - M1
-     - ``signoff sim signoff/adc.toml model --corner typ -j 1``, which saves ``model_parameters.json``
-       in its run folder
-     - f98b678
-     - typ
-     - model from block simulations
-   * - M2, M3
-     - ``make linearity CORNER=slow`` and ``CORNER=fast``, first line: the same model bench at that
-       corner
-     - eafd69f
-     - slow, fast
-     - model from block simulations
+   * - M1 to M3
+     - ``python3 -m bidbranch.linearity`` on the ``model_parameters.json`` that the model bench of run
+       CI saved at typ, slow and fast (what ``make linearity`` does after its own model bench run)
+     - bb2dbe1
+     - typ, slow, fast
+     - model
    * - M4
-     - ``python3 -m bidbranch.linearity`` on the parameters of M1; ``make linearity`` on 254a8b0, which
-       reruns the model bench at typ first, repeats every figure
-     - 6d9fa6c
-     - typ
-     - model
-   * - M5, M6
-     - ``make linearity CORNER=slow`` and ``CORNER=fast``, second line, on M2 and M3
-     - eafd69f
-     - slow, fast
-     - model
-   * - M7
-     - ``python3 -m bidbranch.linearity`` on the parameters of M1 with ``--fixed-point 10-22``
-       (``make fixed-point BITS=10-22``)
-     - 6d9fa6c
+     - the same at typ with ``--fixed-point 10-22`` (``make fixed-point BITS=10-22``)
+     - bb2dbe1
      - typ
      - model
 
-Between f98b678 and eafd69f the commits add decks, scripts and documents and change no cell, no RTL
-and no locked bench, so the runs of those commits simulate the circuit of f98b678. That circuit has
-the first cut of the device-stress sampler, with the kit's isolbox diode and an RC delay of the
-ground release. Runs D1 and I1 and the CI run simulate the sampler of the design notes,
-section Device stress. The ``input_cm`` parameter
-of ``benches/dc.sp`` (commit 6d9fa6c) defaults to VREF/2 and leaves the deck's other runs as they
-were.
+The ``input_cm`` parameter of ``benches/dc.sp`` defaults to VREF/2 and leaves the deck's other runs
+as they were.
 
 Curves
 ------
@@ -915,6 +893,12 @@ errors are read from the dc bench's logs.
 .. figure:: comparator_layout.png
 
    Layout of the comparator, drawn by ``layout/comparator.py`` from the kit's PCells.
+
+.. figure:: cdac_layout.png
+
+   Layout of one branch's CDAC array (180 um by 180 um), drawn by ``layout/cdac.py`` from the kit's
+   cmim PCell: 2,208 units in 48 columns with their dummy ring, the top buses above, the bottom-plate
+   buses and ports below and the two reset switches at the top left.
 
 Tools
 -----

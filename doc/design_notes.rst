@@ -193,30 +193,44 @@ the project's own check, under 1 mV expected.
      - 16.0
      - 18.0
      - 26.3
-   * - SFDR, nominal (``a27384a``)
-     - 74.0 dB
-     - 81.6 dB
-     - 76.1 dB
-     - 72.1 dB
-   * - largest residue read, nominal (``a27384a``)
-     - 1.58 LSB
-     - 1.99 LSB
-     - 1.21 LSB
-     - 1.31 LSB
-   * - delta step, nominal (``a27384a``)
-     - 32.9 LSB
-     - 33.0 LSB
-     - 32.9 LSB
-     - 31.8 LSB
-   * - step-1 common-mode shift (``a27384a``)
-     - +0.09 mV
-     - -11.1 mV
-     - -10.7 mV
-     - -0.03 mV
+   * - SFDR, nominal
+     - 89.1 dB
+     - 92.3 dB
+     - 88.8 dB
+     - 86.8 dB
+   * - largest residue read, nominal
+     - 2.23 LSB
+     - 1.71 LSB
+     - 1.52 LSB
+     - 1.61 LSB
+   * - held delay, nominal
+     - 5.80 ns
+     - 4.11 ns
+     - 4.61 ns
+     - 5.09 ns
+   * - delta step, nominal
+     - 32 LSB
+     - 32 LSB
+     - 32 LSB
+     - 32 LSB
+   * - step-1 common-mode shift
+     - -0.09 mV
+     - -7.6 mV
+     - -7.8 mV
+     - -0.16 mV
+   * - ``cdac_delta`` at ff, 85 C, 1.08 V (bcs) and ss, -40 C, 1.32 V (wcs)
+     - 32.08 LSB
+     - 32.09 LSB
+     -
+     -
 
-The SFDR, residue, delta and common-mode rows are from ``signoff sim benches/crossings.toml sampler``
-and ``delta`` with ``--samples 0`` on commit ``a27384a`` (the sampler of the device-stress work,
-extracted comparator). The comparator rows are from ``make crossings`` on ``3dd456e``. The
+The SFDR, residue, delay, delta and common-mode rows are from ``signoff sim benches/crossings.toml
+sampler delta --samples 0`` on commit ``bb2dbe1`` (extracted comparator and CDAC arrays), the
+``cdac_delta`` row from ``signoff sim signoff/cdac.toml cdac_delta --corner typ,slow,fast --at
+vdd=1.08,1.32`` on the same commit, which meets every row of ``signoff/cdac.toml`` at all six points
+(delta 32.08 to 32.09 LSB, step error 0.065 to 0.077, top parasitic 304 to 308 fF). With the
+schematic array (commit ``a27384a``) the SFDR was 72.1 to 81.6 dB at the crossings and the step-1
+common-mode shift -11.1 mV at ff, 85 C, 1.08 V. The comparator rows are from ``make crossings`` on ``3dd456e``. The
 comparator benches moved to the converter's own common mode later, and the comparator rows of
 ``signoff/adc.toml`` now run at 0.78 and 0.81 V at both supply ends; at ff, 85 C, 1.08 V they give
 1.49 ns, 110 uV and 0.195 V at 0.81 V.
@@ -226,9 +240,9 @@ comparator benches moved to the converter's own common mode later, and the compa
 within 0.34 LSB, against 0.20 LSB with the ideal feed on the same comparator.
 
 **Runs for the datasheet.** The datasheet's integration figures come from runs on the circuit of
-commit ``f98b678``, each named there with its command and commit. ``make dc-mismatch`` gave these
-largest errors, and ``python3 -m bidbranch.dc_offset`` the output offset of each sample (the mean
-error over the eight distinct inputs):
+commit ``bb2dbe1``, each named there with its command. ``make dc-mismatch`` gave these largest
+errors, and ``python3 -m bidbranch.dc_offset`` the output offset of each sample (the mean error over
+the eight distinct inputs):
 
 .. list-table::
    :header-rows: 1
@@ -241,35 +255,36 @@ error over the eight distinct inputs):
      - sample 4
      - sample 5
    * - typ
-     - 0.50 LSB
-     - 0.34 LSB
-     - 0.46 LSB
-     - 0.90 LSB
-     - 1.24 LSB
-     - 0.90 LSB
+     - 1.1 LSB
+     - 1.4 LSB
+     - 0.4 LSB
+     - 1.1 LSB
+     - 0.6 LSB
+     - 0.4 LSB
    * - slow
-     - 0.60 LSB
-     - 0.93 LSB
-     - 0.75 LSB
-     - 0.90 LSB
-     - 1.24 LSB
-     - stopped
+     - 1.1 LSB
+     - 1.1 LSB
+     - 0.9 LSB
+     - 1.1 LSB
+     - 0.4 LSB
+     - 0.4 LSB
    * - fast
-     - 0.75 LSB
-     - 0.47 LSB
-     - 0.46 LSB
-     - 1.04 LSB
-     - 1.24 LSB
-     - 1.04 LSB
+     - 1.1 LSB
+     - 1.4 LSB
+     - 0.8 LSB
+     - 1.1 LSB
+     - 0.6 LSB
+     - 0.4 LSB
 
-Sample 5 at slow stopped at 9.19 us with "timestep too small" in the diode of the isolation box
-``xisooff1`` of the P sampler, at the tracking start after the last conversion. The cause is not
-traced, and the sample gives no figure. With VREF through 30, 100, 300 and 1000 Ohm (each with
-2 nH) the dc deck at typ converts within 0.47, 0.70, 1.14 and 2.66 LSB. The static transfer of the
-model, mapped to 10-bit codes, misses up to 6 codes after calibration (``make linearity`` at the
-three corners). A scratch run of the same ramp on a part without mismatch and with nominal weights
-misses 2 codes. The levels of each branch lie about 1.09 LSB apart at the last steps, and where the
-levels of A and B coincide the averaged output steps by more than 1 LSB.
+With the schematic arrays (commit ``f98b678`` and its successors) the nominal runs read 0.50 to
+0.75 LSB and the samples at most 1.24 LSB, and sample 5 at slow stopped in the diode of the
+isolation box that the sampler then carried. The output offset without mismatch is now -0.69 to
+-0.75 LSB, against -0.27 to -0.29 LSB with the schematic arrays. The common-mode conversion of the
+array alone, solved from its extraction, accounts for about -0.2 LSB of the change, and no run
+separated the rest. The static transfer of
+the model, mapped to 10-bit codes, misses up to 6 codes in one of the 100 draws after calibration
+and none in the median draw (``python3 -m bidbranch.linearity`` on the model parameters of the CI
+run at the three corners).
 
 Comparator layout
 -----------------
@@ -411,7 +426,7 @@ weights and the drawn array together.
 
 - **Grid.** 48 columns of 46 units at a pitch of 3.42 um by 2.60 um, 2,208 units, with a dummy row
   above and below and a dummy column at each side (192 dummies). The array with its buses and the
-  two reset switches is 180 um by 154 um.
+  two reset switches is 180 um by 180 um.
 - **Placement.** Every unit has a partner of the same capacitor at the point mirrored about the array
   centre, so every capacitor's centroid is the centre and a linear gradient leaves every ratio alone.
   Capacitors of more than 12 units fill whole columns from the outside in (Cs first), the smaller
@@ -424,10 +439,11 @@ weights and the drawn array together.
   a TopMetal1 bus above the array (``top_p``), the N strips in TopVia2 landings under a TopMetal2
   bus (``top_n``).
 - **Bottom plates.** Each unit's plate drops through a Via4 and Via3 island to one of six Metal3
-  tracks under its column, one track for each net in the column. The tracks run down to Metal2
-  buses below the array, and each bus ends in a Metal3 port at the bottom edge in the schematic's
-  port order. Grounded Metal4 strips lie under every gap between plate rows, so no top-plate strip
-  sees a track.
+  track places under its column, one track for each net in the column, spread over the six places
+  when the column holds fewer nets. The tracks run down to Metal2 buses 1 um apart below the array,
+  and each bus ends in a Metal3 port at the bottom edge in the schematic's port order. Under the
+  plates the tracks are hidden from the top-plate strips, and through the 0.25 um gaps between plate
+  rows a strip sees a Metal3 track three levels down only weakly.
 - **Dummies.** The dummy row above the array belongs to each column's strip, both plates on it. The
   dummy column at the left carries ``top_p`` and the one at the right ``top_n``, both plates on each,
   and the dummy row below is on VSS with the substrate tie and the ``vss`` port at its left end.
@@ -441,9 +457,13 @@ then switches the delta plates and both moves of every step through their real d
 each top-plate step by the measured full-scale step (1024 LSB). ``signoff/adc.toml`` lists the array
 with its layout, so every converter bench simulates its extraction.
 
-On this machine Magic extracts the array in 2 s, LVS takes 2 s and the kit's DRC deck 10 s, and the
-whole configuration runs in 82 s on two cores (``signoff run -j 2 signoff/cdac.toml`` on commit
-``a6d59b5``). Its rows on the extracted array, from that run:
+On this machine, with no other work running, Magic extracts the final array in 1 to 2 s, LVS takes 1
+to 2 s and the kit's DRC deck 6 s (``signoff run --only drc,lvs,pex`` on a scratch configuration of
+the layout of commit ``a0af68d``). In the clean-clone CI run of ``bb2dbe1``, beside the other
+configurations, they took 8, 9 and 17 s and the bench 133 s. Started together on the loaded machine
+after that run, a dc run at typ took 156 s with the comparator and both arrays extracted and 124 s
+with every block a schematic (``signoff sim signoff/adc.toml dc --corner typ``, with and without
+``--schematic``). Its rows on the extracted array, from the CI run:
 
 .. list-table::
    :header-rows: 1
@@ -453,18 +473,18 @@ whole configuration runs in 82 s on two cores (``signoff run -j 2 signoff/cdac.t
      - typ, slow, fast (worst)
    * - ``cdac_delta_drawn``
      - 30 to 34 LSB
-     - 32.10 LSB
+     - 32.08 to 32.09 LSB
    * - ``cdac_step_error``, worst step error over its redundancy
      - at most 1
-     - 0.0075 (step 1 +0.11 LSB, step 2 +0.11 LSB)
+     - 0.065 to 0.077 (step 8, 0.03 to 0.04 LSB from nominal)
    * - ``cdac_top_parasitic``, load of a top plate beyond its capacitors
      - at most 400 fF
-     - 331 fF
+     - 304 to 308 fF
 
-The 331 fF are mostly the 258 fF between the two top buses and strips, which the extraction gives
-as a capacitor from ``top_p`` to ``top_n``, and 75 to 77 fF from each top plate to VSS. The bottom
-plate of Cs carries 256 fF to VSS and 115 fF to the other side's Cs, from its tracks, buses and the
-Metal4 strips.
+The 308 fF are mostly the 258 fF between the two top buses and strips, which the extraction gives
+as a capacitor from ``top_p`` to ``top_n``, and 52 to 54 fF from each top plate to VSS. The bottom
+plate of Cs carries 258 fF a branch beyond its capacitors: 78 fF to VSS, 85 fF to the other side's
+Cs and the rest to the step-5, step-1 and step-6 tracks that share its columns.
 
 Failures on the way. The figures of the first three come from scratch extractions
 (``signoff run --only drc,lvs,pex`` on a scratch configuration of the array) and a scratch script,
@@ -480,20 +500,46 @@ not kept, that solved both floating top plates of each extracted netlist for eve
   whose track runs half the column, had 0.275 fF of extra top-plate coupling a unit against 0.205 fF
   for Cs, and step 5 read 0.34 LSB high, 1.27 LSB summed over the steps. Metal5 shields in the gaps
   made it worse, because the openings on either side of a shield add up to more than one gap. The
-  tracks moved to Metal3 under grounded Metal4 strips, and every step is now within 0.13 LSB.
+  tracks moved to Metal3 under grounded Metal4 strips, and every step came within 0.13 LSB.
+- **Load on the Cs bottom plate.** With those strips, tracks at the smallest pitch and buses 0.41 um
+  apart, the bottom plate of Cs carried 604 fF a branch beyond its capacitors: 248 fF to VSS, mostly
+  the Metal4 strips, 115 fF to the other side's Cs, 83 fF each to the two step-5 plates whose tracks
+  ran beside it, and more to the step-1 and step-6 tracks. Each pin then loaded its source with
+  3.9 pF while tracking, and the tracking delay grew from 3.6 to 5.0 ns. Spreading the tracks over
+  their column's six places, the buses to a 1 um pitch and dropping the Metal4 strips bring it to
+  about 250 fF. On Metal3 the tracks are deep enough that the strips are not needed: the steps stay
+  within 0.13 LSB of nominal (0.65 LSB summed), against 0.11 LSB (0.52 LSB summed) with them.
 - **One top plate with both outer edges.** Point symmetry makes the two outer columns the same side.
   With the dummy columns on VSS, ``top_p`` had 84 fF to VSS and ``top_n`` 62 fF, so Cs/Ct differed by
   0.8% between the sides and the 0.5 V input common mode turned into an offset of about 2 LSB. The
   dc bench read a 3.1 LSB error at typ, over its 3 LSB limit. The dummy columns now carry one top
   plate each, the loads to VSS are 77 and 75 fF, and the common mode gives -0.32 LSB at the array.
   The dc bench reads 1.1 LSB at typ.
-- **Held delay.** The bottom-plate wiring of Cs slows the tracking, and the held value became the
-  input of 5.0 ns before the sampling edge at typ (3.6 ns with the schematic array). The SFDR
-  stimulus first missed by more than the 3 LSB guard, and its codes are now picked for 4.95 ns.
-- **Operating point of the stress bench.** Started in hold, the extracted array's floating top plates
-  left the operating point unsolved at slow ("timestep too small" before the first time point). The
-  bench now starts tracking, so the tops sit on VREF, and holds at 50 ns before its first measured
-  tracking start.
+- **Held delay.** The array slows the tracking, and the held value became the input of 4.8 to 5.1 ns
+  before the sampling edge at typ (3.6 ns with the schematic array), 5.7 to 6.0 ns at slow and 3.8 to
+  4.0 ns at fast. The 350 fF a branch that the spread tracks took off the bottom plate moved the
+  delay by only 0.15 ns, so that load is not its main part, and no run separated the rest (Cs is 9%
+  larger as whole units, and the top plates carry the array's coupling). The SFDR stimulus first
+  missed by more than the 3 LSB guard, and its codes are now picked for 4.8 ns.
+- **Operating points in hold.** Started in hold, the extracted array's floating top plates left the
+  operating point unsolved at slow ("timestep too small" before the first time point, NaN on every
+  node). The stress bench and then the dc bench and one delta sample of a whole sign-off run (commit
+  ``c3bf5da``) stopped there. Extra gmin, gear integration and the KLU solver did not help on a
+  scratch copy of the dc deck at slow. The stress bench now starts tracking, so the tops sit on VREF,
+  and holds at 50 ns before its first measured tracking start. The converter decks start in hold
+  because the controller holds sample low in reset, so ``benches/converter.inc`` shunts every node
+  to ground with 1 TOhm (``.option rshunt``), which droops a held top plate by under 1 uV over a
+  conversion.
+- **Held offset of the SFDR stimulus.** Besides the delay, the held values sat 0.38 to 0.92 LSB below
+  the input on average over the nine sampler runs of that sign-off run (the array's common-mode
+  conversion and each sample's unit mismatch). With whole-unit weights every level of the record is
+  even, so a code can sit 1 LSB from its target, and one fast sample read a residue of 3.27 LSB, over
+  the 3 LSB guard. The codes are now picked for 4.8 ns and 0.6 LSB below the input, and the CI run
+  of ``bb2dbe1`` reads at most 2.53 LSB (slow), 2.78 LSB (fast) and 2.23 LSB (typ).
+- **Settling judged over the long holds.** At ff, 85 C, 1.08 V the ``cdac_delta`` post refused every
+  run: the full-scale holds drifted 0.014 LSB over the second half of their 180 ns window, by
+  leakage, and the post took that for unsettled reads. It now judges each read over the last 10 ns
+  of its window, the second half of the 20 ns slots.
 
 Sampler
 -------
@@ -778,8 +824,9 @@ Model and calibration
 
 The model (``bidbranch/model.py``) follows Sections II to IV of "Split-delta background calibration
 for SAR ADCs". Each of the 44 capacitors of a branch gets its own draw from the kit's area law for
-cap_cmim (1% over the square root of the area in um2), and a plate's capacitance to the other side's
-top is scaled by the same draw. Every step weight, the delta, the input gain and the shift from the
+cap_cmim (1% over the square root of the area in um2): every unit draws apart, so a capacitor of k
+units has the unit's 0.87% over the square root of k. A plate's capacitance to the other side's top
+is scaled by the same draw. Every step weight, the delta, the input gain and the shift from the
 input common mode follow from charge sharing on both top plates, which float together in conversion
 and couple to each other. Each step then moves the level by
 its weight times the decision, plus a constant where the up and down halves differ. The step moves
@@ -854,8 +901,10 @@ s of model time and 70 s of block simulations.
   LSB at the comparator and with it the noise and offset in LSB. The comparator adds about 195 fF
   to the 258 fF of the array.
 
-  On commit ``fc02c79`` the block simulations gave these figures, and the dc bench at slow stopped at
-  its operating point (timestep too small):
+  The dc bench at slow then stopped at its operating point (timestep too small), which the
+  converter decks' 1 TOhm shunts on every node mend (see CDAC array). The CI run of ``bb2dbe1``
+  reads 0.5 to 1 LSB of agreement and 1.1 LSB of error at every corner. On commit ``fc02c79`` the
+  block simulations gave these figures:
 
   .. list-table::
      :header-rows: 1
@@ -909,8 +958,10 @@ s of model time and 70 s of block simulations.
   datasheet for firmware.
 
 The dc bench runs a model part with no mismatch and no noise on its eight inputs at the same corner.
-At typ the outputs agreed with the transistors' within 0.54 LSB (``model_agreement_lsb``); six of the
-nine conversions gave the same output to 0.01 LSB.
+With the schematic arrays the outputs agreed with the transistors' within 0.54 LSB at typ
+(``model_agreement_lsb``), and six of the nine conversions gave the same output to 0.01 LSB. With
+the extracted arrays and both top plates solved together they agree within 0.5 to 1 LSB at the three
+corners (CI run of ``bb2dbe1``).
 
 The loop keeps three rules that the firmware must keep as well. Each has a model test in
 ``tests/test_model.py``, and the figures below are from scratch runs of the same cases with the
@@ -1169,9 +1220,9 @@ The tests recover 8 LSB errors from 40,000 conversions within 0.1 LSB.
    * - fitted delta
      - 24 to 40 LSB
      - the delta step is 32 LSB within 2 LSB in test mode, and the fit adds the offset difference of
-       the two comparators, 5.2 LSB at 3 sigma for the 0.94 mV of the offset bench at typ and 0.77 mV
-       per LSB at the comparator (6.3 LSB at the design bound of 1.15 mV, which the window does not
-       fully cover)
+       the two comparators, 6.2 LSB at 3 sigma for the 0.94 mV of the offset bench at typ and 0.64 mV
+       per LSB at the comparator with the extracted arrays (5.2 LSB at the 0.77 mV of the schematic
+       arrays), so with the capacitor's 2 LSB a part at 3 sigma reaches the window's edges
    * - redundancy of steps 1 to 10 of each branch, from its fitted weights: every later step plus
        0.5 LSB, less the step
      - at least minus its fit error
@@ -1184,8 +1235,9 @@ The tests recover 8 LSB errors from 40,000 conversions within 0.1 LSB.
 fitted steps and not the deviation of each weight from nominal. A low step adds to its own redundancy
 and takes from that of the steps before it. A high step 1 is partly hidden by the gain anchor, which
 scales every weight to hold their sum. Step 11 is the final step, whose shortfall is the
-quantization, and it is not judged. The redundancy of the nominal weights is 35.85, 18.77, 18.18,
-9.60, 5.23, 2.99, 2.81, 0.62, 0.50 and 0.50 LSB for steps 1 to 10.
+quantization, and it is not judged. The redundancy of the nominal weights is 32.5, 16.5, 16.5, 8.5,
+4.5, 2.5, 2.5, 0.5, 0.5 and 0.5 LSB for steps 1 to 10, now that every capacitor is a whole number of
+units (35.85 to 0.50 LSB with the earlier perimeter-weighted sizes).
 
 The fit error of each redundancy is the sum of two terms:
 

@@ -8,12 +8,11 @@ split-delta LMS on the difference of the two codes. The macro delivers the 12 ra
 branch, and a production tester reads them through a test mode. Full scale is 2 Vpp differential
 from a 1.0 V bench reference (1 LSB = 1.953 mV).
 
-The comparator is the only analog block drawn so far: its layout passes DRC and LVS and is simulated
-from its extracted netlist wherever it appears. The controller is synthesised onto the kit's
-standard cells and routed by the stock OpenROAD flow. The sampler, the CDAC arrays, the DAC drivers
-and the bias are schematics, and there is no layout of the assembled core and no macro view (LEF,
-Liberty or behavioural model) yet. The three drawing steps (CDAC array, sampler, core) are listed in
-`signoff/pending`.
+The comparator and the CDAC array of each branch are drawn: their layouts pass DRC and LVS, and
+every bench simulates them from their extracted netlists. The controller is synthesised onto the
+kit's standard cells and routed by the stock OpenROAD flow. The sampler, the DAC drivers and the bias
+are schematics, and there is no layout of the assembled core and no macro view (LEF, Liberty or
+behavioural model) yet. The two drawing steps left (sampler, core) are listed in `signoff/pending`.
 
 ```
  VINP --[sampler P]-- vs_p --+-----------+
@@ -35,41 +34,47 @@ Liberty or behavioural model) yet. The three drawing steps (CDAC array, sampler,
 ## Results
 
 `signoff/adc.toml` is a configuration of kind models, and for such a configuration signoff prints
-every row as "met on the schematic". Its runs simulate the comparator extracted all the same (each
-run folder's `cells.spice` says "comparator, extracted by Magic"). The drawn comparator's own row is
-in `signoff/comparator.toml`, of kind analog.
+every row as "met on the schematic". Its runs simulate the comparator and both CDAC arrays extracted
+all the same (each run folder's `cells.spice` says "comparator, extracted by Magic" and "cdac,
+extracted by Magic"). The drawn blocks' own rows are in `signoff/comparator.toml` and
+`signoff/cdac.toml`, of kind analog, which also run DRC, LVS and extraction.
 
 The table gives the current design. The transistor figures come from ngspice with the RTL
-controller in d_cosim where the whole converter runs, the schematic blocks above and the extracted
-comparator. The calibrated SNDR comes from the numpy model, whose capacitances, settling, noise and
-offset come from block simulations at the same corner. The comparator noise is an estimate from
-`.noise`, because ngspice has no periodic noise analysis. "typ", "slow" and "fast" are the corners of
-`signoff/adc.limits.toml`. The figures come from the clean-clone CI run of commit `b2897fb`
-described under CI, where both configurations ended SIGNOFF PASS.
+controller in d_cosim where the whole converter runs, the sampler, drivers and bias as schematics,
+and the comparator and CDAC arrays extracted from their layouts. The calibrated SNDR comes from the
+numpy model, whose capacitances (both top plates of the extracted array together), settling, noise
+and offset come from block simulations at the same corner. The comparator noise is an estimate from
+`.noise`, because ngspice has no periodic noise analysis. "typ", "slow" and "fast" are the corners
+of `signoff/adc.limits.toml`. The figures come from the clean-clone CI run of commit `bb2dbe1`
+described under CI, where all three configurations ended SIGNOFF PASS.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
-| dc_typical, dc_corners: largest error over the eight DC inputs (nine conversions, the first input twice), nominal weights, no mismatch | 3 LSB at typ, 6 LSB | 0.50 LSB | 0.60 LSB | 0.75 LSB | transistors |
-| delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 32.9 to 33.0 LSB | 31.8 to 32.9 LSB | 32.9 to 33.0 LSB | transistors |
-| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 81.1 to 83.6 dB | 72.0 to 80.6 dB | 80.9 to 84.1 dB | transistors |
-| power at 1 MS/s: supply, reference and logic | at most 400 uW | 156.2 uW (94.4 analog supply, 7.9 reference, 53.9 logic) | | | transistors |
+| dc_typical, dc_corners: largest error over the eight DC inputs (nine conversions, the first input twice), nominal weights, no mismatch | 3 LSB at typ, 6 LSB | 1.1 LSB | 1.1 LSB | 1.1 LSB | transistors |
+| delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 32 to 33 LSB | 32 LSB | 32 LSB | transistors |
+| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 85.7 to 87.9 dB | 86.0 to 88.9 dB | 93.5 to 95.6 dB | transistors |
+| power at 1 MS/s: supply, reference and logic | at most 400 uW | 159.9 uW (94.3 analog supply, 11.7 reference, 53.9 logic) | | | transistors |
 | comparator_delay at 1 mV, in `signoff/adc.toml` and as comparator_delay_drawn in `signoff/comparator.toml` | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns | extracted comparator |
 | comparator_noise, estimate from .noise | at most 400 uV rms (stretch 250) | 88 uV | 67 uV | 109 uV | extracted comparator |
 | comparator_offset, 10 mismatch samples | reported | 0.94 mV sigma | | | extracted comparator |
-| sndr_calibrated: worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 63.15 dB | 63.23 dB | 62.90 dB | model |
-| sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 63.08 dB | 63.32 dB | 62.93 dB | model |
-| model_agreement: model against transistors on the DC inputs | at most 2 LSB | 0.54 LSB | 0.54 LSB | 0.54 LSB | model and transistors |
+| sndr_calibrated: worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 62.94 dB | 63.15 dB | 62.80 dB | model |
+| sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 63.04 dB | 63.38 dB | 62.77 dB | model |
+| the same 100 draws with nominal weights, before calibration | reported | 60.58 dB | 60.93 dB | 60.16 dB | model |
+| model_agreement: model against transistors on the DC inputs | at most 2 LSB | 1 LSB | 0.5 LSB | 1 LSB | model and transistors |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | RTL in Icarus |
 | logic_setup_slack, logic_hold_slack: worse of the flow's slow and fast corners, 5% derate | at least 0 | setup 1.723 ns, hold 0.119 ns | | | stock OpenROAD flow |
 | logic_route_violations, logic_derate | 0, at least 5% | 0, 5% | | | stock OpenROAD flow |
-| sampler_stress (project row): largest terminal pair of the sampler devices with a 110% input, at 1.08 and 1.32 V, listed exceptions excluded | at most 1.6 V | 1.27 and 1.46 V | 1.35 and 1.50 V | 1.20 and 1.47 V | transistors |
+| cdac_delta_drawn, in `signoff/cdac.toml`: delta of the extracted array alone | 30 to 34 LSB | 32.08 LSB | 32.08 LSB | 32.09 LSB | extracted CDAC |
+| cdac_step_error (project row): worst step weight's distance from nominal over its redundancy | at most 1 | 0.070 | 0.065 | 0.077 | extracted CDAC |
+| cdac_top_parasitic (project row): load of a top plate beyond its own capacitors | at most 400 fF | 306 fF | 308 fF | 304 fF | extracted CDAC |
+| sampler_stress (project row): largest terminal pair of the sampler devices with a 110% input, at 1.08 and 1.32 V, listed exceptions excluded | at most 1.6 V | 1.22 and 1.48 V | 1.33 and 1.52 V | 1.19 and 1.46 V | transistors |
 | comparator_headroom, _delay_crossings, _noise_crossings (project rows) at 1.08 and 1.32 V, input common mode 0.78 and 0.81 V | at least 0.15 V, at most 4 ns, at most 400 uV rms | | worst 2.29 ns | worst 0.195 V, 110 uV | extracted comparator |
-| planted faults: comparator output inverted, step 2 plate oversized (model), delta not forced off (logic), sampler cascode body on VSS (stress), comparator layout (LVS) | caught | 5 of 5 | | | sign-off runs |
+| planted faults: comparator output inverted, step 2 half oversized in the unit groups (model on the rebuilt array), delta not forced off (logic), sampler cascode body on VSS (stress), comparator layout (LVS), CDAC unit on the wrong track (LVS) | caught | 6 of 6 | | | sign-off runs |
 
 The project's own rows (`signoff/adc.toml`) hold the sampler's devices within the kit's 1.6 V on
 every terminal pair, and the comparator at the converter's input common mode and both supply ends
 of every corner, which covers the crossings ss, -40 C, 1.32 V and ff, 85 C, 1.08 V. Gate-to-bulk
-over an inverted channel stands as a listed exception on three sampler devices, 2.21 V at most (the
+over an inverted channel stands as a listed exception on three sampler devices, 2.20 V at most (the
 design notes, section Device stress, give their figures). The comparator benches hold the input
 common mode at 0.79 V, where the converter's top plates sit during its decisions at typ, and the
 crossing rows run at 0.78 and 0.81 V. At ff, 85 C, 1.08 V the smaller V_DS of the preamp input pairs
@@ -86,7 +91,7 @@ The project needs, on the machine:
 | Icarus Verilog | 13.0 | the controller in d_cosim, the logic bench and the reset test |
 | Yosys with its built-in `read_slang` | 0.69 | synthesis of the controller |
 | OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) | 26Q2 | the controller's flow |
-| KLayout with its Python module, found through `$PYTHON_EXE` | 0.30.8 | the comparator layout script and DRC |
+| KLayout with its Python module, found through `$PYTHON_EXE` | 0.30.8 | the comparator and CDAC layout scripts and DRC |
 | Magic and Netgen | 8.3.629 and 1.5.321 | extraction and LVS, run by signoff |
 | Python 3 with numpy, matplotlib and pytest (`make setup` installs them) | 3.11, numpy 2.4, matplotlib 3.11, pytest 9.2 | measurement code, model, tester, tests |
 | the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | as installed | models, cells, PCells, DRC |
@@ -99,7 +104,7 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the nominal weights, the cosimulation object, the controller harness, the synthesised controller, the SFDR stimulus and the comparator's GDS from source, runs `signoff run` whole on `signoff/adc.toml` and `signoff/comparator.toml` and prints the pending list |
+| `make signoff` | installs the Python packages, builds the nominal weights, the cosimulation object, the controller harness, the synthesised controller, the SFDR stimulus and the GDS of the comparator and the CDAC array from source, runs `signoff run` whole on `signoff/adc.toml`, `signoff/comparator.toml` and `signoff/cdac.toml` and prints the pending list |
 | `make test` | the same, with the unit tests (pytest) run before sign-off; `.ci/run` calls it |
 | `make unit` | builds the cosimulation object and the controller harness, then runs the unit tests |
 | `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`) on `JOBS` cores; `SAMPLES=N` sets the mismatch samples, and `make help` lists the benches |
@@ -122,12 +127,12 @@ While designing, one bench at one corner is run with
 | `cells/` | one hand-written SPICE subcircuit per block: `sampler`, `cdac`, `cdac_driver`, `comparator`, `bias`, and `adc_core`, which only instantiates them through its branch and step subcircuits |
 | `rtl/` | `adc_ctrl`, the conversion control, and its wrapper for d_cosim |
 | `benches/` | ngspice decks of the benches, `converter.inc`, the converter with its controller harness and clock buffer, which every deck with the RTL controller includes, and `crossings.toml`, the configuration of the runs outside CI |
-| `layout/` | `comparator.py`, the klayout.db script that draws the comparator from the kit's PCells into `build/layout/comparator.gds` |
+| `layout/` | `comparator.py` and `cdac.py`, the klayout.db scripts that draw the comparator and one branch's CDAC array from the kit's PCells into `build/layout/` |
 | `bidbranch/` | measurement and reconstruction code, the nominal-weight generator and its output, the model (`model.py`), the firmware's calibration loop (`calibration.py`), the model bench, the production tester (`tester.py`) and the flow bench |
 | `flow/`, `mk/` | synthesis of the controller onto kit cells, the generator of the controller harness for d_cosim, the stock OpenROAD flow settings, constraints and hooks of the controller, and the make rules of the logic, the flow, the layout and the runs outside CI |
-| `signoff/` | `adc.toml` (the converter, kind models), `comparator.toml` (the drawn comparator, kind analog), the locked limits and the pending list |
+| `signoff/` | `adc.toml` (the converter, kind models), `comparator.toml` and `cdac.toml` (the drawn comparator and CDAC array, kind analog), the locked limits and the pending list |
 | `tests/` | pytest tests, logic testbenches, and our own test inputs in `tests/cases/` |
-| `doc/` | the datasheet with its curves (made by `make plots`), the design review table, the design notes and the layout plot of the comparator |
+| `doc/` | the datasheet with its curves (made by `make plots`), the design review table, the design notes and the layout plots of the comparator and the CDAC array (`make layout-png`) |
 
 ## Interface
 
@@ -148,16 +153,19 @@ The pin names are those of `doc/datasheet.rst`, which gives their timing.
 
 A raw decision of 1 means that the input is above the DAC level at that step. The converter output
 in LSB is (X_A - delta + X_B)/2, where X is the sum of the decisions taken as +1 and -1 and weighted
-by `bidbranch/nominal_weights.json` (generated from the capacitor sizes in `cells/cdac.spice` by
-`python3 -m bidbranch.weights`).
+by `bidbranch/nominal_weights.json` (generated from the unit counts of the capacitors in
+`cells/cdac.spice` by `python3 -m bidbranch.weights`).
 
 ## CI
 
-`.ci/run` installs what it uses and runs `make test`, which runs `signoff run` on both
-configurations (the comparator's on two cores beside the converter's) with the unit tests on one
-more core beside them, and prints its wall time at the end. On commit `b2897fb`, in a fresh clone on
-this machine's 8 cores with an empty HOME and no other work running, it took 585 s and exited with
-status 0. 309 unit tests passed, both `signoff/adc.toml` and `signoff/comparator.toml` ended SIGNOFF
-PASS, and all five planted faults were caught. The figures of that run are those of the results
-table. Wall times differ several-fold between machines of this kind (earlier clean-clone runs took
-447 s on one and 2,077 s on another), so they are compared only within one run on one machine.
+`.ci/run` installs what it uses and runs `make test`, which runs `signoff run` on the three
+configurations (the comparator's and the CDAC array's on two cores each beside the converter's) with
+the unit tests on one more core beside them, and prints its wall time at the end. On commit
+`bb2dbe1`, in a fresh clone on this machine's 8 cores with an empty HOME and no other work running,
+it took 521 s and exited with status 0. 338 unit tests passed and 3 listed misses failed as expected
+(`signoff/pending`, row `sfdr_post_heavy_weight_error`). `signoff/adc.toml`,
+`signoff/comparator.toml` and `signoff/cdac.toml` ended SIGNOFF PASS, and all six planted faults
+were caught. The figures of that run are those of the results table. Wall times differ several-fold
+between machines of this kind (earlier clean-clone runs took 447 s on one and 2,077 s on another), so
+they are compared only within one run on one machine. The previous landing, with the comparator the
+only drawn block, took 585 s on this machine (commit `b2897fb`).
