@@ -12,6 +12,7 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 from bidbranch import weights
+from comparator import save
 
 # LAYERS
 ACTIV = (1, 0)
@@ -326,12 +327,7 @@ def main():
 
     text = Path(args.netlist).read_text()
     ports = [port.lower() for port in weights.subcircuits(text)["cdac"][0]]
-    layout = Array(weights.unit_counts(text), ports).build()
-    os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
-    layout.write(args.gds)
-    if args.png:
-        from comparator import snapshot
-        snapshot(args.gds, args.png)
+    save(Array(weights.unit_counts(text), ports).build(), args.gds, args.png)
 
 
 if __name__ == "__main__":

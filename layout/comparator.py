@@ -696,18 +696,20 @@ def snapshot(gds, png):
     view.save_image(png, 700, 900)
 
 
+def save(layout, gds, png=None):
+    os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
+    layout.write(gds)
+    if png:
+        snapshot(gds, png)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--netlist", default=NETLIST)
     parser.add_argument("--png")
     args = parser.parse_args()
-
-    layout = Comparator(read_sizes(args.netlist)).build()
-    os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
-    layout.write(args.gds)
-    if args.png:
-        snapshot(args.gds, args.png)
+    save(Comparator(read_sizes(args.netlist)).build(), args.gds, args.png)
 
 
 if __name__ == "__main__":
