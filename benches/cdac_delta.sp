@@ -5,8 +5,8 @@ bidbranch CDAC: full scale, delta and step weights of one branch's array at its 
 * In the schematic every plate settles with a time constant of 0.17 to 0.22 ns at slow. A trial
 * extraction of the first array layout slowed the step 6 plates to 0.95 ns, so each 20 ns slot is read
 * 19 ns after its edge, and the post checks that the difference held still over the last 10 ns
-* before each read. Over the 100 ns holds the tops drift by leakage alone, 0.014 LSB in 90 ns at ff,
-* 85 C, 1.08 V, which is not settling.
+* before each read. Over the 100 ns holds the tops drift slowly, 0.010 to 0.013 LSB over the second
+* half at ff, 85 C, 1.08 V, which is not settling.
 .param edge=100p track=187.5n hold=100n slot=20n
 .param prime=20n first=200n fall1={first+track} fall2={fall1+hold+track} fall3={fall2+hold+track}
 .param moves={fall3+50n} moved={moves+47*slot}

@@ -537,9 +537,9 @@ not kept, that solved both floating top plates of each extracted netlist for eve
   the 3 LSB guard. The codes are now picked for 4.8 ns and 0.6 LSB below the input, and the CI run
   of ``bb2dbe1`` reads at most 2.53 LSB (slow), 2.78 LSB (fast) and 2.23 LSB (typ).
 - **Settling judged over the long holds.** At ff, 85 C, 1.08 V the ``cdac_delta`` post refused every
-  run: the full-scale holds drifted 0.014 LSB over the second half of their 180 ns window, by
-  leakage, and the post took that for unsettled reads. It now judges each read over the last 10 ns
-  of its window, the second half of the 20 ns slots.
+  run: the full-scale holds drifted 0.010 to 0.013 LSB over the second half of their 100 ns window,
+  a slow drift and not settling, and the post took that for unsettled reads. It now judges each read
+  over the last 10 ns of its window, the second half of the 20 ns slots.
 
 Sampler
 -------

@@ -15,7 +15,6 @@ from bidbranch import weights
 from comparator import save
 
 # LAYERS
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 NWELL = (31, 0)
@@ -137,7 +136,6 @@ class Array:
         self.grid, self.column_side, self.columns = placement(counts)
         self.tracks = column_tracks(self.grid, self.columns)
         self.bottom_ports = [net for net in ports if net in counts]
-        self.top_ports = [net for net in ports if net not in counts]
 
     def box(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
@@ -270,7 +268,6 @@ class Array:
             self.square(CUT[2], xp, bus_y[net], CUT_SIZE[2])
             self.box(METAL3, xp - TRACK / 2, edge, xp + TRACK / 2, bus_y[net] + 0.15)
             self.label(3, net, xp, edge + 0.2, TRACK)
-        self.edge_bottom = edge
 
     # TOP-PLATE RESET SWITCHES
     def draw_reset(self):
