@@ -4,10 +4,11 @@ bidbranch CDAC: full scale, delta and step weights of one branch's array at its 
 * TIMING
 * In the schematic every plate settles with a time constant of 0.17 to 0.22 ns at slow. A trial
 * extraction of the first array layout slowed the step 6 plates to 0.95 ns, so each 20 ns slot is read
-* 19 ns after its edge, and the post checks that the difference held still over the last 10 ns
-* before each read. Over the 100 ns holds the tops drift slowly, 0.010 to 0.013 LSB over the second
-* half at ff, 85 C, 1.08 V, which is not settling.
-.param edge=100p track=187.5n hold=100n slot=20n
+* 19 ns after its edge, and the post checks that the difference held still over the second half.
+* The holds are 60 ns, with the input change early in them: over 100 ns holds the tops drifted 0.010
+* to 0.013 LSB in the second half at ff, 85 C, 1.08 V, slowly and not by settling, which the check
+* refused.
+.param edge=100p track=187.5n hold=60n slot=20n
 .param prime=20n first=200n fall1={first+track} fall2={fall1+hold+track} fall3={fall2+hold+track}
 .param moves={fall3+50n} moved={moves+47*slot}
 .param vtop=0.79
@@ -18,8 +19,8 @@ vref vref 0 {vref}
 
 * INPUT THROUGH THE SOURCE IMPEDANCE
 * +full scale, -full scale, then mid-scale for the plate moves. Each change falls in a hold.
-vsrcp srcp 0 pwl(0 {vref} {fall1+30n} {vref} {fall1+40n} 0 {fall2+30n} 0 {fall2+40n} {vref/2})
-vsrcn srcn 0 pwl(0 0 {fall1+30n} 0 {fall1+40n} {vref} {fall2+30n} {vref} {fall2+40n} {vref/2})
+vsrcp srcp 0 pwl(0 {vref} {fall1+5n} {vref} {fall1+15n} 0 {fall2+5n} 0 {fall2+15n} {vref/2})
+vsrcn srcn 0 pwl(0 0 {fall1+5n} 0 {fall1+15n} {vref} {fall2+5n} {vref} {fall2+15n} {vref/2})
 rsrcp srcp vinp 100
 rsrcn srcn vinn 100
 

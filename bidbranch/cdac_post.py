@@ -14,8 +14,7 @@ COLUMNS = ["time", "top_p", "top_n", "srcp", "srcn", "sample"] + LINES
 
 FULL_SCALE_LSB = 1024
 GUARD = 1e-9              # s, a read closes its window this long before the next edge
-SETTLED_LSB = 0.01        # largest move of a read over the last SETTLING_SPAN of its window
-SETTLING_SPAN = 10e-9     # s, half of the shortest window; the long holds only drift by leakage
+SETTLED_LSB = 0.01        # largest move over the second half of a window
 INPUT_TOLERANCE = 1e-3    # V, of each held input from +VREF, -VREF and mid-scale
 
 
@@ -37,7 +36,7 @@ def sampling_edges(data, vdd, vref):
 
 def measure(data, vdd, vref):
     """Full scale at the top plates in volts, every line's move in LSB of the input, and the worst
-    move of a read over the last SETTLING_SPAN of its window (or its second half, if shorter) in LSB.
+    move of a read over the second half of its window in LSB.
 
     A move that raises the input's side of the residue, as delta and a decision 0 do, is positive.
     """
@@ -57,7 +56,7 @@ def measure(data, vdd, vref):
         if start.size == 0:
             raise BenchError(f"no edge opens the window read at {at * 1e9:.2f} ns")
         value = sample(time, difference, at)
-        drifts.append(abs(value - sample(time, difference, max((start[-1] + at) / 2, at - SETTLING_SPAN))))
+        drifts.append(abs(value - sample(time, difference, (start[-1] + at) / 2)))
         return value
 
     def next_edge(after):
@@ -81,7 +80,7 @@ def measure(data, vdd, vref):
 
     settling = max(drifts) / lsb
     if settling > SETTLED_LSB:
-        raise BenchError(f"a read moved {settling:.4f} LSB over the end of its window, "
+        raise BenchError(f"a read moved {settling:.4f} LSB over the second half of its window, "
                          f"more than {SETTLED_LSB} LSB, so the windows are too short")
     return full_scale, moves, settling
 

@@ -536,10 +536,13 @@ not kept, that solved both floating top plates of each extracted netlist for eve
   even, so a code can sit 1 LSB from its target, and one fast sample read a residue of 3.27 LSB, over
   the 3 LSB guard. The codes are now picked for 4.8 ns and 0.6 LSB below the input, and the CI run
   of ``bb2dbe1`` reads at most 2.53 LSB (slow), 2.78 LSB (fast) and 2.23 LSB (typ).
-- **Settling judged over the long holds.** At ff, 85 C, 1.08 V the ``cdac_delta`` post refused every
-  run: the full-scale holds drifted 0.010 to 0.013 LSB over the second half of their 100 ns window,
-  a slow drift and not settling, and the post took that for unsettled reads. It now judges each read
-  over the last 10 ns of its window, the second half of the 20 ns slots.
+- **Long holds in the CDAC bench.** At ff, 85 C, 1.08 V the ``cdac_delta`` post refused every run:
+  the full-scale holds drifted 0.010 to 0.013 LSB over the second half of their 100 ns window, a slow
+  drift and not settling, and the post's check (0.01 LSB over the second half of a window) took it
+  for unsettled reads. The holds are now 60 ns with the input change early in them, and the check is
+  unchanged. On commit ``b28ab78`` with that deck the bench meets every row at typ, slow and fast at
+  1.08 and 1.32 V, and at ff, 85 C, 1.08 V and ss, -40 C, 1.32 V with 3 mismatch samples each (delta
+  32.04 to 32.17 LSB, step error at most 0.087 of its redundancy).
 
 Sampler
 -------

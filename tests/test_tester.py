@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCAN_DUMP = ROOT / "tests" / "cases" / "scan_dump_typ.txt"
 NOMINAL = weights.load()
 SCALE = calibration.nominal_scale(NOMINAL)
+OLD_NOMINAL = "written for the perimeter-weighted nominal weights of the schematic array (pending row tester_cases_on_old_nominal)"
 CONVERSIONS = 32_000
 MODEL_CONVERSIONS = 40_000
 
@@ -184,6 +185,18 @@ def test_redundancy_of_the_nominal_weights():
     assert planned[0] == pytest.approx(SCALE[1:11].sum() + 0.5 - SCALE[0])
 
 
+@pytest.mark.xfail(strict=True, reason=OLD_NOMINAL)
+def test_step_9_below_nominal_by_more_than_its_planned_redundancy_passes():
+    # Step 9 at -0.6 LSB was past the old two-sided limit of 0.5 LSB, but a low step adds to its own
+    # redundancy and takes from step 8's, which keeps 0.015 LSB.
+    errors = np.zeros(12)
+    errors[0], errors[8] = 3.0, -0.6
+    verdict = tester.screen(made_fit(errors_a=errors), NOMINAL)
+    assert verdict.worst == ("A", 8) and verdict.worst_value == pytest.approx(0.015, abs=1e-3)
+    assert verdict.redundancy["A"].value[8] == pytest.approx(1.1)
+    assert verdict.redundancy_ok and verdict.passed
+
+
 def test_step_below_nominal_by_more_than_its_planned_redundancy_passes():
     # Step 6 at -0.7 LSB is past a two-sided limit of 0.5 LSB, but a low step adds to its own
     # redundancy and takes from step 5's, which keeps 3.8 LSB. Step 8 keeps the least, 0.5 LSB.
@@ -206,7 +219,8 @@ def test_least_redundancy_found_in_either_branch(worse):
     assert verdict.redundancy_ok
 
 
-@pytest.mark.parametrize("error, passed", [(8.0, True), (9.0, False)])
+@pytest.mark.parametrize("error, passed", [(8.0, True), (9.0, False), (10.0, False),
+                                           pytest.param(9.0, True, marks=pytest.mark.xfail(strict=True, reason=OLD_NOMINAL))])
 def test_gap_on_step_4(error, passed):
     # Step 4 has 8.5 LSB of redundancy in the nominal weights.
     errors = np.zeros(12)
@@ -506,7 +520,7 @@ def test_make_screen_passes_a_good_model_part(tmp_path):
 
 
 def test_make_screen_fails_a_model_part_beyond_redundancy(tmp_path):
-    # 24 LSB on step 2 is about 5 LSB past its redundancy, so the search has a gap.
+    # 24 LSB on step 2 is 7.5 LSB past its redundancy, so the search has a gap.
     errors = np.zeros(12)
     errors[1] = 24.0
     done = run_make("screen", model_part(tmp_path / "d.txt", 11, errors_a=errors))
@@ -522,15 +536,18 @@ def screened_model_part(tmp_path, step, error, seed=11):
     return result, tester.screen(result, NOMINAL)
 
 
-def test_step_8_low_past_its_planned_redundancy_passes_on_a_model_part(tmp_path):
-    # The old screen failed this part on a step-8 deviation of more than 0.5 LSB.
+@pytest.mark.parametrize("step_7_left", [1.0, pytest.param(1.5, marks=pytest.mark.xfail(strict=True, reason=OLD_NOMINAL))])
+def test_step_8_low_past_its_planned_redundancy_passes_on_a_model_part(tmp_path, step_7_left):
+    # The old screen failed this part on a step-8 deviation of more than 0.5 LSB. Step 7 keeps 2.5 LSB
+    # of nominal redundancy less the 0.78 LSB and the fit's error.
     result, verdict = screened_model_part(tmp_path, 8, -0.78)
     assert result.weights_a[7] - SCALE[7] < -0.5
-    assert verdict.redundancy["A"].value[6] > 1.0 and verdict.redundancy["A"].value[7] > tester.redundancy(SCALE)[7]
+    assert verdict.redundancy["A"].value[6] > step_7_left and verdict.redundancy["A"].value[7] > tester.redundancy(SCALE)[7]
     assert verdict.passed
 
 
-@pytest.mark.parametrize("step, error", [(2, 21.5), (4, 10.5), (9, 1.0)])
+@pytest.mark.parametrize("step, error", [(2, 21.5), (4, 10.5), (9, 1.0),
+                                         pytest.param(2, 24.0, marks=pytest.mark.xfail(strict=True, reason=OLD_NOMINAL))])
 def test_gap_fails_a_model_part(tmp_path, step, error):
     result, verdict = screened_model_part(tmp_path, step, error)
     assert verdict.worst == ("A", step) and not verdict.redundancy_ok and not verdict.passed
