@@ -540,7 +540,7 @@ not kept, that solved both floating top plates of each extracted netlist for eve
   the full-scale holds drifted 0.010 to 0.013 LSB over the second half of their 100 ns window, a slow
   drift and not settling, and the post's check (0.01 LSB over the second half of a window) took it
   for unsettled reads. The holds are now 60 ns with the input change early in them, and the check is
-  unchanged. On commit ``b28ab78`` with that deck the bench meets every row at typ, slow and fast at
+  unchanged. With the deck of commit ``3a52d30`` the bench meets every row at typ, slow and fast at
   1.08 and 1.32 V, and at ff, 85 C, 1.08 V and ss, -40 C, 1.32 V with 3 mismatch samples each (delta
   32.04 to 32.17 LSB, step error at most 0.087 of its redundancy).
 
