@@ -165,7 +165,10 @@ the unit tests on one more core beside them, and prints its wall time at the end
 it took 521 s and exited with status 0. 338 unit tests passed and 3 listed misses failed as expected
 (`signoff/pending`, row `sfdr_post_heavy_weight_error`). `signoff/adc.toml`,
 `signoff/comparator.toml` and `signoff/cdac.toml` ended SIGNOFF PASS, and all six planted faults
-were caught. The figures of that run are those of the results table. Wall times differ several-fold
+were caught. The figures of that run are those of the results table. The same command on commit
+`008b3ae`, which changes the CDAC bench's holds, keeps four tester cases as listed misses and edits
+documents, took 524 s with the same verdicts: 339 unit tests passed and 7 listed misses failed as
+expected. Wall times differ several-fold
 between machines of this kind (earlier clean-clone runs took 447 s on one and 2,077 s on another), so
 they are compared only within one run on one machine. The previous landing, with the comparator the
 only drawn block, took 585 s on this machine (commit `b2897fb`).
