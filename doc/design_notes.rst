@@ -477,12 +477,18 @@ with every block a schematic (``signoff sim signoff/adc.toml dc --corner typ``, 
    * - ``cdac_step_error``, worst step error over its redundancy
      - at most 1
      - 0.065 to 0.077 (step 8, 0.03 to 0.04 LSB from nominal)
-   * - ``cdac_top_parasitic``, load of a top plate beyond its capacitors
-     - at most 400 fF
+   * - ``cdac_top_parasitic``, load of a top plate beyond its capacitors (missed)
+     - at most 150 fF
      - 304 to 308 fF
 
 The 308 fF are mostly the 258 fF between the two top buses and strips, which the extraction gives
-as a capacitor from ``top_p`` to ``top_n``, and 52 to 54 fF from each top plate to VSS. The bottom
+as a capacitor from ``top_p`` to ``top_n``, and 52 to 54 fF from each top plate to VSS. The row's
+bound comes from the tester's delta window: one LSB must reach at least 0.665 mV at the comparators,
+and at fast the converter gives 0.62 mV (delta bench, CI). With the comparator as drawn, the array's
+share of the load would have to halve, which the bench reads as about 150 fF (the derivation is in
+``signoff/cdac.toml``). The first bound, 400 fF, took the comparator's load from an earlier model
+bench and left out the coupling between the tops, which counts twice for a differential signal. The
+row is missed and listed in ``signoff/pending`` with the three column orders tried. The bottom
 plate of Cs carries 258 fF a branch beyond its capacitors: 78 fF to VSS, 85 fF to the other side's
 Cs and the rest to the step-5, step-1 and step-6 tracks that share its columns.
 

@@ -10,7 +10,7 @@ build/layout/comparator.gds: layout/comparator.py cells/comparator.spice
 	$(PYTHON_EXE) layout/comparator.py $@
 
 # The array is placed from the unit counts of the schematic.
-build/layout/cdac.gds: layout/cdac.py cells/cdac.spice bidbranch/weights.py
+build/layout/cdac.gds: layout/cdac.py layout/comparator.py cells/cdac.spice bidbranch/weights.py
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/cdac.py $@
 

@@ -21,14 +21,14 @@ COMMON = 0.78
 # Heavy weight errors, 1.1 LSB on step 1 and 3.0 LSB summed over the steps, about four times the
 # largest step deviation that the sampler bench measured. With the whole-unit nominal weights every
 # level of the record is even, so a code can sit a whole LSB from its input, and these errors read
-# residues of 3.06 to 3.27 LSB, over the 3 LSB guard. The cases stay in as listed misses.
+# residues of 3.26 to 3.48 LSB, over the 3 LSB guard. The cases stay in as listed misses.
 ERROR_A = np.array([1.1, -0.6, 0.4, -0.3, 0.2, 0.1, -0.1, 0.05, 0.0, 0.02, -0.02])
 ERROR_B = np.array([-0.9, 0.7, -0.2, 0.3, -0.1, 0.0, 0.1, -0.05, 0.03, 0.0, 0.01])
 HEAVY = pytest.param(ERROR_A, ERROR_B, marks=pytest.mark.xfail(
     strict=True, reason="heavy weight errors read a residue over the 3 LSB guard (pending row sfdr_post_heavy_weight_error)"))
 # Weight errors of about twice the largest deviation from nominal that the sampler bench measured
 # (0.28 LSB on step 1, sampler runs of a clean-clone .ci/run of commit abadbed): they take the SFDR
-# built from nominal levels to about 57 dB and keep the residue under 2 LSB.
+# built from nominal levels to about 57 dB, and the residue reads 2.27 to 2.50 LSB.
 LARGE_A = np.array([0.6, -0.4, 0.2, -0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
 LARGE_B = np.array([-0.5, 0.5, -0.2, 0.1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
 

@@ -185,27 +185,19 @@ def test_redundancy_of_the_nominal_weights():
     assert planned[0] == pytest.approx(SCALE[1:11].sum() + 0.5 - SCALE[0])
 
 
-@pytest.mark.xfail(strict=True, reason=OLD_NOMINAL)
-def test_step_9_below_nominal_by_more_than_its_planned_redundancy_passes():
-    # Step 9 at -0.6 LSB was past the old two-sided limit of 0.5 LSB, but a low step adds to its own
-    # redundancy and takes from step 8's, which keeps 0.015 LSB.
+# A low step past a two-sided limit of 0.5 LSB adds to its own redundancy and takes from the step
+# before it. Step 6 at -0.7 LSB leaves step 5 with 3.8 LSB and step 8 keeps the least, 0.5 LSB.
+# Step 9 at -0.6 LSB left step 8 with 0.015 LSB of the old nominal weights.
+@pytest.mark.parametrize("step, error, worst, own, before", [
+    (6, -0.7, 0.5, 3.2, 3.8),
+    pytest.param(9, -0.6, 0.015, 1.1, 0.015, marks=pytest.mark.xfail(strict=True, reason=OLD_NOMINAL))])
+def test_step_below_nominal_by_more_than_its_planned_redundancy_passes(step, error, worst, own, before):
     errors = np.zeros(12)
-    errors[0], errors[8] = 3.0, -0.6
+    errors[0], errors[step - 1] = 3.0, error
     verdict = tester.screen(made_fit(errors_a=errors), NOMINAL)
-    assert verdict.worst == ("A", 8) and verdict.worst_value == pytest.approx(0.015, abs=1e-3)
-    assert verdict.redundancy["A"].value[8] == pytest.approx(1.1)
-    assert verdict.redundancy_ok and verdict.passed
-
-
-def test_step_below_nominal_by_more_than_its_planned_redundancy_passes():
-    # Step 6 at -0.7 LSB is past a two-sided limit of 0.5 LSB, but a low step adds to its own
-    # redundancy and takes from step 5's, which keeps 3.8 LSB. Step 8 keeps the least, 0.5 LSB.
-    errors = np.zeros(12)
-    errors[0], errors[5] = 3.0, -0.7
-    verdict = tester.screen(made_fit(errors_a=errors), NOMINAL)
-    assert verdict.worst == ("A", 8) and verdict.worst_value == pytest.approx(0.5, abs=1e-3)
-    assert verdict.redundancy["A"].value[5] == pytest.approx(3.2)
-    assert verdict.redundancy["A"].value[4] == pytest.approx(3.8)
+    assert verdict.worst == ("A", 8) and verdict.worst_value == pytest.approx(worst, abs=1e-3)
+    assert verdict.redundancy["A"].value[step - 1] == pytest.approx(own)
+    assert verdict.redundancy["A"].value[step - 2] == pytest.approx(before, abs=1e-3)
     assert verdict.redundancy_ok and verdict.passed
 
 

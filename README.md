@@ -66,7 +66,7 @@ described under CI, where all three configurations ended SIGNOFF PASS.
 | logic_route_violations, logic_derate | 0, at least 5% | 0, 5% | | | stock OpenROAD flow |
 | cdac_delta_drawn, in `signoff/cdac.toml`: delta of the extracted array alone | 30 to 34 LSB | 32.08 LSB | 32.08 LSB | 32.09 LSB | extracted CDAC |
 | cdac_step_error (project row): worst step weight's distance from nominal over its redundancy | at most 1 | 0.070 | 0.065 | 0.077 | extracted CDAC |
-| cdac_top_parasitic (project row): load of a top plate beyond its own capacitors | at most 400 fF | 306 fF | 308 fF | 304 fF | extracted CDAC |
+| cdac_top_parasitic (project row): load of a top plate beyond its own capacitors, bounded by the tester's delta window at fast (missed, listed in `signoff/pending`) | at most 150 fF | 306 fF | 308 fF | 304 fF | extracted CDAC |
 | sampler_stress (project row): largest terminal pair of the sampler devices with a 110% input, at 1.08 and 1.32 V, listed exceptions excluded | at most 1.6 V | 1.22 and 1.48 V | 1.33 and 1.52 V | 1.19 and 1.46 V | transistors |
 | comparator_headroom, _delay_crossings, _noise_crossings (project rows) at 1.08 and 1.32 V, input common mode 0.78 and 0.81 V | at least 0.15 V, at most 4 ns, at most 400 uV rms | | worst 2.29 ns | worst 0.195 V, 110 uV | extracted comparator |
 | planted faults: comparator output inverted, step 2 half oversized in the unit groups (model on the rebuilt array), delta not forced off (logic), sampler cascode body on VSS (stress), comparator layout (LVS), CDAC unit on the wrong track (LVS) | caught | 6 of 6 | | | sign-off runs |
