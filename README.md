@@ -168,7 +168,10 @@ it took 521 s and exited with status 0. 338 unit tests passed and 3 listed misse
 were caught. The figures of that run are those of the results table. The same command on commit
 `008b3ae`, which changes the CDAC bench's holds, keeps four tester cases as listed misses and edits
 documents, took 524 s with the same verdicts: 339 unit tests passed and 7 listed misses failed as
-expected. Wall times differ several-fold
+expected. On commit `11041db` the row `cdac_top_parasitic` has its bound derived from the converter's
+measured two-top network, 150 fF in place of 400 fF, and the array misses it, so
+`signoff/cdac.toml` ends SIGNOFF OPEN with the row listed in `signoff/pending`; that run took 519 s,
+exited with status 0, and the other two configurations ended SIGNOFF PASS. Wall times differ several-fold
 between machines of this kind (earlier clean-clone runs took 447 s on one and 2,077 s on another), so
 they are compared only within one run on one machine. The previous landing, with the comparator the
 only drawn block, took 585 s on this machine (commit `b2897fb`).
