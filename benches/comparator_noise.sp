@@ -5,7 +5,7 @@ comparator input-referred noise estimated from .noise of the preamplifier and th
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-xbias vbn vref 0 bias
+xbias vbn 0 vref 0 bias
 
 * COMPARATOR
 * The clock starts high, so the operating point for .noise has the latch in reset and the preamp loaded as

@@ -8,7 +8,7 @@ comparator input-referred offset from a slow differential ramp
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-xbias vbn vref 0 bias
+xbias vbn 0 vref 0 bias
 
 * CLOCK AND ENABLE
 vclk clksrc 0 pulse(0 {vdd} {t0} {edge} {edge} {period/2-edge} {period})

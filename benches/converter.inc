@@ -31,7 +31,10 @@ xcore vinp vinn clk sample cmp_en delta_a
 + a_lo10 a_lo9 a_lo8 a_lo7 a_lo6 a_lo5 a_lo4 a_lo3 a_lo2 a_lo1 a_lo0
 + b_hi10 b_hi9 b_hi8 b_hi7 b_hi6 b_hi5 b_hi4 b_hi3 b_hi2 b_hi1 b_hi0
 + b_lo10 b_lo9 b_lo8 b_lo7 b_lo6 b_lo5 b_lo4 b_lo3 b_lo2 b_lo1 b_lo0
-+ dec_a dec_b vdd vref 0 adc_core
++ dec_a dec_b pd vdd vref 0 adc_core
+* POWER-DOWN
+* The bias stays on until the controller drives pd.
+vpd pd 0 0
 
 * DECISION LOADS
 * Each decision drives one data input of the controller's flip-flop and about 150 um of Metal2 from

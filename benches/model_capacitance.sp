@@ -7,7 +7,7 @@ bidbranch ADC model: capacitances on the top plates of one branch
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-xbias vbn vref 0 bias
+xbias vbn 0 vref 0 bias
 
 * BRANCH IN CONVERSION
 * Reset switches off, Cs bottom plates grounded, every other plate at its level while sampling. The

@@ -7,7 +7,7 @@ bidbranch ADC model: comparator offsets of 16 mismatch copies at DC
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-xbias vbn vref 0 bias
+xbias vbn 0 vref 0 bias
 
 * COMPARATORS
 * Each copy is its own instance, so each has its own mismatch draw. The clock is held high, so the

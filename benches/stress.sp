@@ -62,7 +62,9 @@ xcore vinp vinn clk sample cmp_en delta_a
 + lo10 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
 + hi10 hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0
 + lo10 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
-+ dec_a dec_b vdd vref 0 adc_core
++ dec_a dec_b pd vdd vref 0 adc_core
+* The bias stays on: this bench has no controller to power it down.
+vpd pd 0 0
 .include cells/adc_core.spice
 
 * DECISION LOADS

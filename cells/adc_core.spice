@@ -3,7 +3,7 @@
 + a_lo10 a_lo9 a_lo8 a_lo7 a_lo6 a_lo5 a_lo4 a_lo3 a_lo2 a_lo1 a_lo0
 + b_hi10 b_hi9 b_hi8 b_hi7 b_hi6 b_hi5 b_hi4 b_hi3 b_hi2 b_hi1 b_hi0
 + b_lo10 b_lo9 b_lo8 b_lo7 b_lo6 b_lo5 b_lo4 b_lo3 b_lo2 b_lo1 b_lo0
-+ dec_a dec_b vdd vref vss
++ dec_a dec_b pd vdd vref vss
 
 * WIRE ESTIMATES
 * Until the core is assembled, its long nets carry plain capacitors, because the kit has no wire
@@ -20,7 +20,7 @@ xsn vinn vs_n sample vdd vss sampler
 xsb sample_b sample vdd vss sg13g2_inv_2    $ top reset opens one gate after sample falls, ahead of the input switch
 
 * BIAS
-xbias vbn vref vss bias
+xbias vbn pd vref vss bias
 
 * BRANCH A
 xa top_pa top_na vs_p vs_n sample_b clk cmp_en dec_a vbn
