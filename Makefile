@@ -54,15 +54,12 @@ include mk/layout.mk
 include mk/flow.mk
 
 # SIGN-OFF
-# The drawn blocks' configurations are short, so they run on two cores each beside the converter's
-# and their reports are printed after it.
+# The configurations run one after another, each on every core, and the unit tests after them. Side
+# by side on a two-core machine, each converter run had a fraction of a core against its time-out.
 SIGNOFF_RUNS = status=0; \
-	$(SIGNOFF) run -j 2 signoff/comparator.toml > build/signoff_comparator.log 2>&1 & comparator=$$!; \
-	$(SIGNOFF) run -j 2 signoff/cdac.toml > build/signoff_cdac.log 2>&1 & cdac=$$!; \
 	$(SIGNOFF) run -j $(JOBS) signoff/adc.toml || status=1; \
-	wait $$comparator || status=1; \
-	wait $$cdac || status=1; \
-	cat build/signoff_comparator.log build/signoff_cdac.log
+	$(SIGNOFF) run -j $(JOBS) signoff/comparator.toml || status=1; \
+	$(SIGNOFF) run -j $(JOBS) signoff/cdac.toml || status=1
 
 PENDING_LIST = echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 
@@ -96,13 +93,9 @@ pending:
 unit: cosim harness
 	$(PYTHON) -m pytest -q -rx tests
 
-# The unit tests run on one more core beside the sign-off runs, which start late otherwise, and
-# their report is printed after them.
 test: setup build cosim harness
-	@$(PYTHON) -m pytest -q -rx tests > build/unit.log 2>&1 & unit=$$!; \
-	$(SIGNOFF_RUNS); \
-	wait $$unit || status=1; \
-	echo "unit tests, run beside the sign-off runs:"; cat build/unit.log; \
+	@$(SIGNOFF_RUNS); \
+	$(PYTHON) -m pytest -q -rx tests || status=1; \
 	$(PENDING_LIST); exit $$status
 
 clean:
