@@ -1,4 +1,5 @@
-"""Runs the conversion control benches: the Icarus logic bench and the d_cosim smoke deck."""
+"""Runs the conversion control benches: the Icarus logic bench and the d_cosim smoke deck. 'kit' writes
+the kit's cell models for Icarus into build/kit."""
 
 import argparse
 import os
@@ -51,14 +52,16 @@ def figure(name, text):
 
 
 def kit_models(folder):
-    """The kit's cell models for Icarus. Their specify blocks are dropped, because Icarus rejects
-    them, and with them the delayed copies of the inputs that those blocks drive."""
+    """The kit's cell models for Icarus, which the controller needs for its clock gate. Their specify
+    blocks are dropped, because Icarus rejects them, and with them the delayed copies of the inputs
+    that those blocks drive."""
     source = KIT / "libs.ref" / "sg13g2_stdcell" / "verilog"
     text = (source / "sg13g2_stdcell.v").read_text()
     text = re.sub(r"(?ms)^\s*specify\b.*?^\s*endspecify\b", "", text)
     text = re.sub(r"\bdelayed_(\w+)", r"\1", text)
-    (folder / "sg13g2_stdcell.v").write_text(text)
-    return [GATES, folder / "sg13g2_stdcell.v", source / "sg13g2_udp.v"]
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "sg13g2_stdcell.v").write_text(text)
+    return [Path(folder) / "sg13g2_stdcell.v", source / "sg13g2_udp.v"]
 
 
 def logic_bench(gates=False, rtl=RTL, folder=None):
@@ -66,12 +69,13 @@ def logic_bench(gates=False, rtl=RTL, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     if gates and not GATES.exists():
         raise BenchError(f"{GATES} is missing: run make synth first")
-    if gates:
-        rtl = kit_models(folder)
+    sources = ([GATES] if gates else list(rtl)) + kit_models(folder)
     figures = {}
     for name, bench in BENCHES.items():
         binary = folder / f"{bench.stem}.vvp"
-        run(["iverilog", "-g2012", "-o", binary, bench, *rtl], folder / f"{bench.stem}.compile.log")
+        # Every kit cell that the design leaves unused would be a root of its own.
+        run(["iverilog", "-g2012", "-s", bench.stem, "-o", binary, bench, *sources],
+            folder / f"{bench.stem}.compile.log")
         text = run(["vvp", "-n", binary], folder / f"{bench.stem}.log", cwd=folder)
         figures[name] = figure(name, text)
     return figures
@@ -121,11 +125,14 @@ def smoke(deck, corner, minutes=10):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", nargs="?", default="logic", choices=["logic", "gates", "smoke"])
+    parser.add_argument("what", nargs="?", default="logic", choices=["logic", "gates", "smoke", "kit"])
     parser.add_argument("--deck", type=Path, default=ROOT / "tests" / "cases" / "cosim_smoke.sp")
     parser.add_argument("--corner", default="typ", choices=sorted(CORNERS))
     parser.add_argument("--minutes", type=float, default=10)
     arguments = parser.parse_args()
+    if arguments.what == "kit":
+        print(" ".join(str(path) for path in kit_models(BUILD / "kit")))
+        return 0
     try:
         if arguments.what in ("logic", "gates"):
             figures = logic_bench(gates=arguments.what == "gates")

@@ -4,15 +4,20 @@ LOGIC_RTL := rtl/adc_ctrl.sv
 LOGIC_BENCHES := $(wildcard tests/logic/*.sv)
 LIBERTY_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 .PHONY: cosim harness synth logic-bench logic-gates cosim-smoke
 
 cosim: build/adc_ctrl.vvp
 
-# The wrapper goes first so that its timescale covers adc_ctrl as well.
-build/adc_ctrl.vvp: rtl/adc_ctrl_cosim.sv $(LOGIC_RTL)
-	@mkdir -p build
-	iverilog -g2012 -o $@ rtl/adc_ctrl_cosim.sv $(LOGIC_RTL)
+# The wrapper goes first so that its timescale covers adc_ctrl as well. The kit's models bring the
+# clock gate, and every other cell in them would be a root of its own without -s.
+build/adc_ctrl.vvp: rtl/adc_ctrl_cosim.sv $(LOGIC_RTL) build/kit/sg13g2_stdcell.v
+	iverilog -g2012 -s adc_ctrl_cosim -o $@ rtl/adc_ctrl_cosim.sv $(LOGIC_RTL) build/kit/sg13g2_stdcell.v \
+		$(KIT_VERILOG)/sg13g2_udp.v
+
+build/kit/sg13g2_stdcell.v: bidbranch/logic_bench.py
+	python3 -m bidbranch.logic_bench kit
 
 harness: build/ctrl_harness.inc
 

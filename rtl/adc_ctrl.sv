@@ -3,12 +3,15 @@ module adc_ctrl (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
+    input  logic        start,
     input  logic        test,
     input  logic        test_scan,
     input  logic        dec_a,
     input  logic        dec_b,
     output logic        sample,
     output logic        cmp_en,
+    output logic        pd,
+    output logic        cmp_clk,
     output logic [10:0] a_hi,
     output logic [10:0] a_lo,
     output logic [10:0] b_hi,
@@ -31,11 +34,15 @@ module adc_ctrl (
 
     localparam int SCAN_BITS = 24;
 
-    logic [3:0] cycle;  // number of the cycle now running
-    logic       active; // low while idle
+    logic [3:0] cycle;      // number of the cycle now running
+    logic       active;     // low while idle
+    logic       pending;    // START pulse kept for the next conversion
+    logic       start_seen; // START at the last clocked edge
 
     logic [3:0] cycle_next;
     logic       active_next;
+    logic       choosing; // the next conversion is decided at this edge
+    logic       due;
     logic       deciding;
     logic       stepping;
     logic       delta_off; // mode of the running conversion
@@ -45,21 +52,44 @@ module adc_ctrl (
     logic [$clog2(SCAN_BITS)-1:0] scan_left; // bits still to shift after scan_out
     logic                         scan_start;
 
+    logic clock_on;
+    logic gated_clock;
+
+    // REQUESTS
+    // START high at a decision asks for the next conversion, so START held high converts
+    // continuously. A pulse that rises between decisions is kept in pending for the next one, and
+    // every pulse that rises before that decision is served by the same conversion.
+    assign choosing = !active || cycle == LAST;
+    assign due      = en && (start || pending);
+
+    always_ff @(posedge gated_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            pending    <= 1'b0;
+            start_seen <= 1'b0;
+        end else begin
+            start_seen <= start;
+            if (choosing || !active_next)
+                pending <= 1'b0;
+            else if (start && !start_seen)
+                pending <= 1'b1;
+        end
+    end
+
     // SEQUENCE
-    // A conversion that has passed its sampling edge always runs until decision 12 is captured,
-    // and en is looked at only from that edge on. Out of idle, the controller tracks for three
-    // cycles before its first sampling edge.
+    // A conversion that has passed its sampling edge always runs until decision 12 is captured.
+    // The next one is decided at that edge, and en alone is looked at in its tracking cycles. Out of
+    // idle, the controller tracks for three cycles before its first sampling edge.
     always_comb begin
         cycle_next  = cycle;
         active_next = active;
         if (!active) begin
-            if (en) begin
+            if (due) begin
                 active_next = 1'b1;
                 cycle_next  = TRACK;
             end
         end else if (cycle < LAST) begin
             cycle_next = cycle + 4'd1;
-        end else if (!en) begin
+        end else if (cycle == LAST ? !due : !en) begin
             active_next = 1'b0;
             cycle_next  = SAMPLING;
         end else begin
@@ -70,7 +100,7 @@ module adc_ctrl (
     assign deciding  = active && cycle >= FIRST && cycle <= LAST;
     assign stepping  = active && cycle >= FIRST && cycle <= LAST_STEP;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
             cycle  <= SAMPLING;
             active <= 1'b0;
@@ -83,7 +113,7 @@ module adc_ctrl (
     // MODE
     // test and test_scan are taken at the sampling edge and hold to the end of the conversion, so
     // that a change takes effect from the next sampling edge, for delta and for scanning alike.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
             delta_off <= 1'b0;
             scan_mode <= 1'b0;
@@ -96,12 +126,14 @@ module adc_ctrl (
     // PHASE OUTPUTS
     // sample stays low while idle so that the bootstrap capacitor keeps its charge. delta_a
     // switches at the edge that starts cycle 1, one cycle after the mode is taken.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
             sample  <= 1'b0;
             cmp_en  <= 1'b0;
+            pd      <= 1'b1;
             delta_a <= 1'b0;
         end else begin
+            pd     <= !active_next;
             sample <= active_next && cycle_next >= TRACK;
             cmp_en <= active_next && cycle_next >= FIRST && cycle_next <= LAST;
             if (active && cycle == SAMPLING)
@@ -114,7 +146,7 @@ module adc_ctrl (
     // DAC STEPS
     // Decision k is read in cycle k and sets step k on the next edge. The hi buses keep
     // decisions 1 to 11 until the frame ends, so they double as the first eleven data bits.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
             a_hi <= '0;
             a_lo <= '0;
@@ -136,7 +168,7 @@ module adc_ctrl (
     // RAW DATA
     // data_valid is a one-cycle pulse in cycle 13, and data_a and data_b hold until the next
     // conversion ends.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
             data_a     <= '0;
             data_b     <= '0;
@@ -157,7 +189,7 @@ module adc_ctrl (
     // once started always completes, whatever en, test and test_scan do meanwhile.
     assign scan_start = active && cycle == LAST && scan_mode && scan_left == '0;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
             scan_shift <= '0;
             scan_left  <= '0;
@@ -179,5 +211,22 @@ module adc_ctrl (
             end
         end
     end
+
+    // CLOCK GATE
+    // The clock runs while a conversion is active or due, a frame is shifting, or an output pulse
+    // has still to end. A frame's last bit stays on scan_out after scan_left reaches zero, so
+    // scan_out keeps the clock for the edge that clears it. en enables only together with START:
+    // en alone starts no conversion, and a clock enabled by en would run the controller at 16 MHz
+    // between triggered conversions for as long as en stays high. rst_n holds the gate shut so that
+    // cmp_clk stays low in reset whatever en and START do.
+    assign clock_on = rst_n && (active || due || scan_left != '0 || scan_out || data_valid || scan_frame);
+
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK (gated_clock),
+        .CLK  (clk),
+        .GATE (clock_on)
+    );
+
+    assign cmp_clk = gated_clock;
 
 endmodule

@@ -23,6 +23,27 @@ MUTANTS = {
     "step_one_bit_low": ("a_hi[LAST_STEP - cycle] <= dec_a;", "a_hi[4'd10 - cycle] <= dec_a;", "failures"),
     "data_valid_held": ("data_valid <= 1'b0; if (active", "if (active", "failures"),
     "data_not_reset": ("data_a <= '0;", "", "reset_unknown_outputs"),
+    # triggered conversions
+    "start_pulse_lost": ("pending <= 1'b1;", "pending <= 1'b0;", "failures"),
+    "start_pulse_kept_after_its_conversion": ("if (choosing || !active_next)", "if (!active_next)", "failures"),
+    "start_pulse_taken_a_cycle_late": ("due = en && (start || pending);", "due = en && (start_seen || pending);",
+                                       "failures"),
+    "pulse_on_the_last_cycle_kept_as_well": ("choosing = !active || cycle == LAST;",
+                                             "choosing = !active || cycle == FINAL;", "failures"),
+    "tracking_needs_start": ("cycle == LAST ? !due : !en", "!due", "failures"),
+    # power-down
+    "pd_low_in_reset": ("pd <= 1'b1;", "pd <= 1'b0;", "failures"),
+    "pd_a_cycle_late": ("pd <= !active_next;", "pd <= !active;", "failures"),
+    "pd_from_the_clock_enable": ("pd <= !active_next;", "pd <= !clock_on;", "failures"),
+    # clock gate
+    "clock_runs_in_reset": ("clock_on = rst_n && (", "clock_on = (", "failures"),
+    "clock_enabled_by_en_alone": ("active || due ||", "active || en ||", "failures"),
+    "clock_stops_with_the_conversion": ("active || due || scan_left != '0 || scan_out || data_valid || scan_frame",
+                                        "active || due", "failures"),
+    "clock_stops_before_the_frame_ends": ("scan_left != '0 ||", "", "failures"),
+    "clock_stops_on_the_last_frame_bit": ("scan_out ||", "", "failures"),
+    "clock_stops_with_data_valid_high": ("data_valid ||", "", "failures"),
+    "comparators_on_the_free_clock": ("cmp_clk = gated_clock;", "cmp_clk = clk;", "failures"),
 }
 
 

@@ -11,16 +11,19 @@ module tb_adc_ctrl;
     localparam int MIN_FRAMES = 20;
     localparam int MIN_DISTURBED = 200; // frames and conversions with a pin changing while they run
     localparam int SHOWN = 20; // mismatches printed in full
+    localparam int STRETCH = 160; // cycles of a triggered case
+    localparam int MIN_TRIGGERED_FRAMES = 100;
 
     // DUT
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'bx; // asserted after time 0, so that the flip-flops see its edge
     logic        en = 1'b0;
+    logic        start = 1'b1;
     logic        test = 1'b0;
     logic        test_scan = 1'b0;
     logic        dec_a = 1'b0;
     logic        dec_b = 1'b0;
-    logic        sample, cmp_en, delta_a, data_valid, scan_out, scan_frame;
+    logic        sample, cmp_en, pd, cmp_clk, delta_a, data_valid, scan_out, scan_frame;
     logic [10:0] a_hi, a_lo, b_hi, b_lo;
     logic [11:0] data_a, data_b;
 
@@ -90,6 +93,8 @@ module tb_adc_ctrl;
     logic [10:0] model_a_hi = 0, model_a_lo = 0, model_b_hi = 0, model_b_lo = 0;
     logic [11:0] model_data_a = 0, model_data_b = 0;
     logic        model_valid = 0, model_scan_out = 0, model_scan_frame = 0;
+    logic        model_pending = 0, model_start_seen = 0, model_pd = 1;
+    logic        model_clock = 0; // the clock of the flip-flops rose at the last edge
     logic [11:0] bits_a, bits_b;
     real         model_input, level_a, level_b;
     logic        scan_queue[$];
@@ -98,6 +103,8 @@ module tb_adc_ctrl;
         position = -1;
         {model_sample, model_cmp_en, model_delta, model_valid, model_scan_out, model_scan_frame} = '0;
         {model_delta_off, model_scan_mode} = '0;
+        {model_pending, model_start_seen} = '0;
+        model_pd = 1;
         {model_a_hi, model_a_lo, model_b_hi, model_b_lo} = '0;
         {model_data_a, model_data_b} = '0;
         scan_queue.delete();
@@ -107,16 +114,28 @@ module tb_adc_ctrl;
         int  was = position;
         bit  decision_a, decision_b;
         bit  scan_free = scan_queue.size() == 0;
+        bit  due = en && (start || model_pending);
+
+        // clock of the flip-flops
+        model_clock = was != -1 || due || !scan_free || model_valid || model_scan_frame || model_scan_out;
 
         // frame position
         if (was == -1)
-            position = en ? 13 : -1;
+            position = due ? 13 : -1;
         else if (was < 12)
             position = was + 1;
-        else if (!en)
+        else if (was == 12 ? !due : !en)
             position = -1;
         else
             position = (was + 1) % 16;
+        model_pd = position == -1;
+
+        // START pulse kept for the next conversion
+        if (was == -1 || was == 12 || position == -1)
+            model_pending = 0;
+        else if (start && !model_start_seen)
+            model_pending = 1;
+        model_start_seen = start;
 
         // decision of the cycle that ends
         model_valid = 0;
@@ -179,6 +198,8 @@ module tb_adc_ctrl;
             model_edge();
     end
 
+    always @(posedge clk) if (!rst_n) model_clock = 0;
+
     // COMPARISON
     task automatic compare(string name, logic [11:0] got, logic [11:0] want);
         if (got !== want)
@@ -188,6 +209,7 @@ module tb_adc_ctrl;
     task automatic compare_all();
         compare("sample", sample, model_sample);
         compare("cmp_en", cmp_en, model_cmp_en);
+        compare("pd", pd, model_pd);
         compare("delta_a", delta_a, model_delta);
         compare("a_hi", a_hi, model_a_hi);
         compare("a_lo", a_lo, model_a_lo);
@@ -201,6 +223,34 @@ module tb_adc_ctrl;
     endtask
 
     always @(negedge clk) compare_all();
+
+    // GATED CLOCK
+    // Edges of the flip-flops' clock and of cmp_clk since the last falling edge of clk, against the model.
+    int clock_edges = 0;
+    int comparator_edges = 0;
+    int all_clock_edges = 0;
+    int all_comparator_edges = 0;
+
+    always @(posedge dut.clock_gate.GCLK) begin
+        clock_edges++;
+        all_clock_edges++;
+    end
+
+    always @(posedge cmp_clk) begin
+        comparator_edges++;
+        all_comparator_edges++;
+    end
+
+    always @(negedge clk) begin
+        if (clock_edges != model_clock)
+            fail($sformatf("the flip-flops' clock rose %0d times in a cycle, model %0d (frame cycle %0d)",
+                           clock_edges, model_clock, position));
+        if (comparator_edges != clock_edges)
+            fail($sformatf("cmp_clk rose %0d times in a cycle, the flip-flops' clock %0d", comparator_edges,
+                           clock_edges));
+        clock_edges = 0;
+        comparator_edges = 0;
+    end
 
     // RECONSTRUCTION
     // Every code must come back to its held input within one LSB, as a check of the whole loop
@@ -236,7 +286,8 @@ module tb_adc_ctrl;
     // for delta and for scanning alike. Once past that edge it always delivers its 12 decisions, and
     // only reset cuts it short. A conversion sampled in scan mode is scanned unless a frame is still
     // running when it ends. A frame runs all 24 bits whatever en, test and test_scan do meanwhile,
-    // only reset drops it, and scan_out is low between frames.
+    // only reset drops it, and scan_out is low between frames. pd is low from the first tracking
+    // cycle to the edge that captures decision 12 of the last conversion, and high otherwise.
     logic        sampled_delta_off = 0;
     logic        sampled_scan = 0;
     logic [2:0]  sampled_pins;
@@ -249,6 +300,7 @@ module tb_adc_ctrl;
     int          frames_read = 0;
     int          disturbed_frames = 0;
     int          disturbed_conversions = 0;
+    int          triggered_frames = 0;
 
     // sampling edge
     always @(negedge sample) begin
@@ -282,6 +334,9 @@ module tb_adc_ctrl;
             end
             if (cmp_en !== (since_sampling >= 2 && since_sampling <= 13))
                 fail($sformatf("cmp_en is %b in cycle %0d of a conversion (-1 outside)", cmp_en,
+                               since_sampling - 1));
+            if (pd !== !(sample || since_sampling >= 1 && since_sampling <= 13))
+                fail($sformatf("pd is %b with sample %b in cycle %0d of a conversion (-1 outside)", pd, sample,
                                since_sampling - 1));
             if (data_valid !== (since_sampling == 14))
                 fail($sformatf("data_valid is %b in cycle %0d of a conversion (-1 outside)", data_valid,
@@ -325,6 +380,8 @@ module tb_adc_ctrl;
                 if (scan_out !== 1'b0)
                     fail("scan_out is not low between frames");
             end
+        end else if (pd !== 1'b1 || cmp_clk !== 1'b0) begin
+            fail($sformatf("pd is %b and cmp_clk %b in reset", pd, cmp_clk));
         end
     end
 
@@ -337,6 +394,7 @@ module tb_adc_ctrl;
         test = test_level;
         test_scan = scan_level;
         en = 1;
+        start = 1;
         cycles(16 * count);
     endtask
 
@@ -386,6 +444,90 @@ module tb_adc_ctrl;
             flip(pin);
     endtask
 
+    // TRIGGERED CONVERSIONS
+    typedef logic [STRETCH-1:0] cycle_set;
+
+    function automatic cycle_set at(int count);
+        return cycle_set'(1) << count;
+    endfunction
+
+    // Wait until the controller is idle with no frame left, START low.
+    task automatic settle();
+        int waited = 0;
+
+        start = 0;
+        do begin
+            cycles(1);
+            waited++;
+        end while (!(pd && !data_valid && (frame_bit < 0 || frame_bit == 23) && !scan_out) && waited < 200);
+        if (waited == 200)
+            fail("the controller did not go idle");
+        cycles(1);
+    endtask
+
+    // After the macro has gone idle, neither the flip-flops' clock nor cmp_clk may rise, whatever en
+    // does while START stays low.
+    task automatic quiet(int count);
+        int clock_before = all_clock_edges;
+        int comparator_before = all_comparator_edges;
+
+        repeat (count) begin
+            cycles(1);
+            if (!pd || sample || data_valid)
+                fail($sformatf("pd %b, sample %b, data_valid %b while idle", pd, sample, data_valid));
+        end
+        if (all_clock_edges != clock_before || all_comparator_edges != comparator_before)
+            fail($sformatf("the flip-flops' clock rose %0d times and cmp_clk %0d times while idle with en %b",
+                           all_clock_edges - clock_before, all_comparator_edges - comparator_before, en));
+    endtask
+
+    // From idle with en high, START is driven high in the cycles of starts, counted from 0, and
+    // data_valid must be high exactly at the falling edges of valid, counted from the first.
+    task automatic triggered(cycle_set starts, cycle_set valid);
+        settle();
+        for (int count = 0; count < STRETCH - 1; count++) begin
+            start = starts[count];
+            cycles(1);
+            if (data_valid !== valid[count + 1])
+                fail($sformatf("data_valid is %b %0d cycles into a triggered case, START %b", data_valid,
+                               count + 1, starts));
+        end
+        settle();
+        quiet(40);
+    endtask
+
+    task automatic triggered_cases();
+        cycle_set starts;
+        cycle_set valid;
+
+        // one pulse
+        triggered(at(0), at(17));
+
+        // a second pulse 1 to 40 cycles after the first; two adjacent cycles are one pulse, and a
+        // pulse up to the last cycle of the conversion gets the next one at once
+        for (int gap = 1; gap <= 40; gap++)
+            triggered(at(0) | at(gap), gap == 1 ? at(17) : gap <= 16 ? at(17) | at(33) : at(17) | at(gap + 17));
+
+        // back to back, each pulse on the last cycle of the conversion before
+        starts = '0;
+        valid = '0;
+        for (int pulse = 0; pulse < 6; pulse++) begin
+            starts |= at(16 * pulse);
+            valid |= at(16 * pulse + 17);
+        end
+        triggered(starts, valid);
+
+        // closer than a conversion: pulses that rise before a decision share the conversion after it
+        triggered(at(0) | at(4) | at(9), at(17) | at(33));
+        triggered(at(0) | at(4) | at(9) | at(20), at(17) | at(33) | at(49));
+        triggered(at(0) | at(5) | at(16), at(17) | at(33));
+        triggered(at(0) | at(15) | at(17), at(17) | at(33) | at(49));
+
+        // START held for 5 cycles is one pulse, for 17 cycles it spans two decisions
+        triggered(at(5) - 1, at(17));
+        triggered(at(17) - 1, at(17) | at(33));
+    endtask
+
     always @(negedge clk) begin
         case ($unsigned($random(seed)) % 8)
             0: input_now = 540.37;
@@ -403,6 +545,7 @@ module tb_adc_ctrl;
         end
 
         // reset and idle
+        #1 rst_n = 0;
         cycles(3);
         rst_n = 1;
         cycles(5);
@@ -434,7 +577,8 @@ module tb_adc_ctrl;
         en = 0;
         test = 1;
         test_scan = 1;
-        cycles(1000);
+        cycles(40);
+        quiet(960);
         en = 1;
         cycles(1);
         repeat (3) begin
@@ -446,25 +590,81 @@ module tb_adc_ctrl;
             fail("no sampling edge after three tracking cycles");
         cycles(16 * 20);
 
+        // triggered conversions in the three modes
+        start = 0;
+        for (int mode = 0; mode < 3; mode++) begin
+            test = mode >= 1;
+            test_scan = mode == 2;
+            triggered_cases();
+        end
+
+        // en falling in every cycle of a triggered conversion in scan mode and of its frame
+        triggered_frames = frames_read;
+        test = 1;
+        test_scan = 1;
+        for (int offset = 0; offset < 42; offset++) begin
+            for (int hold = 1; hold <= 31; hold += 15) begin
+                settle();
+                start = 1;
+                cycles(1);
+                start = 0;
+                cycles(offset);
+                en = 0;
+                cycles(hold);
+                en = 1;
+            end
+        end
+
+        // random START pulses, en and mode changes
+        for (int rate = 4; rate <= 32; rate *= 2) begin
+            repeat (1000) begin
+                @(negedge clk);
+                start = $unsigned($random(seed)) % rate == 0;
+                if ($unsigned($random(seed)) % 60 == 0) en = !en;
+                if ($unsigned($random(seed)) % 80 == 0) test = !test;
+                if ($unsigned($random(seed)) % 80 == 0) test_scan = !test_scan;
+            end
+        end
+        en = 1;
+        test = 1;
+        test_scan = 1;
+        triggered(at(0) | at(30) | at(60), at(17) | at(47) | at(77));
+        triggered_frames = frames_read - triggered_frames;
+
         // asynchronous reset in the middle of a conversion
+        start = 1;
         cycles(5);
         #7.3 rst_n = 0;
         #1;
-        if ({sample, cmp_en, delta_a, a_hi, a_lo, b_hi, b_lo, data_a, data_b, data_valid, scan_out, scan_frame} !== '0)
+        if ({sample, cmp_en, delta_a, a_hi, a_lo, b_hi, b_lo, data_a, data_b, data_valid, scan_out, scan_frame} !== '0
+            || pd !== 1)
             fail("outputs not cleared at once by reset");
         cycles(2);
-        rst_n = 1;
+
+        // START and en during reset start nothing
+        repeat (4) begin
+            start = !start;
+            cycles(1);
+        end
+        start = 1;
+        cycles(1);
+        start = 0;
+        #5 rst_n = 1;
+        quiet(40);
         conversions_in_mode(20, 1, 1);
 
         if (conversions < MIN_CONVERSIONS)
             fail($sformatf("only %0d conversions checked", conversions));
         if (frames < MIN_FRAMES)
             fail($sformatf("only %0d scan frames checked", frames));
+        if (triggered_frames < MIN_TRIGGERED_FRAMES)
+            fail($sformatf("only %0d frames of triggered conversions read whole", triggered_frames));
         if (disturbed_frames < MIN_DISTURBED || disturbed_conversions < MIN_DISTURBED)
             fail($sformatf("only %0d frames and %0d conversions read with a pin changing", disturbed_frames,
                            disturbed_conversions));
         $display("conversions checked: %0d, scan frames: %0d, read whole: %0d", conversions, frames, frames_read);
         $display("read with a pin changing: %0d frames, %0d conversions", disturbed_frames, disturbed_conversions);
+        $display("frames of triggered conversions read whole: %0d", triggered_frames);
         $display("failures = %0d", failures);
         $finish;
     end

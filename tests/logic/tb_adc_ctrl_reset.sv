@@ -4,16 +4,17 @@
 module tb_adc_ctrl_reset;
 
     localparam real PERIOD = 62.5;
-    localparam int WIDTH = 74;
+    localparam int WIDTH = 76;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'bx;
     logic        en = 1'bx;
+    logic        start = 1'bx;
     logic        test = 1'bx;
     logic        test_scan = 1'bx;
     logic        dec_a = 1'bx;
     logic        dec_b = 1'bx;
-    logic        sample, cmp_en, delta_a, data_valid, scan_out, scan_frame;
+    logic        sample, cmp_en, pd, cmp_clk, delta_a, data_valid, scan_out, scan_frame;
     logic [10:0] a_hi, a_lo, b_hi, b_lo;
     logic [11:0] data_a, data_b;
 
@@ -25,7 +26,7 @@ module tb_adc_ctrl_reset;
     logic [WIDTH-1:0] unknown = '0; // bits seen as X or Z at least once
     int               checks = 0;
 
-    assign outputs = {sample, cmp_en, delta_a, a_hi, a_lo, b_hi, b_lo, data_a, data_b,
+    assign outputs = {sample, cmp_en, pd, cmp_clk, delta_a, a_hi, a_lo, b_hi, b_lo, data_a, data_b,
                       data_valid, scan_out, scan_frame};
 
     task automatic check();
@@ -54,6 +55,7 @@ module tb_adc_ctrl_reset;
 
         // release into idle with the mode pins set, comparators still unknown
         en = 1'b0;
+        start = 1'b0;
         test = 1'b1;
         test_scan = 1'b1;
         #5 rst_n = 1'b1;
@@ -61,6 +63,7 @@ module tb_adc_ctrl_reset;
 
         // run and check every half cycle
         en = 1'b1;
+        start = 1'b1;
         repeat (16 * 5) @(negedge clk);
 
         // reset again in the middle of a conversion
