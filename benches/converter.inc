@@ -1,5 +1,6 @@
 * WHOLE CONVERTER WITH THE RTL CONTROLLER
-* The deck supplies vdd, vref, vinp and vinn, the clock source clk_source, and rst_n, en, test and test_scan.
+* The deck supplies vdd, vref, vinp and vinn, the clock source clk_source, and rst_n, en, start, test and
+* test_scan.
 .include $ROOT/cells/adc_core.spice
 .include $ROOT/build/ctrl_harness.inc
 
@@ -13,7 +14,7 @@
 * d_cosim delays every output by 1 ns unless told otherwise. It is set to 1 ps so that the edges
 * seen by the analog blocks are timed by the bridges and the kit buffers alone.
 .model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/adc_ctrl.vvp"] delay=1p
-xctrl clk rst_n en test test_scan dec_a dec_b sample cmp_en delta_a
+xctrl clk rst_n en start test test_scan dec_a dec_b sample cmp_en pd cmp_clk delta_a
 + a_hi10 a_hi9 a_hi8 a_hi7 a_hi6 a_hi5 a_hi4 a_hi3 a_hi2 a_hi1 a_hi0
 + a_lo10 a_lo9 a_lo8 a_lo7 a_lo6 a_lo5 a_lo4 a_lo3 a_lo2 a_lo1 a_lo0
 + b_hi10 b_hi9 b_hi8 b_hi7 b_hi6 b_hi5 b_hi4 b_hi3 b_hi2 b_hi1 b_hi0
@@ -23,18 +24,17 @@ xctrl clk rst_n en test test_scan dec_a dec_b sample cmp_en delta_a
 + data_valid scan_out scan_frame vdd 0 adc_ctrl_harness
 
 * CLOCK BUFFER
+* The bench clock drives the controller alone. The comparators take cmp_clk, the controller's gated
+* clock, through the harness's own buffer of the same size.
 xclk clk clk_source vdd 0 sg13g2_buf_4
 
 * CONVERTER
-xcore vinp vinn clk sample cmp_en delta_a
+xcore vinp vinn cmp_clk sample cmp_en delta_a
 + a_hi10 a_hi9 a_hi8 a_hi7 a_hi6 a_hi5 a_hi4 a_hi3 a_hi2 a_hi1 a_hi0
 + a_lo10 a_lo9 a_lo8 a_lo7 a_lo6 a_lo5 a_lo4 a_lo3 a_lo2 a_lo1 a_lo0
 + b_hi10 b_hi9 b_hi8 b_hi7 b_hi6 b_hi5 b_hi4 b_hi3 b_hi2 b_hi1 b_hi0
 + b_lo10 b_lo9 b_lo8 b_lo7 b_lo6 b_lo5 b_lo4 b_lo3 b_lo2 b_lo1 b_lo0
 + dec_a dec_b pd vdd vref 0 adc_core
-* POWER-DOWN
-* The bias stays on until the controller drives pd.
-vpd pd 0 0
 
 * DECISION LOADS
 * Each decision drives one data input of the controller's flip-flop and about 150 um of Metal2 from

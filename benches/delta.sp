@@ -12,6 +12,7 @@ vref vref 0 {vref}
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)
 vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
 ven en 0 pwl(0 0 150n 0 150.1n {vdd})
+vstart start 0 {vdd}
 vtest test 0 pwl(0 {vdd} 900n {vdd} 900.1n 0)
 vscan test_scan 0 0
 

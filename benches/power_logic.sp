@@ -5,20 +5,21 @@ bidbranch ADC: supply current of the synthesised controller over one conversion
 .include $ROOT/build/adc_ctrl_synth.spice
 
 * SUPPLIES
-* The load buffers have their own supply because their switching is already counted in the
-* converter run. The clock buffer stays on vdd, so its own switching is counted in both runs and the
-* total is slightly high.
+* The loads have their own supply because their switching is already counted in the converter run.
+* The clock buffer stays on vdd, and the gates that cmp_clk drives are charged from vdd in both runs,
+* so their switching is counted twice and the total is slightly high.
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
 * CLOCK, RESET AND MODE
-* The clock fans out to 109 flip-flops with no clock tree. Behind an sg13g2_buf_4 the buffer's inner
-* node stopped the run with 'timestep too small' at random clock edges, so a buf_16 drives it.
+* The clock buffer is the converter's and drives the clock gate alone, because the netlist carries
+* its own clock tree.
 vclk clk_pulse 0 pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)
 rclk clk_pulse clk_source 100
-xclk clk clk_source vdd 0 sg13g2_buf_16
+xclk clk clk_source vdd 0 sg13g2_buf_4
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 ven en 0 pwl(0 0 40n 0 40.1n {vdd})
+vstart start 0 {vdd}
 vtest test 0 0
 vscan test_scan 0 0
 
@@ -29,13 +30,25 @@ rdec_a dec_a_source dec_a 100
 rdec_b dec_b_source dec_b 100
 
 * CONTROLLER
-xctrl clk rst_n en test test_scan dec_a dec_b sample cmp_en a_hi10 a_hi9 a_hi8 a_hi7 a_hi6 a_hi5
-+ a_hi4 a_hi3 a_hi2 a_hi1 a_hi0 a_lo10 a_lo9 a_lo8 a_lo7 a_lo6 a_lo5 a_lo4 a_lo3 a_lo2 a_lo1
-+ a_lo0 b_hi10 b_hi9 b_hi8 b_hi7 b_hi6 b_hi5 b_hi4 b_hi3 b_hi2 b_hi1 b_hi0 b_lo10 b_lo9 b_lo8
-+ b_lo7 b_lo6 b_lo5 b_lo4 b_lo3 b_lo2 b_lo1 b_lo0 delta_a data_a11 data_a10 data_a9 data_a8
-+ data_a7 data_a6 data_a5 data_a4 data_a3 data_a2 data_a1 data_a0 data_b11 data_b10 data_b9
-+ data_b8 data_b7 data_b6 data_b5 data_b4 data_b3 data_b2 data_b1 data_b0 data_valid scan_out
-+ scan_frame vdd 0 adc_ctrl_synth
+xctrl clk rst_n en start test test_scan dec_a dec_b sample cmp_en pd cmp_clk a_hi10 a_hi9 a_hi8
++ a_hi7 a_hi6 a_hi5 a_hi4 a_hi3 a_hi2 a_hi1 a_hi0 a_lo10 a_lo9 a_lo8 a_lo7 a_lo6 a_lo5 a_lo4
++ a_lo3 a_lo2 a_lo1 a_lo0 b_hi10 b_hi9 b_hi8 b_hi7 b_hi6 b_hi5 b_hi4 b_hi3 b_hi2 b_hi1 b_hi0
++ b_lo10 b_lo9 b_lo8 b_lo7 b_lo6 b_lo5 b_lo4 b_lo3 b_lo2 b_lo1 b_lo0 delta_a data_a11 data_a10
++ data_a9 data_a8 data_a7 data_a6 data_a5 data_a4 data_a3 data_a2 data_a1 data_a0 data_b11
++ data_b10 data_b9 data_b8 data_b7 data_b6 data_b5 data_b4 data_b3 data_b2 data_b1 data_b0
++ data_valid scan_out scan_frame vdd 0 adc_ctrl_synth
+
+* POWER-DOWN AND COMPARATOR CLOCK LOADS
+* pd drives the gates of the bias's cut and discharge devices, and cmp_clk the clock inputs of the
+* two comparators' gates and 300 um of Metal2. The devices are those of the bias and the comparator,
+* with their channels tied to the rails.
+xload_pd_p vload pd vload vload sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_pd_n 0 pd 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xload_clk_pa vload cmp_clk vload vload sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_clk_na 0 cmp_clk 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xload_clk_pb vload cmp_clk vload vload sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_clk_nb 0 cmp_clk 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cwire_cmp_clk cmp_clk 0 50f
 
 * CONTROL LOADS
 * Each control output drives the kit buffer that it drives in the converter, plus 5 fF of wire.

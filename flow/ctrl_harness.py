@@ -9,9 +9,11 @@ MODEL = "ctrl_rtl"
 SUPPLY, GROUND = "vdd", "vss"
 WIDTH = 100
 
-# Outputs that drive the analog blocks go through kit buffers, the others are only observed.
-BUFFERS = {"sample": "sg13g2_buf_2", "cmp_en": "sg13g2_buf_2", "delta_a": "sg13g2_buf_1",
-           "a_hi": "sg13g2_buf_1", "a_lo": "sg13g2_buf_1", "b_hi": "sg13g2_buf_1", "b_lo": "sg13g2_buf_1"}
+# Outputs that drive the analog blocks go through kit buffers, the others are only observed. cmp_clk
+# gets the size of the bench's clock buffer, which drove the comparators before the clock was gated.
+BUFFERS = {"sample": "sg13g2_buf_2", "cmp_en": "sg13g2_buf_2", "pd": "sg13g2_buf_1", "cmp_clk": "sg13g2_buf_4",
+           "delta_a": "sg13g2_buf_1", "a_hi": "sg13g2_buf_1", "a_lo": "sg13g2_buf_1", "b_hi": "sg13g2_buf_1",
+           "b_lo": "sg13g2_buf_1"}
 
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(pins_in|pins_out)\[(\d+)(?::(\d+))?\]\s*\)")
 

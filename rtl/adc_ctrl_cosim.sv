@@ -3,29 +3,32 @@
 // back-up longer than one time unit as a time reversal, so the unit is 100 ps.
 `timescale 100ps / 100ps
 
-// The Icarus shim carries at most 32 bits a port, so the 74 outputs leave in three words.
+// The Icarus shim carries at most 32 bits a port, so the 76 outputs leave in three words.
 // flow/ctrl_harness.py writes the SPICE harness from the port map below, highest bit first.
 module adc_ctrl_cosim (
-    input  wire [6:0]  pins_in,        // clk rst_n en test test_scan dec_a dec_b
-    output wire [31:0] pins_out_high,  // bits 73 to 42
-    output wire [31:0] pins_out_middle, // bits 41 to 10
-    output wire [9:0]  pins_out_low     // bits 9 to 0
+    input  wire [7:0]  pins_in,         // clk rst_n en start test test_scan dec_a dec_b
+    output wire [31:0] pins_out_high,   // bits 75 to 44
+    output wire [31:0] pins_out_middle, // bits 43 to 12
+    output wire [11:0] pins_out_low     // bits 11 to 0
 );
 
-    wire [73:0] pins_out;
+    wire [75:0] pins_out;
 
     assign {pins_out_high, pins_out_middle, pins_out_low} = pins_out;
 
     adc_ctrl control (
-        .clk        (pins_in[6]),
-        .rst_n      (pins_in[5]),
-        .en         (pins_in[4]),
+        .clk        (pins_in[7]),
+        .rst_n      (pins_in[6]),
+        .en         (pins_in[5]),
+        .start      (pins_in[4]),
         .test       (pins_in[3]),
         .test_scan  (pins_in[2]),
         .dec_a      (pins_in[1]),
         .dec_b      (pins_in[0]),
-        .sample     (pins_out[73]),
-        .cmp_en     (pins_out[72]),
+        .sample     (pins_out[75]),
+        .cmp_en     (pins_out[74]),
+        .pd         (pins_out[73]),
+        .cmp_clk    (pins_out[72]),
         .delta_a    (pins_out[71]),
         .a_hi       (pins_out[70:60]),
         .a_lo       (pins_out[59:49]),

@@ -91,6 +91,9 @@ def test_cosim_harness_returns_the_planted_codes():
     # sampling edge at 343.75 ns, through bridge and kit buffer
     assert 343.75e-9 < figures["sample_fall"] < 344.75e-9
     assert figures["valid_rise"] == pytest.approx(1156.25e-9, abs=1e-9)
+    # pd and the gated clock from the edge that leaves idle
+    assert 156.25e-9 < figures["pd_fall"] < 157.25e-9
+    assert 156.25e-9 < figures["comparator_clock_rise"] < 157.25e-9
 
 
 # OBJECT PATH OF THE COSIMULATION

@@ -3,7 +3,7 @@ cosim smoke test of the conversion control harness
 
 * CONTROLLER
 .model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/adc_ctrl.vvp"] delay=1p
-xctrl clk rst_n en test test_scan dec_a dec_b sample cmp_en delta_a
+xctrl clk rst_n en start test test_scan dec_a dec_b sample cmp_en pd cmp_clk delta_a
 + a_hi10 a_hi9 a_hi8 a_hi7 a_hi6 a_hi5 a_hi4 a_hi3 a_hi2 a_hi1 a_hi0
 + a_lo10 a_lo9 a_lo8 a_lo7 a_lo6 a_lo5 a_lo4 a_lo3 a_lo2 a_lo1 a_lo0
 + b_hi10 b_hi9 b_hi8 b_hi7 b_hi6 b_hi5 b_hi4 b_hi3 b_hi2 b_hi1 b_hi0
@@ -13,11 +13,13 @@ xctrl clk rst_n en test test_scan dec_a dec_b sample cmp_en delta_a
 + data_valid scan_out scan_frame vdd 0 adc_ctrl_harness
 
 * SUPPLY AND STIMULUS
-* The first sampling edge is at 343.75 ns, after reset and three tracking cycles.
+* The clock gate opens for the edge at 156.25 ns, which leaves idle, and the first sampling edge
+* is at 343.75 ns, after three tracking cycles.
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
 vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
 ven en 0 pwl(0 0 100n 0 100.1n {vdd})
+vstart start 0 {vdd}
 vtest test 0 {vdd}
 vscan test_scan 0 {vdd}
 
@@ -33,6 +35,8 @@ cdec_b dec_b 0 5f
 
 * LOADS
 csample sample 0 50f
+cpd pd 0 10f
+ccmp_clk cmp_clk 0 60f
 cdelta delta_a 0 20f
 chi a_hi10 0 20f
 clo a_lo10 0 20f
@@ -45,6 +49,8 @@ clo a_lo10 0 20f
 .meas tran sample_tfall trig v(sample) val={0.9*vdd} fall=1 targ v(sample) val={0.1*vdd} fall=1
 .meas tran valid_rise when v(data_valid)={vdd/2} rise=1
 .meas tran frame_rise when v(scan_frame)={vdd/2} rise=1
+.meas tran pd_fall when v(pd)={vdd/2} fall=1
+.meas tran comparator_clock_rise when v(cmp_clk)={vdd/2} rise=1
 .meas tran data_a_code find par('(v(data_a11)*2048 + v(data_a10)*1024 + v(data_a9)*512 + v(data_a8)*256 + v(data_a7)*128 + v(data_a6)*64 + v(data_a5)*32 + v(data_a4)*16 + v(data_a3)*8 + v(data_a2)*4 + v(data_a1)*2 + v(data_a0)*1)/{vdd}') at=1.25u
 .meas tran data_b_code find par('(v(data_b11)*2048 + v(data_b10)*1024 + v(data_b9)*512 + v(data_b8)*256 + v(data_b7)*128 + v(data_b6)*64 + v(data_b5)*32 + v(data_b4)*16 + v(data_b3)*8 + v(data_b2)*4 + v(data_b1)*2 + v(data_b0)*1)/{vdd}') at=1.25u
 .end

@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
 vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
 ven en 0 pwl(0 0 100n 0 100.1n {vdd})
+vstart start 0 {vdd}
 vtest test 0 {vdd}
 vscan test_scan 0 {vdd}
 
@@ -21,13 +22,13 @@ cdec_a dec_a 0 5f
 cdec_b dec_b 0 5f
 
 * CONTROLLER
-xctrl clk rst_n en test test_scan dec_a dec_b sample cmp_en a_hi10 a_hi9 a_hi8 a_hi7 a_hi6 a_hi5
-+ a_hi4 a_hi3 a_hi2 a_hi1 a_hi0 a_lo10 a_lo9 a_lo8 a_lo7 a_lo6 a_lo5 a_lo4 a_lo3 a_lo2 a_lo1
-+ a_lo0 b_hi10 b_hi9 b_hi8 b_hi7 b_hi6 b_hi5 b_hi4 b_hi3 b_hi2 b_hi1 b_hi0 b_lo10 b_lo9 b_lo8
-+ b_lo7 b_lo6 b_lo5 b_lo4 b_lo3 b_lo2 b_lo1 b_lo0 delta_a data_a11 data_a10 data_a9 data_a8
-+ data_a7 data_a6 data_a5 data_a4 data_a3 data_a2 data_a1 data_a0 data_b11 data_b10 data_b9
-+ data_b8 data_b7 data_b6 data_b5 data_b4 data_b3 data_b2 data_b1 data_b0 data_valid scan_out
-+ scan_frame vdd 0 adc_ctrl_synth
+xctrl clk rst_n en start test test_scan dec_a dec_b sample cmp_en pd cmp_clk a_hi10 a_hi9 a_hi8
++ a_hi7 a_hi6 a_hi5 a_hi4 a_hi3 a_hi2 a_hi1 a_hi0 a_lo10 a_lo9 a_lo8 a_lo7 a_lo6 a_lo5 a_lo4
++ a_lo3 a_lo2 a_lo1 a_lo0 b_hi10 b_hi9 b_hi8 b_hi7 b_hi6 b_hi5 b_hi4 b_hi3 b_hi2 b_hi1 b_hi0
++ b_lo10 b_lo9 b_lo8 b_lo7 b_lo6 b_lo5 b_lo4 b_lo3 b_lo2 b_lo1 b_lo0 delta_a data_a11 data_a10
++ data_a9 data_a8 data_a7 data_a6 data_a5 data_a4 data_a3 data_a2 data_a1 data_a0 data_b11
++ data_b10 data_b9 data_b8 data_b7 data_b6 data_b5 data_b4 data_b3 data_b2 data_b1 data_b0
++ data_valid scan_out scan_frame vdd 0 adc_ctrl_synth
 
 * LOADS
 csample sample 0 50f
