@@ -23,9 +23,11 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
 
 # CLOCK TREE
-# The kit's Liberty limits every fanout to 8, the tree's leaves included.
+# The kit's Liberty limits every fanout to 8, the tree's leaves included. CTS picks sg13g2_buf_8 and
+# sg13g2_buf_16 by itself, which 16 MHz does not need, so the tree is built of sg13g2_buf_4.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_4
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/pre_cts.tcl
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl

@@ -12,11 +12,11 @@ PORTS = ["clk", "rst_n", "en", "start", "test", "test_scan", "dec_a", "dec_b", "
 
 # CLOCK TREE
 # Yosys leaves every flip-flop on the clock gate's output, which an lgcp_1 cannot drive with a sane
-# edge. The netlist gets the tree that the stock flow's CTS builds for this controller: one sg13g2_buf_8
-# at the root, eight sg13g2_buf_16 below it and sixteen sg13g2_buf_8 leaves that share the flip-flops
-# evenly. cmp_clk stays on the gate's own net, as in the routed layout.
+# edge. The netlist gets the tree that the flow's CTS builds for this controller (flow/config.mk): one
+# sg13g2_buf_4 at the root, eight below it and sixteen leaves that share the flip-flops evenly.
+# cmp_clk stays on the gate's own net, as in the routed layout.
 CLOCK_GATE = "sg13g2_lgcp_1"
-TREE = [("sg13g2_buf_8", 1), ("sg13g2_buf_16", 8), ("sg13g2_buf_8", 16)]
+TREE = [("sg13g2_buf_4", 1), ("sg13g2_buf_4", 8), ("sg13g2_buf_4", 16)]
 
 
 def kit_ports(path):

@@ -125,7 +125,8 @@ module adc_ctrl (
 
     // PHASE OUTPUTS
     // sample stays low while idle so that the bootstrap capacitor keeps its charge. delta_a
-    // switches at the edge that starts cycle 1, one cycle after the mode is taken.
+    // switches at the edge that starts cycle 1, one cycle after the mode is taken. pd follows the
+    // sequence and not the clock enable, so the bias is off while a frame or data_valid finishes.
     always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
             sample  <= 1'b0;
@@ -213,12 +214,12 @@ module adc_ctrl (
     end
 
     // CLOCK GATE
-    // The clock runs while a conversion is active or due, a frame is shifting, or an output pulse
-    // has still to end. A frame's last bit stays on scan_out after scan_left reaches zero, so
-    // scan_out keeps the clock for the edge that clears it. en enables only together with START:
-    // en alone starts no conversion, and a clock enabled by en would run the controller at 16 MHz
-    // between triggered conversions for as long as en stays high. rst_n holds the gate shut so that
-    // cmp_clk stays low in reset whatever en and START do.
+    // The clock runs while a conversion is active or due, a frame is shifting, or data_valid or
+    // scan_frame has still to fall. A frame's last bit stays on scan_out after scan_left reaches
+    // zero, so scan_out keeps the clock for the edge that clears it. en counts only together with
+    // START, because en alone starts no conversion, and a clock enabled by en would run the
+    // controller at 16 MHz between triggered conversions while en stays high. rst_n shuts the gate,
+    // so that cmp_clk stays low in reset whatever en and START do.
     assign clock_on = rst_n && (active || due || scan_left != '0 || scan_out || data_valid || scan_frame);
 
     sg13g2_lgcp_1 clock_gate (

@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import os
 import re
 import shutil
@@ -94,6 +96,58 @@ def test_cosim_harness_returns_the_planted_codes():
     # pd and the gated clock from the edge that leaves idle
     assert 156.25e-9 < figures["pd_fall"] < 157.25e-9
     assert 156.25e-9 < figures["comparator_clock_rise"] < 157.25e-9
+
+
+# CLOCK TREE OF THE SYNTHESISED NETLIST
+def synth_spice():
+    spec = importlib.util.spec_from_file_location("synth_spice", logic_bench.ROOT / "flow" / "synth_spice.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def gated_netlist(flops, gates=1):
+    """A yosys netlist with the controller's ports, a clock gate and flip-flops on its output."""
+    bits = iter(range(10, 10**6))
+    ports = {name: {"bits": [next(bits)]} for name in synth_spice().PORTS}
+    gated = ports["cmp_clk"]["bits"][0]
+    cells = {f"gate{index}": {"type": "sg13g2_lgcp_1", "port_directions": {"GCLK": "output", "CLK": "input",
+                                                                         "GATE": "input"},
+                              "connections": {"GCLK": [gated], "CLK": ports["clk"]["bits"], "GATE": [next(bits)]}}
+             for index in range(gates)}
+    for index in range(flops):
+        cells[f"flop{index}"] = {"type": "sg13g2_dfrbpq_1",
+                                 "port_directions": {"Q": "output", "CLK": "input", "D": "input", "RESET_B": "input"},
+                                 "connections": {"Q": [next(bits)], "CLK": [gated], "D": [next(bits)],
+                                                 "RESET_B": ports["rst_n"]["bits"]}}
+    return {"modules": {"adc_ctrl": {"ports": ports, "cells": cells}}}
+
+
+def write_netlist(folder, netlist):
+    (folder / "netlist.json").write_text(json.dumps(netlist))
+    synth_spice().main(folder / "netlist.json", logic_bench.KIT / "libs.ref" / "sg13g2_stdcell" / "spice"
+                       / "sg13g2_stdcell.spice", folder / "netlist.spice")
+    return (folder / "netlist.spice").read_text()
+
+
+def test_flip_flops_are_clocked_through_the_tree(tmp_path):
+    text = write_netlist(tmp_path, gated_netlist(112))
+    flops = [line.split() for line in text.splitlines() if line.endswith("sg13g2_dfrbpq_1")]
+    clocks = [words[2] for words in flops]
+    assert len(flops) == 112
+    assert all(clock.startswith("clock_2_") for clock in clocks)
+    assert max(clocks.count(clock) for clock in set(clocks)) <= 8
+    # cmp_clk is the gate's own output, which drives the root buffer alone
+    gate = next(line.split() for line in text.splitlines() if line.endswith("sg13g2_lgcp_1"))
+    assert gate[1] == "cmp_clk"
+    assert [line.split()[0] for line in text.splitlines() if " cmp_clk " in line and line.endswith("buf_4")] == [
+        "xclock_0_0"]
+
+
+@pytest.mark.parametrize("gates", [0, 2])
+def test_netlist_without_exactly_one_clock_gate_is_refused(tmp_path, gates):
+    with pytest.raises(SystemExit, match="sg13g2_lgcp_1"):
+        write_netlist(tmp_path, gated_netlist(8, gates))
 
 
 # OBJECT PATH OF THE COSIMULATION
