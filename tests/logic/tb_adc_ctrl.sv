@@ -225,7 +225,8 @@ module tb_adc_ctrl;
     always @(negedge clk) compare_all();
 
     // GATED CLOCK
-    // Edges of the flip-flops' clock and of cmp_clk since the last falling edge of clk, against the model.
+    // Edges of the flip-flops' clock and of cmp_clk since the last falling edge of clk, against the
+    // model.
     int clock_edges = 0;
     int comparator_edges = 0;
     int all_clock_edges = 0;
@@ -506,7 +507,8 @@ module tb_adc_ctrl;
         // a second pulse 1 to 40 cycles after the first; two adjacent cycles are one pulse, and a
         // pulse up to the last cycle of the conversion gets the next one at once
         for (int gap = 1; gap <= 40; gap++)
-            triggered(at(0) | at(gap), gap == 1 ? at(17) : gap <= 16 ? at(17) | at(33) : at(17) | at(gap + 17));
+            triggered(at(0) | at(gap),
+                      gap == 1 ? at(17) : gap <= 16 ? at(17) | at(33) : at(17) | at(gap + 17));
 
         // back to back, each pulse on the last cycle of the conversion before
         starts = '0;
