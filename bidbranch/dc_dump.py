@@ -45,11 +45,11 @@ def commit():
 
 
 def deck_value(deck, name):
-    """A .param of the deck that signoff wrote for the corner."""
-    found = re.findall(rf"(?mi)^\.param {name}\s*=\s*(\S+)\s*$", deck.read_text())
+    """A .param of the deck that signoff wrote for the corner, which sets it before and after the bench."""
+    found = set(re.findall(rf"(?mi)^\.param {name}\s*=\s*(\S+)\s*$", deck.read_text()))
     if len(found) != 1:
-        raise BenchError(f"{deck} sets .param {name} {len(found)} times, not once")
-    return float(found[0])
+        raise BenchError(f"{deck} sets .param {name} to {sorted(found) or 'nothing'}, not to one value")
+    return float(found.pop())
 
 
 def write(target, found, corner, folder, vdd, vref, run_commit):

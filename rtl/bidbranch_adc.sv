@@ -1,10 +1,13 @@
-// Behavioural view of the bidbranch ADC macro: the RTL controller around an ideal core of nominal weights.
+// Behavioural view of the bidbranch ADC macro, with the RTL controller around an ideal core.
 `timescale 1ns / 1ps
 
+// The transistor converter at typ without mismatch decides as an ideal one with a common
+// input-referred offset of -0.60 to -0.69 LSB on every input of the dc bench. The comparator noise
+// at typ (88 uV, estimate from .noise) is 0.1 LSB at the input.
 module bidbranch_adc #(
-    parameter real OFFSET_A_LSB = 0.0,  // comparator offset of branch A, input-referred
-    parameter real OFFSET_B_LSB = 0.0,  // comparator offset of branch B, input-referred
-    parameter real NOISE_LSB    = 0.1,  // rms per decision, input-referred
+    parameter real OFFSET_A_LSB = -0.65,  // input-referred, branch A
+    parameter real OFFSET_B_LSB = -0.65,  // input-referred, branch B
+    parameter real NOISE_LSB    = 0.1,    // rms per decision, input-referred
     parameter int  SEED         = 1
 ) (
     input  real         VINP,
@@ -87,17 +90,16 @@ module bidbranch_adc #(
         end
     endfunction
 
-    // One draw of noise_state a decision, A first
+    // NOISE
+    // Both comparators draw from one seeded sequence, A before B.
     function real noise_draw();
         noise_draw = NOISE_LSB > 0.0 ? NOISE_LSB * $dist_normal(noise_state, 0, 1000000) / 1.0e6 : 0.0;
     endfunction
 
     // COMPARATORS
-    // They evaluate while cmp_clk is low with cmp_en high and hold their decision to the next
-    // evaluation. A decision taken with the bias powered down, without a valid sample or with an
-    // unknown DAC line is unknown. delta_a lowers A's level, which raises A's code by delta.
-    // The unknown lines are found by a reduction XOR, because Icarus 13 returns 1 from $isunknown
-    // on a concatenation wider than 32 bits even when every bit is known.
+    // A decision taken with the bias powered down, with no valid sample or with an unknown DAC
+    // line is unknown. Unknown lines are found by a reduction XOR, because Icarus 13 returns 1 from
+    // $isunknown on a concatenation wider than 32 bits even when every bit is known.
     always @(negedge cmp_clk) begin
         if (cmp_en === 1'b1) begin
             if (PD !== 1'b0 || !held_valid || (^{a_hi, a_lo, b_hi, b_lo, delta_a}) === 1'bx) begin
