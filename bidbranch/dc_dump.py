@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import conversions
+from . import conversions, reconstruct, weights
 from .measure import BenchError, main_guard, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +16,7 @@ CASES = ROOT / "tests" / "cases"
 GENERATOR = "python3 -m bidbranch.dc_dump"
 COLUMNS = "sampled_us input_lsb data_a data_b"
 ROW = re.compile(r"^(\d+\.\d+) (-?\d+\.\d+) ([01]{12}) ([01]{12})$")
+OFFSETS = np.round(np.arange(-300, 301) * 0.01, 2)   # LSB
 
 
 @dataclasses.dataclass
@@ -78,6 +79,16 @@ def read(path):
     return Dump(lines[0], header[1], float(header[2]), float(header[3]), found)
 
 
+def offset_range(found, nominal):
+    """Lowest and highest input-referred offset, common to both branches, with which the ideal
+    search takes every decision of every conversion, or None."""
+    fitting = [offset for offset in OFFSETS
+               if all(np.array_equal(reconstruct.search(one.input_lsb + offset, nominal, nominal["delta"]), one.bits_a)
+                      and np.array_equal(reconstruct.search(one.input_lsb + offset, nominal), one.bits_b)
+                      for one in found)]
+    return (min(fitting), max(fitting)) if fitting else None
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
@@ -106,6 +117,9 @@ def main():
         print(f"conversion at {one.sampled_at * 1e6:.4f} us: input {one.input_lsb:8.2f} LSB, "
               f"A {conversions.bit_text(one.bits_a)} B {conversions.bit_text(one.bits_b)}")
     print(f"{len(found)} conversions written to {target}")
+    common = offset_range(found, weights.load())
+    print("offset with which an ideal converter takes every decision: "
+          + (f"{common[0]:+.2f} to {common[1]:+.2f} LSB" if common else f"none within {OFFSETS[0]:+.0f} to {OFFSETS[-1]:+.0f} LSB"))
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bidbranch import dc_dump, reconstruct, view_weights, weights
+from bidbranch import conversions, dc_dump, reconstruct, view_weights, weights
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -20,6 +20,7 @@ STEPS = np.asarray(NOMINAL["steps"], float)
 PERIOD = 62.5       # ns
 AGREEMENT = 0.54    # LSB, model against transistors on the dc inputs
 COMMON_MODE = 0.5   # V
+IDEAL = {"OFFSET_A_LSB": 0.0, "OFFSET_B_LSB": 0.0}
 CONVERSION = 16 * PERIOD
 
 # TESTBENCH
@@ -174,6 +175,35 @@ def test_dump_names_a_clean_commit_at_typ():
     assert len({round(one.input_lsb, 1) for one in dump.conversions}) == 8
 
 
+def test_dump_reads_back_what_was_written(tmp_path):
+    written = dc_dump.read(DUMP).conversions
+    dc_dump.write(tmp_path / "d.txt", written, "typ", "build/x", 1.2, 1.0, "0123456789ab with uncommitted changes")
+    again = dc_dump.read(tmp_path / "d.txt")
+    assert again.header.endswith("commit 0123456789ab with uncommitted changes")
+    for one, other in zip(written, again.conversions, strict=True):
+        assert other.sampled_at == pytest.approx(one.sampled_at) and other.input_lsb == pytest.approx(one.input_lsb)
+        assert np.array_equal(other.bits_a, one.bits_a) and np.array_equal(other.bits_b, one.bits_b)
+
+
+def test_dump_refuses_a_garbled_row(tmp_path):
+    lines = DUMP.read_text().split("\n")
+    lines[4] = lines[4][:-1] + "2"
+    (tmp_path / "d.txt").write_text("\n".join(lines))
+    with pytest.raises(ValueError, match=r"d\.txt:5: .* is not a conversion"):
+        dc_dump.read(tmp_path / "d.txt")
+
+
+def test_offset_range_of_an_ideal_converter():
+    found = [conversions.Conversion(0.0, one.input_lsb,
+                                    reconstruct.search(one.input_lsb - 0.3, NOMINAL, NOMINAL["delta"]),
+                                    reconstruct.search(one.input_lsb - 0.3, NOMINAL))
+             for one in dc_dump.read(DUMP).conversions]
+    low, high = dc_dump.offset_range(found, NOMINAL)
+    assert low <= -0.3 <= high and high - low < 1
+    found[2].bits_b[0] ^= 1
+    assert dc_dump.offset_range(found, NOMINAL) is None
+
+
 def test_view_takes_the_transistor_decisions(tmp_path):
     dump = dc_dump.read(DUMP)
     events, stop = dc_events(dump)
@@ -223,7 +253,7 @@ def test_start_pulse_converts_once(tmp_path):
     level = 203.9
     events = at(0.0, differential(level)) + [(100.0, "rst_n", 1), (150.0, "en", 1),
                                               (490.0, "start", 1), (540.0, "start", 0)]
-    run = simulate(tmp_path, events, 5000.0)
+    run = simulate(tmp_path, events, 5000.0, **IDEAL)
     assert len(run.samples) == 1 and len(run.data) == 1
     _, data_a, data_b = run.data[0]
     assert np.array_equal(bits(data_a), reconstruct.search(level, NOMINAL, NOMINAL["delta"]))
@@ -246,7 +276,7 @@ def test_test_without_scan_removes_delta(tmp_path, test, delta):
     level = 61.2
     events = at(0.0, differential(level)) + [(0.0, "test", test), (0.0, "start", 1), (100.0, "rst_n", 1),
                                              (150.0, "en", 1)]
-    run = simulate(tmp_path, events, 3000.0)
+    run = simulate(tmp_path, events, 3000.0, **IDEAL)
     assert len(run.data) == 2
     for _, data_a, data_b in run.data:
         assert np.array_equal(bits(data_a), reconstruct.search(level, NOMINAL, delta))
@@ -262,8 +292,9 @@ def test_no_reference_gives_unknown_decisions(tmp_path):
 # OFFSET AND NOISE
 def test_offset_moves_its_own_branch(tmp_path):
     level = -197.4
-    plain = codes(simulate(tmp_path, *continuous(level, 2500.0)))
+    plain = codes(simulate(tmp_path, *continuous(level, 2500.0), **IDEAL))
     moved = codes(simulate(tmp_path, *continuous(level, 2500.0), OFFSET_A_LSB=6.0, OFFSET_B_LSB=-3.0))
+    assert len(plain) == len(moved) == 2
     for (a, b), (a_moved, b_moved) in zip(plain, moved):
         assert a_moved - a == pytest.approx(6.0, abs=1.0) and b_moved - b == pytest.approx(-3.0, abs=1.0)
 
@@ -271,9 +302,9 @@ def test_offset_moves_its_own_branch(tmp_path):
 def test_noise_is_seeded(tmp_path):
     # 100 LSB is the threshold of B's decisions 8 and 12, which go either way with noise.
     level = 100.0
-    first = simulate(tmp_path, *continuous(level, 20000.0), NOISE_LSB=0.3, SEED=7).data
-    again = simulate(tmp_path, *continuous(level, 20000.0), NOISE_LSB=0.3, SEED=7).data
-    other = simulate(tmp_path, *continuous(level, 20000.0), NOISE_LSB=0.3, SEED=8).data
+    first = simulate(tmp_path, *continuous(level, 20000.0), NOISE_LSB=0.3, SEED=7, **IDEAL).data
+    again = simulate(tmp_path, *continuous(level, 20000.0), NOISE_LSB=0.3, SEED=7, **IDEAL).data
+    other = simulate(tmp_path, *continuous(level, 20000.0), NOISE_LSB=0.3, SEED=8, **IDEAL).data
     assert first == again and first != other
     assert len({data_b for _, _, data_b in first}) > 1
 
