@@ -29,6 +29,8 @@ help:
 	@echo "make common-mode dc bench at typ with the input common mode at 0.45 and 0.55 V (outside CI)"
 	@echo "make linearity [CORNER=typ]   model INL, DNL, offset and gain error of 100 calibrated draws (outside CI)"
 	@echo "make fixed-point [CORNER=typ] [BITS=10-20]   fractional bits of the calibration loop (outside CI)"
+	@echo "make view-weights   regenerates rtl/bidbranch_adc_weights.svh, the behavioural view's nominal weights"
+	@echo "make dc-decisions   dc bench at typ, rewrites tests/cases/dc_decisions_typ.txt for the behavioural view's test (outside CI)"
 	@echo "make plots LABEL=\"run\" [RUN=build/signoff/adc]   datasheet curves in doc/ from the model and dc benches at typ, slow and fast"
 	@echo "make clean       remove build/"
 
@@ -52,6 +54,7 @@ include mk/logic.mk
 include mk/characterise.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/view.mk
 
 # SIGN-OFF
 # The configurations run one after another, each on every core, and the unit tests after them. Side

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bidbranch import conversions, dc_dump, reconstruct, view_weights, weights
+from bidbranch import conversions, dc_dump, logic_bench, reconstruct, view_weights, weights
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -28,7 +28,7 @@ CONVERSION = 16 * PERIOD
 BENCH = """`timescale 1ns / 1ps
 module tb;
     real  vinp = {common_mode}, vinn = {common_mode}, vref = 1.0;
-    logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, start = 1'b0, test = 1'b0, test_scan = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, start = 1'b0, test = 1'b0, test_scan = 1'b0;
     logic tracked = 1'b0;
     wire [11:0] data_a, data_b;
     wire data_valid, scan_out, scan_frame, pd;
@@ -37,6 +37,10 @@ module tb;
         .VINP(vinp), .VINN(vinn), .VREF(vref), .CLK(clk), .RST_N(rst_n), .EN(en), .START(start),
         .TEST(test), .TEST_SCAN(test_scan), .DATA_A(data_a), .DATA_B(data_b), .DATA_VALID(data_valid),
         .SCAN_OUT(scan_out), .SCAN_FRAME(scan_frame), .PD(pd));
+
+    // The controller's flip-flops run on its gated clock, which stays low in reset, so they reset on
+    // the falling edge of rst_n alone.
+    initial #1 rst_n = 1'b0;
 
     initial forever begin
         #0 clk = 1'b1;
@@ -84,8 +88,9 @@ def simulate(folder, events, stop, view=VIEW, **parameters):
     folder = Path(folder)
     bench = folder / "tb.sv"
     bench.write_text(bench_text(events, stop, parameters))
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(Path(view).parent), "-o", str(folder / "tb.vvp"),
-                               str(bench), str(view), str(CONTROLLER)], capture_output=True, text=True)
+    kit = [str(path) for path in logic_bench.kit_models(folder / "kit")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "tb", "-I", str(Path(view).parent), "-o", str(folder / "tb.vvp"),
+                               str(bench), str(view), str(CONTROLLER), *kit], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     done = subprocess.run(["vvp", "-n", str(folder / "tb.vvp")], capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
