@@ -3,7 +3,8 @@
 Run as `make plots LABEL="the run"`, with RUN=build/signoff/adc as the default folder. It reads the
 model bench's block parameters and the dc bench's post logs at typ, slow and fast, reruns the model
 from those parameters, and writes doc/model_spectrum.png, doc/model_convergence.png and
-doc/dc_error.png.
+doc/dc_error.png. From the figures of the triggered bench at typ and fast and of the power bench at
+typ it draws doc/power_rate.png.
 """
 import argparse
 import re
@@ -23,6 +24,9 @@ CORNERS = ("typ", "slow", "fast")
 CHECKPOINTS = (1_000, 2_000, 5_000, 10_000, 20_000, 50_000, 100_000, 200_000)
 CONVERSION = re.compile(r"^conversion at .*?input\s+(\S+) LSB.*?error\s+(\S+) LSB, model\s+(\S+) LSB", re.M)
 SIZE = (6.4, 3.6)
+RATE_CORNERS = ("typ", "fast")
+RATE_FIGURES = {"triggered": ("conversion_energy_pj", "idle_uw"), "power": ("total_uw",)}
+RATES = np.logspace(3, 6, 61)  # conversions a second
 
 
 def parameters_path(run, corner):
@@ -43,6 +47,22 @@ def dc_rows(run, corner):
     return np.array([(float(level), float(error), float(modelled)) for level, error, modelled in CONVERSION.findall(text)])
 
 
+def command_log_path(run, bench, corner):
+    return Path(run) / "spec" / bench / corner / "command.log"
+
+
+def printed(run, bench, corner, names):
+    """The figures that a command bench printed as 'name = value', each exactly once."""
+    text = command_log_path(run, bench, corner).read_text()
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if len(found) != 1:
+            raise ValueError(f"{name} printed {len(found)} times")
+        values[name] = float(found[0])
+    return values
+
+
 def missing_inputs(run):
     """Every input that is absent or unusable, so that nothing is drawn from a partial run."""
     problems = []
@@ -61,6 +81,17 @@ def missing_inputs(run):
             problems.append(str(path))
         elif len(dc_rows(run, corner)) < 8:
             problems.append(f"{path} (fewer than 8 conversions with a model output)")
+    for bench, names in RATE_FIGURES.items():
+        for corner in RATE_CORNERS:
+            path = command_log_path(run, bench, corner)
+            if not path.is_file():
+                if bench == "triggered" or corner == "typ":
+                    problems.append(str(path))
+                continue
+            try:
+                printed(run, bench, corner, names)
+            except ValueError as error:
+                problems.append(f"{path} ({error})")
     return problems
 
 
@@ -135,6 +166,28 @@ def dc_error(run, label):
     figure.savefig(ROOT / "doc" / "dc_error.png", dpi=90)
 
 
+def power_rate(run, label):
+    """Power against the conversion rate in triggered mode, from one triggered conversion's energy
+    and the idle power, with the power bench's continuous 1 MS/s figure where it was run."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in RATE_CORNERS:
+        triggered = printed(run, "triggered", corner, RATE_FIGURES["triggered"])
+        power = triggered["conversion_energy_pj"] * 1e-12 * RATES * 1e6 + triggered["idle_uw"]
+        line, = axes.loglog(RATES / 1e3, power, label=f"{corner}, triggered: {triggered['conversion_energy_pj']:.1f} pJ "
+                                                       f"a conversion, {triggered['idle_uw']:.2f} uW idle")
+        if command_log_path(run, "power", corner).is_file():
+            continuous = printed(run, "power", corner, RATE_FIGURES["power"])["total_uw"]
+            axes.loglog([1e3], [continuous], marker="o", linestyle="none", color=line.get_color(),
+                        label=f"{corner}, continuous at 1 MS/s: {continuous:.1f} uW")
+    axes.set_xlabel("conversion rate, kS/s")
+    axes.set_ylabel("power, uW")
+    axes.set_title(f"Power against conversion rate, VDD and VREF with the controller ({label})", fontsize=9)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "power_rate.png", dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "adc"))
@@ -143,9 +196,10 @@ def main():
     problems = missing_inputs(options.run)
     if problems:
         print(f"error: no plot written, because these inputs are missing (run the model and dc benches "
-              f"at typ, slow and fast): {', '.join(problems)}", file=sys.stderr)
+              f"at typ, slow and fast, and the triggered and power benches at typ): {', '.join(problems)}", file=sys.stderr)
         return 1
     dc_error(options.run, options.label)
+    power_rate(options.run, options.label)
     worst = convergence(options.run, options.label)
     spectra(options.run, worst, options.label)
     return 0

@@ -48,7 +48,10 @@ Pins
      - asynchronous reset, active low
    * - EN
      - in
-     - conversions run while high
+     - enables conversions; low, the macro completes its running conversion and powers down
+   * - START
+     - in
+     - with EN high, held high converts continuously and a one-cycle pulse converts once (see Modes)
    * - TEST, TEST_SCAN
      - in
      - test mode, see below
@@ -62,6 +65,10 @@ Pins
    * - scan_out, scan_frame
      - out
      - raw bits shifted out in scan mode, scan_frame high with the first bit
+   * - pd
+     - out
+     - high while the macro is powered down: the comparator bias is off and the controller's clock
+       is gated
 
 Conversion frame
 ----------------
@@ -87,9 +94,58 @@ high, and the comparators decide while CLK is low.
    * - 13 to 15
      - tracking, 187.5 ns
 
-After EN rises the controller tracks for three cycles before its first sampling edge, so the first
-data_valid comes 17 cycles after EN. A conversion past its sampling edge always completes, and EN
-low stops the controller after it. While the controller is idle the input switches stay open.
+Out of power-down the controller tracks for three cycles before its first sampling edge, so
+data_valid rises on the 16th rising edge after the one that finds EN and START high. A conversion
+past its sampling edge always completes. While the macro is powered down the input switches stay
+open.
+
+Modes
+-----
+
+EN enables the macro and START asks for conversions. Both are sampled on the rising edge of CLK.
+The next conversion is decided at the edge that captures decision 12, where it follows at once if
+START is high or a START pulse has arrived since the previous decision, and EN is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 12 64
+
+   * - mode
+     - EN
+     - START
+     - what the macro does
+   * - power-down
+     - 0
+     - x
+     - no conversion, pd high: the bias resistor is cut and vbn pulled to VSS, which turns every
+       preamplifier tail off, and the controller's clock is gated off
+   * - armed
+     - 1
+     - 0
+     - as power-down, until START rises
+   * - triggered
+     - 1
+     - pulses
+     - one conversion for each one-cycle pulse, back in power-down after its data_valid. A pulse
+       that arrives during a conversion is kept, and the next conversion follows that one back to
+       back. Several pulses during one conversion ask for one more conversion
+   * - continuous
+     - 1
+     - 1
+     - a conversion every 16 cycles, 1 MS/s
+   * - test
+     - 1
+     - 1 or pulses
+     - as continuous or triggered, with TEST and TEST_SCAN taken at each sampling edge (see Test
+       mode)
+
+pd falls on the edge that leaves power-down and rises on the edge that raises data_valid when no
+conversion follows. The controller keeps its clock running while a conversion is active or due,
+while a scan frame is still shifting, and while data_valid or scan_frame is high, so a frame always
+runs all 24 bits and data_valid always lasts one cycle. EN alone does not start the clock, because
+EN alone starts nothing. The comparators take the controller's gated clock, so nothing in the macro
+toggles while it is powered down. EN falling during the three tracking cycles cancels the
+conversion before its sampling edge, and EN low at the decision edge drops a kept START pulse.
 
 Integration
 -----------
@@ -97,9 +153,9 @@ Integration
 Clock and digital interface
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every digital pin belongs to the CLK domain. The controller (``rtl/adc_ctrl.sv``) registers EN, TEST
-and TEST_SCAN on the rising edge of CLK and drives every output from a register clocked on that
-edge. RST_N clears the controller at once when it falls, and it must be released synchronously to
+Every digital pin belongs to the CLK domain. The controller (``rtl/adc_ctrl.sv``) registers EN,
+START, TEST and TEST_SCAN on the rising edge of its clock, which CLK gives through the kit's clock
+gate sg13g2_lgcp_1, and drives every output from a register clocked on that edge. RST_N clears the controller at once when it falls, and it must be released synchronously to
 CLK, because the flow times its release with recovery and removal checks. The budgets below are
 those of ``flow/adc_ctrl.sdc``, against which the stock OpenROAD flow closes the routed controller
 with 1.723 ns of setup slack and 0.119 ns of hold slack at its slow and fast corners with 5% derate
@@ -122,7 +178,7 @@ with 1.723 ns of setup slack and 0.119 ns of hold slack at its slow and fast cor
      - holds the comparator decision (1.05 to 2.29 ns at 1 mV over the corners, extracted comparator,
        run CI; smaller inputs take longer) and the controller's setup to the next rising edge. The SDC
        lets a decision arrive up to 25 ns after the falling edge, which leaves the controller 6.25 ns
-   * - EN, TEST, TEST_SCAN, RST_N release
+   * - EN, START, TEST, TEST_SCAN, RST_N release
      - launched from the rising edge of CLK, arriving at most 25 ns (40% of the period) after it and
        no earlier than that edge's hold (minimum input delay 0)
    * - RST_N assertion

@@ -774,7 +774,7 @@ Whole converter
   folder and name it by a relative path, as signoff does, and fail a run whose log shows that
   warning or an unopened object.
 
-- **Step 1 moves the top-plate common mode by 11 mV at ff, 85 C, 1.08 V (open).** The delta bench
+- **Step 1 moved the top-plate common mode by 11 mV at ff, 85 C, 1.08 V (closed by the power cut).** The delta bench
   expects under 1 mV and reads -11.1 mV there (bcs, -10.8 mV with wcs). After step 1 one transistor
   of the first preamp pair carries the whole tail current, so its drain falls by twice the balanced
   load drop while its gate rises by half the step. In a scratch deck of one branch with ideal
@@ -827,6 +827,73 @@ Whole converter
     within 0.3 ns of their old delays, slow would need at least 5.9 um and fast at most 4.3 um (an
     estimate from about 2.7 ns of delay per kOhm in these runs). This change needs a reset switch
     whose on-resistance tracks the old one, for example one with a boosted gate.
+  - The bias change of section Bias and power, made for the power target, brought the tails to
+    about half their current with the extracted comparator and arrays. The shift is then -0.03 mV
+    at ff, 85 C, 1.08 V with bcs and with wcs passives and +0.22 mV at ss, -40 C, 1.32 V
+    (``signoff sim benches/crossings.toml delta --corner fast_hot_low_wcs,slow_cold_high --samples
+    0`` on commit ``b524796``, and ``--corner fast_hot_low`` on ``7073809``). The comparator's
+    figures at that current are in that section.
+
+Bias and power
+--------------
+
+The 1 MS/s power at typ was 159.9 uW (CI run of ``bb2dbe1``), of which the two comparators took
+about 93 uW, and the comparator's noise estimate sat at a quarter of its limit. The preamplifier
+tails mirror the bias diode, so the bias resistor sets every tail current, and it is not part of
+the drawn comparator. We lengthened it. Each line below is a ``signoff sim signoff/adc.toml
+comparator comparator_noise --corner typ,slow,fast`` run on the working tree of commit ``cd8d757``
+with the resistor changed (comparator power from the comparator bench at typ, delay and noise the
+worst over the corners and the crossing rows):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bias
+     - comparator power, typ
+     - delay, worst
+     - noise, worst
+     - offset sigma, typ (10 samples)
+   * - 26 um a segment, before
+     - 46.8 uW
+     - 2.29 ns
+     - 110 uV
+     - 0.94 mV
+   * - 44 um
+     - 32.5 uW
+     - 2.38 ns
+     - 145 uV
+     - not run
+   * - 70 um, kept
+     - 24.0 uW
+     - 2.48 ns
+     - 196 uV
+     - 1.19 mV
+   * - 26 um into three diode units
+     - 22.4 uW
+     - 2.52 ns
+     - 216 uV
+     - 1.50 mV (1.25 to 2.08 mV over the corners)
+
+- The load resistors stay, so the preamplifier's bandwidth and its recovery after a full-scale
+  decision stay too, and the delay grows by only 0.2 ns. The gain falls with the current, which
+  raises the noise and the latch's share of the offset.
+- With 62 um, one of the ten offset samples stopped at 4.78 us with "timestep too small" on the node
+  between the cut switch and the resistor. 5 fF and 50 fF on that node left the stop where it was.
+  100 fF on vbn, a switch a quarter as wide, the switch shorted and 72 um of six segments moved it
+  to about 10.9 us, on vbn or on the same node, and 60 um ran that sample through. 70 um ran all ten
+  samples, and we kept it. The cause of the stop was not found.
+- Three diode units on the old resistor give the same tail current for less length, but the offset
+  sigma reached 1.5 mV.
+- The offset sigma at 70 um, 1.19 mV, is above the 1.15 mV that the architecture planned for each
+  comparator. The common offset of the two branches stays in every code, and the offset difference
+  adds to the delta that the tester screens (see the pending row on the top-plate parasitic).
+- In a scratch deck of the bias with the twelve tail gates, pd falling after a long power-down gave
+  a tail current within 0.04% of its final value 280 ns later at every corner and both supply ends,
+  for every resistor above. The wake-up rows of the triggered bench judge the macro itself.
+- The power bench with the 70 um resistor gave 111.7 uW at typ (49.3 analog supply, 8.5 reference,
+  53.9 logic; ``signoff sim signoff/adc.toml power --corner typ`` on commit ``cd8d757`` with the
+  change, 7 minutes on a loaded machine). That bench modelled no clock tree for the controller. With
+  the tree that the flow builds, the logic took 76.7 uW (section Power bench).
 
 Model and calibration
 ---------------------

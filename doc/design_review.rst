@@ -413,10 +413,13 @@ outside the project. No requirement was eased.
      - serious
      - With EN low the preamplifier tails and the bias keep running, about 77 uW, and the datasheet
        gives no idle current.
-     - The idle current as it is today is in the datasheet. A power-down and triggered conversions
-       are later work of the architecture.
-     - datasheet, from the idle-current run outside CI
-     - idle figure yes, power-down no
+     - The controller asserts ``pd`` when a conversion ends and none is due. ``pd`` cuts the bias
+       resistor's path from VREF and pulls vbn to VSS, which turns every preamplifier tail off, and
+       the controller gates its own clock and the comparators' with an sg13g2_lgcp_1. START with EN
+       gives triggered conversions, whose power scales with the rate.
+     - rows ``idle_current``, ``wake_tail_error``, ``wake_dc_typical``, ``wake_dc_corners`` and
+       ``power_100k`` of the ``triggered`` bench in CI; the datasheet's idle and leakage figures
+     - yes
    * - S4
      - minor
      - ``make screen`` failed a part whose fitted weights leave no gap, on a two-sided deviation from
@@ -553,9 +556,9 @@ README, ``make help``, one bench, the tester on good and bad files, ``make plots
 Rows of the plan beyond the specification
 -----------------------------------------
 
-These rows of the review of the plan beyond the specification bear on the device-stress work and
-the CDAC array, which are built. P3 to P6 and P8 belong to the power-down, the triggered mode and
-the behavioural view, and P4 to the drawn core, which are later work.
+These rows of the review of the plan beyond the specification bear on the device-stress work, the
+CDAC array, the power-down, the triggered mode and the behavioural view, which are built. P4 belongs
+to the drawn core, which is later work.
 
 .. list-table::
    :header-rows: 1
@@ -587,6 +590,46 @@ the behavioural view, and P4 to the drawn core, which are later work.
        sign-off LVS has no isolbox device.
      - ``sampler_stress``: drain-to-bulk of ``xmoff1`` at most 1.35 V
      - yes
+   * - P3
+     - serious
+     - Gating the controller's clock at the end of a conversion freezes a scan frame when EN falls
+       mid-frame, stops every triggered scan frame after bit 1, and leaves data_valid high through
+       the idle time or loses decision 12.
+     - The clock is enabled while a conversion is active or due, while a frame shifts or its last
+       bit is on scan_out, and while data_valid or scan_frame is high. ``pd`` follows the sequence,
+       not the clock enable. The plan also lists EN alone among the enable terms. Here EN alone
+       starts nothing, because a conversion needs START with it, and a clock enabled by EN would run
+       the controller between triggered conversions with EN held high, so the enable takes EN and
+       START together.
+     - logic bench (``make logic-bench``): EN falling at every cycle of triggered scan conversions
+       and their frames, START pulses back to back, closer than a conversion, on the last cycle and
+       in reset, the gated clock's edges counted against the cycle model; mutants
+       ``clock_stops_with_the_conversion``, ``clock_stops_before_the_frame_ends``,
+       ``clock_stops_on_the_last_frame_bit``, ``clock_stops_with_data_valid_high``,
+       ``clock_enabled_by_en_alone``, ``pd_from_the_clock_enable`` and the START mutants of
+       ``tests/test_logic.py``
+     - yes
+   * - P5
+     - serious
+     - 1 uA of idle current with CLK running is taken before any wire: the bench's clock buffer, the
+       toggling clock pins of the comparators and the gate cell, the gate cell's own clock energy and
+       the flip-flop leakage.
+     - The comparators take the gated clock, so only the gate cell's clock pin and the bench's clock
+       buffer toggle while idle. The idle current of VDD and VREF together is held to 2 uA at typ
+       with CLK at 16 MHz and the bench's clock buffer (an sg13g2_buf_4) included, from a transient
+       after a triggered conversion.
+     - row ``idle_current`` of the ``triggered`` bench; the same figure at fast is the datasheet's
+       leakage
+     - yes
+   * - P6
+     - minor
+     - The wake-up RC of the bias is longer than planned, but the diode's gm sets the last approach
+       and decision 1 comes about 280 ns after the first enabled edge.
+     - The tail current at decision 1 of the first conversion after a long power-down is judged
+       against an always-on copy of the bias, read on a replica of one tail unit.
+     - rows ``wake_tail_error`` (every corner) and ``wake_dc_typical``, ``wake_dc_corners`` of the
+       ``triggered`` bench
+     - yes
    * - P7
      - minor
      - The boost reaches 2.22 V at full scale and 2.27 V at 110%, and at each tracking start the
@@ -594,6 +637,17 @@ the behavioural view, and P4 to the drawn core, which are later work.
      - The stress bench runs three tracking starts with a 110% input.
      - ``sampler_stress``: the switch's gate-to-source and gate-to-drain at most 1.22 V, its boosted
        gate at most 2.21 V
+     - yes
+   * - P8
+     - minor
+     - Every dc input has decisions within 0.1 to 0.4 LSB of their thresholds, under the model
+       agreement of 0.54 LSB, so a bit-for-bit comparison of whole conversions fails by chance.
+     - The behavioural view's raw decisions are compared with the transistor run's up to the first
+       decision of each conversion that lies within 0.54 LSB of its threshold, with the view's
+       stated offset added to the input.
+     - ``tests/test_behavioural_view.py``: ``test_view_takes_the_transistor_decisions`` against
+       ``tests/cases/dc_decisions_typ.txt``, and ``test_comparison_catches_a_wrong_view`` with a
+       wrong weight and swapped branches
      - yes
    * - P9
      - minor
