@@ -31,7 +31,7 @@ help:
 	@echo "make fixed-point [CORNER=typ] [BITS=10-20]   fractional bits of the calibration loop (outside CI)"
 	@echo "make view-weights   regenerates rtl/bidbranch_adc_weights.svh, the behavioural view's nominal weights"
 	@echo "make dc-decisions   dc bench at typ, rewrites tests/cases/dc_decisions_typ.txt for the behavioural view's test (outside CI)"
-	@echo "make plots LABEL=\"run\" [RUN=build/signoff/adc]   datasheet curves in doc/ from the model and dc benches at typ, slow and fast"
+	@echo "make plots LABEL=\"run\" [RUN=build/signoff/adc]   datasheet curves in doc/ from the model and dc benches at typ, slow and fast and the triggered and power benches"
 	@echo "make clean       remove build/"
 
 # SET-UP
