@@ -181,10 +181,10 @@ def main():
 
     # LOGIC RUN
     first = edges[0][0] - PERIOD / 2
-    sources = [replay_source(f"vdec_{branch}", f"dec_{branch}_source", edges, [pair[column] for pair in recorded], vdd,
+    replays = [replay_source(f"vdec_{branch}", f"dec_{branch}_source", edges, [pair[column] for pair in recorded], vdd,
                              logic_level(np.interp(first, time, data[f"dec_{branch}"]), vdd, f"dec_{branch} before decision 1"))
                for column, branch in enumerate("ab")]
-    (folder / "triggered_decisions.inc").write_text("".join(sources))
+    (folder / "triggered_decisions.inc").write_text("".join(replays))
     logic_seconds = simulate(LOGIC_DECK, folder, values, env)
     logic = read_wrdata(folder / "triggered_logic.txt", LOGIC_COLUMNS)
     logic_timing = events(logic["time"], logic["clk"], logic["start"], logic["pd"], vdd)

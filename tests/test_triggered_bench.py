@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bidbranch import conversions, reconstruct, triggered_bench, weights
-from bidbranch.measure import BenchError
+from bidbranch.measure import BenchError, main_guard
 
 VDD, VREF = 1.2, 1.0
 LSB = VREF / 512
@@ -259,3 +259,19 @@ def test_a_source_that_delivers_nothing_in_idle_fails(name):
 def test_a_conversion_below_idle_fails():
     with pytest.raises(BenchError):
         triggered_bench.figures(IDLE, {name: -value for name, value in ENERGY.items()}, VDD, VREF)
+
+
+# BENCH
+def test_bench_without_a_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main_guard(triggered_bench.main) == 1
+    assert capsys.readouterr().out.startswith("Error:")
+
+
+def test_bench_without_the_synthesised_controller_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    monkeypatch.setattr(triggered_bench, "SYNTHESISED", tmp_path / "adc_ctrl_synth.spice")
+    assert main_guard(triggered_bench.main) == 1
+    assert "make synth" in capsys.readouterr().out
