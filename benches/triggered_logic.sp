@@ -170,11 +170,12 @@ cwire_scan_frame scan_frame 0 3f
 + v(data_a11) v(data_a10) v(data_a9) v(data_a8) v(data_a7) v(data_a6) v(data_a5) v(data_a4) v(data_a3) v(data_a2) v(data_a1) v(data_a0)
 + v(data_b11) v(data_b10) v(data_b9) v(data_b8) v(data_b7) v(data_b6) v(data_b5) v(data_b4) v(data_b3) v(data_b2) v(data_b1) v(data_b0)
 
-* Every gate is static between clock edges, so the 10 ns step limit loses no charge.
+* The step stays at 1 ns. With the power bench's 10 ns limit the solver stepped over a clock edge
+* at fast with 1.08 V, and the idle current came out 0.43 uA high.
 .options klu
 
 .control
-tran 1n 2.01u 0 10n
+tran 1n 2.01u
 wrdata triggered_logic.txt i(vdd) v(clk) v(start) v(pd) v(sample) v(data_valid)
 + v(data_a11) v(data_a10) v(data_a9) v(data_a8) v(data_a7) v(data_a6) v(data_a5) v(data_a4) v(data_a3) v(data_a2) v(data_a1) v(data_a0)
 + v(data_b11) v(data_b10) v(data_b9) v(data_b8) v(data_b7) v(data_b6) v(data_b5) v(data_b4) v(data_b3) v(data_b2) v(data_b1) v(data_b0)

@@ -18,6 +18,7 @@ SETTLE_CYCLES = 4      # from the edge that asserts pd to the idle window
 IDLE_CYCLES = 8        # length of the idle window
 TAIL_READ = 1e-9       # the tail replicas are read this long before the comparator's latch fires
 SETTLED_PCT = 0.5      # largest distance of the two replicas at decision 12
+STEADY = 0.1           # largest drift of the idle current over its window, as a fraction of it
 VBN_IDLE = 1e-3        # vbn at the trigger must be below this, in volts
 EDGE_SLACK = PERIOD / 4
 RATE = 100e3           # conversions a second of power_100k_uw
@@ -130,6 +131,13 @@ def same_timing(converter, logic):
             raise BenchError(f"the {name} edge is at {one * 1e9:.2f} ns in the converter run and at {other * 1e9:.2f} ns in the logic run")
 
 
+def check_steady(idle, drift):
+    """The halves of the idle window must agree, summed over the sources, to a fraction of the idle current."""
+    if drift > STEADY * sum(idle.values()):
+        raise BenchError(f"the halves of the idle window differ by {drift * 1e6:.3f} uA in all, more than "
+                         f"{STEADY:.0%} of the idle current, so it has not settled or a run lost charge")
+
+
 def figures(idle, energy, vdd, vref):
     """Printed figures from the idle currents (A) and the conversion energies (J) of each source."""
     for name, value in idle.items():
@@ -201,6 +209,7 @@ def main():
         energy[name] = energy_above_idle(when, current, volts, trigger, idle_start, idle_start, idle_stop)
     clock_buffer, _ = idle_current(time, data["i_clock"], idle_start, idle_stop)
 
+    check_steady(idle, drift)
     result = figures(idle, energy, vdd, vref)
     result.update({"idle_drift_ua": drift * 1e6, "wake_tail_error_pct": abs(error_first),
                    "wake_dc_error_lsb": abs(dc_error)})

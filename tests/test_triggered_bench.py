@@ -250,6 +250,15 @@ def test_power_at_100k_is_energy_times_rate_plus_idle_power():
     assert result["power_100k_uw"] == pytest.approx(163e-12 * 100e3 * 1e6 + idle_uw, rel=1e-9)
 
 
+def test_a_steady_idle_current_passes():
+    triggered_bench.check_steady(IDLE, 0.05 * sum(IDLE.values()))
+
+
+def test_an_idle_current_that_moves_fails():
+    with pytest.raises(BenchError):
+        triggered_bench.check_steady(IDLE, 0.2 * sum(IDLE.values()))
+
+
 @pytest.mark.parametrize("name", sorted(IDLE))
 def test_a_source_that_delivers_nothing_in_idle_fails(name):
     with pytest.raises(BenchError):
