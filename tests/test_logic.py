@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import os
 import re
 import shutil
@@ -23,6 +25,27 @@ MUTANTS = {
     "step_one_bit_low": ("a_hi[LAST_STEP - cycle] <= dec_a;", "a_hi[4'd10 - cycle] <= dec_a;", "failures"),
     "data_valid_held": ("data_valid <= 1'b0; if (active", "if (active", "failures"),
     "data_not_reset": ("data_a <= '0;", "", "reset_unknown_outputs"),
+    # triggered conversions
+    "start_pulse_lost": ("pending <= 1'b1;", "pending <= 1'b0;", "failures"),
+    "start_pulse_kept_after_its_conversion": ("if (choosing || !active_next)", "if (!active_next)", "failures"),
+    "start_pulse_taken_a_cycle_late": ("due = en && (start || pending);", "due = en && (start_seen || pending);",
+                                       "failures"),
+    "pulse_on_the_last_cycle_kept_as_well": ("choosing = !active || cycle == LAST;",
+                                             "choosing = !active || cycle == FINAL;", "failures"),
+    "tracking_needs_start": ("cycle == LAST ? !due : !en", "!due", "failures"),
+    # power-down
+    "pd_low_in_reset": ("pd <= 1'b1;", "pd <= 1'b0;", "failures"),
+    "pd_a_cycle_late": ("pd <= !active_next;", "pd <= !active;", "failures"),
+    "pd_from_the_clock_enable": ("pd <= !active_next;", "pd <= !clock_on;", "failures"),
+    # clock gate
+    "clock_runs_in_reset": ("clock_on = rst_n && (", "clock_on = (", "failures"),
+    "clock_enabled_by_en_alone": ("active || due ||", "active || en ||", "failures"),
+    "clock_stops_with_the_conversion": ("active || due || scan_left != '0 || scan_out || data_valid || scan_frame",
+                                        "active || due", "failures"),
+    "clock_stops_before_the_frame_ends": ("scan_left != '0 ||", "", "failures"),
+    "clock_stops_on_the_last_frame_bit": ("scan_out ||", "", "failures"),
+    "clock_stops_with_data_valid_high": ("data_valid ||", "", "failures"),
+    "comparators_on_the_free_clock": ("cmp_clk = gated_clock;", "cmp_clk = clk;", "failures"),
 }
 
 
@@ -70,6 +93,61 @@ def test_cosim_harness_returns_the_planted_codes():
     # sampling edge at 343.75 ns, through bridge and kit buffer
     assert 343.75e-9 < figures["sample_fall"] < 344.75e-9
     assert figures["valid_rise"] == pytest.approx(1156.25e-9, abs=1e-9)
+    # pd and the gated clock from the edge that leaves idle
+    assert 156.25e-9 < figures["pd_fall"] < 157.25e-9
+    assert 156.25e-9 < figures["comparator_clock_rise"] < 157.25e-9
+
+
+# CLOCK TREE OF THE SYNTHESISED NETLIST
+def synth_spice():
+    spec = importlib.util.spec_from_file_location("synth_spice", logic_bench.ROOT / "flow" / "synth_spice.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def gated_netlist(flops, gates=1):
+    """A yosys netlist with the controller's ports, a clock gate and flip-flops on its output."""
+    bits = iter(range(10, 10**6))
+    ports = {name: {"bits": [next(bits)]} for name in synth_spice().PORTS}
+    gated = ports["cmp_clk"]["bits"][0]
+    cells = {f"gate{index}": {"type": "sg13g2_lgcp_1", "port_directions": {"GCLK": "output", "CLK": "input",
+                                                                         "GATE": "input"},
+                              "connections": {"GCLK": [gated], "CLK": ports["clk"]["bits"], "GATE": [next(bits)]}}
+             for index in range(gates)}
+    for index in range(flops):
+        cells[f"flop{index}"] = {"type": "sg13g2_dfrbpq_1",
+                                 "port_directions": {"Q": "output", "CLK": "input", "D": "input", "RESET_B": "input"},
+                                 "connections": {"Q": [next(bits)], "CLK": [gated], "D": [next(bits)],
+                                                 "RESET_B": ports["rst_n"]["bits"]}}
+    return {"modules": {"adc_ctrl": {"ports": ports, "cells": cells}}}
+
+
+def write_netlist(folder, netlist):
+    (folder / "netlist.json").write_text(json.dumps(netlist))
+    synth_spice().main(folder / "netlist.json", logic_bench.KIT / "libs.ref" / "sg13g2_stdcell" / "spice"
+                       / "sg13g2_stdcell.spice", folder / "netlist.spice")
+    return (folder / "netlist.spice").read_text()
+
+
+def test_flip_flops_are_clocked_through_the_tree(tmp_path):
+    text = write_netlist(tmp_path, gated_netlist(112))
+    flops = [line.split() for line in text.splitlines() if line.endswith("sg13g2_dfrbpq_1")]
+    clocks = [words[2] for words in flops]
+    assert len(flops) == 112
+    assert all(clock.startswith("clock_2_") for clock in clocks)
+    assert max(clocks.count(clock) for clock in set(clocks)) <= 8
+    # cmp_clk is the gate's own output, which drives the root buffer alone
+    gate = next(line.split() for line in text.splitlines() if line.endswith("sg13g2_lgcp_1"))
+    assert gate[1] == "cmp_clk"
+    assert [line.split()[0] for line in text.splitlines() if " cmp_clk " in line and line.endswith("buf_4")] == [
+        "xclock_0_0"]
+
+
+@pytest.mark.parametrize("gates", [0, 2])
+def test_netlist_without_exactly_one_clock_gate_is_refused(tmp_path, gates):
+    with pytest.raises(SystemExit, match="sg13g2_lgcp_1"):
+        write_netlist(tmp_path, gated_netlist(8, gates))
 
 
 # OBJECT PATH OF THE COSIMULATION
