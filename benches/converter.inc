@@ -25,8 +25,10 @@ xctrl clk rst_n en start test test_scan dec_a dec_b sample cmp_en pd cmp_clk del
 
 * CLOCK BUFFER
 * The bench clock drives the controller alone. The comparators take cmp_clk, the controller's gated
-* clock, through the harness's own buffer of the same size.
-xclk clk clk_source vdd 0 sg13g2_buf_4
+* clock, through the harness's own buffer. The clock buffer has a supply of its own, because the
+* power benches count it with the synthesised controller's run.
+vdd_clock vdd_clock 0 {vdd}
+xclk clk clk_source vdd_clock 0 sg13g2_buf_4
 
 * CONVERTER
 xcore vinp vinn cmp_clk sample cmp_en delta_a
