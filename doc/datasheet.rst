@@ -331,51 +331,55 @@ rate, up to the 16 MHz clock.
 Supply and idle current
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-EN low stops conversions, but the preamplifier tails and the bias resistor run on, and the
-controller is clocked whenever CLK runs. There is no power-down today. The idle figures come from a
-converter run with CLK running, with EN held low for the first microsecond (averaged from 400 ns
-to 1 us) and again after EN falls following a conversion (averaged from 3.2 to 3.8 us), never from
-an operating point (run I1), and from the synthesised controller alone on the kit's transistors
-with EN low (run I2). The converter's VDD figure includes the bench's clock buffer (an sg13g2_buf_4)
-and the kit buffers between the controller and the analog blocks. The controller of run I1 is the
-RTL in d_cosim, which draws no current, so run I2 gives its share.
+While the macro is powered down, the bias resistor is cut, vbn is at VSS, the controller's clock is
+gated and the comparators' clock is low. With CLK running, only the clock gate's clock pin and the
+clock buffer that drives it toggle. The triggered bench of ``signoff/adc.toml`` converts once on a
+START pulse from a long power-down and then idles with CLK at 16 MHz. It averages the idle current
+over 8 whole clock cycles from 4 cycles after pd rises, from a converter run with the RTL controller
+in d_cosim and a run of the synthesised controller on the kit's transistors with the decisions
+replayed, never from an operating point. The controller's run includes the clock buffer, an
+sg13g2_buf_1 that drives the gate's clock pin. Wake-up is judged on a replica of one preamplifier
+tail unit whose gate follows vbn, against a second replica fed from a copy of the bias that never
+powers down, 1 ns before decision 1's latch fires.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 40 12 12 12 24
 
-   * - idle current, EN low, CLK at 16 MHz
+   * - figure (run CI)
      - typ
+     - slow
      - fast
-     - source
-   * - VDD, converter, after conversions stop
-     - 71.4 uA
-     - 84.7 uA
-     - transistors, I1
-   * - VDD, converter, before the first conversion
-     - 26.2 uA
-     - 50.0 uA
-     - transistors, I1
-   * - VREF
-     - 5.49 uA
-     - 6.44 uA
-     - transistors, I1
-   * - VDD, synthesised controller
-     - 28.0 uA
-     - 39.0 uA
-     - transistors, I2
-   * - idle power after conversions stop, all three
-     - 124.7 uW
-     - 169.7 uW
-     - I1 and I2
+     - limit (project row)
+   * - idle current, VDD and VREF together, CLK running
+     - IDLE_TYP
+     - IDLE_SLOW
+     - IDLE_FAST
+     - at most 2 uA at typ (``idle_current``); fast is the leakage figure
+   * - energy of one triggered conversion above idle
+     - ENERGY_TYP
+     - ENERGY_SLOW
+     - ENERGY_FAST
+     -
+   * - power at 100 kS/s (energy x rate + idle power)
+     - P100_TYP
+     - P100_SLOW
+     - P100_FAST
+     - at most 25 uW at typ (``power_100k``)
+   * - tail current at decision 1 after wake-up, against the settled bias
+     - TAIL_TYP
+     - TAIL_SLOW
+     - TAIL_FAST
+     - within 5% at every corner (``wake_tail_error``)
+   * - error of the first conversion after wake-up (61.2 LSB input, nominal weights)
+     - WDC_TYP
+     - WDC_SLOW
+     - WDC_FAST
+     - 3 LSB at typ, 6 LSB (``wake_dc_typical``, ``wake_dc_corners``)
 
-The top plates float while idle, so the preamplifiers' current depends on where they were left.
-After a conversion they hold that conversion's levels and the preamplifiers draw their full tail
-current. Before the first conversion they sit where the operating point leaves them, which the
-decks' 1 TOhm shunts on every node set rather than the circuit, so that figure is lower and an
-integrator should budget the one after conversions stop. Idle thus takes about four fifths of the
-159.9 uW that the macro draws while converting at typ (run CI). In run I2 the clock buffer has its own supply, so the controller's
-figure holds its clock pins and leakage only, and no output moves.
+Power in triggered mode is the energy of a conversion times the rate plus the idle power, up to
+1 MS/s, where START held high gives the power row (curve ``power_rate.png``). Most of the idle
+current at fast is the synthesised controller's leakage.
 
 Test mode
 ---------
@@ -405,6 +409,50 @@ and then B's decisions 1 to 12. scan_out changes on rising edges, so a tester sa
 edges. A frame lasts 24 cycles, longer than a conversion, so every second conversion is scanned. A
 frame always runs all 24 bits whatever EN, TEST and TEST_SCAN do, and scan_out is low between
 frames.
+
+Behavioural view
+----------------
+
+``rtl/bidbranch_adc.sv`` is a SystemVerilog model of the macro for SoC simulation. It instantiates
+the RTL controller ``rtl/adc_ctrl.sv`` itself and replaces the analog core by ideal comparators on
+the nominal weights and delta (``rtl/bidbranch_adc_weights.svh``, written by ``make view-weights``
+from ``bidbranch/nominal_weights.json``). The DAC level of each decision follows from the
+controller's own step lines, so the view's raw bits, data_valid, scan frames, pd and modes are the
+controller's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - port or parameter
+     - meaning
+   * - VINP, VINN, VREF
+     - ``real`` inputs in volts. The differential input is held at the sampling edge, with full
+       scale 2 VREF over 1024 LSB
+   * - CLK, RST_N, EN, START, TEST, TEST_SCAN
+     - as the macro's pins
+   * - DATA_A, DATA_B, DATA_VALID, SCAN_OUT, SCAN_FRAME, PD
+     - as the macro's pins
+   * - OFFSET_A_LSB, OFFSET_B_LSB
+     - input-referred offset of each branch, default VIEW_OFFSET LSB, the common offset with which the
+       transistor run at typ takes every decision of the dc bench
+   * - NOISE_LSB
+     - rms noise of each decision, default VIEW_NOISE LSB, the comparator's noise estimate at typ
+   * - SEED
+     - seed of the noise, default 1
+
+A decision is unknown while pd is high, when VREF is not positive, or when a step line is unknown.
+The view runs in Icarus Verilog with ``-g2012`` and the kit's cell models for the controller's clock
+gate (``python3 -m bidbranch.logic_bench kit`` writes Icarus-ready copies to ``build/kit``). The
+controller's flip-flops run on the gated clock, which stays low in reset, so they reset on the
+falling edge of RST_N alone, and a testbench must give RST_N a falling edge after time 0.
+
+``tests/test_behavioural_view.py`` feeds the view the dc bench's inputs and compares its raw
+decisions with those of the transistor run at typ (``tests/cases/dc_decisions_typ.txt``, written by
+``make dc-decisions``), bit for bit up to the first decision of each conversion that lies within
+0.54 LSB of its threshold, with the stated offset added to the input. VIEW_COMPARED of the 216
+decisions are compared, and all agree. A copy of the view with one weight wrong or the branches
+swapped fails the comparison.
 
 Calibration loop for firmware
 -----------------------------
@@ -945,6 +993,11 @@ errors are read from the dc bench's logs.
 
    DC error of the eight inputs with nominal weights, transistors against the model with no mismatch,
    at each corner.
+
+.. figure:: power_rate.png
+
+   Power against conversion rate in triggered mode at typ and fast, from the energy of one
+   triggered conversion and the idle power, with the continuous 1 MS/s figure of the power bench.
 
 .. figure:: comparator_layout.png
 

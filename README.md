@@ -11,8 +11,14 @@ from a 1.0 V bench reference (1 LSB = 1.953 mV).
 The comparator and the CDAC array of each branch are drawn: their layouts pass DRC and LVS, and
 every bench simulates them from their extracted netlists. The controller is synthesised onto the
 kit's standard cells and routed by the stock OpenROAD flow. The sampler, the DAC drivers and the bias
-are schematics, and there is no layout of the assembled core and no macro view (LEF, Liberty or
-behavioural model) yet. The two drawing steps left (sampler, core) are listed in `signoff/pending`.
+are schematics, and there is no layout of the assembled core and no LEF or Liberty view yet. The two
+drawing steps left (sampler, core) are listed in `signoff/pending`.
+
+The macro powers itself down between conversions: with EN low, or with EN high and no START, the
+bias of the comparators is cut and the controller gates its own clock and the comparators'. START
+held high with EN converts continuously at 1 MS/s, and a one-cycle START pulse converts once, so the
+power scales with the rate. A SystemVerilog behavioural view (`rtl/bidbranch_adc.sv`) runs the RTL
+controller around an ideal core for SoC simulation.
 
 ```
  VINP --[sampler P]-- vs_p --+-----------+
@@ -28,7 +34,8 @@ behavioural model) yet. The two drawing steps left (sampler, core) are listed in
                          dec_a |          | dec_b
                         +------+----------+---------+
   CLK, RST_N, EN, ----->|  adc_ctrl (SystemVerilog) |----> DATA_A, DATA_B, DATA_VALID,
-  TEST, TEST_SCAN       +---------------------------+      SCAN_OUT, SCAN_FRAME
+  START, TEST,          |  clock gate, pd to bias   |      SCAN_OUT, SCAN_FRAME, PD
+  TEST_SCAN             +---------------------------+
 ```
 
 ## Results
@@ -105,7 +112,7 @@ Two commands do all set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make signoff` | installs the Python packages, builds the nominal weights, the cosimulation object, the controller harness, the synthesised controller, the SFDR stimulus and the GDS of the comparator and the CDAC array from source, runs `signoff run` whole on `signoff/adc.toml`, `signoff/comparator.toml` and `signoff/cdac.toml` and prints the pending list |
-| `make test` | the same, with the unit tests (pytest) run before sign-off; `.ci/run` calls it |
+| `make test` | the same, then the unit tests (pytest); `.ci/run` calls it |
 | `make unit` | builds the cosimulation object and the controller harness, then runs the unit tests |
 | `make bench BENCH=dc CORNER=typ` | builds from source and runs one bench at one corner (`signoff sim`) on `JOBS` cores; `SAMPLES=N` sets the mismatch samples, and `make help` lists the benches |
 | `make flow` | the controller through the stock OpenROAD flow at the slow and fast corners, with its slack, route violations and derate printed (also run by sign-off as the `flow` bench) |
@@ -115,6 +122,7 @@ Two commands do all set-up on a fresh machine:
 | `make dc-mismatch`, `make crossings`, `make vref-wire`, `make scan-dump` | runs outside CI: the dc bench with 5 mismatch samples at each corner, the comparator, sampler and delta benches at the crossings of the ranges, the dc bench with VREF fed through 10 Ohm and 2 nH, and the whole converter in scan mode, which rewrites `tests/cases/scan_dump_typ.txt` |
 | `make integration`, `make common-mode` | runs outside CI for the datasheet: the idle current with EN low and the input kick at a tracking start (typ and fast), the synthesised controller's idle current, and the dc bench at typ with the input common mode 50 mV either side of VREF/2 |
 | `make linearity`, `make fixed-point` | the model bench at `CORNER` (default typ), then INL, DNL, offset and gain error of its 100 calibrated draws, or the smallest number of fractional bits of the calibration loop within 0.1 dB of floating point (`BITS=10-20`) |
+| `make view-weights`, `make dc-decisions` | the behavioural view's weights include from the nominal weights, and the dc bench at typ, which rewrites `tests/cases/dc_decisions_typ.txt`, the transistor decisions that the view's test compares against (outside CI) |
 | `make help` | lists the targets |
 
 While designing, one bench at one corner is run with
@@ -125,7 +133,7 @@ While designing, one bench at one corner is run with
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block: `sampler`, `cdac`, `cdac_driver`, `comparator`, `bias`, and `adc_core`, which only instantiates them through its branch and step subcircuits |
-| `rtl/` | `adc_ctrl`, the conversion control, and its wrapper for d_cosim |
+| `rtl/` | `adc_ctrl`, the conversion control, its wrapper for d_cosim, and `bidbranch_adc`, the behavioural view of the macro, with its generated weights include |
 | `benches/` | ngspice decks of the benches, `converter.inc`, the converter with its controller harness and clock buffer, which every deck with the RTL controller includes, and `crossings.toml`, the configuration of the runs outside CI |
 | `layout/` | `comparator.py` and `cdac.py`, the klayout.db scripts that draw the comparator and one branch's CDAC array from the kit's PCells into `build/layout/` |
 | `bidbranch/` | measurement and reconstruction code, the nominal-weight generator and its output, the model (`model.py`), the firmware's calibration loop (`calibration.py`), the model bench, the production tester (`tester.py`) and the flow bench |
@@ -145,11 +153,13 @@ The pin names are those of `doc/datasheet.rst`, which gives their timing.
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) and ground |
 | CLK | in | 16 MHz, 16 cycles per conversion |
 | RST_N | in | asynchronous reset, active low |
-| EN | in | conversions run while high |
+| EN | in | enables conversions; low, the running conversion completes and the macro powers down |
+| START | in | with EN high, held high converts continuously, a one-cycle pulse converts once |
 | TEST, TEST_SCAN | in | TEST high with TEST_SCAN low forces delta off; with TEST_SCAN high the raw bits are shifted out |
 | DATA_A[11:0], DATA_B[11:0] | out | raw decisions of the last conversion, decision 1 in bit 11 |
 | DATA_VALID | out | high for one cycle when DATA_A and DATA_B change |
 | SCAN_OUT, SCAN_FRAME | out | 24 raw bits of every second conversion, A first, SCAN_FRAME high with the first bit |
+| PD | out | high while the macro is powered down (bias cut, clocks gated) |
 
 A raw decision of 1 means that the input is above the DAC level at that step. The converter output
 in LSB is (X_A - delta + X_B)/2, where X is the sum of the decisions taken as +1 and -1 and weighted
