@@ -2,13 +2,13 @@
 `timescale 1ns / 1ps
 
 // The transistor converter at typ without mismatch takes every decision of the dc bench
-// (tests/cases/dc_decisions_typ.txt) as an ideal one with a common input-referred offset of -0.60
-// to -0.69 LSB. The comparator noise at typ, 88 uV (estimate from .noise) at 0.649 mV per LSB, is
-// 0.14 LSB rms.
+// (tests/cases/dc_decisions_typ.txt) as an ideal one with a common input-referred offset of -0.61
+// to -0.70 LSB. The comparator noise at typ, 153 uV (estimate from .noise) at 0.649 mV per LSB, is
+// 0.24 LSB rms.
 module bidbranch_adc #(
     parameter real OFFSET_A_LSB = -0.65,  // input-referred, branch A
     parameter real OFFSET_B_LSB = -0.65,  // input-referred, branch B
-    parameter real NOISE_LSB    = 0.14,   // rms per decision, input-referred
+    parameter real NOISE_LSB    = 0.24,   // rms per decision, input-referred
     parameter int  SEED         = 1
 ) (
     input  real         VINP,
