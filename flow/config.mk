@@ -24,10 +24,17 @@ export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
 
 # CLOCK TREE
 # The kit's Liberty limits every fanout to 8, the tree's leaves included. CTS picks sg13g2_buf_8 and
-# sg13g2_buf_16 by itself, which 16 MHz does not need, so the tree is built of sg13g2_buf_4.
+# sg13g2_buf_16 by itself, which 16 MHz does not need, so the trees are built of sg13g2_buf_1.
+# CTS builds one tree below every clock gate, and by default it then delays the main gate's own
+# flip-flops to the latency of those below the other gates, with a chain of buffers that toggles on
+# every edge. -no_insertion_delay leaves that out, because hold repair covers the skew, and
+# -dont_use_dummy_load keeps CTS from hanging inverters on the trees to balance their loads.
+# CTS_ARGS replaces the flow's own arguments, so it repeats them.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST = sg13g2_buf_4
+export CTS_BUF_LIST = sg13g2_buf_1
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+	-sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list $(CTS_BUF_LIST) -no_insertion_delay -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/pre_cts.tcl
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl

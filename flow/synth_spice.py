@@ -10,13 +10,20 @@ SUPPLY, GROUND = "vdd", "vss"
 PORTS = ["clk", "rst_n", "en", "start", "test", "test_scan", "dec_a", "dec_b", "sample", "cmp_en", "pd", "cmp_clk",
          "a_hi", "a_lo", "b_hi", "b_lo", "delta_a", "data_a", "data_b", "data_valid", "scan_out", "scan_frame"]
 
-# CLOCK TREE
-# Yosys leaves every flip-flop on the clock gate's output, which an lgcp_1 cannot drive with a sane
-# edge. The netlist gets the tree that the flow's CTS builds for this controller (flow/config.mk): one
-# sg13g2_buf_4 at the root, eight below it and sixteen leaves that share the flip-flops evenly.
-# cmp_clk stays on the gate's own net, as in the routed layout.
+# CLOCK TREES
+# Yosys leaves every flip-flop on its clock gate's output, which an lgcp_1 cannot drive with a sane
+# edge. Below each gate the netlist gets the tree that the flow's CTS builds for it (flow/config.mk):
+# one sg13g2_buf_1 at the root and leaves that share the gate's sinks evenly. The main gate's tree
+# drives the other gates' clock pins as well as its own flip-flops, and cmp_clk stays on the main
+# gate's own net, as in the routed layout. A gate is looked up by the last part of its instance name.
 CLOCK_GATE = "sg13g2_lgcp_1"
-TREE = [("sg13g2_buf_4", 1), ("sg13g2_buf_4", 8), ("sg13g2_buf_4", 16)]
+MAIN_GATE = "clock_gate"
+TREES = {
+    "clock_gate": [("sg13g2_buf_1", 1), ("sg13g2_buf_1", 4)],
+    "data_clock_gate": [("sg13g2_buf_1", 1), ("sg13g2_buf_1", 4)],
+    "scan_clock_gate": [("sg13g2_buf_1", 1), ("sg13g2_buf_1", 8)],
+    "step_clock_gate": [("sg13g2_buf_1", 1), ("sg13g2_buf_1", 2)],
+}
 
 
 def kit_ports(path):
@@ -32,28 +39,48 @@ def scalar(name, index, width):
     return name if width == 1 else f"{name}{index}"
 
 
-def clock_tree(module, ports, net):
-    """Buffer lines of the tree, and the leaf node of every clock pin behind the gate."""
-    gates = [name for name, cell in module["cells"].items() if cell["type"] == CLOCK_GATE]
-    if len(gates) != 1:
-        raise SystemExit(f"the netlist has {len(gates)} instances of {CLOCK_GATE}, not one")
-    gated = module["cells"][gates[0]]["connections"]["GCLK"][0]
+def clock_tree(module, ports, net, gate):
+    """Buffer lines of the tree below one gate, and the leaf node of every clock pin that it drives."""
+    kind = gate.split(".")[-1]
+    if kind not in TREES:
+        raise SystemExit(f"no clock tree is known for the gate {gate}")
+    gated = module["cells"][gate]["connections"]["GCLK"][0]
     sinks = sorted((instance, pin) for instance, cell in module["cells"].items()
                    for pin, bits in cell["connections"].items()
                    if gated in bits and cell["port_directions"].get(pin) == "input")
     if not sinks:
-        raise SystemExit(f"nothing is clocked by {gates[0]}")
+        raise SystemExit(f"nothing is clocked by {gate}")
 
+    tag = re.sub(r"\W+", "_", gate).strip("_")
     lines, parents = [], [net(gated)]
-    for level, (cell, count) in enumerate(TREE):
+    for level, (cell, count) in enumerate(TREES[kind]):
         if count % len(parents):
-            raise SystemExit(f"{count} buffers of level {level} cannot share {len(parents)} parents evenly")
-        outputs = [f"clock_{level}_{index}" for index in range(count)]
+            raise SystemExit(f"{count} buffers of level {level} below {gate} cannot share {len(parents)} parents evenly")
+        outputs = [f"{tag}_{level}_{index}" for index in range(count)]
         for index, output in enumerate(outputs):
             pins = {"A": parents[index * len(parents) // count], "X": output, "VDD": SUPPLY, "VSS": GROUND}
-            lines.append(f"xclock_{level}_{index} {' '.join(pins[pin] for pin in ports[cell])} {cell}")
+            lines.append(f"x{output} {' '.join(pins[pin] for pin in ports[cell])} {cell}")
         parents = outputs
     leaves = {sink: parents[index * len(parents) // len(sinks)] for index, sink in enumerate(sinks)}
+    return lines, leaves
+
+
+def clock_trees(module, ports, net):
+    """The trees below every clock gate. The main gate must drive cmp_clk, and every other gate must
+    take its clock from the main gate's tree."""
+    gates = sorted(name for name, cell in module["cells"].items() if cell["type"] == CLOCK_GATE)
+    if MAIN_GATE not in gates:
+        raise SystemExit(f"the netlist has no {CLOCK_GATE} named {MAIN_GATE}")
+    main_clock = module["cells"][MAIN_GATE]["connections"]["GCLK"][0]
+    if main_clock != module["ports"]["cmp_clk"]["bits"][0]:
+        raise SystemExit(f"{MAIN_GATE} does not drive cmp_clk")
+    lines, leaves = [], {}
+    for gate in gates:
+        if gate != MAIN_GATE and module["cells"][gate]["connections"]["CLK"][0] != main_clock:
+            raise SystemExit(f"{gate} is not clocked by {MAIN_GATE}")
+        tree, found = clock_tree(module, ports, net, gate)
+        lines += tree
+        leaves.update(found)
     return lines, leaves
 
 
@@ -92,7 +119,7 @@ def main(netlist_path, cells_path, output_path):
                 aliases.append(f"v_{name} {name} {net(bit)} 0")
 
     # INSTANCES
-    tree, leaves = clock_tree(module, ports, net)
+    tree, leaves = clock_trees(module, ports, net)
     lines = []
     for number, (instance, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
@@ -119,7 +146,9 @@ def main(netlist_path, cells_path, output_path):
     text = "\n".join(header + lines + tree + aliases + [f".ends {SUBCKT}"]) + "\n"
     Path(output_path).write_text(text)
     flops = sum(cell["type"].startswith("sg13g2_df") for cell in module["cells"].values())
-    print(f"{output_path}: {len(lines)} cells, {flops} flip-flops, {len(tree)} clock tree buffers for {len(leaves)} clock pins")
+    gates = sum(cell["type"] == CLOCK_GATE for cell in module["cells"].values())
+    print(f"{output_path}: {len(lines)} cells, {flops} flip-flops, {gates} clock gates, {len(tree)} clock tree buffers "
+          f"for {len(leaves)} clock pins")
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ module adc_ctrl (
     localparam int SCAN_BITS = 24;
 
     logic [3:0] cycle;      // number of the cycle now running
-    logic       active;     // low while idle
+    logic       active;     // low while idle, the inverse of pd
     logic       pending;    // START pulse kept for the next conversion
     logic       start_seen; // START at the last clocked edge
 
@@ -54,6 +54,13 @@ module adc_ctrl (
 
     logic clock_on;
     logic gated_clock;
+
+    logic                   data_load;
+    logic                   data_clock;
+    logic                   scan_on;
+    logic                   scan_clock;
+    logic [LAST_STEP:FIRST] step_on;
+    logic [LAST_STEP:FIRST] step_clock;
 
     // REQUESTS
     // START high at a decision asks for the next conversion, so START held high converts
@@ -101,14 +108,13 @@ module adc_ctrl (
     assign stepping  = active && cycle >= FIRST && cycle <= LAST_STEP;
 
     always_ff @(posedge gated_clock or negedge rst_n) begin
-        if (!rst_n) begin
-            cycle  <= SAMPLING;
-            active <= 1'b0;
-        end else begin
-            cycle  <= cycle_next;
-            active <= active_next;
-        end
+        if (!rst_n)
+            cycle <= SAMPLING;
+        else
+            cycle <= cycle_next;
     end
+
+    assign active = !pd;
 
     // MODE
     // test and test_scan are taken at the sampling edge and hold to the end of the conversion, so
@@ -127,6 +133,7 @@ module adc_ctrl (
     // sample stays low while idle so that the bootstrap capacitor keeps its charge. delta_a
     // switches at the edge that starts cycle 1, one cycle after the mode is taken. pd follows the
     // sequence and not the clock enable, so the bias is off while a frame or data_valid finishes.
+    // pd is also the sequence's own idle state, so that no second flip-flop holds active.
     always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
             sample  <= 1'b0;
@@ -146,41 +153,62 @@ module adc_ctrl (
 
     // DAC STEPS
     // Decision k is read in cycle k and sets step k on the next edge. The hi buses keep
-    // decisions 1 to 11 until the frame ends, so they double as the first eleven data bits.
-    always_ff @(posedge gated_clock or negedge rst_n) begin
-        if (!rst_n) begin
-            a_hi <= '0;
-            a_lo <= '0;
-            b_hi <= '0;
-            b_lo <= '0;
-        end else if (stepping) begin
-            a_hi[LAST_STEP - cycle] <= dec_a;
-            a_lo[LAST_STEP - cycle] <= !dec_a;
-            b_hi[LAST_STEP - cycle] <= dec_b;
-            b_lo[LAST_STEP - cycle] <= !dec_b;
-        end else begin
-            a_hi <= '0;
-            a_lo <= '0;
-            b_hi <= '0;
-            b_lo <= '0;
+    // decisions 1 to 11 until the frame ends, so they double as the first eleven data bits. The
+    // four lines of a step have their own clock, which runs only at the edge that sets them and at
+    // the edge after decision 12 that clears them. They load at every edge of that clock, so the
+    // gate's enable is their load rule.
+    for (genvar step = FIRST; step <= LAST_STEP; step++) begin : steps
+        localparam int LINE = LAST_STEP - step;
+
+        assign step_on[step] = deciding && (cycle == step || cycle == LAST);
+
+        sg13g2_lgcp_1 step_clock_gate (
+            .GCLK (step_clock[step]),
+            .CLK  (gated_clock),
+            .GATE (step_on[step])
+        );
+
+        always_ff @(posedge step_clock[step] or negedge rst_n) begin
+            if (!rst_n) begin
+                a_hi[LINE] <= 1'b0;
+                a_lo[LINE] <= 1'b0;
+                b_hi[LINE] <= 1'b0;
+                b_lo[LINE] <= 1'b0;
+            end else begin
+                a_hi[LINE] <= stepping && dec_a;
+                a_lo[LINE] <= stepping && !dec_a;
+                b_hi[LINE] <= stepping && dec_b;
+                b_lo[LINE] <= stepping && !dec_b;
+            end
         end
     end
 
     // RAW DATA
     // data_valid is a one-cycle pulse in cycle 13, and data_a and data_b hold until the next
-    // conversion ends.
+    // conversion ends. data_a and data_b load at every edge of their own clock, which runs only at
+    // the edge that captures decision 12.
+    assign data_load = active && cycle == LAST;
+
     always_ff @(posedge gated_clock or negedge rst_n) begin
+        if (!rst_n)
+            data_valid <= 1'b0;
+        else
+            data_valid <= data_load;
+    end
+
+    sg13g2_lgcp_1 data_clock_gate (
+        .GCLK (data_clock),
+        .CLK  (gated_clock),
+        .GATE (data_load)
+    );
+
+    always_ff @(posedge data_clock or negedge rst_n) begin
         if (!rst_n) begin
-            data_a     <= '0;
-            data_b     <= '0;
-            data_valid <= 1'b0;
+            data_a <= '0;
+            data_b <= '0;
         end else begin
-            data_valid <= 1'b0;
-            if (active && cycle == LAST) begin
-                data_a     <= {a_hi, dec_a};
-                data_b     <= {b_hi, dec_b};
-                data_valid <= 1'b1;
-            end
+            data_a <= {a_hi, dec_a};
+            data_b <= {b_hi, dec_b};
         end
     end
 
@@ -188,9 +216,17 @@ module adc_ctrl (
     // A frame takes 24 cycles, longer than a conversion, so a conversion that ends while a
     // frame is still running is not scanned. Running continuously, every second one is. A frame
     // once started always completes, whatever en, test and test_scan do meanwhile.
+    // The frame's registers are clocked only while it starts, shifts or clears its last bit.
     assign scan_start = active && cycle == LAST && scan_mode && scan_left == '0;
+    assign scan_on    = scan_start || scan_left != '0 || scan_out;
 
-    always_ff @(posedge gated_clock or negedge rst_n) begin
+    sg13g2_lgcp_1 scan_clock_gate (
+        .GCLK (scan_clock),
+        .CLK  (gated_clock),
+        .GATE (scan_on)
+    );
+
+    always_ff @(posedge scan_clock or negedge rst_n) begin
         if (!rst_n) begin
             scan_shift <= '0;
             scan_left  <= '0;
@@ -219,7 +255,8 @@ module adc_ctrl (
     // zero, so scan_out keeps the clock for the edge that clears it. en counts only together with
     // START, because en alone starts no conversion, and a clock enabled by en would run the
     // controller at 16 MHz between triggered conversions while en stays high. rst_n shuts the gate,
-    // so that cmp_clk stays low in reset whatever en and START do.
+    // so that cmp_clk stays low in reset whatever en and START do. The steps, the raw data and the
+    // frame have gates of their own below this one.
     assign clock_on = rst_n && (active || due || scan_left != '0 || scan_out || data_valid || scan_frame);
 
     sg13g2_lgcp_1 clock_gate (

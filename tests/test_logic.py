@@ -22,8 +22,8 @@ MUTANTS = {
     "delta_never_forced_off": ("delta_a <= !delta_off;", "delta_a <= 1'b1;", "failures"),
     "two_tracking_cycles": ("cycle_next = TRACK;", "cycle_next = 4'd14;", "failures"),
     "last_decision_from_b": ("data_a <= {a_hi, dec_a};", "data_a <= {a_hi, dec_b};", "failures"),
-    "step_one_bit_low": ("a_hi[LAST_STEP - cycle] <= dec_a;", "a_hi[4'd10 - cycle] <= dec_a;", "failures"),
-    "data_valid_held": ("data_valid <= 1'b0; if (active", "if (active", "failures"),
+    "steps_in_reverse_order": ("LINE = LAST_STEP - step;", "LINE = step - FIRST;", "failures"),
+    "data_valid_held": ("data_valid <= data_load;", "data_valid <= data_load || data_valid;", "failures"),
     "data_not_reset": ("data_a <= '0;", "", "reset_unknown_outputs"),
     # triggered conversions
     "start_pulse_lost": ("pending <= 1'b1;", "pending <= 1'b0;", "failures"),
@@ -42,10 +42,21 @@ MUTANTS = {
     "clock_enabled_by_en_alone": ("active || due ||", "active || en ||", "failures"),
     "clock_stops_with_the_conversion": ("active || due || scan_left != '0 || scan_out || data_valid || scan_frame",
                                         "active || due", "failures"),
-    "clock_stops_before_the_frame_ends": ("scan_left != '0 ||", "", "failures"),
+    "clock_stops_before_the_frame_ends": ("due || scan_left != '0 ||", "due ||", "failures"),
     "clock_stops_on_the_last_frame_bit": ("scan_out ||", "", "failures"),
     "clock_stops_with_data_valid_high": ("data_valid ||", "", "failures"),
     "comparators_on_the_free_clock": ("cmp_clk = gated_clock;", "cmp_clk = clk;", "failures"),
+    # clock gates of the registers that load rarely
+    "step_clock_at_every_decision": ("step_on[step] = deciding && (cycle == step || cycle == LAST);",
+                                     "step_on[step] = deciding;", "failures"),
+    "step_clock_a_cycle_late": ("cycle == step ||", "cycle == step + 1 ||", "failures"),
+    "step_not_cleared": ("(cycle == step || cycle == LAST)", "cycle == step", "failures"),
+    "data_clock_at_every_edge": (".GATE (data_load)", ".GATE (active)", "failures"),
+    "data_clock_a_cycle_early": (".GATE (data_load)", ".GATE (active && cycle == LAST_STEP)", "failures"),
+    "scan_clock_misses_the_start": ("scan_on = scan_start ||", "scan_on =", "failures"),
+    "scan_clock_stops_before_the_frame_ends": ("scan_start || scan_left != '0 || scan_out;", "scan_start || scan_out;",
+                                               "failures"),
+    "scan_clock_stops_on_the_last_frame_bit": ("scan_left != '0 || scan_out;", "scan_left != '0;", "failures"),
 }
 
 
@@ -106,20 +117,28 @@ def synth_spice():
     return module
 
 
-def gated_netlist(flops, gates=1):
-    """A yosys netlist with the controller's ports, a clock gate and flip-flops on its output."""
+# The controller's gates: the main one and those of the data, the frame and the eleven steps.
+GATES = {"clock_gate": 13, "data_clock_gate": 24, "scan_clock_gate": 30,
+         **{f"steps[{step}].step_clock_gate": 4 for step in range(1, 12)}}
+
+
+def gated_netlist(gates, clocked_from="cmp_clk"):
+    """A yosys netlist with the controller's ports and, for every gate named, that many flip-flops on its
+    output. clock_gate drives cmp_clk, and the other gates take their clock from clocked_from."""
     bits = iter(range(10, 10**6))
     ports = {name: {"bits": [next(bits)]} for name in synth_spice().PORTS}
-    gated = ports["cmp_clk"]["bits"][0]
-    cells = {f"gate{index}": {"type": "sg13g2_lgcp_1", "port_directions": {"GCLK": "output", "CLK": "input",
-                                                                         "GATE": "input"},
-                              "connections": {"GCLK": [gated], "CLK": ports["clk"]["bits"], "GATE": [next(bits)]}}
-             for index in range(gates)}
-    for index in range(flops):
-        cells[f"flop{index}"] = {"type": "sg13g2_dfrbpq_1",
-                                 "port_directions": {"Q": "output", "CLK": "input", "D": "input", "RESET_B": "input"},
-                                 "connections": {"Q": [next(bits)], "CLK": [gated], "D": [next(bits)],
-                                                 "RESET_B": ports["rst_n"]["bits"]}}
+    outputs = {gate: ports["cmp_clk"]["bits"][0] if gate == "clock_gate" else next(bits) for gate in gates}
+    cells = {}
+    for gate, flops in gates.items():
+        source = ports["clk" if gate == "clock_gate" else clocked_from]["bits"]
+        cells[gate] = {"type": "sg13g2_lgcp_1", "port_directions": {"GCLK": "output", "CLK": "input", "GATE": "input"},
+                       "connections": {"GCLK": [outputs[gate]], "CLK": source, "GATE": [next(bits)]}}
+        for index in range(flops):
+            cells[f"{gate}.flop{index}"] = {
+                "type": "sg13g2_dfrbpq_1",
+                "port_directions": {"Q": "output", "CLK": "input", "D": "input", "RESET_B": "input"},
+                "connections": {"Q": [next(bits)], "CLK": [outputs[gate]], "D": [next(bits)],
+                                "RESET_B": ports["rst_n"]["bits"]}}
     return {"modules": {"adc_ctrl": {"ports": ports, "cells": cells}}}
 
 
@@ -130,24 +149,51 @@ def write_netlist(folder, netlist):
     return (folder / "netlist.spice").read_text()
 
 
-def test_flip_flops_are_clocked_through_the_tree(tmp_path):
-    text = write_netlist(tmp_path, gated_netlist(112))
-    flops = [line.split() for line in text.splitlines() if line.endswith("sg13g2_dfrbpq_1")]
-    clocks = [words[2] for words in flops]
-    assert len(flops) == 112
-    assert all(clock.startswith("clock_2_") for clock in clocks)
-    assert max(clocks.count(clock) for clock in set(clocks)) <= 8
-    # cmp_clk is the gate's own output, which drives the root buffer alone
-    gate = next(line.split() for line in text.splitlines() if line.endswith("sg13g2_lgcp_1"))
-    assert gate[1] == "cmp_clk"
-    assert [line.split()[0] for line in text.splitlines() if " cmp_clk " in line and line.endswith("buf_4")] == [
-        "xclock_0_0"]
+def test_every_clock_pin_is_on_a_leaf_of_its_own_gate(tmp_path):
+    netlist = gated_netlist(GATES)
+    cells = netlist["modules"]["adc_ctrl"]["cells"]
+    text = write_netlist(tmp_path, netlist)
+    lines = [line.split() for line in text.splitlines() if line.startswith("x")]
+    buffers = {words[1]: words[2] for words in lines if words[-1].startswith("sg13g2_buf_")}
+    trees = synth_spice().TREES
+    assert len(buffers) == sum(count for gate in GATES for _, count in trees[gate.split(".")[-1]])
+
+    def root(node):
+        while node in buffers:
+            node = buffers[node]
+        return node
+
+    # every flip-flop and every gate below the main one hangs on a leaf, which leads back to its gate
+    output = {gate: "cmp_clk" if gate == "clock_gate" else f"n{cells[gate]['connections']['GCLK'][0]}" for gate in GATES}
+    owner = {f"n{cell['connections']['Q'][0]}": output[name.split(".flop")[0]]
+             for name, cell in cells.items() if cell["type"] == "sg13g2_dfrbpq_1"}
+    owner.update({output[gate]: "cmp_clk" for gate in GATES if gate != "clock_gate"})
+    clocked = [(words[1], words[2]) for words in lines if words[-1] in ("sg13g2_dfrbpq_1", "sg13g2_lgcp_1")
+               and words[1] != "cmp_clk"]
+    assert len(clocked) == len(owner)
+    assert all(clock in buffers and root(clock) == owner[node] for node, clock in clocked)
+    leaves = [clock for _, clock in clocked]
+    assert max(leaves.count(leaf) for leaf in set(leaves)) <= 8
+
+    # cmp_clk is the main gate's own output, which drives the root buffer of its tree alone
+    main = next(words for words in lines if words[-1] == "sg13g2_lgcp_1" and words[1] == "cmp_clk")
+    assert main[2] == "clk"
+    assert [words[0] for words in lines if "cmp_clk" in words[2:-1]] == ["xclock_gate_0_0"]
 
 
-@pytest.mark.parametrize("gates", [0, 2])
-def test_netlist_without_exactly_one_clock_gate_is_refused(tmp_path, gates):
-    with pytest.raises(SystemExit, match="sg13g2_lgcp_1"):
-        write_netlist(tmp_path, gated_netlist(8, gates))
+def test_gate_without_a_known_tree_is_refused(tmp_path):
+    with pytest.raises(SystemExit, match="no clock tree"):
+        write_netlist(tmp_path, gated_netlist({"clock_gate": 8, "spare_gate": 4}))
+
+
+def test_netlist_without_the_main_gate_is_refused(tmp_path):
+    with pytest.raises(SystemExit, match="clock_gate"):
+        write_netlist(tmp_path, gated_netlist({"data_clock_gate": 8}))
+
+
+def test_gate_on_the_free_clock_is_refused(tmp_path):
+    with pytest.raises(SystemExit, match="not clocked by clock_gate"):
+        write_netlist(tmp_path, gated_netlist({"clock_gate": 8, "data_clock_gate": 8}, clocked_from="clk"))
 
 
 # OBJECT PATH OF THE COSIMULATION
