@@ -47,6 +47,8 @@ MUTANTS = {
     "clock_stops_with_data_valid_high": ("data_valid ||", "", "failures"),
     "comparators_on_the_free_clock": ("cmp_clk = gated_clock;", "cmp_clk = clk;", "failures"),
     # clock gates of the registers that load rarely
+    # The frame's registers keep their own hold conditions, so a scan gate that is always open looks
+    # the same at the ports and has no mutant here.
     "step_clock_at_every_decision": ("step_on[step] = deciding && (cycle == step || cycle == LAST);",
                                      "step_on[step] = deciding;", "failures"),
     "step_clock_a_cycle_late": ("cycle == step ||", "cycle == step + 1 ||", "failures"),
