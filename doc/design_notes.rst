@@ -1068,8 +1068,39 @@ we chose these rules, which the bench checks:
   Only reset cuts it short.
 - A conversion sampled in scan mode is scanned unless a frame is still running when it ends. A frame
   runs all 24 bits whatever EN, TEST and TEST_SCAN do, and scan_out is low between frames.
-- After EN has been low for 16 cycles, the controller tracks for three cycles and flags its first
-  conversion 17 cycles after EN rises.
+- Out of power-down the controller tracks for three cycles and raises data_valid on the 16th edge
+  after the one that finds EN and START high.
+
+**START, pd and the clock gates.** START is sampled like EN. At the edge that captures decision 12
+the next conversion follows if EN is high and START is high or a kept pulse is pending, so START held
+high converts continuously. A START that rises between two such edges is kept in one flip-flop and
+served by the next conversion, so several pulses during one conversion ask for one more, and a pulse
+on the last cycle starts exactly one. EN alone is read in the three tracking cycles, so EN falling
+there cancels the conversion before its sampling edge. pd is the sequence's idle state: high in
+reset, falling on the edge that leaves power-down and rising on the edge that raises data_valid when
+no conversion follows. The bench checks pd and counts the rising edges of the gated clock and of
+cmp_clk every cycle against its cycle model, and reads 146 whole frames with EN falling at every
+cycle of a triggered scan conversion and its frame. It also runs START pulses 1 to 40 cycles apart,
+back to back on the last cycle, several inside one conversion, START held for 5 and 17 cycles,
+random stretches of START, EN and mode, and START and EN toggling in reset.
+
+- The main gate (``clock_gate``, an sg13g2_lgcp_1) is enabled while reset is released and a
+  conversion is active or due, a frame still shifts or holds its last bit on scan_out, or
+  data_valid or scan_frame is high. Without the scan_out term, scan_out stayed high through the
+  idle time after a frame. The rst_n term keeps cmp_clk low in reset, where the reset test drives
+  EN and START unknown.
+- The comparators take cmp_clk, the main gate's output, so their clock pins are quiet in
+  power-down.
+- Below the main gate, each DAC step's four lines, the raw data registers and the frame's registers
+  take their clock from gates of their own, open only at the edges where they load, shift or clear.
+  This took the controller's power at 1 MS/s from 76.5 to 28.5 uW at typ (section Power bench). A
+  frame gate left always open cannot be seen at the ports, because the frame's registers keep their
+  own hold conditions, so that rule has no mutant. Every other new rule has one in
+  ``tests/test_logic.py``.
+- The ``active`` flip-flop went, because it always held the inverse of pd. The controller has 111
+  flip-flops.
+- The flip-flops reset asynchronously while their clock is gated off, so in simulation they need a
+  falling edge of rst_n after time 0. The benches assert reset just after time 0.
 
 **Mode read after the sampling edge.** The first controller read TEST and TEST_SCAN at the edge that
 starts cycle 1 for delta, and at decision 12 for scanning. A mode change in cycle 0 then reached a
@@ -1097,6 +1128,21 @@ Power bench
   idle machine, the converter run took 37 s and the controller run 101 s, and the whole CI run took
   585 s.
 
+- **Clock tree in the synthesised netlist.** Yosys gives a netlist with no clock tree, so the
+  controller's clock pins hung on one net. With the gated clock, ``flow/synth_spice.py`` copies the
+  trees that CTS builds in the flow (one below every gate, 52 sg13g2_buf_1 in all, listed by
+  ``flow/final_report.tcl``) into ``build/adc_ctrl_synth.spice``, and refuses a netlist whose gates
+  it has no tree for. With the first gated controller and a tree of sg13g2_buf_4 the logic took
+  76.7 uW at typ, against 53.9 uW on the netlist without a tree. With the gates below the main one
+  and trees of sg13g2_buf_1 it takes 28.5 uW (``signoff sim signoff/adc.toml power --corner typ``
+  on commits ``9fcbdc9`` and ``72594f5``, with the bias change; total 134.8 and 86.8 uW). Through the
+  routed netlist converted to SPICE the logic took 79.0 and 32.8 uW, because the power bench's
+  netlist leaves out the hold and port buffers.
+- **Clock buffer counted once.** The bench clock buffer of ``benches/converter.inc`` has its own
+  supply, and the power and triggered benches count the clock buffer in their controller runs only.
+  The power bench drives the controller's clock with an sg13g2_buf_4, the triggered bench with an
+  sg13g2_buf_1, the size that a single gate's clock pin needs.
+
 Controller flow
 ---------------
 
@@ -1117,6 +1163,14 @@ The settings beyond the platform defaults are these:
   so that repair sees both corners, and ``HOLD_SLACK_MARGIN = 0.1``.
 - ``CTS_CLUSTER_SIZE = 8`` and ``CTS_BUF_DISTANCE = 100``, because the kit's Liberty limits every
   fanout to 8, the clock tree's included.
+- Clock trees of ``sg13g2_buf_1`` only, with ``-no_insertion_delay -dont_use_dummy_load`` added to
+  the flow's CTS arguments. By default CTS delays the main gate's flip-flops to the latency of those
+  below the other gates with a chain of buffers that toggles on every edge, and hangs dummy loads on
+  the trees. Hold repair covers the skew instead.
+- ``flow/pre_cts.tcl`` removes the buffer that the flow puts on the ``cmp_clk`` port, because CTS
+  refused to build the gated clock's tree behind it (setup slack fell to 0.30 ns with the gate
+  driving 112 flip-flops). ``cmp_clk`` is a generated clock at its port, and the decisions and the
+  analog controls are timed from its falling edge.
 - ``SKIP_CTS_REPAIR_TIMING = 1`` and ``flow/post_cts.tcl``, which reads the SDC again with the tree
   built (propagated clock) before repair and detailed placement. ``SDC_FILE`` is erased by then, so
   the path comes as ``ADC_CTRL_SDC``.
@@ -1146,22 +1200,22 @@ before the comparators evaluate, so they are also timed against the falling edge
      - min
      - load
    * - ``dec_a``, ``dec_b`` (in)
-     - falling
+     - falling, cmp_clk
      - 25.0 ns
      - 0
      -
-   * - ``rst_n``, ``en``, ``test``, ``test_scan`` (in)
-     - rising
+   * - ``rst_n``, ``en``, ``start``, ``test``, ``test_scan`` (in)
+     - rising, clk
      - 25.0 ns
      - 0
      -
-   * - ``sample``, ``cmp_en``, ``delta_a``, ``a_hi``, ``a_lo``, ``b_hi``, ``b_lo`` (out)
-     - falling
+   * - ``sample``, ``cmp_en``, ``pd``, ``delta_a``, ``a_hi``, ``a_lo``, ``b_hi``, ``b_lo`` (out)
+     - falling, cmp_clk
      - 28.25 ns
      - 0
      - 5 fF
    * - ``data_a``, ``data_b``, ``data_valid``, ``scan_out``, ``scan_frame`` (out)
-     - rising
+     - rising, clk
      - 25.0 ns
      - 0
      - 10 fF
@@ -1215,6 +1269,14 @@ slack, no route violation and the 5% derate, in 342 s and 305 s of wall time bes
 other setting the same, the flow took 8 minutes 18 seconds. Pin access in global routing took 145 s
 where it takes 19 s, and detailed routing 257 s where it takes 108 to 116 s. That run also ended
 with no violation, 1.6983 ns of setup and 0.1236 ns of hold slack.
+
+**With the clock gates.** ``signoff sim signoff/adc.toml flow`` on commit ``72594f5``, the
+controller with its gates below the main one, gave 0.7202 ns of setup slack at slow and 2.0736 ns at
+fast, 0.36 ns and 0.1185 ns of hold, no route violation and the 5% derate, in 4 minutes 4 seconds.
+The worst setup path is the ``b_hi[9]`` output, whose flip-flop's clock passes the main tree, its
+step's gate and that gate's own tree. The layout holds 539 cells with 46 hold buffers (19 before the
+gates), because the flip-flops below the new gates get their clock later than those on the main
+tree. The routed netlist, run without delays through both logic benches, gives no failure.
 
 ``signoff sim`` needs ``build/comparator_latch_input.spice``, which every simulation of
 ``signoff/adc.toml`` includes, and without it the flow bench stopped before it ran. It comes from
