@@ -888,8 +888,9 @@ worst over the corners and the crossing rows):
   comparator comparator_noise --corner fast,slow --at vdd=1.08,1.32 --samples 3`` on commit
   ``db6c664``), the noise estimate is 192 to 200 uV at fast and 1.08 V, and the smallest preamp
   V_DS 0.252 V. The delay bench at 1 mV gave no positive decision in 2 of the 3 samples at fast and
-  1 of 3 at slow, at both supply ends: those samples' offsets exceed the 1 mV overdrive, so the
-  delay row is judged on the nominal part, as in CI. We did not run the same on the old bias.
+  1 of 3 at slow, at both supply ends, which is what an offset beyond the 1 mV overdrive gives (the
+  offsets of those samples were not measured). The delay row is judged on the nominal part, as in
+  CI. We did not run the same on the old bias.
 - The offset sigma at 70 um, 1.19 mV, is above the 1.15 mV that the architecture planned for each
   comparator. The common offset of the two branches stays in every code, and the offset difference
   adds to the delta that the tester screens (see the pending row on the top-plate parasitic).
