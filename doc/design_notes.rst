@@ -831,8 +831,10 @@ Whole converter
     about half their current with the extracted comparator and arrays. The shift is then -0.03 mV
     at ff, 85 C, 1.08 V with bcs and with wcs passives and +0.22 mV at ss, -40 C, 1.32 V
     (``signoff sim benches/crossings.toml delta --corner fast_hot_low_wcs,slow_cold_high --samples
-    0`` on commit ``b524796``, and ``--corner fast_hot_low`` on ``7073809``). The comparator's
-    figures at that current are in that section.
+    0`` on commit ``b524796``, and ``--corner fast_hot_low`` on ``7073809``), and -0.03 to +0.24 mV at
+    typ, slow and fast with 3 mismatch samples each (CI run of ``db6c664``). The row that listed
+    this miss is gone from ``signoff/pending``. The comparator's figures at that current are in that
+    section.
 
 Bias and power
 --------------
