@@ -24,10 +24,13 @@ vtest test 0 0
 vscan test_scan 0 0
 
 * DECISIONS
-* Sources vdec_a and vdec_b replay the decisions recorded in the converter run.
+* Sources vdec_a and vdec_b replay the decisions recorded in the converter run, into the wire that
+* converter.inc gives each decision. Without it the run stopped at slow with timestep too small.
 .include power_decisions.inc
 rdec_a dec_a_source dec_a 100
 rdec_b dec_b_source dec_b 100
+cwire_dec_a dec_a 0 25f
+cwire_dec_b dec_b 0 25f
 
 * CONTROLLER
 xctrl clk rst_n en start test test_scan dec_a dec_b sample cmp_en pd cmp_clk a_hi10 a_hi9 a_hi8

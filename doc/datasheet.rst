@@ -352,34 +352,42 @@ powers down, 1 ns before decision 1's latch fires.
      - fast
      - limit (project row)
    * - idle current, VDD and VREF together, CLK running
-     - IDLE_TYP
-     - IDLE_SLOW
-     - IDLE_FAST
+     - 0.54 uA
+     - 0.42 uA
+     - 4.94 uA
      - at most 2 uA at typ (``idle_current``); fast is the leakage figure
    * - energy of one triggered conversion above idle
-     - ENERGY_TYP
-     - ENERGY_SLOW
-     - ENERGY_FAST
+     - 90.3 pJ
+     - 71.5 pJ
+     - 115.9 pJ
      -
    * - power at 100 kS/s (energy x rate + idle power)
-     - P100_TYP
-     - P100_SLOW
-     - P100_FAST
+     - 9.68 uW
+     - 7.60 uW
+     - 18.1 uW
      - at most 25 uW at typ (``power_100k``)
    * - tail current at decision 1 after wake-up, against the settled bias
-     - TAIL_TYP
-     - TAIL_SLOW
-     - TAIL_FAST
+     - 0.019%
+     - 0.024%
+     - 0.009%
      - within 5% at every corner (``wake_tail_error``)
    * - error of the first conversion after wake-up (61.2 LSB input, nominal weights)
-     - WDC_TYP
-     - WDC_SLOW
-     - WDC_FAST
+     - 0.70 LSB
+     - 0.70 LSB
+     - 0.70 LSB
      - 3 LSB at typ, 6 LSB (``wake_dc_typical``, ``wake_dc_corners``)
 
 Power in triggered mode is the energy of a conversion times the rate plus the idle power, up to
-1 MS/s, where START held high gives the power row (curve ``power_rate.png``). Most of the idle
-current at fast is the synthesised controller's leakage.
+1 MS/s, where START held high gives the power row (curve ``power_rate.png``). At typ the idle
+current splits into 0.51 uA for the controller with its clock buffer, 0.03 uA for the converter and
+1 nA from VREF, and 4.14, 0.75 and 0.05 uA at fast, where most of it is the synthesised
+controller's leakage. A triggered conversion takes 48.1 pJ of analog supply, 15.2 pJ from VREF and
+27.1 pJ of logic at typ.
+
+**Wake-up.** pd falls on the edge that takes START and decision 1 comes 281 ns later, when the tail
+current is already within 0.03% of its settled value at every corner, so a conversion from
+power-down needs no wake-up time of its own: data_valid rises 16 cycles (1 us) after the edge that
+takes START, as in continuous conversion.
 
 Test mode
 ---------
@@ -434,10 +442,10 @@ controller's.
    * - DATA_A, DATA_B, DATA_VALID, SCAN_OUT, SCAN_FRAME, PD
      - as the macro's pins
    * - OFFSET_A_LSB, OFFSET_B_LSB
-     - input-referred offset of each branch, default VIEW_OFFSET LSB, the common offset with which the
-       transistor run at typ takes every decision of the dc bench
+     - input-referred offset of each branch, default -0.65 LSB, within -0.70 to -0.61 LSB, the common offsets
+       with which the transistor run at typ takes every decision of the dc bench
    * - NOISE_LSB
-     - rms noise of each decision, default VIEW_NOISE LSB, the comparator's noise estimate at typ
+     - rms noise of each decision, default 0.24 LSB, the comparator's noise estimate at typ (153 uV at 0.649 mV per LSB)
    * - SEED
      - seed of the noise, default 1
 
@@ -450,7 +458,7 @@ falling edge of RST_N alone, and a testbench must give RST_N a falling edge afte
 ``tests/test_behavioural_view.py`` feeds the view the dc bench's inputs and compares its raw
 decisions with those of the transistor run at typ (``tests/cases/dc_decisions_typ.txt``, written by
 ``make dc-decisions``), bit for bit up to the first decision of each conversion that lies within
-0.54 LSB of its threshold, with the stated offset added to the input. VIEW_COMPARED of the 216
+0.54 LSB of its threshold, with the stated offset added to the input. 170 of the 216
 decisions are compared, and all agree. A copy of the view with one weight wrong or the branches
 swapped fails the comparison.
 
