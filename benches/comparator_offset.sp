@@ -32,6 +32,10 @@ xdut inp inn clk cmp_en dec vbn vdd 0 comparator
 xload decbuf dec vdd 0 sg13g2_buf_1
 
 .csparam supply={vdd} settle={hold/2} top={2*hold+ramp}
+* A current tolerance of 0.1 nA in place of 1 pA. At the default, one mismatch sample stopped with
+* "timestep too small" on the bias's node between its cut switch and its resistor, and the offset
+* does not rest on currents that small.
+.option abstol=1e-10
 .tran 0.1n {3*hold+2*ramp} 0 1n
 .save v(dec) v(inp) v(inn)
 

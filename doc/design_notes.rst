@@ -893,6 +893,15 @@ worst over the corners and the crossing rows):
   1 of 3 at slow, at both supply ends, which is what an offset beyond the 1 mV overdrive gives (the
   offsets of those samples were not measured). The delay row is judged on the nominal part, as in
   CI. We did not run the same on the old bias.
+- In the clean-clone sign-off run of commit ``db6c664`` one of the ten offset samples at typ
+  stopped at 10.0 us with "timestep too small" on the node between the cut switch and the resistor,
+  the stop seen with 62 um. The same run folder went through with ``method=gear``, with
+  ``trtol=1`` and with ``abstol=1e-10``, and the offset deck now sets the last. In that run one
+  SFDR sample at slow also stopped with "timestep too small", on ``vinp`` at 34.5 us, and one
+  sample at fast read a residue of 3.07 LSB, over the post's 3.0 LSB guard. The held delays were
+  4.61 to 4.71 ns at typ, 5.44 to 5.47 ns at slow and 3.63 to 3.69 ns at fast, 0.15 to 0.3 ns
+  shorter than with the old tail current, so the SFDR stimulus now assumes 4.6 ns in place of
+  4.8 ns.
 - The offset sigma at 70 um, 1.19 mV, is above the 1.15 mV that the architecture planned for each
   comparator. The common offset of the two branches stays in every code, and the offset difference
   adds to the delta that the tester screens (see the pending row on the top-plate parasitic).

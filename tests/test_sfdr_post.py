@@ -193,8 +193,9 @@ def test_held_delay_and_branch_skew_come_from_the_tone_phase(tmp_path):
 
 def test_refused_residue_names_the_held_delay(tmp_path):
     write_record(tmp_path / "tops.txt", later_a=2.5e-9)
-    with pytest.raises(BenchError, match=r"input of 7\.30 ns \(A\) and 4\.80 ns \(B\) before the sampling edge, "
-                                         r"and the codes assume 4\.80 ns"):
+    delay = -stimulus.SAMPLING_DELAY * 1e9
+    with pytest.raises(BenchError, match=rf"input of {delay + 2.5:.2f} ns \(A\) and {delay:.2f} ns \(B\) before the "
+                                         rf"sampling edge, and the codes assume {delay:.2f} ns"):
         analyse(tmp_path / "tops.txt")
 
 

@@ -52,31 +52,38 @@ and the comparator and CDAC arrays extracted from their layouts. The calibrated 
 numpy model, whose capacitances (both top plates of the extracted array together), settling, noise
 and offset come from block simulations at the same corner. The comparator noise is an estimate from
 `.noise`, because ngspice has no periodic noise analysis. "typ", "slow" and "fast" are the corners
-of `signoff/adc.limits.toml`. The figures come from the clean-clone CI run of commit `bb2dbe1`
-described under CI, where all three configurations ended SIGNOFF PASS.
+of `signoff/adc.limits.toml`. The figures come from the sign-off run of `signoff/adc.toml` in a
+clean clone of commit `db6c664` (its spec rows, before it was stopped in its fault runs), except
+where a row names another run. The SFDR stimulus was re-centred after that run (section CI).
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
 | dc_typical, dc_corners: largest error over the eight DC inputs (nine conversions, the first input twice), nominal weights, no mismatch | 3 LSB at typ, 6 LSB | 1.1 LSB | 1.1 LSB | 1.1 LSB | transistors |
-| delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 32 to 33 LSB | 32 LSB | 32 LSB | transistors |
-| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 85.7 to 87.9 dB | 86.0 to 88.9 dB | 93.5 to 95.6 dB | transistors |
-| power at 1 MS/s: supply, reference and logic | at most 400 uW | 159.9 uW (94.3 analog supply, 11.7 reference, 53.9 logic) | | | transistors |
-| comparator_delay at 1 mV, in `signoff/adc.toml` and as comparator_delay_drawn in `signoff/comparator.toml` | at most 4 ns | 1.44 ns | 2.29 ns | 1.05 ns | extracted comparator |
-| comparator_noise, estimate from .noise | at most 400 uV rms (stretch 250) | 88 uV | 67 uV | 109 uV | extracted comparator |
-| comparator_offset, 10 mismatch samples | reported | 0.94 mV sigma | | | extracted comparator |
-| sndr_calibrated: worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 62.94 dB | 63.15 dB | 62.80 dB | model |
-| sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 63.04 dB | 63.38 dB | 62.77 dB | model |
-| the same 100 draws with nominal weights, before calibration | reported | 60.58 dB | 60.93 dB | 60.16 dB | model |
-| model_agreement: model against transistors on the DC inputs | at most 2 LSB | 1 LSB | 0.5 LSB | 1 LSB | model and transistors |
+| delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 32 LSB | 32 LSB | 32 LSB | transistors |
+| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 86.2 to 88.6 dB | SFDR_SLOW | SFDR_FAST | transistors (slow and fast: `signoff sim signoff/adc.toml sampler --corner slow,fast --samples 3` with the re-centred stimulus) |
+| power at 1 MS/s: supply, reference and logic | at most 400 uW | 86.1 uW (49.1 analog supply, 8.5 reference, 28.5 logic) | | | transistors |
+| power_target (project row) | at most 120 uW | 86.1 uW | | | transistors |
+| figure of merit at typ, P / (2^ENOB x 1 MS/s) with the worst calibrated model SNDR | | 81 fJ per step | | | power and model |
+| comparator_delay at 1 mV, in `signoff/adc.toml` and as comparator_delay_drawn in `signoff/comparator.toml` | at most 4 ns | 1.52 ns | 2.48 ns | 1.11 ns | extracted comparator |
+| comparator_noise, estimate from .noise | at most 400 uV rms (stretch 250) | 153 uV | 115 uV | 192 uV | extracted comparator |
+| comparator_offset, 10 mismatch samples | reported | 0.91 mV sigma of 9 samples (the tenth stopped, see CI) | | | extracted comparator |
+| sndr_calibrated: worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 62.27 dB | 62.90 dB | 61.68 dB | model |
+| sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 62.54 dB | 63.01 dB | 61.80 dB | model |
+| the same 100 draws with nominal weights, before calibration | reported | 59.82 dB | 60.55 dB | 59.08 dB | model |
+| model_agreement: model against transistors on the DC inputs | at most 2 LSB | 1 LSB | 1 LSB | 0.5 LSB | model and transistors |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | RTL in Icarus |
-| logic_setup_slack, logic_hold_slack: worse of the flow's slow and fast corners, 5% derate | at least 0 | setup 1.723 ns, hold 0.119 ns | | | stock OpenROAD flow |
+| logic_setup_slack, logic_hold_slack: worse of the flow's slow and fast corners, 5% derate | at least 0 | setup 0.720 ns, hold 0.119 ns | | | stock OpenROAD flow |
 | logic_route_violations, logic_derate | 0, at least 5% | 0, 5% | | | stock OpenROAD flow |
-| cdac_delta_drawn, in `signoff/cdac.toml`: delta of the extracted array alone | 30 to 34 LSB | 32.08 LSB | 32.08 LSB | 32.09 LSB | extracted CDAC |
-| cdac_step_error (project row): worst step weight's distance from nominal over its redundancy | at most 1 | 0.070 | 0.065 | 0.077 | extracted CDAC |
-| cdac_top_parasitic (project row): load of a top plate beyond its own capacitors, bounded by the tester's delta window at fast (missed, listed in `signoff/pending`) | at most 150 fF | 306 fF | 308 fF | 304 fF | extracted CDAC |
+| idle_current (project row): VDD and VREF after a triggered conversion, CLK at 16 MHz, controller and clock buffer included | at most 2 uA at typ | 0.54 uA | 0.42 uA | 4.94 uA (leakage) | transistors |
+| power_100k (project row): triggered conversion energy x 100 kS/s + idle | at most 25 uW at typ | 9.68 uW (90.3 pJ a conversion) | 7.60 uW | 18.1 uW | transistors |
+| wake_tail_error (project row): preamp tail current at decision 1 after power-down against settled | at most 5% | 0.019% | 0.024% | 0.009% | transistors |
+| wake_dc_typical, wake_dc_corners (project rows): first conversion after power-down | 3 LSB at typ, 6 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | transistors |
+| cdac_delta_drawn, in `signoff/cdac.toml`: delta of the extracted array alone | 30 to 34 LSB | 32.08 LSB | 32.08 LSB | 32.09 LSB | extracted CDAC (CI run of `11041db`, array unchanged since) |
+| cdac_step_error (project row): worst step weight's distance from nominal over its redundancy | at most 1 | 0.070 | 0.065 | 0.077 | extracted CDAC (the same run) |
+| cdac_top_parasitic (project row): load of a top plate beyond its own capacitors (missed, listed in `signoff/pending`) | at most 150 fF | 306 fF | 308 fF | 304 fF | extracted CDAC (the same run) |
 | sampler_stress (project row): largest terminal pair of the sampler devices with a 110% input, at 1.08 and 1.32 V, listed exceptions excluded | at most 1.6 V | 1.22 and 1.48 V | 1.33 and 1.52 V | 1.19 and 1.46 V | transistors |
-| comparator_headroom, _delay_crossings, _noise_crossings (project rows) at 1.08 and 1.32 V, input common mode 0.78 and 0.81 V | at least 0.15 V, at most 4 ns, at most 400 uV rms | | worst 2.29 ns | worst 0.195 V, 110 uV | extracted comparator |
-| planted faults: comparator output inverted, step 2 half oversized in the unit groups (model on the rebuilt array), delta not forced off (logic), sampler cascode body on VSS (stress), comparator layout (LVS), CDAC unit on the wrong track (LVS) | caught | 6 of 6 | | | sign-off runs |
+| comparator_headroom, _delay_crossings, _noise_crossings (project rows) at 1.08 and 1.32 V, input common mode 0.78 and 0.81 V | at least 0.15 V, at most 4 ns, at most 400 uV rms | | worst 2.48 ns | worst 0.254 V, 196 uV | extracted comparator |
+| behavioural view against the transistor decisions of the dc bench at typ | no disagreement | 170 of 216 decisions compared, none differ | | | `tests/test_behavioural_view.py` |
 
 The project's own rows (`signoff/adc.toml`) hold the sampler's devices within the kit's 1.6 V on
 every terminal pair, and the comparator at the converter's input common mode and both supply ends
@@ -169,19 +176,22 @@ by `bidbranch/nominal_weights.json` (generated from the unit counts of the capac
 ## CI
 
 `.ci/run` installs what it uses and runs `make test`, which runs `signoff run` on the three
-configurations (the comparator's and the CDAC array's on two cores each beside the converter's) with
-the unit tests on one more core beside them, and prints its wall time at the end. On commit
-`bb2dbe1`, in a fresh clone on this machine's 8 cores with an empty HOME and no other work running,
-it took 521 s and exited with status 0. 338 unit tests passed and 3 listed misses failed as expected
-(`signoff/pending`, row `sfdr_post_heavy_weight_error`). `signoff/adc.toml`,
-`signoff/comparator.toml` and `signoff/cdac.toml` ended SIGNOFF PASS, and all six planted faults
-were caught. The figures of that run are those of the results table. The same command on commit
-`008b3ae`, which changes the CDAC bench's holds, keeps four tester cases as listed misses and edits
-documents, took 524 s with the same verdicts: 339 unit tests passed and 7 listed misses failed as
-expected. On commit `11041db` the row `cdac_top_parasitic` has its bound derived from the converter's
-measured two-top network, 150 fF in place of 400 fF, and the array misses it, so
-`signoff/cdac.toml` ends SIGNOFF OPEN with the row listed in `signoff/pending`; that run took 519 s,
-exited with status 0, and the other two configurations ended SIGNOFF PASS. Wall times differ several-fold
-between machines of this kind (earlier clean-clone runs took 447 s on one and 2,077 s on another), so
-they are compared only within one run on one machine. The previous landing, with the comparator the
-only drawn block, took 585 s on this machine (commit `b2897fb`).
+configurations one after another on every core, then the unit tests, and prints its wall time at
+the end.
+
+- The recorded CI run of commit `1bc3676` failed with exit status 2 after 2520 s. Its printed part
+  shows the unit tests passing and the pending list, not the failing check. The three
+  configurations then ran side by side with the unit tests, so on a two-core machine each converter
+  run had a fraction of a core against its time-out. The same commit in a clean clone here, held to
+  two cores that other work shared, passed in 8158 s (every dc run took 11 to 20 minutes). The
+  configurations and the unit tests now run one after another.
+- A clean-clone sign-off run of commit `db6c664` met every spec row of `signoff/adc.toml` but two: an
+  SFDR sample at fast read a residue of 3.07 LSB, over the post's 3.0 LSB guard, because the held
+  delays had become 0.15 to 0.3 ns shorter with the lower tail current, and one SFDR sample at slow
+  and one comparator offset sample stopped with "timestep too small". It was stopped in its fault
+  runs. The stimulus now assumes 4.6 ns in place of 4.8 ns, and the offset deck runs with a current
+  tolerance of 0.1 nA (design notes, section Bias and power).
+- FINAL_CI
+
+Wall times differ several-fold between machines of this kind (earlier clean-clone runs took 447 s
+on one and 2,077 s on another), so they are compared only within one run on one machine.
