@@ -34,16 +34,18 @@ STEPS = 11
 
 # The source, the switch and the top-plate reset in series with Cs and the array's bottom-plate
 # wiring delay the tracked input, so the held value is the input of some time before the sampling
-# edge: 4.61 to 4.71 ns at typical, 5.44 to 5.47 ns at slow and 3.63 to 3.69 ns at fast with the
-# extracted array and the preamplifier tails at half their first current (CI run of commit db6c664,
-# three mismatch samples a corner, 0.15 to 0.3 ns shorter than on commit a0af68d). The held values also sit 0.4 to 1.1 LSB below the input on average in those runs and in
-# the signoff run of commit c3bf5da, the common-mode conversion of the drawn array and the unit
-# mismatch of each sample. With whole-unit weights every level is even, so a code can sit 1 LSB from
-# its target. The record's codes are picked for a delay and an offset that centre the residue over
-# those runs, to keep it inside the linear range of the preamplifier at every corner. The post prints
-# the delay of each run as held_delay_a_ns and held_delay_b_ns.
-SAMPLING_DELAY = -4.6e-9
-HELD_OFFSET = -0.6                # LSB
+# edge. With the preamplifier tails at half their first current it is 4.61 to 4.71 ns at typical
+# (sign-off run of commit db6c664), 5.44 to 5.47 ns at slow and 3.59 to 3.69 ns at fast (signoff
+# sim of the sampler bench on the circuit of commit 11beec0), three mismatch samples a corner, 0.15
+# to 0.3 ns shorter than on commit a0af68d. The held values also sit below the input on average, by
+# the common-mode conversion of the drawn array and the unit mismatch of each sample. With
+# whole-unit weights every level is even, so a code can sit 1 LSB from its target. The record's
+# codes are picked for a delay and an offset that keep the residue inside the linear range of the
+# preamplifier at every corner: rebuilt from the held values of those nine runs, 4.5 ns and -0.8 LSB
+# give a worst residue of 2.64 LSB, where 4.6 ns and -0.6 LSB gave 3.07 LSB in one sample at fast.
+# The post prints the delay of each run as held_delay_a_ns and held_delay_b_ns.
+SAMPLING_DELAY = -4.5e-9
+HELD_OFFSET = -0.8                # LSB
 
 # Eleven conversions after the record measure the step weights, one step each. Each one holds its input
 # while the DAC is set to a code A and then to a code B that differs from A in that step and below it,
