@@ -158,8 +158,8 @@ START, TEST and TEST_SCAN on the rising edge of its clock, which CLK gives throu
 gate sg13g2_lgcp_1, and drives every output from a register clocked on that edge. RST_N clears the controller at once when it falls, and it must be released synchronously to
 CLK, because the flow times its release with recovery and removal checks. The budgets below are
 those of ``flow/adc_ctrl.sdc``, against which the stock OpenROAD flow closes the routed controller
-with 1.723 ns of setup slack and 0.119 ns of hold slack at its slow and fast corners with 5% derate
-(run CI).
+with 0.720 ns of setup slack and 0.119 ns of hold slack at its slow and fast corners with 5% derate
+(sign-off run of commit ``db6c664``).
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ with 1.723 ns of setup slack and 0.119 ns of hold slack at its slow and fast cor
        25 ns, 40% of it, left for the microcontroller's wiring and setup, and less 0.2 ns of
        uncertainty), so the microcontroller captures them on the next rising edge. The minimum
        output delay is 0, so they hold until after that capture edge. Every path of the routed
-       controller, the data outputs included, has at least 1.723 ns of setup and 0.119 ns of hold
+       controller, the data outputs included, has at least 0.720 ns of setup and 0.119 ns of hold
        slack against these budgets
    * - output load
      - 10 fF on each data output, as in the SDC
@@ -706,23 +706,23 @@ The runs are listed under Runs.
      - design
    * - SNDR after 200k conversions of calibration, worst of 100 draws, -1 dBFS 453 kHz
      - at least 56
-     - 62.80
-     - 62.94
-     - 63.15
+     - 61.68
+     - 62.27
+     - 62.90
      - dB
      - model, CI
    * - the same after 50k conversions (stretch)
      - at least 56
-     - 62.77
-     - 63.04
-     - 63.38
+     - 61.80
+     - 62.54
+     - 63.01
      - dB
      - model, CI
    * - the same with nominal weights, before calibration
      -
-     - 60.16
-     - 60.58
-     - 60.93
+     - 59.08
+     - 59.82
+     - 60.55
      - dB
      - model, CI
    * - INL after calibration, 100 draws a corner, static transfer
@@ -798,9 +798,9 @@ The runs are listed under Runs.
    * - one LSB at the comparator (step 1's move at the top plates over its 272 LSB), 3 mismatch
        samples
      -
-     - 0.624
-     - 0.649
-     - 0.674
+     - 0.655
+     - 0.677
+     - 0.695
      - mV
      - transistors, CI
    * - model against transistors on the same eight inputs
@@ -814,7 +814,7 @@ The runs are listed under Runs.
      - 30 to 34
      - 32
      - 32
-     - 33
+     - 32
      - LSB
      - transistors, CI
    * - SFDR of the sampled and held values, -1 dBFS 453 kHz, 64 points, 3 mismatch samples
@@ -825,45 +825,53 @@ The runs are listed under Runs.
      - dB
      - transistors, CI
    * - power at 1 MS/s: supply, reference and logic
-     - at most 400
-     - 123.4
-     - 159.9
-     - 215.7
+     - at most 400 (project target 120 at typ)
+     - 65.7
+     - 86.1
+     - 120.3
      - uW
      - transistors, CI (typ), P2 and P3
-   * - idle power after conversions stop, EN low, CLK running (see Supply and idle current)
+   * - figure of merit at typ, P / (2^ENOB x 1 MS/s), worst calibrated model SNDR
      -
      -
-     - 124.7
-     - 169.7
-     - uW
-     - transistors, I1 and I2
+     - 81
+     -
+     - fJ per step
+     - power and model, CI
+   * - idle current, CLK running (see Supply and idle current)
+     - at most 2 at typ (project row)
+     - 0.42
+     - 0.54
+     - 4.94
+     - uA
+     - transistors, CI
    * - comparator decision at 1 mV overdrive
      - at most 4
-     - 1.05
-     - 1.44
-     - 2.29
+     - 1.11
+     - 1.52
+     - 2.48
      - ns
      - extracted comparator, CI
    * - comparator input-referred noise (estimate from .noise)
      - at most 400 (stretch 250)
-     - 67
-     - 88
-     - 109
+     - 115
+     - 153
+     - 192
      - uV rms
      - extracted comparator, CI
-   * - comparator offset, sigma of 10 mismatch samples, before calibration
+   * - comparator offset, sigma of 9 mismatch samples, before calibration
      -
      -
-     - 0.94
+     - 0.91
      -
      - mV
-     - extracted comparator, CI, typ only
+     - extracted comparator, CI, typ only (the tenth sample stopped; 1.19 mV of 10 samples in an
+       earlier run, design notes, section Bias and power)
    * - controller setup and hold slack after routing, slow and fast, 5% derate
      - at least 0
      - 0.119 (hold)
      -
-     - 1.723 (setup)
+     - 0.720 (setup)
      - ns
      - stock OpenROAD flow, CI
    * - controller detailed-route violations
@@ -874,11 +882,12 @@ The runs are listed under Runs.
      -
      - stock OpenROAD flow, CI
 
-The power at typ splits into 94.3 uW of analog supply, 11.7 uW from VREF and 53.9 uW of logic (run
-CI). At slow it is 70.2, 11.1 and 42.1 uW and at fast 123.9, 12.4 and 79.4 uW (runs P2 and P3). The comparator rows hold at both supply ends of every corner as
-well: the decision takes at most 2.29 ns, the noise (estimate from .noise) is at most 110 uV and the
-smaller V_DS of the preamp input pairs is at least 0.195 V (at ff, 85 C, 1.08 V, input common mode
-0.81 V). The SFDR typ figure
+The power at typ splits into 49.1 uW of analog supply, 8.5 uW from VREF and 28.5 uW of logic (run
+CI). With the worst calibrated model SNDR at typ, 62.27 dB (10.05 effective bits), the Walden figure
+of merit is 86.1 uW over 2^10.05 x 1 MS/s, 81 fJ per conversion step. The comparator rows hold at
+both supply ends of every corner as well: the decision takes at most 2.48 ns, the noise (estimate
+from .noise) is at most 196 uV and the smaller V_DS of the preamp input pairs is at least 0.254 V
+(at ff, 85 C, 1.08 V, input common mode 0.78 V). The SFDR typ figure
 is the median of the three typ samples. With mismatch, the two branches sampled up to 132 ps apart
 in the CI run (185 ps on an earlier sampler), and the model keeps 185 ps.
 The model draws its capacitances, settling, noise (an estimate from .noise) and offset from block
@@ -890,7 +899,9 @@ a sample is the mean error over its eight distinct inputs. The samples draw the 
 every corner (sample n has seed n), so the three corners hold five draws, and the sigma is a rough
 one. The comparator offset bench gives a second estimate: 0.94 mV sigma a comparator, divided by
 the square root of 2 and by 0.649 mV per LSB, is 1.02 LSB sigma and 3.1 LSB at 3 sigma for the
-output.
+output. These offset figures are from the circuit of commit bb2dbe1. With the tails at half their
+current the offset bench gave 0.91 mV (9 samples, run CI) and 1.19 mV (10 samples, design notes,
+section Bias and power) at 0.677 mV per LSB, so the output's 3-sigma offset is now 2.9 to 3.7 LSB.
 
 **Linearity.** The model rows come from 100 draws at each corner with the kit's capacitor mismatch,
 the comparator offset of the model bench and the 185 ps branch skew, each calibrated for 200k
@@ -910,9 +921,12 @@ are the ones to use for offset.
 Runs
 ----
 
-Every run below simulates the circuit of commit bb2dbe1, with the comparator and both CDAC arrays
-extracted. The runs outside CI were made in the clean clone of the CI run, after it, with the
-``make`` targets named.
+Every run below simulates the comparator and both CDAC arrays extracted. Run CI and runs P2 and P3
+simulate the current circuit, with the preamplifier tails at half their first current, the
+power-down and the gated controller. The other runs simulate the circuit of commit bb2dbe1, before
+those changes, and were made in the clean clone of that commit's CI run with the ``make`` targets
+named. Of them, the offset figures of D1 and the model rows M1 to M4 would change with the lower
+tail current (its comparator offset and noise are larger), and they were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -924,8 +938,9 @@ extracted. The runs outside CI were made in the clean clone of the CI run, after
      - corners
      - source
    * - CI
-     - ``.ci/run`` in a clean clone (``make test``, the three sign-off configurations)
-     - bb2dbe1
+     - ``signoff run signoff/adc.toml`` through ``.ci/run`` in a clean clone, its spec rows (the run
+       was stopped in its fault runs, see the README, section CI)
+     - db6c664
      - typ, slow, fast
      - model, transistors, flow
    * - D1
@@ -936,8 +951,10 @@ extracted. The runs outside CI were made in the clean clone of the CI run, after
      - typ, slow, fast
      - transistors
    * - P2, P3
-     - ``signoff sim signoff/adc.toml power --corner slow,fast -j 2``
-     - bb2dbe1
+     - ``signoff sim signoff/adc.toml power --corner slow,fast -j 2`` (P3 at fast); slow stopped with
+       "timestep too small" in the controller run until the replayed decisions got their wire, and
+       P2 is the run with it (commit 11beec0)
+     - db6c664, 11beec0
      - slow, fast
      - transistors
    * - V1 to V5

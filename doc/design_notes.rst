@@ -900,8 +900,10 @@ worst over the corners and the crossing rows):
   SFDR sample at slow also stopped with "timestep too small", on ``vinp`` at 34.5 us, and one
   sample at fast read a residue of 3.07 LSB, over the post's 3.0 LSB guard. The held delays were
   4.61 to 4.71 ns at typ, 5.44 to 5.47 ns at slow and 3.63 to 3.69 ns at fast, 0.15 to 0.3 ns
-  shorter than with the old tail current, so the SFDR stimulus now assumes 4.6 ns in place of
-  4.8 ns.
+  shorter than with the old tail current. A sampler run at slow and fast with 3 samples on the
+  stimulus moved to 4.6 ns went through at slow and read the same 3.07 LSB at fast, because that
+  sample's code did not change. Rebuilt from the held values of those nine runs, 4.5 ns with a held
+  offset of -0.8 LSB gives a worst residue of 2.64 LSB, and the stimulus now uses them.
 - The offset sigma at 70 um, 1.19 mV, is above the 1.15 mV that the architecture planned for each
   comparator. The common offset of the two branches stays in every code, and the offset difference
   adds to the delta that the tester screens (see the pending row on the top-plate parasitic).

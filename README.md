@@ -189,8 +189,10 @@ the end.
   SFDR sample at fast read a residue of 3.07 LSB, over the post's 3.0 LSB guard, because the held
   delays had become 0.15 to 0.3 ns shorter with the lower tail current, and one SFDR sample at slow
   and one comparator offset sample stopped with "timestep too small". It was stopped in its fault
-  runs. The stimulus now assumes 4.6 ns in place of 4.8 ns, and the offset deck runs with a current
-  tolerance of 0.1 nA (design notes, section Bias and power).
+  runs. The stimulus now assumes 4.5 ns and -0.8 LSB in place of 4.8 ns and -0.6 LSB, picked from
+  the held values of that run at typ and of a sampler run at slow and fast (worst residue 2.64 LSB),
+  and the offset deck runs with a current tolerance of 0.1 nA (design notes, section Bias and
+  power).
 - FINAL_CI
 
 Wall times differ several-fold between machines of this kind (earlier clean-clone runs took 447 s
