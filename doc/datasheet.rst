@@ -1000,7 +1000,7 @@ Curves
 ------
 
 The curves are made by ``make plots`` (``bidbranch/datasheet_plots.py``) from the run folders of the
-CI run of commit ``b2897fb``.
+sign-off run of commit ``db6c664`` (run CI).
 The model reruns from the block parameters that the model bench saved at each corner, and the DC
 errors are read from the dc bench's logs.
 
