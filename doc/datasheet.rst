@@ -819,11 +819,11 @@ The runs are listed under Runs.
      - transistors, CI
    * - SFDR of the sampled and held values, -1 dBFS 453 kHz, 64 points, 3 mismatch samples
      - at least 66
-     - 85.7
-     - 86.3
-     - 95.6
+     - 84.4
+     - 86.0
+     - 94.2
      - dB
-     - transistors, CI
+     - transistors, the clean-clone run of commit 3370c96 (the current stimulus)
    * - power at 1 MS/s: supply, reference and logic
      - at most 400 (project target 120 at typ)
      - 65.7

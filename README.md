@@ -60,7 +60,7 @@ where a row names another run. The SFDR stimulus was re-centred after that run (
 |---|---|---|---|---|---|
 | dc_typical, dc_corners: largest error over the eight DC inputs (nine conversions, the first input twice), nominal weights, no mismatch | 3 LSB at typ, 6 LSB | 1.1 LSB | 1.1 LSB | 1.1 LSB | transistors |
 | delta_step: A's code with delta on minus off, 3 mismatch samples | 30 to 34 LSB | 32 LSB | 32 LSB | 32 LSB | transistors |
-| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 86.2 to 88.6 dB | 87.0 to 89.5 dB | 91.1 and 95.1 dB, the third sample refused (residue 3.07 LSB) | transistors (typ on the 4.8 ns stimulus; slow and fast from `signoff sim signoff/adc.toml sampler --corner slow,fast --samples 3` on the 4.6 ns stimulus, circuit of commit `11beec0`; the stimulus now in the code, 4.5 ns and -0.8 LSB, has not run whole) |
+| sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 84.4 to 86.5 dB | 86.1 to 89.8 dB | 90.7 to 94.2 dB | transistors (the clean-clone run of commit `3370c96`, whose stimulus is the current one; worst residue 2.64 LSB) |
 | power at 1 MS/s: supply, reference and logic | at most 400 uW | 86.1 uW (49.1 analog supply, 8.5 reference, 28.5 logic) | | | transistors |
 | power_target (project row) | at most 120 uW | 86.1 uW | | | transistors |
 | figure of merit at typ, P / (2^ENOB x 1 MS/s) with the worst calibrated model SNDR | | 81 fJ per step | | | power and model |
@@ -195,8 +195,9 @@ the end.
   power).
 - A clean-clone run of `.ci/run` on commit `3370c96`, which carries the stimulus of 4.5 ns and
   -0.8 LSB and the offset deck's tolerance, was started at the end of this work and had not
-  finished when these documents were last edited. Until such a run passes, the figures above are
-  not from a CI run that passed.
+  finished when these documents were last edited. Its sampler runs had ended, with every SFDR sample
+  met (84.4 to 94.2 dB, worst residue 2.64 LSB). Until such a run passes whole, the figures above
+  are not from a CI run that passed.
 
 Wall times differ several-fold between machines of this kind (earlier clean-clone runs took 447 s
 on one and 2,077 s on another), so they are compared only within one run on one machine.
