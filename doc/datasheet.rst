@@ -859,14 +859,14 @@ The runs are listed under Runs.
      - 192
      - uV rms
      - extracted comparator, CI
-   * - comparator offset, sigma of 9 mismatch samples, before calibration
+   * - comparator offset, sigma of 10 mismatch samples, before calibration
      -
      -
-     - 0.91
+     - 1.16
      -
      - mV
-     - extracted comparator, CI, typ only (the tenth sample stopped; 1.19 mV of 10 samples in an
-       earlier run, design notes, section Bias and power)
+     - extracted comparator, typ only, the clean-clone run of commit 3370c96 (in run CI the tenth
+       sample stopped)
    * - controller setup and hold slack after routing, slow and fast, 5% derate
      - at least 0
      - 0.119 (hold)
@@ -900,8 +900,9 @@ every corner (sample n has seed n), so the three corners hold five draws, and th
 one. The comparator offset bench gives a second estimate: 0.94 mV sigma a comparator, divided by
 the square root of 2 and by 0.649 mV per LSB, is 1.02 LSB sigma and 3.1 LSB at 3 sigma for the
 output. These offset figures are from the circuit of commit bb2dbe1. With the tails at half their
-current the offset bench gave 0.91 mV (9 samples, run CI) and 1.19 mV (10 samples, design notes,
-section Bias and power) at 0.677 mV per LSB, so the output's 3-sigma offset is now 2.9 to 3.7 LSB.
+current the offset bench gave 1.16 mV (10 samples, the clean-clone run of commit 3370c96) and
+1.19 mV (10 samples, design notes, section Bias and power) at 0.677 mV per LSB, so the output's
+3-sigma offset is now 3.6 to 3.7 LSB.
 
 **Linearity.** The model rows come from 100 draws at each corner with the kit's capacitor mismatch,
 the comparator offset of the model bench and the 185 ps branch skew, each calibrated for 200k

@@ -66,7 +66,7 @@ where a row names another run. The SFDR stimulus was re-centred after that run (
 | figure of merit at typ, P / (2^ENOB x 1 MS/s) with the worst calibrated model SNDR | | 81 fJ per step | | | power and model |
 | comparator_delay at 1 mV, in `signoff/adc.toml` and as comparator_delay_drawn in `signoff/comparator.toml` | at most 4 ns | 1.52 ns | 2.48 ns | 1.11 ns | extracted comparator |
 | comparator_noise, estimate from .noise | at most 400 uV rms (stretch 250) | 153 uV | 115 uV | 192 uV | extracted comparator |
-| comparator_offset, 10 mismatch samples | reported | 0.91 mV sigma of 9 samples (the tenth stopped, see CI) | | | extracted comparator |
+| comparator_offset, 10 mismatch samples | reported | 1.16 mV sigma (the clean-clone run of `3370c96`; in the run of `db6c664` the tenth sample stopped, see CI) | | | extracted comparator |
 | sndr_calibrated: worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 62.27 dB | 62.90 dB | 61.68 dB | model |
 | sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 62.54 dB | 63.01 dB | 61.80 dB | model |
 | the same 100 draws with nominal weights, before calibration | reported | 59.82 dB | 60.55 dB | 59.08 dB | model |
