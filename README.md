@@ -195,8 +195,9 @@ the end.
   power).
 - A clean-clone run of `.ci/run` on commit `3370c96`, which carries the stimulus of 4.5 ns and
   -0.8 LSB and the offset deck's tolerance, was started at the end of this work and had not
-  finished when these documents were last edited. Its sampler runs had ended, with every SFDR sample
-  met (84.4 to 94.2 dB, worst residue 2.64 LSB). Until such a run passes whole, the figures above
+  finished when these documents were last edited. Its spec runs of `signoff/adc.toml` had ended
+  with 25 of 25 items passed, every SFDR sample met (84.4 to 94.2 dB, worst residue 2.64 LSB), and
+  its fault runs, the other two configurations and the unit tests had not. Until such a run passes whole, the figures above
   are not from a CI run that passed.
 
 Wall times differ several-fold between machines of this kind (earlier clean-clone runs took 447 s
