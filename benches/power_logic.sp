@@ -6,8 +6,9 @@ bidbranch ADC: supply current of the synthesised controller over one conversion
 
 * SUPPLIES
 * The loads have their own supply because their switching is already counted in the converter run.
-* The clock buffer stays on vdd, and the gates that cmp_clk drives are charged from vdd in both runs,
-* so their switching is counted twice and the total is slightly high.
+* The clock buffer stays on vdd and is counted here only, because converter.inc gives it a supply of
+* its own. The gates that cmp_clk drives are charged from vdd in both runs, so their switching is
+* counted twice and the total is slightly high.
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 
