@@ -278,7 +278,8 @@ def sine(conversions, amplitude_dbfs=-1.0, cycles=TEST_BIN, length=TEST_LENGTH, 
 
 # CALIBRATION RECORDS
 def sndr(parts, estimate, first, seed):
-    """SNDR (dB) of each part over a coherent record of TEST_LENGTH conversions with frozen weights."""
+    """SNDR (dB) of y, before rounding to the 10-bit code, of each part over a coherent record of
+    TEST_LENGTH conversions with frozen weights."""
     level, slope = sine(TEST_LENGTH, first=first)
     signs_a, signs_b = convert_signs(parts, level, seed, slope)
     outputs = calibration.output(signs_a, signs_b, estimate)

@@ -243,7 +243,8 @@ def predicted_sndr(result, seed=NOISE_SEED):
     """SNDR of a -1 dBFS coherent sine through an ideal search whose analog weights are the fitted ones.
 
     Each decision carries Gaussian noise of the post-fit epsilon rms. That epsilon also holds the
-    quantization of both branches, so the prediction errs low.
+    quantization of both branches, so the prediction errs low against y, the record before rounding to
+    the 10-bit code.
     """
     rng = np.random.default_rng(seed)
     levels, _ = model.sine(SINE_CONVERSIONS, SINE_DBFS, cycles=SINE_CYCLES, length=SINE_CONVERSIONS, phase=0.1)

@@ -504,16 +504,18 @@ of 0 V. The 10-bit code is floor(y + 512), clamped to 0 and 1023. Code k thus ho
 k - 512 to just below k - 511 LSB, code 512 starts at 0 LSB, and every ideal transition lies on an
 integer LSB from -511 to +511. An output below -512 LSB reads 0 and one of +512 LSB or more reads
 1023. The code is offset binary, and inverting its top bit gives two's complement. The INL, DNL,
-offset and gain error rows below are taken on this code.
+offset and gain error rows below are taken on this code. The SNDR figures of this datasheet and the
+screen's predicted SNDR are those of y before rounding. The 10-bit code adds its quantization noise,
+so its SNDR is lower.
 
 **Fixed-point widths.** The loop runs in fixed point with the weights, D and every update rounded to
 F fractional bits of an LSB after each step, round to nearest. Epsilon and the branch codes are sums
 of such numbers, so they need no further rounding. At typ, over the 100 model draws with 200k
-conversions of calibration, the worst-draw SNDR was 62.973 dB in floating point, 62.947 dB with 12
-fractional bits, 62.662 dB with 11 and 60.22 dB with 10 (run M4, model). 12 bits is the smallest
-width within 0.1 dB of the float loop, and every width from 12 to 22 bits met it. With the sign
-included, the registers need these integer bits, from the largest magnitude that a calibrated draw
-holds:
+conversions of calibration, the worst-draw SNDR of y was 62.973 dB in floating point, 62.947 dB
+with 12 fractional bits, 62.662 dB with 11 and 60.22 dB with 10 (run M4, model). 12 bits is the
+smallest width within 0.1 dB of the float loop, and every width from 12 to 22 bits met it. With the
+sign included, the registers need these integer bits, from the largest magnitude that a calibrated
+draw holds:
 
 .. list-table::
    :header-rows: 1
@@ -601,8 +603,9 @@ of the last decision's weight below nominal, because decision noise pulls the fi
 last steps low. The redundancy of the nominal weights is 32.5, 16.5, 16.5, 8.5, 4.5, 2.5, 2.5,
 0.5, 0.5 and 0.5 LSB for steps 1 to 10. The predicted SNDR is that of a -1 dBFS coherent
 sine of 8,192 conversions through an ideal search with the fitted weights and delta, with the
-post-fit epsilon added to every decision as noise, so it errs low. The screen prints the redundancy
-and fit error of every judged step, and the step with the least redundancy over its error.
+post-fit epsilon added to every decision as noise, so it errs low against y. Like every SNDR here it
+is a figure of y, which the 10-bit code reads lower. The screen prints the redundancy and fit error
+of every judged step, and the step with the least redundancy over its error.
 
 **Dead parts and refused dumps.** A dump whose decisions can never update the loop is a dead part
 and fails with its reason: every decision 1, every decision 0, every line the same, a branch railed
@@ -704,21 +707,22 @@ The runs are listed under Runs.
      -
      - Vpp
      - design
-   * - SNDR after 200k conversions of calibration, worst of 100 draws, -1 dBFS 453 kHz
+   * - SNDR after 200k conversions of calibration, worst of 100 draws, -1 dBFS 453 kHz, of y, before
+       rounding to the 10-bit code
      - at least 56
      - 61.68
      - 62.27
      - 62.90
      - dB
      - model, CI
-   * - the same after 50k conversions (stretch)
+   * - the same after 50k conversions (stretch), of y, before rounding to the 10-bit code
      - at least 56
      - 61.80
      - 62.54
      - 63.01
      - dB
      - model, CI
-   * - the same with nominal weights, before calibration
+   * - the same with nominal weights, before calibration, of y, before rounding to the 10-bit code
      -
      - 59.08
      - 59.82
@@ -831,7 +835,7 @@ The runs are listed under Runs.
      - 120.3
      - uW
      - transistors, CI (typ), P2 and P3
-   * - figure of merit at typ, P / (2^ENOB x 1 MS/s), worst calibrated model SNDR
+   * - figure of merit at typ, P / (2^ENOB x 1 MS/s), worst calibrated model SNDR of y
      -
      -
      - 81
@@ -883,11 +887,11 @@ The runs are listed under Runs.
      - stock OpenROAD flow, CI
 
 The power at typ splits into 49.1 uW of analog supply, 8.5 uW from VREF and 28.5 uW of logic (run
-CI). With the worst calibrated model SNDR at typ, 62.27 dB (10.05 effective bits), the Walden figure
-of merit is 86.1 uW over 2^10.05 x 1 MS/s, 81 fJ per conversion step. The comparator rows hold at
-both supply ends of every corner as well: the decision takes at most 2.48 ns, the noise (estimate
-from .noise) is at most 196 uV and the smaller V_DS of the preamp input pairs is at least 0.254 V
-(at ff, 85 C, 1.08 V, input common mode 0.78 V). The SFDR typ figure
+CI). With the worst calibrated model SNDR at typ, 62.27 dB of y (10.05 effective bits of y, not of
+the 10-bit code), the Walden figure of merit is 86.1 uW over 2^10.05 x 1 MS/s, 81 fJ per conversion
+step. The comparator rows hold at both supply ends of every corner as well: the decision takes at
+most 2.48 ns, the noise (estimate from .noise) is at most 196 uV and the smaller V_DS of the preamp
+input pairs is at least 0.254 V (at ff, 85 C, 1.08 V, input common mode 0.78 V). The SFDR typ figure
 is the median of the three typ samples. With mismatch, the two branches sampled up to 132 ps apart
 in the CI run (185 ps on an earlier sampler), and the model keeps 185 ps.
 The model draws its capacitances, settling, noise (an estimate from .noise) and offset from block
@@ -1012,8 +1016,8 @@ errors are read from the dc bench's logs.
 
 .. figure:: model_convergence.png
 
-   Model SNDR of 8192 conversions with frozen weights against the number of calibration conversions,
-   worst and median of 100 draws at each corner.
+   Model SNDR of y over 8192 conversions with frozen weights against the number of calibration
+   conversions, worst and median of 100 draws at each corner.
 
 .. figure:: dc_error.png
 

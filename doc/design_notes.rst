@@ -1468,8 +1468,8 @@ committed). 18 parts failed, each on a gap of 0.26 to 1.36 LSB in its drawn weig
 **Predicted SNDR.** It is that of a -1 dBFS coherent sine (8,192 conversions, 1,021 cycles) converted
 by an ideal search whose analog weights and delta are the fitted ones, with Gaussian noise of the
 post-fit rms of epsilon added to every decision, and reconstructed with the fitted weights. That
-epsilon also carries the quantization of both branches, so the figure errs low. The clean model part
-above has an epsilon of 0.44 LSB rms.
+epsilon also carries the quantization of both branches, so the figure errs low against y, the output
+before rounding to the 10-bit code. The clean model part above has an epsilon of 0.44 LSB rms.
 
 **Model-part dumps.** ``make model-dump OUT=path`` (``python3 -m bidbranch.model_dump``) writes a
 dump of a typical model part converting a -1 dBFS sine for 40,000 conversions, so that ``make fit``

@@ -50,11 +50,13 @@ The table gives the current design. The transistor figures come from ngspice wit
 controller in d_cosim where the whole converter runs, the sampler, drivers and bias as schematics,
 and the comparator and CDAC arrays extracted from their layouts. The calibrated SNDR comes from the
 numpy model, whose capacitances (both top plates of the extracted array together), settling, noise
-and offset come from block simulations at the same corner. The comparator noise is an estimate from
-`.noise`, because ngspice has no periodic noise analysis. "typ", "slow" and "fast" are the corners
-of `signoff/adc.limits.toml`. The figures come from the sign-off run of `signoff/adc.toml` in a
-clean clone of commit `db6c664` (its spec rows, before it was stopped in its fault runs), except
-where a row names another run. The SFDR stimulus was re-centred after that run (section CI).
+and offset come from block simulations at the same corner. Every SNDR of the table is that of the
+calibrated output y = (X_A - D + X_B)/2 before rounding. The 10-bit code adds its quantization noise,
+so its SNDR is lower. The comparator noise is an estimate from `.noise`, because ngspice has no
+periodic noise analysis. "typ", "slow" and "fast" are the corners of `signoff/adc.limits.toml`.
+The figures come from the sign-off run of `signoff/adc.toml` in a clean clone of commit `db6c664`
+(its spec rows, before it was stopped in its fault runs), except where a row names another run.
+The SFDR stimulus was re-centred after that run (section CI).
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
@@ -63,13 +65,13 @@ where a row names another run. The SFDR stimulus was re-centred after that run (
 | sfdr: held values of a -1 dBFS 453 kHz sine, 64 points, 3 mismatch samples, each run's own step weights | at least 66 dB | 84.4 to 86.5 dB | 86.1 to 89.8 dB | 90.7 to 94.2 dB | transistors (the clean-clone run of commit `3370c96`, whose stimulus is the current one; worst residue 2.64 LSB) |
 | power at 1 MS/s: supply, reference and logic | at most 400 uW | 86.1 uW (49.1 analog supply, 8.5 reference, 28.5 logic) | | | transistors |
 | power_target (project row) | at most 120 uW | 86.1 uW | | | transistors |
-| figure of merit at typ, P / (2^ENOB x 1 MS/s) with the worst calibrated model SNDR | | 81 fJ per step | | | power and model |
+| figure of merit at typ, P / (2^ENOB x 1 MS/s) with the worst calibrated model SNDR of y (62.27 dB of y, 10.05 effective bits of y, not of the 10-bit code) | | 81 fJ per step | | | power and model |
 | comparator_delay at 1 mV, in `signoff/adc.toml` and as comparator_delay_drawn in `signoff/comparator.toml` | at most 4 ns | 1.52 ns | 2.48 ns | 1.11 ns | extracted comparator |
 | comparator_noise, estimate from .noise | at most 400 uV rms (stretch 250) | 153 uV | 115 uV | 192 uV | extracted comparator |
 | comparator_offset, 10 mismatch samples | reported | 1.16 mV sigma (the clean-clone run of `3370c96`; in the run of `db6c664` the tenth sample stopped, see CI) | | | extracted comparator |
-| sndr_calibrated: worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights | at least 56 dB | 62.27 dB | 62.90 dB | 61.68 dB | model |
-| sndr_calibrated_50k (stretch): the same after 50k conversions | at least 56 dB | 62.54 dB | 63.01 dB | 61.80 dB | model |
-| the same 100 draws with nominal weights, before calibration | reported | 59.82 dB | 60.55 dB | 59.08 dB | model |
+| sndr_calibrated: worst of 100 draws, 200k conversions of calibration, then 8192 with frozen weights, SNDR of y, before rounding to the 10-bit code | at least 56 dB | 62.27 dB | 62.90 dB | 61.68 dB | model |
+| sndr_calibrated_50k (stretch): the same after 50k conversions, of y, before rounding to the 10-bit code | at least 56 dB | 62.54 dB | 63.01 dB | 61.80 dB | model |
+| the same 100 draws with nominal weights, before calibration, of y, before rounding to the 10-bit code | reported | 59.82 dB | 60.55 dB | 59.08 dB | model |
 | model_agreement: model against transistors on the DC inputs | at most 2 LSB | 1 LSB | 1 LSB | 0.5 LSB | model and transistors |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | RTL in Icarus |
 | logic_setup_slack, logic_hold_slack: worse of the flow's slow and fast corners, 5% derate | at least 0 | setup 0.720 ns, hold 0.119 ns | | | stock OpenROAD flow |
