@@ -2,12 +2,19 @@ import argparse
 import os
 import re
 import sys
+import tempfile
 
 KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# The kit's library writes its preprocessed via code to one fixed name in the temporary folder and
+# deletes it after import, so two builds at once break each other. Each import gets its own folder.
+_kit_temporary = tempfile.TemporaryDirectory(prefix="sg13g2_pycell_")
+tempfile.tempdir = _kit_temporary.name
+import sg13g2_pycell_lib  # noqa: E402, F401, registers SG13_dev
+tempfile.tempdir = None
 
 # LAYERS
 ACTIV = (1, 0)

@@ -195,12 +195,16 @@ the end.
   the held values of that run at typ and of a sampler run at slow and fast (worst residue 2.64 LSB),
   and the offset deck runs with a current tolerance of 0.1 nA (design notes, section Bias and
   power).
-- A clean-clone run of `.ci/run` on commit `3370c96`, which carries the stimulus of 4.5 ns and
-  -0.8 LSB and the offset deck's tolerance, was started at the end of this work and had not
-  finished when these documents were last edited. Its spec runs of `signoff/adc.toml` had ended
-  with 25 of 25 items passed, every SFDR sample met (84.4 to 94.2 dB, worst residue 2.64 LSB), and
-  its fault runs, the other two configurations and the unit tests had not. Until such a run passes whole, the figures above
-  are not from a CI run that passed.
+- A clean-clone run of `.ci/run` on commit `3370c96` met 25 of 25 spec items of `signoff/adc.toml`,
+  with every SFDR sample met (84.4 to 94.2 dB, worst residue 2.64 LSB). It was not run to its end.
+  The recorded CI of the landing at commit `3423ee0` passed in 3642 s.
+- A clean-clone run here of the tree of commit `8d90623` (documents only since `3423ee0`) failed after
+  3107 s, with 25 of 25 spec items of `signoff/adc.toml` passed. The build of the fault
+  `comparator_output_inverted` stopped in the import of the kit's PCell library, which writes its
+  preprocessed via code to one fixed file in the temporary folder and deletes it after import.
+  Another layout build running at the same time had deleted the file first. Each layout script now
+  gives that import a temporary folder of its own. Four builds started together then gave layouts
+  equal to those of the failed run.
 
 Wall times differ several-fold between machines of this kind (earlier clean-clone runs took 447 s
 on one and 2,077 s on another), so they are compared only within one run on one machine.
