@@ -205,6 +205,9 @@ the end.
   Another layout build running at the same time had deleted the file first. Each layout script now
   gives that import a temporary folder of its own. Four builds started together then gave layouts
   equal to those of the failed run.
+- A clean-clone run of `.ci/run` here on commit `7320b30`, which carries that fix, passed in 3121 s:
+  `signoff/adc.toml` and `signoff/comparator.toml` signed off, `signoff/cdac.toml` open on its
+  listed `cdac_top_parasitic` row, and 416 unit tests passed with 7 listed misses.
 
 Wall times differ several-fold between machines of this kind (earlier clean-clone runs took 447 s
 on one and 2,077 s on another), so they are compared only within one run on one machine.
