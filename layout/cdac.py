@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,15 +10,8 @@ sys.path[:0] = [str(ROOT), KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-
 
 import klayout.db as db
 
-# The kit's library writes its preprocessed via code to one fixed name in the temporary folder and
-# deletes it after import, so two builds at once break each other. Each import gets its own folder.
-_kit_temporary = tempfile.TemporaryDirectory(prefix="sg13g2_pycell_")
-tempfile.tempdir = _kit_temporary.name
-import sg13g2_pycell_lib  # noqa: E402, F401, registers SG13_dev
-tempfile.tempdir = None
-
 from bidbranch import weights
-from comparator import save
+from comparator import save  # also loads the kit's SG13_dev library, each build in its own temporary folder
 
 # LAYERS
 GATPOLY = (5, 0)

@@ -9,7 +9,7 @@ sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/
 
 import klayout.db as db
 
-# The kit's library writes its preprocessed via code to one fixed name in the temporary folder and
+# The kit's library writes its preprocessed PCell code to one fixed name in the temporary folder and
 # deletes it after import, so two builds at once break each other. Each import gets its own folder.
 _kit_temporary = tempfile.TemporaryDirectory(prefix="sg13g2_pycell_")
 tempfile.tempdir = _kit_temporary.name

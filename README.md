@@ -202,9 +202,9 @@ the end.
   3107 s, with 25 of 25 spec items of `signoff/adc.toml` passed. The build of the fault
   `comparator_output_inverted` stopped in the import of the kit's PCell library, which writes its
   preprocessed via code to one fixed file in the temporary folder and deletes it after import.
-  Another layout build running at the same time had deleted the file first. Each layout script now
-  gives that import a temporary folder of its own. Four builds started together then gave layouts
-  equal to those of the failed run.
+  Another layout build running at the same time had deleted the file first. The comparator's layout
+  script, which the array's script imports, now gives that import a temporary folder of its own.
+  Two builds of each block started together then gave layouts equal to those of the failed run.
 - A clean-clone run of `.ci/run` here on commit `7320b30`, which carries that fix, passed in 3121 s:
   `signoff/adc.toml` and `signoff/comparator.toml` signed off, `signoff/cdac.toml` open on its
   listed `cdac_top_parasitic` row, and 416 unit tests passed with 7 listed misses.
