@@ -208,6 +208,8 @@ the end.
 - A clean-clone run of `.ci/run` here on commit `7320b30`, which carries that fix, passed in 3121 s:
   `signoff/adc.toml` and `signoff/comparator.toml` signed off, `signoff/cdac.toml` open on its
   listed `cdac_top_parasitic` row, and 416 unit tests passed with 7 listed misses.
+  A clean-clone run of `9043339`, where the array's script takes the guard from the comparator's,
+  gave the same results in 3399 s.
 
 Wall times differ several-fold between machines of this kind (earlier clean-clone runs took 447 s
 on one and 2,077 s on another), so they are compared only within one run on one machine.
